@@ -33,7 +33,7 @@ gsm-thd:
 # every bench once at the crossings that CI does not run
 crossings:
 	signoff sim benches/crossings.toml opamp loop thd thd_gsm startup trim \
-		--corner ss_hot,ff_cold,ss_bcs,ff_wcs --samples 0 --out build/crossings
+		--corner ss_hot,ff_cold,ss_bcs,ff_wcs,ff_hot_low --samples 0 --out build/crossings
 
 # datasheet plot of both modes' response at tt
 plots:

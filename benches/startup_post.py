@@ -11,9 +11,13 @@ import measure  # noqa: E402
 
 # DAC's open-circuit differential voltage, passed at 0 dB in both modes
 EXPECTED_V = 0.100
+# A settled output must lie within 40 mV of it. Corner gain (1 dB) and offset
+# stay well inside, while a dead op-amp (0 V) or a swapped sign can't.
+FINAL_BAND_V = 0.040
 DIFFERENTIAL_BAND_V = 0.010
 COMMON_MODE_V = 1.4
 COMMON_MODE_BAND_V = 0.050
+FINAL_SPAN = 1e-6
 PD_FALLS = 2e-6
 TO_GSM = 22e-6
 TO_WCDMA = 42e-6
@@ -25,24 +29,43 @@ def window(time, values, start, end):
     return time[inside], values[inside]
 
 
-def settling(time, differential, common, start):
-    """Time from start until both the differential and the common-mode output stay in their bands.
+def final_value(time, values, end):
+    """Mean over the window's last microsecond, or None if the output still moves by more than the band there."""
+    t, v = window(time, values, end - FINAL_SPAN, end)
+    if len(t) < 10:
+        raise measure.MeasureError(f"too few samples before {end * 1e6:g} us")
+    final = float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (t[-1] - t[0]))
+    if np.max(np.abs(v - final)) > DIFFERENTIAL_BAND_V:
+        return None
+    return final
 
-    An output still outside its band at the end of the window is reported as the
-    whole window, which fails every limit, rather than as a missing figure.
+
+def settling(time, differential, common, start):
+    """Time from start until the differential output stays within 10 mV of its own final value
+    and the common mode within 1.4 V +- 50 mV.
+
+    The final value is judged apart, against 100 mV +- 40 mV. An output that still moves at
+    the end of the window, or settles outside that band, is reported as the whole window,
+    which fails every limit, rather than as a missing figure.
     """
     end = WINDOW_END[start]
-    t, d = window(time, differential, start, end)
-    _, c = window(time, common, start, end)
-    found = []
-    for values, target, band, what in ((d, EXPECTED_V, DIFFERENTIAL_BAND_V, "differential"),
-                                       (c, COMMON_MODE_V, COMMON_MODE_BAND_V, "common-mode")):
-        if abs(values[-1] - target) > band:
-            print(f"the {what} output never settled after {start * 1e6:g} us: {values[-1]:.4f} V against {target} V")
-            found.append(end - start)
-        else:
-            found.append(measure.settling_time(t, values, target, band, start))
-    return max(found)
+    # take one sample before start, so the window covers start itself
+    first = max(int(np.searchsorted(time, start, side="right")) - 1, 0)
+    t, d = window(time[first:], differential[first:], time[first], end)
+    _, c = window(time[first:], common[first:], time[first], end)
+    final = final_value(time, differential, end)
+    if final is None:
+        print(f"the differential output still moves at {end * 1e6:g} us")
+        return end - start
+    if abs(final - EXPECTED_V) > FINAL_BAND_V:
+        print(f"the differential output settled at {final * 1e3:.2f} mV after {start * 1e6:g} us, "
+              f"outside {EXPECTED_V * 1e3:g} +- {FINAL_BAND_V * 1e3:g} mV")
+        return end - start
+    if abs(c[-1] - COMMON_MODE_V) > COMMON_MODE_BAND_V:
+        print(f"the common-mode output never settled after {start * 1e6:g} us: {c[-1]:.4f} V")
+        return end - start
+    return max(measure.settling_time(t, d, final, DIFFERENTIAL_BAND_V, start),
+               measure.settling_time(t, c, COMMON_MODE_V, COMMON_MODE_BAND_V, start))
 
 
 def mean_over(time, values, start, end):

@@ -37,8 +37,9 @@ def conditions(spice, what):
     vdd = float(spice.vector("vdd")[0])
     temp = float(spice.vector("tsense")[0])
     common = float((spice.vector("outp")[0] + spice.vector("outn")[0]) / 2)
+    offset = float(spice.vector("outp")[0] - spice.vector("outn")[0])
     print(f"{what}: supply {vdd:.3f} V, temperature {temp:.1f} C, output common mode {common:.4f} V", flush=True)
-    return vdd, temp
+    return vdd, temp, offset
 
 
 def response(spice, start, stop, points):
@@ -59,7 +60,7 @@ def main():
     for code in range(16):
         setting(spice, code, 0, SEARCH_VDD)
         spice.command(f"option temp={SEARCH_TEMP}")
-        vdd, temp = conditions(spice, f"search code {code:04b}")
+        vdd, temp, _ = conditions(spice, f"search code {code:04b}")
         if abs(vdd - SEARCH_VDD) > 1e-6 or abs(temp - SEARCH_TEMP) > 1e-6:
             raise SimulationError("the search did not run at 27 C and 3.3 V")
         cutoffs[code] = measure.cutoff_hz(*response(spice, 1e5, 2e7, 50))
@@ -72,9 +73,12 @@ def main():
 
     # hold the code at the corner's own supply and temperature
     setting(spice, code, 0, corner_vdd)
-    vdd, temp = conditions(spice, "WCDMA measurement")
+    vdd, temp, offset = conditions(spice, "WCDMA measurement")
     if abs(vdd - corner_vdd) > 1e-6 or abs(temp - corner_temp) > 1e-6:
         raise SimulationError("the measurement did not run at the corner's supply and temperature")
+
+    # output offset with the DAC at its common mode
+    print(f"output_offset_mv = {offset * 1e3:.3f}")
     frequency, gain = response(spice, 1e3, 1e8, 40)
     save_response(folder, "wcdma", frequency, gain)
     reference = abs(measure.gain_db_at(frequency, gain, 10e3))
@@ -99,7 +103,8 @@ def main():
 
     # GSM with the same code
     setting(spice, code, 1, corner_vdd)
-    conditions(spice, "GSM measurement")
+    _, _, offset = conditions(spice, "GSM measurement")
+    print(f"gsm_output_offset_mv = {offset * 1e3:.3f}")
     frequency, gain = response(spice, 1e3, 1e7, 40)
     save_response(folder, "gsm", frequency, gain)
     print(f"gsm_gain_40k_db = {measure.gain_db_at(frequency, gain, 40e3):.3f}")
