@@ -4,11 +4,16 @@
 import argparse
 import math
 import os
+import re
 import subprocess
 import sys
 import tempfile
 
 import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import measure  # noqa: E402
 
 # Equation numbers refer to "A Power Optimization Method to Design Butterworth
 # Filter on SiGe Process" (R. Tang, Y.-B. Kim, B. McDaniel), Section III.
@@ -23,7 +28,7 @@ VCM = 1.4
 L1 = 0.5e-6
 L14 = 1.0e-6
 L11 = 0.5e-6
-WREF = 10e-6
+WREF = 40e-6
 
 # input pair at gm/ID 15 S/A, a trade of Cgs against tail current
 GM_ID_1 = 15.0
@@ -31,6 +36,7 @@ GM_ID_1 = 15.0
 # floors of the minimisation
 GM1_MIN = 2.24e-3
 ID12_MIN = 1.2 * 311e-6
+ID12_STEP = 5e-6
 
 # fixed parts of the op-amp
 RCM = 100e3
@@ -48,21 +54,23 @@ FINGER_W = 10e-6
 # targets
 FU_MIN = 80e6
 FU_MIN_SS = 60e6
+BENCH_LOAD_R = 2.7e3
+# loaded unity gain at tt that the section capacitors were tuned with (opamp bench)
+FU_TUNED = 133e6
+FU_TUNED_BAND = 0.05
+LOOP_AGREEMENT = 3.0
 PM_MIN = 55.0
-PM_DESIGN = 57.0
+# the loop bench agrees within a degree, and the drawn op-amp's wiring will take a few more
+PM_DESIGN = 63.0
 Q = 0.5
 
-# passive and temperature corners of the sweep
-RES_SPREAD = (0.9, 1.0, 1.1)
-CAP_SPREAD = (0.9, 1.0, 1.1)
-TEMPS = (27.0, 85.0, -40.0)
-TRIM = {"0000": 21.0 / 29.0, "1111": 36.0 / 29.0}
 
 CORNERS = {
-    "tt": ("mos_tt", "res_typ", "cap_typ", 3.3),
-    "ss_cold": ("mos_ss", "res_wcs", "cap_wcs", 3.0),
-    "ff_hot": ("mos_ff", "res_bcs", "cap_bcs", 3.6),
+    "tt": ("mos_tt", "res_typ", "cap_typ", 3.3, 27.0),
+    "ss_cold": ("mos_ss", "res_wcs", "cap_wcs", 3.0, -40.0),
+    "ff_hot": ("mos_ff", "res_bcs", "cap_bcs", 3.6, 85.0),
 }
+LOOP_CORNERS = ("tt", "ss_cold", "ff_hot")
 
 FREQ = np.logspace(5, 10, 1500)
 
@@ -79,39 +87,67 @@ DEVICES = {
     "m11": ("pmos", L11, None, False),
 }
 FIELDS = ("ids", "gm", "gds", "cgs", "cgsol", "cgd", "cgdol", "cjd", "cds", "cdb")
+# gate total, drain-from-gate transcapacitance and drain self-capacitance
+EXTRA_FIELDS = ("cgg", "cdg", "cdd")
+REF_FINGERS = 4
 
 
-def spice_deck(mos, vdd, temps, folder):
+def kit_paths():
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    models = os.path.join(pdk, "ihp-sg13g2", "libs.tech", "ngspice", "models")
-    osdi = os.path.join(pdk, "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    base = os.path.join(pdk, "ihp-sg13g2", "libs.tech", "ngspice")
+    models, osdi = os.path.join(base, "models"), os.path.join(base, "osdi")
+    if not os.path.isdir(models):
+        raise RuntimeError(f"no ngspice models of the kit under {models}")
+    return models, osdi
+
+
+def write_spiceinit(folder):
+    _, osdi = kit_paths()
     with open(os.path.join(folder, ".spiceinit"), "w") as init:
         init.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n")
         for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
             init.write(f"osdi {os.path.join(osdi, name)}\n")
 
+
+def corner_libs(corner):
+    models, _ = kit_paths()
+    mos, res, cap = CORNERS[corner][:3]
+    return [f".lib {os.path.join(models, 'cornerMOShv.lib')} {mos}",
+            f".lib {os.path.join(models, 'cornerRES.lib')} {res}",
+            f".lib {os.path.join(models, 'cornerCAP.lib')} {cap}"]
+
+
+def run_ngspice(folder, deck, timeout=300):
+    run = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=timeout)
+    if run.returncode != 0 or "error" in run.stdout.lower() and "no such" in run.stdout.lower():
+        raise RuntimeError(f"ngspice failed on {deck} ({run.returncode}): {(run.stdout + run.stderr)[-600:]}")
+    return run.stdout
+
+
+def spice_deck(corner, temps, folder):
+    vdd = CORNERS[corner][3]
+    write_spiceinit(folder)
+
     # input pair: source near its tail, drain at the first-stage output
     # second stage and its load at the output common mode
-    lines = [
-        "* device parameters for model/compensation.py",
-        f".lib {os.path.join(models, 'cornerMOShv.lib')} {mos}",
-        ".option method=gear reltol=1e-4",
-        f"vsp sp 0 {vdd - 1.2}",
-        "vdp dp 0 0.93",
-        f"vgp gp 0 {vdd - 2.2}",
-        f"xm1 dp gp sp sp sg13_hv_pmos w={WREF} l={L1} ng=1",
-        "vdn dn 0 1.4",
-        "vgn gn 0 0.9",
-        f"xm14 dn gn 0 0 sg13_hv_nmos w={WREF} l={L14} ng=1",
-        "vgd gd 0 0.9",
-        f"xm3 gd gd 0 0 sg13_hv_nmos w={WREF} l={L14} ng=1",
-        f"vsl sl 0 {vdd}",
-        f"vdl dl 0 {VCM}",
-        f"vgl gl 0 {vdd - 1.0}",
-        f"xm11 dl gl sl sl sg13_hv_pmos w={WREF} l={L11} ng=1",
-        ".control",
-        "set wr_singlescale",
-    ]
+    w, ng = WREF, REF_FINGERS
+    lines = ["* device parameters for model/compensation.py", *corner_libs(corner),
+             ".option method=gear reltol=1e-4",
+             f"vsp sp 0 {vdd - 1.2}",
+             "vdp dp 0 0.93",
+             f"vgp gp 0 {vdd - 2.2}",
+             f"xm1 dp gp sp sp sg13_hv_pmos w={w} l={L1} ng={ng}",
+             "vdn dn 0 1.4",
+             "vgn gn 0 0.9",
+             f"xm14 dn gn 0 0 sg13_hv_nmos w={w} l={L14} ng={ng}",
+             "vgd gd 0 0.9",
+             f"xm3 gd gd 0 0 sg13_hv_nmos w={w} l={L14} ng={ng}",
+             f"vsl sl 0 {vdd}",
+             f"vdl dl 0 {VCM}",
+             f"vgl gl 0 {vdd - 1.0}",
+             f"xm11 dl gl sl sl sg13_hv_pmos w={w} l={L11} ng={ng}",
+             ".control",
+             "set wr_singlescale"]
     sweeps = {
         "m1": f"dc vgp {vdd - 0.3} {vdd - 2.2} -5m",
         "m14": "dc vgn 0.3 2.0 5m",
@@ -121,7 +157,7 @@ def spice_deck(mos, vdd, temps, folder):
     for temp in temps:
         lines.append(f"option temp={temp}")
         for name, (kind, _, _, _) in DEVICES.items():
-            vectors = " ".join(f"@n.x{name}.nsg13_hv_{kind}[{f}]" for f in FIELDS)
+            vectors = " ".join(f"@n.x{name}.nsg13_hv_{kind}[{f}]" for f in FIELDS + EXTRA_FIELDS)
             lines.append(f"save {vectors}")
             lines.append(sweeps[name])
             lines.append(f"wrdata {name}_{int(temp)}.dat {vectors}")
@@ -134,16 +170,17 @@ def spice_deck(mos, vdd, temps, folder):
 class DeviceTable:
     """Per-width small-signal parameters against drain current density."""
 
-    def __init__(self, data, width, length):
+    def __init__(self, data, width, length, fields=FIELDS):
         data = np.asarray(data, dtype=float)
-        if data.ndim != 2 or data.shape[1] != len(FIELDS) + 1 or data.shape[0] < 10:
-            raise ValueError(f"device table needs {len(FIELDS) + 1} columns and 10 rows")
-        columns = dict(zip(FIELDS, data.T[1:]))
+        if data.ndim != 2 or data.shape[1] != len(fields) + 1 or data.shape[0] < 10:
+            raise ValueError(f"device table needs {len(fields) + 1} columns and 10 rows")
+        columns = dict(zip(fields, data.T[1:]))
         ids = np.abs(columns["ids"])
         keep = ids > 1e-9
         order = np.argsort(ids[keep])
         self.length = length
         self.density = ids[keep][order] / width
+        self.sweep = data[:, 0][keep][order]
         self.per_width = {}
         self.per_width["gm"] = np.abs(columns["gm"][keep][order]) / width
         self.per_width["gds"] = np.abs(columns["gds"][keep][order]) / width
@@ -151,9 +188,14 @@ class DeviceTable:
         self.per_width["cgs"] = (columns["cgs"] + columns["cgsol"])[keep][order] / width
         self.per_width["cgd"] = (columns["cgd"] + columns["cgdol"])[keep][order] / width
         self.per_width["cdb"] = columns["cjd"][keep][order] / width
+        for key in ("cgsol", "cgdol", "cjd") + tuple(f for f in fields if f in EXTRA_FIELDS):
+            self.per_width[key] = columns[key][keep][order] / width
+        self.per_width["cgd_int"] = columns["cgd"][keep][order] / width
         for key, value in self.per_width.items():
             if not np.all(np.isfinite(value)):
                 raise ValueError(f"device parameter {key} is not finite")
+        if np.any(np.diff(self.density) <= 0):
+            raise ValueError("drain current does not rise along the sweep")
 
     def at(self, density):
         if not (np.isfinite(density) and self.density[0] <= density <= self.density[-1]):
@@ -166,26 +208,271 @@ class DeviceTable:
         # gm/ID falls with density, so search the reversed arrays
         return float(np.exp(np.interp(gm_id, ratio[::-1], np.log(self.density)[::-1])))
 
+    def sweep_at(self, density):
+        """Swept gate voltage at a current density."""
+        if not (np.isfinite(density) and self.density[0] <= density <= self.density[-1]):
+            raise ValueError(f"current density {density:.3g} A/m outside the table")
+        return float(np.interp(math.log(density), np.log(self.density), self.sweep))
 
-def measure_devices(corner, temps=TEMPS):
-    mos, _, _, vdd = CORNERS[corner]
+    def density_at(self, sweep):
+        """Current density at a swept gate voltage."""
+        values = self.sweep if self.sweep[-1] > self.sweep[0] else self.sweep[::-1]
+        densities = self.density if self.sweep[-1] > self.sweep[0] else self.density[::-1]
+        if not (np.isfinite(sweep) and values[0] <= sweep <= values[-1]):
+            raise ValueError(f"gate voltage {sweep:.3g} V outside the table")
+        return float(np.exp(np.interp(sweep, values, np.log(densities))))
+
+
+def measure_devices(corner, temps=(27.0,)):
     tables = {}
     with tempfile.TemporaryDirectory(prefix="compensation_") as folder:
-        spice_deck(mos, vdd, temps, folder)
-        run = subprocess.run(["ngspice", "-b", "devices.sp"], cwd=folder,
-                             capture_output=True, text=True, timeout=120)
-        if run.returncode != 0:
-            raise RuntimeError(f"ngspice failed ({run.returncode}): {run.stderr[-400:]}")
+        spice_deck(corner, temps, folder)
+        run_ngspice(folder, "devices.sp", timeout=120)
         for temp in temps:
             for name, (_, length, _, _) in DEVICES.items():
                 path = os.path.join(folder, f"{name}_{int(temp)}.dat")
                 if not os.path.exists(path):
                     raise RuntimeError(f"ngspice wrote no data for {name} at {temp} C")
                 data = np.loadtxt(path, ndmin=2)
-                if data.shape[1] != len(FIELDS) + 1 or data.shape[0] < 10:
+                fields = FIELDS + EXTRA_FIELDS
+                if data.shape[1] != len(fields) + 1 or data.shape[0] < 10:
                     raise RuntimeError(f"data for {name} at {temp} C is incomplete")
-                tables[(name, temp)] = DeviceTable(data, WREF, length)
+                tables[(name, temp)] = DeviceTable(data, WREF, length, fields)
     return tables
+
+
+# ---------------------------------------------------------------------------
+# passives and filter networks from ngspice
+# ---------------------------------------------------------------------------
+
+# rppd and cap_cmim sizes measured at each corner
+RPPD_PROBES = {"rc_short": (RC_WIDTH, 5e-6), "rc_long": (RC_WIDTH, 20e-6)}
+CMIM_PROBES = {"small": 20e-6, "large": 40e-6}
+PROBE_FREQ = 100e6
+
+
+def rppd_length(resistance, width):
+    return resistance / RPPD_SHEET * width
+
+
+def passive_deck(corner, folder, fixed):
+    """Resistance and end capacitance of rppd, capacitance of cap_cmim."""
+    temp = CORNERS[corner][4]
+    lines = ["* passives for model/compensation.py", *corner_libs(corner), f".temp {temp}"]
+    resistors = dict(RPPD_PROBES, **fixed)
+    for name, (width, length) in resistors.items():
+        lines += [f"v{name} a_{name} 0 dc 1 ac 1", f"x{name} a_{name} b_{name} 0 rppd w={width} l={length} b=0",
+                  f"vb{name} b_{name} 0 dc 0"]
+    for name, side in CMIM_PROBES.items():
+        lines += [f"vc{name} c_{name} 0 dc 0 ac 1", f"xc{name} c_{name} 0 cap_cmim w={side} l={side}"]
+    currents = [f"i(v{n})" for n in resistors] + [f"i(vc{n})" for n in CMIM_PROBES]
+    lines += [".control", "op", "print " + " ".join(f"i(v{n})" for n in resistors),
+              f"ac lin 1 {PROBE_FREQ} {PROBE_FREQ}",
+              "print " + " ".join(f"real({c}) imag({c})" for c in currents),
+              ".endc", ".end", ""]
+    with open(os.path.join(folder, "passives.sp"), "w") as deck:
+        deck.write("\n".join(lines))
+    return resistors
+
+
+def printed_values(text):
+    values = {}
+    for line in text.splitlines():
+        words = line.split("=")
+        if len(words) == 2:
+            try:
+                values[words[0].strip()] = float(words[1])
+            except ValueError:
+                pass
+    return values
+
+
+def measure_passives(corner, fixed):
+    """Resistances and capacitances at the corner; fixed maps a name to an rppd (w, l)."""
+    with tempfile.TemporaryDirectory(prefix="compensation_") as folder:
+        write_spiceinit(folder)
+        resistors = passive_deck(corner, folder, fixed)
+        values = printed_values(run_ngspice(folder, "passives.sp"))
+    omega = TWO_PI * PROBE_FREQ
+    found = {}
+    try:
+        for name in resistors:
+            dc = -values[f"i(v{name})"]
+            if not dc > 0:
+                raise RuntimeError(f"rppd {name} carries no current")
+            found[f"R_{name}"] = 1.0 / dc
+            found[f"C_{name}"] = -values[f"imag(i(v{name}))"] / omega
+        for name in CMIM_PROBES:
+            found[f"C_cmim_{name}"] = -values[f"imag(i(vc{name}))"] / omega
+    except KeyError as missing:
+        raise RuntimeError(f"ngspice printed no {missing} for the passives") from None
+
+    # straight-line fits: rppd per length with its heads, cap_cmim per area with its edges
+    (w, short), (_, long) = RPPD_PROBES["rc_short"], RPPD_PROBES["rc_long"]
+    found["rc_per_m"] = (found["R_rc_long"] - found["R_rc_short"]) / (long - short)
+    found["rc_heads"] = found["R_rc_short"] - found["rc_per_m"] * short
+    a, b = CMIM_PROBES["small"], CMIM_PROBES["large"]
+    ca, cb = found["C_cmim_small"], found["C_cmim_large"]
+    # C = area density * side^2 + edge density * 4 side
+    matrix = np.array([[a * a, 4 * a], [b * b, 4 * b]])
+    found["cmim_area"], found["cmim_edge"] = np.linalg.solve(matrix, [ca, cb])
+    for key, value in found.items():
+        if not np.isfinite(value):
+            raise RuntimeError(f"passive value {key} is not finite")
+    return found
+
+
+def cmim_value(passives, capacitance):
+    side = math.sqrt(capacitance / CMIM_DENSITY)
+    return passives["cmim_area"] * side * side + passives["cmim_edge"] * 4.0 * side
+
+
+def rc_length(passives, resistance):
+    """Length of the nulling resistor, heads included, at the passives of the design corner."""
+    return (resistance - passives["rc_heads"]) / passives["rc_per_m"]
+
+
+# op-amps of the top level: pins INP INN OUTP OUTN of each, and the settings of the loop bench
+OPAMP_PINS = ("INP", "INN", "OUTP", "OUTN")
+SETTINGS = {
+    "wcdma_0000": (0, "0000", (1, 2, 3)),
+    "wcdma_1111": (0, "1111", (1, 2, 3)),
+    "gsm_0000": (1, "0000", (1, 3)),
+    "gsm_1111": (1, "1111", (1, 3)),
+}
+NETWORK_CELLS = ("opamp", "tgate", "bias", "vcm_sense", "ctrl", "cap_trim",
+                 "real_pole_net", "biquad_low_q_net", "biquad_high_q_net")
+AC_SWEEP = "dec 20 1e4 2e9"
+PGA_R = 20e3
+PGA_C = 2e-12
+DAC_R = 500.0
+
+
+def spice_cards(text):
+    cards = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if line.startswith("+") and cards:
+            cards[-1] += " " + line[1:].strip()
+        elif line and not line.startswith("*"):
+            cards.append(line)
+    return cards
+
+
+def top_level_body():
+    """Cards of the txfilter subcircuit, and the op-amp instances by number."""
+    with open(os.path.join(ROOT, "circuits", "txfilter.spice")) as source:
+        cards = spice_cards(source.read())
+    inside, body, opamps, ports = False, [], {}, None
+    for card in cards:
+        words = card.split()
+        if words[0].lower() == ".subckt" and words[1] == "txfilter":
+            inside, ports = True, words[2:]
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0].upper().startswith("XOP") and words[-1] == "opamp":
+            opamps[int(words[0][3:])] = words[1:-1]
+        elif inside:
+            body.append(card)
+    if ports is None or sorted(opamps) != [1, 2, 3]:
+        raise RuntimeError("circuits/txfilter.spice has no txfilter subcircuit with op-amps XOP1 to XOP3")
+    return ports, body, opamps
+
+
+OPAMP_PORTS = ("VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "SP", "SN", "VCM", "IBIAS", "PD", "PDB")
+
+
+def network_deck(corner, mode, active, folder):
+    """The filter as built with the active op-amps taken out and their pins brought out."""
+    vdd, temp = CORNERS[corner][3], CORNERS[corner][4]
+    ports, body, opamps = top_level_body()
+    pins = {k: dict(zip(OPAMP_PORTS, nodes)) for k, nodes in opamps.items()}
+    brought = []
+    cards = list(body)
+    outside = {p.upper() for p in ports}
+    for k, nodes in opamps.items():
+        if k in active:
+            brought += [pins[k][p] for p in OPAMP_PINS if pins[k][p].upper() not in outside]
+            cards.append(f"RPARK{k} {pins[k]['IBIAS']} {pins[k]['VDD']} 100k")
+        else:
+            cards.append(f"XOP{k} {' '.join(nodes)} opamp")
+    lines = [f"* filter networks at {corner}, mode {mode}, for model/compensation.py", *corner_libs(corner),
+             ".option method=gear reltol=1e-4", f".temp {temp}", f".param vdd={vdd} t3=0 t2=0 t1=0 t0=0"]
+    lines += [f".include {os.path.join(ROOT, 'circuits', cell + '.spice')}" for cell in NETWORK_CELLS]
+    lines += [f".subckt filter_ports {' '.join(ports)} {' '.join(brought)}", *cards, ".ends filter_ports"]
+
+    # DAC, PGA load and pins as in the loop bench
+    lines += [f"Vsup vdd 0 {vdd}", "Iref vdd iref 10u", f"Vdac dac 0 {VCM}",
+              f"Rdp dac inp {DAC_R}", f"Rdn dac inn {DAC_R}", f"Vload vload 0 {VCM}",
+              f"Rlp outp vload {PGA_R}", f"Rln outn vload {PGA_R}", f"Clp outp 0 {PGA_C}", f"Cln outn 0 {PGA_C}",
+              f"Vmode mode 0 {mode * vdd}", "Vt3 trim3 0 {t3*vdd}", "Vt2 trim2 0 {t2*vdd}",
+              "Vt1 trim1 0 {t1*vdd}", "Vt0 trim0 0 {t0*vdd}", "Vpd pd 0 0"]
+    top = {"VDD": "vdd", "VSS": "0", "INP": "inp", "INN": "inn", "OUTP": "outp", "OUTN": "outn", "IREF": "iref",
+           "MODE": "mode", "TRIM3": "trim3", "TRIM2": "trim2", "TRIM1": "trim1", "TRIM0": "trim0", "PD": "pd"}
+    outer = [top[p] for p in ports] + [f"p_{n.lower()}" for n in brought]
+    lines.append(f"XF {' '.join(outer)} filter_ports")
+    sources = {}
+    for k in active:
+        for pin in OPAMP_PINS:
+            name = f"v{k}{pin.lower()}"
+            sources[(k, pin)] = name
+            node = pins[k][pin]
+            node = top[node.upper()] if node.upper() in top else f"p_{node.lower()}"
+            lines.append(f"{name} {node} 0 dc {VCM} ac 0")
+
+    # one differential drive a port, every port's current recorded
+    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    codes = sorted({code for m, code, _ in SETTINGS.values() if m == mode})
+    vectors = " ".join(f"i({sources[(k, pin)]})" for k in active for pin in OPAMP_PINS)
+    for code in codes:
+        for bit, value in zip((3, 2, 1, 0), code):
+            lines.append(f"alterparam t{bit}={value}")
+        lines += ["reset", "op"]
+        for k in active:
+            for side in ("IN", "OUT"):
+                p, n = sources[(k, side + "P")], sources[(k, side + "N")]
+                lines += [f"alter {p} acmag=1", f"alter {n} acmag=-1", f"ac {AC_SWEEP}",
+                          f"wrdata net_{code}_{k}_{side.lower()} {vectors}",
+                          f"alter {p} acmag=0", f"alter {n} acmag=0"]
+    lines += [".endc", ".end", ""]
+    with open(os.path.join(folder, f"network_{mode}.sp"), "w") as deck:
+        deck.write("\n".join(lines))
+    return sources
+
+
+def port_names(active):
+    return [f"{side}{k}" for k in active for side in ("g", "o")]
+
+
+def measure_networks(corner):
+    """Half-circuit admittance matrix of the filter network at the active op-amps' pins."""
+    networks = {}
+    with tempfile.TemporaryDirectory(prefix="compensation_") as folder:
+        write_spiceinit(folder)
+        for mode in (0, 1):
+            active = next(a for m, _, a in SETTINGS.values() if m == mode)
+            sources = network_deck(corner, mode, active, folder)
+            run_ngspice(folder, f"network_{mode}.sp", timeout=600)
+            for tag, (m, code, loops) in SETTINGS.items():
+                if m != mode:
+                    continue
+                ports = port_names(active)
+                freq, columns = None, []
+                for k in active:
+                    for side in ("in", "out"):
+                        table = measure.read_table(os.path.join(folder, f"net_{code}_{k}_{side}"))
+                        freq = table["frequency"].real if freq is None else freq
+                        column = []
+                        for j in active:
+                            for pin_side in ("IN", "OUT"):
+                                p = table[f"i({sources[(j, pin_side + 'P')]})"]
+                                n = table[f"i({sources[(j, pin_side + 'N')]})"]
+                                # current into the network at the plus pin, half the difference
+                                column.append(-(p - n) / 2.0)
+                        columns.append(np.array(column))
+                admittance = np.transpose(np.array(columns), (2, 1, 0))
+                networks[tag] = {"freq": freq, "ports": ports, "Y": admittance, "loops": loops}
+    return networks
 
 
 def effective_factors(params, length, density):
@@ -260,43 +547,8 @@ def poles_zeros(m):
 
 
 # ---------------------------------------------------------------------------
-# filter sections, half circuit in WCDMA mode
+# loop gains
 # ---------------------------------------------------------------------------
-
-def section_elements(name, trim, res, cap, cin):
-    """Branches (node, node, R or None, C or None) from OUT to ground (0)."""
-    r27, r15 = 2.7e3 * res, 1.5e3 * res
-    if name == "real_pole":
-        return [
-            ("OUT", "VG", r27, 16.84e-12 * trim * cap),
-            ("VG", "0", 2.7e3 * res, cin),
-            ("OUT", "XN", r27, None),
-            ("XN", "0", r27 / 2.0, 31.22e-12 * trim * cap),
-        ]
-    if name == "biquad_low_q":
-        return [
-            ("OUT", "VG", None, 9.08e-12 * trim * cap),
-            ("OUT", "X", r27, None),
-            ("X", "VG", r27, None),
-            ("X", "0", r27, 31.22e-12 * trim * cap),
-            ("VG", "0", None, cin),
-            ("OUT", "XN", r15, None),
-            ("XN", "0", r15 / 2.0, 147.2e-12 * trim * cap),
-        ]
-    if name == "biquad_high_q":
-        return [
-            ("OUT", "VG", None, 6.25e-12 * trim * cap),
-            ("OUT", "X", r15, None),
-            ("X", "VG", r15, None),
-            ("X", "0", r15, 147.2e-12 * trim * cap),
-            ("VG", "0", None, cin),
-            ("OUT", "0", 20e3 * res, CL),
-        ]
-    raise ValueError(f"unknown section {name}")
-
-
-SECTIONS = ("real_pole", "biquad_low_q", "biquad_high_q")
-
 
 def feedback_network(elements, s):
     """Feedback factor V(VG)/V(OUT) and load admittance at OUT."""
@@ -376,15 +628,130 @@ def small_signal(design, tables, temp=27.0, res=1.0, cap=1.0, load_c=CL):
     return m
 
 
-def section_loop(m, section, trim, res, cap):
-    s = 1j * TWO_PI * FREQ
-    elements = section_elements(section, trim, res, cap, m["Cin"])
-    beta, yload = feedback_network(elements, s)
-    gain = transfer_13(s, m, yload)
-    fu_open, _ = crossing(FREQ, gain)
-    fu, pm = crossing(FREQ, beta * gain)
-    beta_u = abs(np.interp(math.log(fu), np.log(FREQ), np.abs(beta))) if np.isfinite(fu) else float("nan")
-    return {"fu_open": fu_open, "fu": fu, "pm": pm, "beta": beta_u}
+def opamp_devices(design, tables, temp, passives):
+    """Half-circuit devices of a sized op-amp at one corner.
+
+    The second stage's current follows from M3 as a mirror, with the drain
+    voltages of the tables, so that its channel-length modulation is kept.
+    """
+    id1 = design["ID5"] / 2.0
+    t1, t3 = tables[("m1", temp)], tables[("m3", temp)]
+    t14, t11 = tables[("m14", temp)], tables[("m11", temp)]
+    vgs = t3.sweep_at(id1 / design["W3"])
+    id12 = t14.density_at(vgs) * design["W14"]
+    devices = {}
+    for name, table, width, current in (("m1", t1, design["W1"], id1), ("m3", t3, design["W3"], id1),
+                                        ("m14", t14, design["W14"], id12), ("m11", t11, design["W11"], id12)):
+        devices[name] = {key: value * width for key, value in table.at(current / width).items()}
+    devices["ID12"] = id12
+    devices["Rc"] = passives["rc_per_m"] * design["Rc_length"] + passives["rc_heads"]
+    devices["Cc"] = cmim_value(passives, design["Cc"])
+    devices["Rcm"], devices["Ccm"] = passives["R_rcm"], passives["C_rcm"]
+    devices["Rfb"], devices["Cfb_end"] = passives["R_rfb"], passives["C_rfb"]
+    devices["Cfb"] = cmim_value(passives, CFB)
+    return devices
+
+
+def stamp(matrix, a, b, y):
+    """Two-terminal admittance between rows a and b (None is ground)."""
+    for p, q, sign in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):
+        if p is not None and q is not None:
+            matrix[:, p, q] += sign * y
+
+
+def stamp_mos(matrix, s, gate, drain, p):
+    """Gate and drain rows of a MOS whose source and bulk are at AC ground."""
+    entries = ((gate, gate, s * (p["cgg"] + p["cgsol"] + p["cgdol"])),
+               (gate, drain, -s * (p["cgd_int"] + p["cgdol"])),
+               (drain, gate, p["gm"] - s * (p["cdg"] + p["cgdol"])),
+               (drain, drain, p["gds"] + s * (p["cdd"] + p["cgdol"] + p["cjd"])))
+    for row, column, y in entries:
+        if row is not None and column is not None:
+            matrix[:, row, column] += y
+
+
+def stamp_opamp(matrix, s, devices, gate, first, zero, out, load):
+    """One half of an op-amp: M1, M3, M13, M11, RCM, Rc, Cc, and the CMFB sense at load."""
+    stamp_mos(matrix, s, gate, first, devices["m1"])
+    stamp_mos(matrix, s, None, first, devices["m3"])
+    stamp_mos(matrix, s, first, out, devices["m14"])
+    stamp_mos(matrix, s, None, out, devices["m11"])
+    stamp(matrix, first, None, 1.0 / devices["Rcm"] + s * devices["Ccm"])
+    stamp(matrix, first, zero, 1.0 / devices["Rc"])
+    stamp(matrix, zero, out, s * devices["Cc"])
+    stamp(matrix, load, None, 1.0 / devices["Rfb"] + s * (devices["Cfb"] + devices["Cfb_end"]))
+
+
+def loop_gain(network, devices, opamp):
+    """Return ratio of one op-amp in its filter, cut at its outputs as the loop bench cuts it."""
+    freq, ports = network["freq"], network["ports"]
+    s = 1j * TWO_PI * freq
+    active = [int(name[1:]) for name in ports if name.startswith("g")]
+    index = {name: i for i, name in enumerate(ports)}
+    for k in active:
+        index[f"n{k}"], index[f"z{k}"] = len(index), len(index) + 1
+    drive, probe = len(index), len(index) + 1
+    size = probe + 1
+    matrix = np.zeros((freq.size, size, size), dtype=complex)
+    count = len(ports)
+    matrix[:, :count, :count] += network["Y"]
+    for k in active:
+        out = drive if k == opamp else index[f"o{k}"]
+        stamp_opamp(matrix, s, devices, index[f"g{k}"], index[f"n{k}"], index[f"z{k}"], out, index[f"o{k}"])
+
+    # Tian probe from the load side (the network) to the op-amp side
+    load = index[f"o{opamp}"]
+    matrix[:, load, probe] += 1.0
+    matrix[:, drive, probe] -= 1.0
+    matrix[:, probe, load] += 1.0
+    matrix[:, probe, drive] -= 1.0
+    rhs = np.zeros((freq.size, size, 2), dtype=complex)
+    rhs[:, probe, 0] = 1.0
+    rhs[:, drive, 1] = 1.0
+    solved = np.linalg.solve(matrix, rhs)
+    return freq, measure.tian_loop_gain(solved[:, drive, 0], solved[:, probe, 1])
+
+
+def open_loop_gain(network, devices, opamp):
+    """Op-amp gain from its input pins to its outputs, loaded by the network with the other pins held."""
+    freq = network["freq"]
+    s = 1j * TWO_PI * freq
+    o = network["ports"].index(f"o{opamp}")
+    matrix = np.zeros((freq.size, 4, 4), dtype=complex)
+    stamp_opamp(matrix, s, devices, 0, 1, 2, 3, 3)
+    matrix[:, 3, 3] += network["Y"][:, o, o]
+    matrix[:, 0, :] = 0.0
+    matrix[:, 0, 0] = 1.0
+    rhs = np.zeros((freq.size, 4), dtype=complex)
+    rhs[:, 0] = 1.0
+    return freq, np.linalg.solve(matrix, rhs[..., None])[:, 3, 0]
+
+
+def corner_loops(design, data):
+    """Differential margin and crossover of every loop of the loop bench at one corner."""
+    devices = opamp_devices(design, data["tables"], data["temp"], data["passives"])
+    rows = []
+    for tag, network in data["networks"].items():
+        for k in network["loops"]:
+            freq, gain = loop_gain(network, devices, k)
+            margin, crossover = measure.phase_margin(freq, gain)
+            freq, open_gain = open_loop_gain(network, devices, k)
+            fu_open, _ = crossing(freq, open_gain)
+            rows.append({"tag": tag, "opamp": k, "pm": margin, "fu": crossover, "fu_open": fu_open,
+                         "corner": data["corner"]})
+    return rows
+
+
+def fixed_resistors():
+    return {"rcm": (1e-6, rppd_length(RCM, 1e-6)), "rfb": (1e-6, rppd_length(RFB, 1e-6))}
+
+
+def measure_corner(corner, progress=print):
+    """Device tables, passives and networks of one corner."""
+    temp = CORNERS[corner][4]
+    progress(f"  {corner}: devices, passives and filter networks in ngspice at {temp:g} C")
+    return {"corner": corner, "temp": temp, "tables": measure_devices(corner, temps=(temp,)),
+            "passives": measure_passives(corner, fixed_resistors()), "networks": measure_networks(corner)}
 
 
 # ---------------------------------------------------------------------------
@@ -448,6 +815,12 @@ def k_factors(wu, ratio_z1, ratio_p0, c2, p1, density1, p14, density14, dc_gain)
             "lov": f1["lov"], "cox_n": f14["cox"], "cox_p": f1["cox"]}
 
 
+def mirror_width(tables, temp, id1, density14):
+    """Width of M3 that mirrors id1 into M13 at density14, each at its own drain voltage."""
+    vgs = tables[("m14", temp)].sweep_at(density14)
+    return id1 / tables[("m3", temp)].density_at(vgs)
+
+
 def design_point(tables, wu, ratio_z1, ratio_p0, vcc, temp=27.0):
     """Sections (b) and (e) for one placement; iterate the densities."""
     t1 = tables[("m1", temp)]
@@ -463,7 +836,7 @@ def design_point(tables, wu, ratio_z1, ratio_p0, vcc, temp=27.0):
         k = k_factors(wu, ratio_z1, ratio_p0, c2, p1, density1, p14, density14, dc_gain)
         opt = power_optimum(k["k0"], k["k1"], k["k2"], k["k3"], id5_min, ID12_MIN, vcc, tail_legs=1)
         id5 = IREF * math.ceil(opt["ID5"] / IREF - 1e-6)
-        id12 = IREF * math.ceil(opt["ID12"] / IREF - 1e-6)
+        id12 = ID12_STEP * math.ceil(opt["ID12"] / ID12_STEP - 1e-6)
 
         # (14) for Rc, so the zero stays where it was placed, and (27) for W14
         rc = k["k2"] / opt["Cc"] + 1.0 / k["gm2"]
@@ -473,7 +846,7 @@ def design_point(tables, wu, ratio_z1, ratio_p0, vcc, temp=27.0):
         design = {
             "ID5": id5, "ID12": id12, "Cc": opt["Cc"], "Rc": rc,
             "W1": (id5 / 2.0) / density1, "W14": w14,
-            "W3": w14 * (id5 / 2.0) / id12,
+            "W3": mirror_width(tables, temp, id5 / 2.0, id12 / w14),
             "W11": CMFB_DIODE_W * id12 / CMFB_DIODE_I,
         }
         m = small_signal(design, tables, temp)
@@ -483,31 +856,37 @@ def design_point(tables, wu, ratio_z1, ratio_p0, vcc, temp=27.0):
     return design
 
 
-def evaluate(design, tables, temp=27.0, res=1.0, cap=1.0, codes=TRIM, sections=SECTIONS):
-    # the section network carries the last stage's 2 pF itself
-    m = small_signal(design, tables, temp, res, cap, load_c=0.0)
-    rows = []
-    for code, trim in codes.items():
-        for section in sections:
-            rows.append(dict(section_loop(m, section, trim, res, cap), code=code, section=section))
-    return rows
+def bench_load_ugf(design, data):
+    """Open-loop unity gain with 2.7 kOhm and 2 pF a side, as the opamp bench loads it."""
+    devices = opamp_devices(design, data["tables"], data["temp"], data["passives"])
+    s = 1j * TWO_PI * FREQ
+    load = np.zeros((FREQ.size, 2, 2), dtype=complex)
+    load[:, 1, 1] = 1.0 / BENCH_LOAD_R + s * CL
+    freq, gain = open_loop_gain({"freq": FREQ, "ports": ["g1", "o1"], "Y": load}, devices, 1)
+    return crossing(freq, gain)[0]
 
 
-def sweep(design, tables):
-    rows = []
-    for temp in TEMPS:
-        for res in RES_SPREAD:
-            for cap in CAP_SPREAD:
-                for row in evaluate(design, tables, temp, res, cap):
-                    rows.append(dict(row, temp=temp, res=res, cap=cap))
-    return rows
+def evaluate(design, corners):
+    """Loops of the loop bench and the loaded unity gain at every corner."""
+    rows, ugf = [], {}
+    for corner, data in corners.items():
+        rows += corner_loops(design, data)
+        ugf[corner] = bench_load_ugf(design, data)
+    return rows, ugf
 
 
-def search(tables, tables_ss, vcc, progress=print):
+def meets_targets(ugf):
+    return ugf["tt"] >= FU_MIN and min(ugf.values()) >= FU_MIN_SS
+
+
+def search(tables, passives, corners, vcc, progress=print):
     """Placement ratios with the least power that meet the exact targets.
 
-    Where floors bind, many placements cost the same power, so the one with
-    the best worst-case phase margin is taken among them.
+    Where floors bind, many placements cost the same power. The section
+    capacitors are pre-distorted for the op-amps' bandwidth, so among them
+    the placements that hold the loaded unity gain at tt within
+    FU_TUNED_BAND of FU_TUNED come first, and of those the one with the
+    widest first-stage loads, which sets the offset, is taken.
     """
     found = []
     for ratio_u in np.arange(1.0, 2.01, 0.1):
@@ -515,25 +894,85 @@ def search(tables, tables_ss, vcc, progress=print):
             wu = TWO_PI * FU_MIN * ratio_u
             try:
                 design = design_point(tables, wu, 1.0, ratio_p0, vcc)
-                nominal = evaluate(design, tables)
-            except ValueError:
+                design["Rc_length"] = rc_length(passives, design["Rc"])
+                rows, ugf = evaluate(design, corners)
+            except (ValueError, measure.MeasureError):
                 continue
-            if not (min(r["fu_open"] for r in nominal) >= FU_MIN
-                    and min(r["pm"] for r in nominal) >= PM_DESIGN):
-                continue
-            if tables_ss is not None:
-                ss = evaluate(design, tables_ss, res=1.1, cap=1.1)
-                if not min(r["fu_open"] for r in ss) >= FU_MIN_SS:
-                    continue
-            worst = min(r["pm"] for r in sweep(design, tables))
-            if worst >= PM_DESIGN:
-                found.append((design["P"], -worst, ratio_u, ratio_p0, design))
+            worst = min(r["pm"] for r in rows)
+            if meets_targets(ugf) and worst >= PM_DESIGN:
+                tuned = abs(ugf["tt"] / FU_TUNED - 1.0) <= FU_TUNED_BAND
+                found.append((design["P"], not tuned, -design["W3"], ratio_u, ratio_p0, design))
     if not found:
         raise RuntimeError("no placement meets the unity-gain and phase-margin targets")
     least = min(f[0] for f in found)
-    power, worst, ratio_u, ratio_p0, design = min(f for f in found if f[0] <= 1.01 * least)
+    _, _, ratio_u, ratio_p0, design = min(f[1:5] + (f[5],) for f in found if f[0] <= 1.001 * least)
     progress(f"  {len(found)} placements meet the targets, least power {least * 1e3:.2f} mW")
     return design, ratio_u, ratio_p0
+
+
+# ---------------------------------------------------------------------------
+# model against the loop bench
+# ---------------------------------------------------------------------------
+
+FIGURE = re.compile(r"^(pm|fu)_(\w+)_op(\d+)_dm_(deg|mhz) = (\S+)$")
+
+
+def read_loop_figures(text):
+    """Differential margin (deg) and crossover (Hz) of each loop from the loop bench's printout."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        kind, tag, opamp, unit, value = match.groups()
+        if (kind, unit) not in (("pm", "deg"), ("fu", "mhz")):
+            raise ValueError(f"loop figure with the wrong unit: {line.strip()}")
+        try:
+            number = float(value)
+        except ValueError:
+            raise ValueError(f"loop figure is not a number: {line.strip()}") from None
+        if not math.isfinite(number):
+            raise ValueError(f"loop figure is not finite: {line.strip()}")
+        entry = found.setdefault((tag, int(opamp)), {})
+        if kind in entry:
+            raise ValueError(f"loop figure printed twice: {line.strip()}")
+        entry[kind] = number if kind == "pm" else number * 1e6
+    if not found:
+        raise ValueError("no differential loop figures in the printout")
+    for loop, entry in found.items():
+        if set(entry) != {"pm", "fu"}:
+            raise ValueError(f"loop {loop[0]} op{loop[1]} lacks its margin or its crossover")
+    return found
+
+
+def bench_printout(folder, corner):
+    """The loop bench's printout at a corner from a signoff sim output folder."""
+    for path in (os.path.join(folder, "spec", "loop", corner, "post.log"),
+                 os.path.join(folder, "loop", corner, "post.log")):
+        if os.path.isfile(path):
+            with open(path) as log:
+                return log.read()
+    raise FileNotFoundError(f"no loop bench printout for {corner} under {folder}")
+
+
+def compare_loops(model_rows, bench):
+    """Model rows beside the bench figures, loop by loop; every loop must be in both."""
+    model = {(r["tag"], r["opamp"]): r for r in model_rows}
+    if set(model) != set(bench):
+        missing = sorted(set(model) ^ set(bench))
+        raise ValueError(f"the model and the bench hold different loops: {missing}")
+    rows = []
+    for loop in sorted(model):
+        r, b = model[loop], bench[loop]
+        rows.append({"tag": loop[0], "opamp": loop[1], "pm": r["pm"], "fu": r["fu"],
+                     "bench_pm": b["pm"], "bench_fu": b["fu"], "error": r["pm"] - b["pm"]})
+    return rows
+
+
+def worst_disagreement(rows):
+    if not rows:
+        raise ValueError("no loops to compare")
+    return max(rows, key=lambda r: abs(r["error"]))
 
 
 # ---------------------------------------------------------------------------
@@ -544,17 +983,41 @@ def fingers(width):
     return max(1, round(width / FINGER_W))
 
 
+def bench_table(rows, folder):
+    """Print the model beside the loop bench, loop by loop; non-zero if any margin is off by more than allowed."""
+    print(f"  against the loop bench in {folder}")
+    print("  | Corner | Loop | Model margin, deg | Bench margin, deg | Error, deg | Model crossover, MHz "
+          "| Bench crossover, MHz |")
+    print("  |---|---|---|---|---|---|---|")
+    compared = []
+    for corner in LOOP_CORNERS:
+        bench = read_loop_figures(bench_printout(folder, corner))
+        for row in compare_loops([r for r in rows if r["corner"] == corner], bench):
+            compared.append(dict(row, corner=corner))
+            print(f"  | {corner} | {row['tag']} op{row['opamp']} | {row['pm']:.2f} | {row['bench_pm']:.2f} | "
+                  f"{row['error']:+.2f} | {row['fu'] / 1e6:.2f} | {row['bench_fu'] / 1e6:.2f} |")
+    worst = worst_disagreement(compared)
+    print(f"  largest disagreement {worst['error']:+.2f} deg, {worst['tag']} op{worst['opamp']} at {worst['corner']}")
+    if abs(worst["error"]) > LOOP_AGREEMENT:
+        print(f"FAIL: the loop model is more than {LOOP_AGREEMENT:g} deg from the loop bench")
+        return 1
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS),
+                        help="corner of the design point")
+    parser.add_argument("--bench", metavar="FOLDER",
+                        help="signoff sim output folder of the loop bench at tt, ss_cold and ff_hot")
     args = parser.parse_args()
-    vcc = CORNERS[args.corner][3]
+    vcc, temp = CORNERS[args.corner][3], CORNERS[args.corner][4]
 
     # (a) device parameters
-    print(f"(a) measuring devices in ngspice at {args.corner}, {', '.join(f'{t:g}' for t in TEMPS)} C")
-    tables = measure_devices(args.corner)
-    tables_ss = measure_devices("ss_cold", temps=(27.0,)) if args.corner != "ss_cold" else None
-    t1, t14 = tables[("m1", 27.0)], tables[("m14", 27.0)]
+    print(f"(a) measuring devices, passives and the filter networks in ngspice at {', '.join(LOOP_CORNERS)}")
+    corners = {corner: measure_corner(corner) for corner in dict.fromkeys((args.corner,) + LOOP_CORNERS)}
+    tables = corners[args.corner]["tables"]
+    t1, t14 = tables[("m1", temp)], tables[("m14", temp)]
     density1 = t1.density_for_gm_id(GM_ID_1)
     p1 = t1.at(density1)
     f1 = effective_factors(p1, L1, density1)
@@ -563,10 +1026,14 @@ def main():
           f"Cgd {p1['cgd'] * 1e9:.3f} fF/um, Cdb {p1['cdb'] * 1e9:.3f} fF/um")
     print(f"      (25) mup Cox {f1['mu_cox'] * 1e6:.1f} uA/V2, (28) Cox {f1['cox'] * 1e3:.2f} fF/um2, "
           f"(26) Lov {f1['lov'] * 1e9:.1f} nm")
+    passives = corners[args.corner]["passives"]
+    print(f"  rppd {RC_WIDTH * 1e6:g} um wide: {passives['rc_per_m'] * 1e-6:.1f} Ohm/um and "
+          f"{passives['rc_heads']:.1f} Ohm of heads; cap_cmim {passives['cmim_area'] * 1e3:.3f} fF/um2 and "
+          f"{passives['cmim_edge'] * 1e12:.1f} aF/um")
 
     # (b) placement and minimum power
     print("(b) placement and power minimum, searching placement ratios")
-    design, ratio_u, ratio_p0 = search(tables, tables_ss, vcc)
+    design, ratio_u, ratio_p0 = search(tables, passives, corners, vcc)
     k, opt = design["k"], design["opt"]
     density14 = design["ID12"] / design["W14"]
     p14 = t14.at(density14)
@@ -587,8 +1054,8 @@ def main():
     print(f"  (24) power {design['P'] * 1e3:.2f} mW with CMFB and bias, binding: {'; '.join(opt['binds'])}")
 
     # (c) exact transfer function
-    print("(c) equation (13), exact, tt passives, 27 C")
-    m = small_signal(design, tables)
+    print(f"(c) equation (13), exact, {args.corner}")
+    m = small_signal(design, tables, temp)
     print("  gm1 {:.3f} mS, gm2 {:.3f} mS, R1 {:.1f} kOhm, R2 {:.2f} kOhm, C1 {:.3f} pF, C2 {:.3f} pF, "
           "Cgd1 {:.1f} fF, Cgd2 {:.1f} fF".format(m["gm1"] * 1e3, m["gm2"] * 1e3, m["R1"] / 1e3, m["R2"] / 1e3,
                                                    m["C1"] * 1e12, m["C2"] * 1e12, m["Cgd1"] * 1e15,
@@ -600,36 +1067,28 @@ def main():
           f"unity gain {fu / 1e6:.1f} MHz, phase margin {pm:.1f} deg")
     print("  poles (MHz): " + ", ".join(f"{p / TWO_PI / 1e6:.4g}" for p in poles))
     print("  zeros (MHz): " + ", ".join(f"{z / TWO_PI / 1e6:.4g}" for z in zeros))
-    # the AC bench drives the inputs directly, so no Cin on the feedback node
-    bench = [("OUT", "VG", 2.7e3, None), ("VG", "0", 2.7e3, None), ("OUT", "0", None, CL)]
-    s = 1j * TWO_PI * FREQ
-    beta, yload = feedback_network(bench, s)
-    loaded = transfer_13(s, small_signal(design, tables, load_c=0.0), yload)
-    fu_l, _ = crossing(FREQ, loaded)
-    fu_b, pm_b = crossing(FREQ, beta * loaded)
-    print(f"  2.7k/2.7k bench load with 2 pF: open-loop unity gain {fu_l / 1e6:.1f} MHz, "
-          f"loop unity gain {fu_b / 1e6:.1f} MHz, phase margin {pm_b:.1f} deg")
-    for row in evaluate(design, tables, codes={"1000": 1.0, **TRIM}):
-        print(f"  {row['section']:14s} code {row['code']}: open-loop unity gain {row['fu_open'] / 1e6:.1f} MHz, "
-              f"feedback factor {row['beta']:.2f}, loop unity gain {row['fu'] / 1e6:.1f} MHz, "
-              f"phase margin {row['pm']:.1f} deg")
-    if tables_ss is not None:
-        ss = evaluate(design, tables_ss, res=1.1, cap=1.1)
-        print(f"  ss MOS, wcs passives, 27 C: least open-loop unity gain with filter load "
-              f"{min(r['fu_open'] for r in ss) / 1e6:.1f} MHz (floor {FU_MIN_SS / 1e6:.0f} MHz)")
 
-    # (d) corner sweep
-    rows = sweep(design, tables)
+    # (d) loops of the filter at every corner
+    rows, ugf = evaluate(design, corners)
+    print("(d) loop model: the filter networks as built, every op-amp of the half circuit live, "
+          "each loop cut at its op-amp's outputs")
+    for corner in LOOP_CORNERS:
+        devices = opamp_devices(design, corners[corner]["tables"], corners[corner]["temp"],
+                                corners[corner]["passives"])
+        print(f"  {corner}: second stage {devices['ID12'] * 1e6:.0f} uA by the M3 mirror, "
+              f"open-loop unity gain with 2.7 kOhm and 2 pF {ugf[corner] / 1e6:.1f} MHz")
+        for row in (r for r in rows if r["corner"] == corner):
+            print(f"    {row['tag']:10s} op{row['opamp']}: phase margin {row['pm']:.2f} deg "
+                  f"at {row['fu'] / 1e6:.2f} MHz")
     worst = min(rows, key=lambda r: r["pm"])
-    print(f"(d) sweep of {len(rows)} points: worst phase margin {worst['pm']:.1f} deg in {worst['section']}, "
-          f"code {worst['code']}, {worst['temp']:g} C, rppd x{worst['res']}, cmim x{worst['cap']} "
-          f"(feedback factor {worst['beta']:.2f}, loop unity gain {worst['fu'] / 1e6:.1f} MHz)")
-    slowest = min(rows, key=lambda r: r["fu_open"])
-    print(f"  least open-loop unity gain {slowest['fu_open'] / 1e6:.1f} MHz in {slowest['section']}, "
-          f"{slowest['temp']:g} C")
+    print(f"  worst differential margin {worst['pm']:.2f} deg, {worst['tag']} op{worst['opamp']} "
+          f"at {worst['corner']} (design target {PM_DESIGN:g} deg)")
     if worst["pm"] < PM_MIN:
         print(f"FAIL: phase margin below {PM_MIN} deg")
         return 1
+    status = 0
+    if args.bench:
+        status = bench_table(rows, args.bench)
 
     # (e) sizes
     print("(e) sizes")
@@ -644,9 +1103,8 @@ def main():
           f"({design['ID12'] / CMFB_DIODE_I:.0f} x the {CMFB_DIODE_W * 1e6:g} um CMFB diode at {CMFB_DIODE_I * 1e6:.0f} uA)")
     side = math.sqrt(design["Cc"] / CMIM_DENSITY)
     print(f"  Cc cap_cmim w={side * 1e6:.1f}u l={side * 1e6:.1f}u  ({design['Cc'] * 1e12:.3f} pF)")
-    squares = design["Rc"] / RPPD_SHEET
-    print(f"  Rc rppd w={RC_WIDTH * 1e6:g}u l={squares * RC_WIDTH * 1e6:.2f}u  ({design['Rc']:.0f} Ohm)")
-    return 0
+    print(f"  Rc rppd w={RC_WIDTH * 1e6:g}u l={design['Rc_length'] * 1e6:.2f}u  ({design['Rc']:.0f} Ohm)")
+    return status
 
 
 if __name__ == "__main__":
