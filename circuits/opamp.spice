@@ -20,26 +20,26 @@ XM2 O1P INN TAIL TAIL sg13_hv_pmos w=543u l=0.5u ng=54
 
 * first-stage loads, diode-connected for common mode through RCM only
 * same current density as M13/M14, so the second-stage current is set by the ratio
-XM3 O1N CMG VSS VSS sg13_hv_nmos w=34.1u l=1u ng=3
-XM4 O1P CMG VSS VSS sg13_hv_nmos w=34.1u l=1u ng=3
+XM3 O1N CMG VSS VSS sg13_hv_nmos w=42.9u l=1u ng=4
+XM4 O1P CMG VSS VSS sg13_hv_nmos w=42.9u l=1u ng=4
 * 100 kOhm each, three times the first stage's output resistance (34 kOhm), so the
 * loss of first-stage gain stays near 25%
 XRCM1 O1N CMG VSS rppd w=1u l=384u b=0
 XRCM2 O1P CMG VSS rppd w=1u l=384u b=0
 
 * second stage, 380 uA a side and gm2 2.51 mS from model/compensation.py (ID12 floor)
-XM13 OUTP O1N VSS VSS sg13_hv_nmos w=86.3u l=1u ng=9
-XM14 OUTN O1P VSS VSS sg13_hv_nmos w=86.3u l=1u ng=9
+XM13 OUTP O1N VSS VSS sg13_hv_nmos w=103.4u l=1u ng=10
+XM14 OUTN O1P VSS VSS sg13_hv_nmos w=103.4u l=1u ng=10
 * current-source loads, 19 x the 20 uA CMFB diode for 380 uA
 * L = 0.5 um quarters the gate area on CMFBO, which sets the CMFB loop's second pole
-XM11 OUTP CMFBO VDD VDD sg13_hv_pmos w=76u l=0.5u ng=8
-XM12 OUTN CMFBO VDD VDD sg13_hv_pmos w=76u l=0.5u ng=8
+XM11 OUTP CMFBO VDD VDD sg13_hv_pmos w=75u l=0.5u ng=7
+XM12 OUTN CMFBO VDD VDD sg13_hv_pmos w=75u l=0.5u ng=7
 
 * Miller compensation, Cc 2.97 pF and Rc 848 Ohm (plus about 35 Ohm of contacts)
 * from model/compensation.py
-XRC1 O1N CZN VSS rppd w=2u l=6.52u b=0
+XRC1 O1N CZN VSS rppd w=2u l=6.07u b=0
 XCC1 CZN OUTP cap_cmim w=44.5u l=44.5u
-XRC2 O1P CZP VSS rppd w=2u l=6.52u b=0
+XRC2 O1P CZP VSS rppd w=2u l=6.07u b=0
 XCC2 CZP OUTN cap_cmim w=44.5u l=44.5u
 
 * CMFB sense, 30 kOhm a side with 0.15 pF bypass
