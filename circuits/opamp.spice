@@ -19,7 +19,8 @@ XM1 O1N INP TAIL TAIL sg13_hv_pmos w=543u l=0.5u ng=54
 XM2 O1P INN TAIL TAIL sg13_hv_pmos w=543u l=0.5u ng=54
 
 * first-stage loads, diode-connected for common mode through RCM only
-* same current density as M13/M14, so the second-stage current is set by the ratio
+* Sized to mirror 150 uA into M13/M14 at 375 uA with each at its own drain voltage
+* (model/compensation.py), and the widest of the equal-power placements for offset.
 XM3 O1N CMG VSS VSS sg13_hv_nmos w=42.9u l=1u ng=4
 XM4 O1P CMG VSS VSS sg13_hv_nmos w=42.9u l=1u ng=4
 * 100 kOhm each, three times the first stage's output resistance (34 kOhm), so the
@@ -27,15 +28,15 @@ XM4 O1P CMG VSS VSS sg13_hv_nmos w=42.9u l=1u ng=4
 XRCM1 O1N CMG VSS rppd w=1u l=384u b=0
 XRCM2 O1P CMG VSS rppd w=1u l=384u b=0
 
-* second stage, 380 uA a side and gm2 2.51 mS from model/compensation.py (ID12 floor)
+* second stage, 375 uA a side and gm2 2.68 mS from model/compensation.py (ID12 floor)
 XM13 OUTP O1N VSS VSS sg13_hv_nmos w=103.4u l=1u ng=10
 XM14 OUTN O1P VSS VSS sg13_hv_nmos w=103.4u l=1u ng=10
-* current-source loads, 19 x the 20 uA CMFB diode for 380 uA
+* current-source loads, 18.75 x the 20 uA CMFB diode for 375 uA
 * L = 0.5 um quarters the gate area on CMFBO, which sets the CMFB loop's second pole
 XM11 OUTP CMFBO VDD VDD sg13_hv_pmos w=75u l=0.5u ng=7
 XM12 OUTN CMFBO VDD VDD sg13_hv_pmos w=75u l=0.5u ng=7
 
-* Miller compensation, Cc 2.97 pF and Rc 848 Ohm (plus about 35 Ohm of contacts)
+* Miller compensation, Cc 2.97 pF and Rc 820 Ohm with its 35 Ohm of heads
 * from model/compensation.py
 XRC1 O1N CZN VSS rppd w=2u l=6.07u b=0
 XCC1 CZN OUTP cap_cmim w=44.5u l=44.5u

@@ -58,8 +58,25 @@ The opamp bench first fed the outputs back to the inputs through 1 MH inductors.
 
 ## Derivation's loop model against the loop bench
 
-The derivation script models each section's feedback loop with the plan's section values in WCDMA mode. After the sections were changed for noise and flatness, its section model was brought up to the built values with the two GSM loops added, as a trial. It then picked other placements (Cc 2.36 pF with M13 at 64.5 um, or 2.42 pF with 49.3 um under a largest-Cc rule), and the loop bench measured 58.1 to 59.1 degrees at ff_hot for them, against 65.7 degrees for the present op-amp. The script's margins run about 7 degrees above the bench in the GSM loops and much more in the WCDMA loops. The present sizes and the script that derived them were kept, and the loop model is listed as open.
+The derivation first modelled each section's loop with the plan's section values in WCDMA mode, and its margins ran 6 to 12 degrees above the loop bench. It also left out the next section's input, which loads every op-amp's output, the junction capacitance of multi-finger devices, the input pair's gate-to-bulk capacitance and the drain-from-gate transcapacitance. Its open-loop unity-gain frequency was 11% below ngspice's at tt.
+
+The loop model now works on the filter as built. At each corner (tt, ss_cold and ff_hot) the script takes the cards of the txfilter subcircuit, removes the active op-amps, brings their pins out to DC sources at 1.4 V, and lets ngspice measure the half-circuit admittance matrix at those pins, one differential drive per pin pair. The matrix therefore holds every resistor, trim array and T-gate switch at its operating point, the wire loads, the DAC's 500 Ohm and the 2 pF plus 20 kOhm PGA load, in both modes and at codes 0000 and 1111. In GSM the idle low-Q op-amp stays in the deck, powered down. Each active op-amp is then stamped as a device-level half circuit (M1, M3, M13, M11, RCM, Rc, Cc and the CMFB sense) from device tables measured at the corner with 10 um fingers, and rppd and cap_cmim values measured at the corner. The second-stage current follows from M3 as a mirror at each device's own drain voltage. Every loop is cut at its op-amp's outputs with the Tian probe of the loop bench, with the other op-amps live, and the margin is read with the bench's own code.
+
+Run `python3 model/compensation.py --bench FOLDER` with the output folder of `signoff sim signoff/txfilter.toml loop --corner tt,ss_cold,ff_hot --samples 0` to print the model beside the bench, loop by loop. The script fails if any margin is more than 3 degrees from the bench. On the op-amp of the next section the largest difference was 0.68 degrees (gsm_0000 op1 at ss_cold), and the crossovers agree within 3%.
 
 ## Mode switches above 1% at ss_cold
 
 A read-through of the switch sizes against a scratch DC run of the tgate showed that the 240 um switches of the high-Q section are 13.2 Ohm at ss_cold (10.4 Ohm at tt). That is 1.02% of the 1.3 kOhm input and feedback resistors, and 1.45% of the 0.91 kOhm X-to-virtual-ground resistor, against the plan's 1% for a switch that carries signal in WCDMA mode. The input and feedback switches are now 260 um (12 Ohm) and the virtual-ground shorts 360 um (8.8 Ohm). The 140 um switches of the other sections are 23 Ohm at ss_cold, 0.84% of 2.7 kOhm.
+
+## Op-amp revision before layout
+
+With the loop model matching the bench, the derivation was run again and its sizes taken into circuits/opamp.spice. Two attempts were screened with `signoff sim` at the corners that bear on them, with --samples 0. The design target of the derivation is 63 degrees of differential margin, so that the drawn op-amp's wiring can take a few degrees before the 60 degrees that a revision must keep.
+
+| Attempt | Change | Figures | Kept |
+|---|---|---|---|
+| 1 | Second stage at 375 uA as the mirror really gives it (the derivation now sizes M3 from the tables at each device's drain voltage, where the ratio gave 389 uA), M3/M4 at 42.9 um and M13/M14 at 103.4 um as the widest placement of least power, Rc of 820 Ohm with its heads (6.07 um) | loop bench: 64.02 deg differential and 74.34 deg common mode at worst (ff_hot), thd at tt: 11.469 mW, trim at ff_hot: 71.04 dB, opamp at ss_cold: 71.12 dB | yes |
+| 2 | Attempt 1 with the CMFB sense at 100 kOhm and its bypass at 45 fF (the same 4.5 ns), re-derived to M13/M14 at 91.4 um and M3/M4 at 37.8 um | opamp at ss_cold: 74.53 dB, loop bench: 63.47 deg differential and 61.98 deg common mode at worst (ff_hot), thd at tt: 11.429 mW, trim at ff_hot: 71.00 dB | no |
+
+Attempt 2 gained 3.4 dB of DC gain, but the common-mode margin fell by 12 degrees to 62 degrees, which leaves no room for the layout's parasitics above 60 degrees, and the gain is still 3.5 dB short of the stretch row. The present sense and bypass were kept.
+
+Attempt 1 was then run with 10 mismatch samples at tt (`signoff sim signoff/txfilter.toml thd startup --corner tt --samples 10`). The supply power was 11.29 to 11.74 mW (sigma 0.13 mW), against 11.57 to 12.06 mW before. The output for the static 100 mV input (vout_wcdma_mv) spread from 86.96 to 100.57 mV (sigma 4.4 mV), against 87 to 106 mV and 4.7 mV before. THD was -59.23 dBc at worst and the output common mode 1.387 to 1.408 V.
