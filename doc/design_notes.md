@@ -79,4 +79,6 @@ With the loop model matching the bench, the derivation was run again and its siz
 
 Attempt 2 gained 3.4 dB of DC gain, but the common-mode margin fell by 12 degrees to 62 degrees, which leaves no room for the layout's parasitics above 60 degrees, and the gain is still 3.5 dB short of the stretch row. The present sense and bypass were kept.
 
-Attempt 1 was then run with 10 mismatch samples at tt (`signoff sim signoff/txfilter.toml thd startup --corner tt --samples 10`). The supply power was 11.29 to 11.74 mW (sigma 0.13 mW), against 11.57 to 12.06 mW before. The output for the static 100 mV input (vout_wcdma_mv) spread from 86.96 to 100.57 mV (sigma 4.4 mV), against 87 to 106 mV and 4.7 mV before. THD was -59.23 dBc at worst and the output common mode 1.387 to 1.408 V.
+Attempt 1 was then run with 10 mismatch samples at tt (`signoff sim signoff/txfilter.toml thd startup --corner tt --samples 10`). The supply power was 11.29 to 11.74 mW (sigma 0.13 mW), against 11.57 to 12.06 mW before. The output for the static 100 mV input (vout_wcdma_mv) spread from 86.96 to 100.57 mV (sigma 4.9 mV), against 87 to 106 mV and 4.7 mV before, so the wider loads narrowed the range but not yet the sigma. THD was -59.23 dBc at worst and the output common mode 1.387 to 1.408 V.
+
+Every bench was also run at tt, ss_cold and ff_hot without samples (`signoff sim signoff/txfilter.toml trim thd thd_gsm startup opamp --corner tt,ss_cold,ff_hot --samples 0`). Every binding row held: the trimmed cutoff was 3.462, 3.499 and 3.486 MHz, code 1000 gave 3.468 MHz at tt, the dynamic range was 71.91, 73.11 and 71.04 dB, THD -60.05, -60.76 and -59.09 dBc, and the output common mode 1.385 to 1.398 V. The op-amp DC gain at ss_cold stays 71.12 dB against the 78 dB stretch row.
