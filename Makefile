@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test unit signoff compensation gsm-thd crossings plots clean
+.PHONY: sim test unit signoff compensation gsm-thd crossings plots layout layout-plot clean
 
 # whole filter at typical, no mismatch samples
 sim:
@@ -39,6 +39,21 @@ crossings:
 plots:
 	signoff sim signoff/txfilter.toml trim --corner tt --samples 0 --out build/plots
 	$(PYTHON) benches/plot_response.py build/plots/spec/trim/tt doc/response_tt.png
+
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_KLAYOUT ?= $(PYTHON_EXE)
+
+# op-amp layout from the Magic script, with EXTBlock added to its resistors
+layout:
+	rm -f build/layout/opamp.gds
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/opamp.tcl < /dev/null
+	test -s build/layout/opamp.gds
+	$(PYTHON_KLAYOUT) layout/add_extblock.py build/layout/opamp.gds
+
+# picture of the op-amp layout for the documents
+layout-plot: layout
+	$(PYTHON_KLAYOUT) layout/plot_layout.py build/layout/opamp.gds doc/opamp_layout.png
 
 clean:
 	rm -rf build

@@ -1,0 +1,46 @@
+# Op-amp layout plot from the GDS
+
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+LAYERS = [
+    ("31/0", "#c8e6c9", "NWell"),
+    ("1/0", "#4caf50", "Activ"),
+    ("5/0", "#e53935", "GatPoly"),
+    ("128/0", "#ff9800", "PolyRes"),
+    ("8/0", "#1e88e5", "Metal1"),
+    ("10/0", "#8e24aa", "Metal2"),
+    ("30/0", "#00acc1", "Metal3"),
+    ("50/0", "#fdd835", "Metal4"),
+    ("67/0", "#6d4c41", "Metal5"),
+    ("36/0", "#f06292", "MIM"),
+]
+
+
+def main():
+    source, target = sys.argv[1], sys.argv[2]
+    print(f"plotting {source}")
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    index = view.load_layout(source, True)
+    view.max_hier()
+    for spec, color, name in LAYERS:
+        layer, datatype = (int(part) for part in spec.split("/"))
+        props = lay.LayerPropertiesNode()
+        props.source = f"{layer}/{datatype}@{index + 1}"
+        props.name = name
+        props.fill_color = int(color[1:], 16)
+        props.frame_color = int(color[1:], 16)
+        props.dither_pattern = 5
+        view.insert_layer(view.end_layers(), props)
+    view.zoom_fit()
+    view.save_image(target, 1400, 900)
+    print(f"wrote {target}")
+
+
+if __name__ == "__main__":
+    main()
