@@ -10,41 +10,89 @@ XMB2 NBIAS IBIAS VDD VDD sg13_hv_pmos w=5u l=1u ng=1
 XMNB NBIAS NBIAS VSS VSS sg13_hv_nmos w=5u l=1u ng=1
 
 * tail, 300 uA = 30 x 10 uA, from model/compensation.py (ID5 floor for gm1)
-XM5 TAIL IBIAS VDD VDD sg13_hv_pmos w=150u l=1u ng=15
+XM5 TAIL IBIAS VDD VDD sg13_hv_pmos w=150u l=1u ng=6
 
 * input pair at gm/ID 15, gm1 2.25 mS at 150 uA a side (model/compensation.py)
 * The gm1 floor is set by the dynamic range at ff_hot, not by 4 nV/rtHz alone.
 * L = 0.5 um keeps Cgs small, so the feedback factor stays high
-XM1 O1N INP TAIL TAIL sg13_hv_pmos w=543u l=0.5u ng=54
-XM2 O1P INN TAIL TAIL sg13_hv_pmos w=543u l=0.5u ng=54
+* 543 um a side, drawn as ten two-finger units each, interdigitated ABBA
+XM1_1 O1N INP TAIL TAIL sg13_hv_pmos w=54.3u l=0.5u ng=2
+XM1_2 O1N INP TAIL TAIL sg13_hv_pmos w=54.3u l=0.5u ng=2
+XM1_3 O1N INP TAIL TAIL sg13_hv_pmos w=54.3u l=0.5u ng=2
+XM1_4 O1N INP TAIL TAIL sg13_hv_pmos w=54.3u l=0.5u ng=2
+XM1_5 O1N INP TAIL TAIL sg13_hv_pmos w=54.3u l=0.5u ng=2
+XM1_6 O1N INP TAIL TAIL sg13_hv_pmos w=54.3u l=0.5u ng=2
+XM1_7 O1N INP TAIL TAIL sg13_hv_pmos w=54.3u l=0.5u ng=2
+XM1_8 O1N INP TAIL TAIL sg13_hv_pmos w=54.3u l=0.5u ng=2
+XM1_9 O1N INP TAIL TAIL sg13_hv_pmos w=54.3u l=0.5u ng=2
+XM1_10 O1N INP TAIL TAIL sg13_hv_pmos w=54.3u l=0.5u ng=2
+XM2_1 O1P INN TAIL TAIL sg13_hv_pmos w=54.3u l=0.5u ng=2
+XM2_2 O1P INN TAIL TAIL sg13_hv_pmos w=54.3u l=0.5u ng=2
+XM2_3 O1P INN TAIL TAIL sg13_hv_pmos w=54.3u l=0.5u ng=2
+XM2_4 O1P INN TAIL TAIL sg13_hv_pmos w=54.3u l=0.5u ng=2
+XM2_5 O1P INN TAIL TAIL sg13_hv_pmos w=54.3u l=0.5u ng=2
+XM2_6 O1P INN TAIL TAIL sg13_hv_pmos w=54.3u l=0.5u ng=2
+XM2_7 O1P INN TAIL TAIL sg13_hv_pmos w=54.3u l=0.5u ng=2
+XM2_8 O1P INN TAIL TAIL sg13_hv_pmos w=54.3u l=0.5u ng=2
+XM2_9 O1P INN TAIL TAIL sg13_hv_pmos w=54.3u l=0.5u ng=2
+XM2_10 O1P INN TAIL TAIL sg13_hv_pmos w=54.3u l=0.5u ng=2
 
 * first-stage loads, diode-connected for common mode through RCM only
 * same current density as M13/M14, so the second-stage current is set by the ratio
-XM3 O1N CMG VSS VSS sg13_hv_nmos w=34.1u l=1u ng=3
-XM4 O1P CMG VSS VSS sg13_hv_nmos w=34.1u l=1u ng=3
+XM3 O1N CMG VSS VSS sg13_hv_nmos w=34.1u l=1u ng=2
+XM4 O1P CMG VSS VSS sg13_hv_nmos w=34.1u l=1u ng=2
 * 100 kOhm each, three times the first stage's output resistance (34 kOhm), so the
 * loss of first-stage gain stays near 25%
-XRCM1 O1N CMG VSS rppd w=1u l=384u b=0
-XRCM2 O1P CMG VSS rppd w=1u l=384u b=0
+* 384 um each, drawn as eight straight units in series
+XRCM1_1 O1N RCM1_1 VSS rppd w=1u l=48u b=0
+XRCM1_2 RCM1_1 RCM1_2 VSS rppd w=1u l=48u b=0
+XRCM1_3 RCM1_2 RCM1_3 VSS rppd w=1u l=48u b=0
+XRCM1_4 RCM1_3 RCM1_4 VSS rppd w=1u l=48u b=0
+XRCM1_5 RCM1_4 RCM1_5 VSS rppd w=1u l=48u b=0
+XRCM1_6 RCM1_5 RCM1_6 VSS rppd w=1u l=48u b=0
+XRCM1_7 RCM1_6 RCM1_7 VSS rppd w=1u l=48u b=0
+XRCM1_8 RCM1_7 CMG VSS rppd w=1u l=48u b=0
+XRCM2_1 O1P RCM2_1 VSS rppd w=1u l=48u b=0
+XRCM2_2 RCM2_1 RCM2_2 VSS rppd w=1u l=48u b=0
+XRCM2_3 RCM2_2 RCM2_3 VSS rppd w=1u l=48u b=0
+XRCM2_4 RCM2_3 RCM2_4 VSS rppd w=1u l=48u b=0
+XRCM2_5 RCM2_4 RCM2_5 VSS rppd w=1u l=48u b=0
+XRCM2_6 RCM2_5 RCM2_6 VSS rppd w=1u l=48u b=0
+XRCM2_7 RCM2_6 RCM2_7 VSS rppd w=1u l=48u b=0
+XRCM2_8 RCM2_7 CMG VSS rppd w=1u l=48u b=0
 
 * second stage, 380 uA a side and gm2 2.51 mS from model/compensation.py (ID12 floor)
-XM13 OUTP O1N VSS VSS sg13_hv_nmos w=86.3u l=1u ng=9
-XM14 OUTN O1P VSS VSS sg13_hv_nmos w=86.3u l=1u ng=9
+XM13 OUTP O1N VSS VSS sg13_hv_nmos w=86.3u l=1u ng=4
+XM14 OUTN O1P VSS VSS sg13_hv_nmos w=86.3u l=1u ng=4
 * current-source loads, 19 x the 20 uA CMFB diode for 380 uA
 * L = 0.5 um quarters the gate area on CMFBO, which sets the CMFB loop's second pole
-XM11 OUTP CMFBO VDD VDD sg13_hv_pmos w=76u l=0.5u ng=8
-XM12 OUTN CMFBO VDD VDD sg13_hv_pmos w=76u l=0.5u ng=8
+XM11 OUTP CMFBO VDD VDD sg13_hv_pmos w=76u l=0.5u ng=4
+XM12 OUTN CMFBO VDD VDD sg13_hv_pmos w=76u l=0.5u ng=4
 
 * Miller compensation, Cc 2.97 pF and Rc 848 Ohm (plus about 35 Ohm of contacts)
 * from model/compensation.py
+* Cc is 44.5 um square, drawn as four 22.25 um units, since a unit stops at 30 um
 XRC1 O1N CZN VSS rppd w=2u l=6.52u b=0
-XCC1 CZN OUTP cap_cmim w=44.5u l=44.5u
+XCC1_1 CZN OUTP cap_cmim w=22.25u l=22.25u
+XCC1_2 CZN OUTP cap_cmim w=22.25u l=22.25u
+XCC1_3 CZN OUTP cap_cmim w=22.25u l=22.25u
+XCC1_4 CZN OUTP cap_cmim w=22.25u l=22.25u
 XRC2 O1P CZP VSS rppd w=2u l=6.52u b=0
-XCC2 CZP OUTN cap_cmim w=44.5u l=44.5u
+XCC2_1 CZP OUTN cap_cmim w=22.25u l=22.25u
+XCC2_2 CZP OUTN cap_cmim w=22.25u l=22.25u
+XCC2_3 CZP OUTN cap_cmim w=22.25u l=22.25u
+XCC2_4 CZP OUTN cap_cmim w=22.25u l=22.25u
 
 * CMFB sense, 30 kOhm a side with 0.15 pF bypass
-XRS1 SP SENSE VSS rppd w=1u l=115u b=0
-XRS2 SN SENSE VSS rppd w=1u l=115u b=0
+* 115 um each, drawn as four straight units in series
+XRS1_1 SP RS1_1 VSS rppd w=1u l=28.75u b=0
+XRS1_2 RS1_1 RS1_2 VSS rppd w=1u l=28.75u b=0
+XRS1_3 RS1_2 RS1_3 VSS rppd w=1u l=28.75u b=0
+XRS1_4 RS1_3 SENSE VSS rppd w=1u l=28.75u b=0
+XRS2_1 SN RS2_1 VSS rppd w=1u l=28.75u b=0
+XRS2_2 RS2_1 RS2_2 VSS rppd w=1u l=28.75u b=0
+XRS2_3 RS2_2 RS2_3 VSS rppd w=1u l=28.75u b=0
+XRS2_4 RS2_3 SENSE VSS rppd w=1u l=28.75u b=0
 XCS1 SP SENSE cap_cmim w=10u l=10u
 XCS2 SN SENSE cap_cmim w=10u l=10u
 

@@ -9,7 +9,7 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-# derivation line label: netlist instances that carry its size
+# derivation line label: netlist devices that carry its size
 DEVICES = {
     "M5 tail": ["XM5"],
     "M1/M2": ["XM1", "XM2"],
@@ -39,14 +39,50 @@ def derived_sizes(output):
     return sizes
 
 
-def netlist_sizes(path):
-    sizes = {}
-    with open(path) as netlist:
-        for line in netlist:
-            words = line.split()
-            if words and words[0][0] in "xX":
-                sizes[words[0]] = (microns(line, "w"), microns(line, "l"))
-    return sizes
+def netlist_units(text):
+    """Units of each device: XM1_3 is a unit of XM1, XM5 a device of one unit."""
+    devices = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "xX":
+            continue
+        model = next(words[i - 1] for i, word in enumerate(words) if "=" in word)
+        name = re.sub(r"_\d+$", "", words[0])
+        devices.setdefault(name, []).append((model, microns(line, "w"), microns(line, "l")))
+    return devices
+
+
+def device_size(units):
+    """Size to compare with the derivation: total width of MOS units (one L),
+    total area of capacitor units as a square's side, total length of
+    resistor units in series (one width)."""
+    models = {model for model, _, _ in units}
+    if len(models) != 1:
+        raise ValueError(f"units of different models: {sorted(models)}")
+    model = models.pop()
+    if model == "cap_cmim":
+        side = sum(w * l for _, w, l in units) ** 0.5
+        return side, side
+    if model == "rppd":
+        widths = {w for _, w, _ in units}
+        if len(widths) != 1:
+            raise ValueError(f"resistor units of different widths: {sorted(widths)}")
+        return widths.pop(), sum(l for _, _, l in units)
+    lengths = {l for _, _, l in units}
+    if len(lengths) != 1:
+        raise ValueError(f"transistor units of different lengths: {sorted(lengths)}")
+    return sum(w for _, w, _ in units), lengths.pop()
+
+
+def mismatches(derived, devices):
+    found = []
+    for label, names in DEVICES.items():
+        for name in names:
+            used = device_size(devices[name])
+            print(f"  {name}: {len(devices[name])} unit(s), netlist {used}, derivation {derived[label]}")
+            if used != pytest.approx(derived[label], rel=0.01):
+                found.append(name)
+    return found
 
 
 def test_parsers_read_a_known_line():
@@ -58,15 +94,40 @@ def test_parsers_read_a_known_line():
         microns("XM1 a b c d sg13_hv_pmos l=1u", "w")
 
 
+def test_units_add_up():
+    print("summing units of a known netlist")
+    text = "\n".join([
+        "XM1_1 d g s b sg13_hv_pmos w=54.3u l=0.5u ng=2",
+        "XM1_2 d g s b sg13_hv_pmos w=54.3u l=0.5u ng=2",
+        "XCC1_1 t b cap_cmim w=22.25u l=22.25u",
+        "XCC1_2 t b cap_cmim w=22.25u l=22.25u",
+        "XCC1_3 t b cap_cmim w=22.25u l=22.25u",
+        "XCC1_4 t b cap_cmim w=22.25u l=22.25u",
+        "XR_1 a m VSS rppd w=1u l=48u b=0",
+        "XR_2 m b VSS rppd w=1u l=48u b=0",
+    ])
+    devices = netlist_units(text)
+    assert device_size(devices["XM1"]) == pytest.approx((108.6, 0.5))
+    assert device_size(devices["XCC1"]) == pytest.approx((44.5, 44.5))
+    assert device_size(devices["XR"]) == pytest.approx((1.0, 96.0))
+    with pytest.raises(ValueError):
+        device_size(netlist_units("XM1_1 d g s b sg13_hv_pmos w=1u l=0.5u\nXM1_2 d g s b sg13_hv_pmos w=1u l=1u")["XM1"])
+
+    print("a unit short of the total is caught")
+    derived = {label: (1.0, 1.0) for label in DEVICES}
+    derived["M1/M2"] = (108.6, 0.5)
+    short = {name: [("sg13_hv_pmos", 1.0, 1.0)] for names in DEVICES.values() for name in names}
+    short["XM1"] = devices["XM1"][:1]
+    short["XM2"] = devices["XM1"]
+    assert mismatches(derived, short) == ["XM1"]
+
+
 def test_opamp_sizes_come_from_the_derivation():
     print("running model/compensation.py")
     done = subprocess.run([sys.executable, os.path.join(ROOT, "model", "compensation.py")],
                           capture_output=True, text=True, cwd=ROOT, timeout=300)
     assert done.returncode == 0, done.stdout + done.stderr
     derived = derived_sizes(done.stdout)
-    used = netlist_sizes(os.path.join(ROOT, "circuits", "opamp.spice"))
-    for label, instances in DEVICES.items():
-        for instance in instances:
-            print(f"  {instance}: netlist {used[instance]}, derivation {derived[label]}")
-            assert used[instance][0] == pytest.approx(derived[label][0], rel=0.01), instance
-            assert used[instance][1] == pytest.approx(derived[label][1], rel=0.01), instance
+    with open(os.path.join(ROOT, "circuits", "opamp.spice")) as netlist:
+        devices = netlist_units(netlist.read())
+    assert mismatches(derived, devices) == []
