@@ -277,7 +277,7 @@ proc passive {inst gen unit nets} {
     set slot($inst) [expr {max($width + $gap, 6.0)}]
 }
 
-# terminal nets: rppd R1 R2, cap_cmim top bottom
+# end nets: resistor first and last unit, capacitor top and bottom plate
 passive RC1  rppd     RC  {O1N CZN}
 passive RC2  rppd     RC  {O1P CZP}
 passive RCM1 rppd     RCM {O1N CMG}
@@ -299,15 +299,15 @@ foreach net $trunks {
 set channel_bottom [expr {-0.5 - ($index - 1) * $trunk_pitch - 0.5}]
 
 # Place the rows
-set top_half [place_row {PAIR} {{{M5} {MB MB2 MNB}} {{M11} {M12}} {{MP1 MP2 MP3} {M18 M19}}} bottom $top_row_y]
+place_row {PAIR} {{{M5} {MB MB2 MNB}} {{M11} {M12}} {{MP1 MP2 MP3} {M18 M19}}} bottom $top_row_y
 set nmos_top [expr {$channel_bottom - 2.0}]
-set nmos_half [place_row {M17} {{{M15} {M16}} {{MN1 MN2} {MN5}} {{M3} {M4}} {{M13} {M14}} {{MN3} {MN4}}} top $nmos_top]
+place_row {M17} {{{M15} {M16}} {{MN1 MN2} {MN5}} {{M3} {M4}} {{M13} {M14}} {{MN3} {MN4}}} top $nmos_top
 set nmos_bottom $nmos_top
 foreach inst {M17 M15 M16 MN1 MN2 MN5 M3 M4 M13 M14 MN3 MN4} {
     set nmos_bottom [expr {min($nmos_bottom, [lindex $bbox($inst) 1])}]
 }
 set passive_top [expr {$nmos_bottom - 7.0}]
-set passive_half [place_row {} {{{RS1} {RS2}} {{CS1} {CS2}} {{RCM1} {RCM2}} {{RC1} {RC2}} {{CC1} {CC2}}} top $passive_top]
+place_row {} {{{RS1} {RS2}} {{CS1} {CS2}} {{RCM1} {RCM2}} {{RC1} {RC2}} {{CC1} {CC2}}} top $passive_top
 
 # Wire one MOS device: pins face the channel (south for the top row)
 proc hook_mos {inst side class} {
@@ -470,7 +470,6 @@ proc hook_pair {} {
     set last [expr {$cx + ($nf - 1.5 - $nf / 2.0) * $pitch + 0.15}]
     foreach {y net} [list $top INP [expr {$top - 0.8}] INN $bottom INN [expr {$bottom + 0.8}] INP] {
         rect m3 $first [expr {$y - 0.15}] $last [expr {$y + 0.15}]
-        set bus($net,$y) 1
     }
 
     # straps and pins
