@@ -1,22 +1,24 @@
 # kasdual-txfilter
 
 PYTHON ?= python3
+PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: sim test unit signoff compensation gsm-thd crossings plots layout layout-plot clean
 
 # whole filter at typical, no mismatch samples
-sim:
+sim: layout
 	signoff sim signoff/txfilter.toml trim --corner tt --samples 0
 
-# project tests, then sign-off of every configuration
+# project tests, then the op-amp layout and sign-off of every configuration
 test: unit signoff
 
 unit:
 	$(PYTHON) -m pytest -v tests
 
-signoff:
+signoff: layout
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || status=1; \
@@ -27,21 +29,18 @@ compensation:
 	$(PYTHON) model/compensation.py
 
 # GSM distortion at 100 kHz, slow and cold, where the high-Q input switch is weakest
-gsm-thd:
+gsm-thd: layout
 	signoff sim signoff/txfilter.toml thd_gsm --corner ss_cold
 
 # every bench once at the crossings that CI does not run
-crossings:
+crossings: layout
 	signoff sim benches/crossings.toml opamp loop thd thd_gsm startup trim \
 		--corner ss_hot,ff_cold,ss_bcs,ff_wcs,ff_hot_low --samples 0 --out build/crossings
 
 # datasheet plot of both modes' response at tt
-plots:
+plots: layout
 	signoff sim signoff/txfilter.toml trim --corner tt --samples 0 --out build/plots
 	$(PYTHON) benches/plot_response.py build/plots/spec/trim/tt doc/response_tt.png
-
-MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
 # op-amp layout from the Magic script, with EXTBlock added to its resistors
 layout:
