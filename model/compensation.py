@@ -49,7 +49,6 @@ RC_WIDTH = 2e-6
 CMFB_DIODE_W = 4e-6
 CMFB_DIODE_I = 20e-6
 BIAS_DIODE_W = 5e-6
-FINGER_W = 10e-6
 
 # targets
 FU_MIN = 80e6
@@ -979,10 +978,6 @@ def worst_disagreement(rows):
 # report
 # ---------------------------------------------------------------------------
 
-def fingers(width):
-    return max(1, round(width / FINGER_W))
-
-
 def bench_table(rows, folder):
     """Print the model beside the loop bench, loop by loop; non-zero if any margin is off by more than allowed."""
     print(f"  against the loop bench in {folder}")
@@ -1090,16 +1085,16 @@ def main():
     if args.bench:
         status = bench_table(rows, args.bench)
 
-    # (e) sizes
+    # (e) sizes, whose finger counts are the layout's
     print("(e) sizes")
     w5 = BIAS_DIODE_W * design["ID5"] / IREF
-    print(f"  M5 tail     w={w5 * 1e6:.0f}u l=1u ng={fingers(w5)}  ({design['ID5'] / IREF:.0f} x 10 uA)")
-    print(f"  M1/M2       w={design['W1'] * 1e6:.0f}u l={L1 * 1e6:g}u ng={fingers(design['W1'])}  "
+    print(f"  M5 tail     w={w5 * 1e6:.0f}u l=1u  ({design['ID5'] / IREF:.0f} x 10 uA)")
+    print(f"  M1/M2       w={design['W1'] * 1e6:.0f}u l={L1 * 1e6:g}u  "
           f"(gm1 {m['gm1'] * 1e3:.2f} mS at {design['ID5'] / 2e-6:.0f} uA)")
-    print(f"  M13/M14     w={design['W14'] * 1e6:.1f}u l={L14 * 1e6:g}u ng={fingers(design['W14'])}  "
+    print(f"  M13/M14     w={design['W14'] * 1e6:.1f}u l={L14 * 1e6:g}u  "
           f"(gm2 {m['gm2'] * 1e3:.2f} mS at {design['ID12'] * 1e6:.0f} uA)")
-    print(f"  M3/M4       w={design['W3'] * 1e6:.1f}u l=1u ng={fingers(design['W3'])}  (M14 density)")
-    print(f"  M11/M12     w={design['W11'] * 1e6:.0f}u l={L11 * 1e6:g}u ng={fingers(design['W11'])}  "
+    print(f"  M3/M4       w={design['W3'] * 1e6:.1f}u l=1u  (M14 density)")
+    print(f"  M11/M12     w={design['W11'] * 1e6:.0f}u l={L11 * 1e6:g}u  "
           f"({design['ID12'] / CMFB_DIODE_I:.0f} x the {CMFB_DIODE_W * 1e6:g} um CMFB diode at {CMFB_DIODE_I * 1e6:.0f} uA)")
     side = math.sqrt(design["Cc"] / CMIM_DENSITY)
     print(f"  Cc cap_cmim w={side * 1e6:.1f}u l={side * 1e6:.1f}u  ({design['Cc'] * 1e12:.3f} pF)")
