@@ -82,3 +82,17 @@ Attempt 2 gained 3.4 dB of DC gain, but the common-mode margin fell by 12 degree
 Attempt 1 was then run with 10 mismatch samples at tt (`signoff sim signoff/txfilter.toml thd startup --corner tt --samples 10`). The supply power was 11.29 to 11.74 mW (sigma 0.13 mW), against 11.57 to 12.06 mW before. The output for the static 100 mV input (vout_wcdma_mv) spread from 86.96 to 100.57 mV (sigma 4.9 mV), against 87 to 106 mV and 4.7 mV before, so the wider loads narrowed the range but not yet the sigma. THD was -59.23 dBc at worst and the output common mode 1.387 to 1.408 V.
 
 Every bench was also run at tt, ss_cold and ff_hot without samples (`signoff sim signoff/txfilter.toml trim thd thd_gsm startup opamp --corner tt,ss_cold,ff_hot --samples 0`). Every binding row held: the trimmed cutoff was 3.462, 3.499 and 3.486 MHz, code 1000 gave 3.468 MHz at tt, the dynamic range was 71.91, 73.11 and 71.04 dB, THD -60.05, -60.76 and -59.09 dBc, and the output common mode 1.385 to 1.398 V. The op-amp DC gain at ss_cold stays 71.12 dB against the 78 dB stretch row.
+
+## Drawing the op-amp
+
+The op-amp is drawn by layout/opamp.tcl with the kit's Magic generators (`make layout`), and `signoff run signoff/opamp.toml` judges its DRC, LVS and phase margin. Four problems were met on the way to a clean run.
+
+Magic's bent rppd (the generator's snake option) came back from the GDS as a broken device, 0.5 um wide with both ends on one net and a stray 0.55 um resistor beside it. RCM1 and RCM2 (384 um) and the CMFB sense resistors (115 um) are therefore rows of straight units in series, 8 of 48 um and 4 of 28.75 um, and the schematic shows the same units with their inner nodes.
+
+With the generator's default contact coverage the gate bar of a multi-finger device broke the Metal2 spacing to the source and drain strips. The script draws the strips at 90% coverage (viasrc and viadrn 90). The gate pads of single-finger devices broke the Metal2 minimum area, so the script covers both pads with one Metal2 patch.
+
+Magic writes rppd without the EXTBlock layer that the kit's decks need around a poly resistor, and LVS then reads the resistor as poly wire. layout/add_extblock.py adds one EXTBlock rectangle 0.18 um beyond each unit's poly, in the same make target.
+
+The generator gives a name only to the first instance of a repeated cell, and Magic refuses to place a copy on top of another. The script places each repeat at a spare spot with getcell and then moves it.
+
+The mirrored pairs sit at mirrored positions about the centre line with the same orientation. Their nets (O1N and O1P, OUTP and OUTN) run on channel trunks at different heights, so the two halves' wiring capacitances differ slightly. With the extracted op-amp the phase margins moved by less than 0.1 degree at tt in the first extracted loop run, so the asymmetry was left as it is.
