@@ -91,7 +91,7 @@ Magic's bent rppd (the generator's snake option) came back from the GDS as a bro
 
 With the generator's default contact coverage the gate bar of a multi-finger device broke the Metal2 spacing to the source and drain strips. The script draws the strips at 90% coverage (viasrc and viadrn 90). The gate pads of single-finger devices broke the Metal2 minimum area, so the script covers both pads with one Metal2 patch.
 
-Magic writes rppd without the EXTBlock layer that the kit's decks need around a poly resistor, and LVS then reads the resistor as poly wire. layout/add_extblock.py adds one EXTBlock rectangle 0.18 um beyond each unit's poly, in the same make target.
+Magic writes rppd without the EXTBlock layer (111/0) that the kit's decks expect around a poly resistor. layout/add_extblock.py adds one EXTBlock rectangle 0.18 um beyond each unit's poly, in the same make target.
 
 The generator gives a name only to the first instance of a repeated cell, and Magic refuses to place a copy on top of another. The script places each repeat at a spare spot with getcell and then moves it.
 
