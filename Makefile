@@ -46,8 +46,10 @@ plots: layout
 layout:
 	rm -f build/layout/opamp.gds
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/opamp.tcl < /dev/null
-	test -s build/layout/opamp.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/opamp.tcl < /dev/null > build/layout/magic.log 2>&1 \
+		|| { tail -40 build/layout/magic.log; exit 1; }
+	test -s build/layout/opamp.gds || { tail -40 build/layout/magic.log; exit 1; }
+	@echo "layout: wrote build/layout/opamp.gds (Magic's log in build/layout/magic.log)"
 	$(PYTHON_KLAYOUT) layout/add_extblock.py build/layout/opamp.gds
 
 # picture of the op-amp layout for the documents

@@ -8,13 +8,15 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 UPPER = ["cap_trim", "real_pole_net", "biquad_low_q_net", "biquad_high_q_net", "txfilter"]
 
 
-def netlist(title, header, cells, code=8, mode=0):
+def netlist(title, header, cells, code=8, mode=0, solver="sparse"):
     """The filter between the DAC and the PGA, with MODE, TRIM and PD driven through 1 kOhm."""
+    if solver not in ("sparse", "klu"):
+        raise ValueError(f"unknown solver {solver}")
     bits = [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
     lines = [title, f".include {header}", f".include {cells}"]
     lines += [f".include {ROOT}/circuits/{name}.spice" for name in UPPER]
     lines += [
-        ".option method=gear reltol=1e-4",
+        ".option method=gear reltol=1e-4" + (" klu" if solver == "klu" else ""),
         f".param mode={mode} t3={bits[0]} t2={bits[1]} t1={bits[2]} t0={bits[3]}",
         "Vsup vdd 0 {vdd}",
         "Iref vdd iref 10u",

@@ -12,7 +12,8 @@ Loop gain of every op-amp in its own section
 .include ../circuits/biquad_low_q_net.spice
 .include ../circuits/biquad_high_q_net.spice
 
-.option method=gear reltol=1e-4
+* KLU factors the extracted op-amp's coupled wiring several times faster than the default solver
+.option method=gear reltol=1e-4 klu
 .param mode=0 t3=0 t2=0 t1=0 t0=0
 
 * supply, with the middle op-amp on its own source for its idle current

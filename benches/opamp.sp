@@ -3,7 +3,8 @@ Open-loop op-amp, alone and with a filter load
 .include ../circuits/opamp.spice
 .include ../circuits/bias.spice
 
-.option method=gear reltol=1e-4
+* KLU factors the extracted op-amp's coupled wiring several times faster than the default solver
+.option method=gear reltol=1e-4 klu
 
 Vsup vdd 0 {vdd}
 Iref vdd iref 10u

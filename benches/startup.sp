@@ -11,7 +11,8 @@ Start-up from power-down and mode changes, code 1000
 .include ../circuits/biquad_high_q_net.spice
 .include ../circuits/txfilter.spice
 
-.option method=gear reltol=1e-4
+* KLU factors the extracted op-amp's coupled wiring several times faster than the default solver
+.option method=gear reltol=1e-4 klu
 
 Vsup vdd 0 {vdd}
 Iref vdd iref 10u

@@ -16,6 +16,7 @@ SEARCH_VDD = 3.3
 TARGET_HZ = 3.5e6
 SWING_VPPD = 1.2
 NOISE_BAND = (10e3, 3.84e6)
+NEGLIGIBLE = 1e-6
 SECTIONS = {"real_pole": "xdut.xnet1", "low_q": "xdut.xnet2", "high_q": "xdut.xnet3",
             "opamp1": "xdut.xop1", "opamp2": "xdut.xop2", "opamp3": "xdut.xop3"}
 
@@ -53,7 +54,10 @@ def main():
     header, cells, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
     corner_vdd, corner_temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     spice = Ngspice(os.path.join(folder, "ngspice.log"))
-    spice.circuit(fixture.netlist("trim bench", header, cells))
+
+    # KLU for the AC runs, which it factors several times faster with the extracted
+    # op-amp. .noise needs the default solver, so a second copy is loaded for it.
+    spice.circuit(fixture.netlist("trim bench", header, cells, solver="klu"))
 
     # search every code at 27 C and 3.3 V
     cutoffs = {}
@@ -88,6 +92,14 @@ def main():
     for name, at_hz in (("5m4", 5.4e6), ("7m2", 7.2e6), ("10m", 10e6), ("13m5", 13.5e6), ("20m", 20e6)):
         attenuation = measure.gain_db_at(frequency, gain, 10e3) - measure.gain_db_at(frequency, gain, at_hz)
         print(f"wcdma_att_{name}_db = {attenuation:.2f}")
+
+    # load the copy for noise, which must hold the same mismatch draw
+    spice.circuit(fixture.netlist("trim bench, noise", header, cells))
+    setting(spice, code, 0, corner_vdd)
+    _, _, again = conditions(spice, "WCDMA noise")
+    if abs(again - offset) > 1e-6:
+        raise SimulationError(f"the noise copy's output offset is {again * 1e3:.4f} mV against {offset * 1e3:.4f} mV, "
+                              "so it holds another mismatch draw")
 
     # integrate the output noise over the band
     spice.command(f"noise v(outp,outn) vdp dec 25 {NOISE_BAND[0] * 0.9:g} {NOISE_BAND[1] * 1.1:g} 1")
@@ -130,9 +142,14 @@ def shares(spice, frequency, total):
     if not devices:
         raise SimulationError("ngspice gave no noise spectrum of any device")
     powers = dict.fromkeys(SECTIONS, 0.0)
+    floor = NEGLIGIBLE * np.max(np.real(spice.vector("onoise_spectrum")))
+    silent = 0
     for name in devices:
         density = np.real(spice.vector(name))
-        if not density.any():
+        # A dummy device with every terminal on one net gives a density of rounding
+        # error, of either sign, so only a device that makes noise is checked.
+        if np.max(np.abs(density)) < floor:
+            silent += 1
             continue
         if density.min() <= 0:
             raise SimulationError(f"{name} has a negative or zero noise density, which ngspice gives some fully-on switches")
@@ -140,6 +157,7 @@ def shares(spice, frequency, total):
         for section, prefix in SECTIONS.items():
             if prefix + "." in name.lower():
                 powers[section] += power
+    print(f"{silent} of {len(devices)} devices make no noise above {NEGLIGIBLE:g} of the output's peak density")
     for section, power in powers.items():
         print(f"noise_share_{section}_pct = {100 * power / total ** 2:.1f}")
     print(f"noise_share_sum_pct = {100 * sum(powers.values()) / total ** 2:.1f}")

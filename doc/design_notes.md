@@ -96,3 +96,11 @@ Magic writes rppd without the EXTBlock layer (111/0) that the kit's decks expect
 The generator gives a name only to the first instance of a repeated cell, and Magic refuses to place a copy on top of another. The script places each repeat at a spare spot with getcell and then moves it.
 
 The mirrored pairs sit at mirrored positions about the centre line with the same orientation. Their nets (O1N and O1P, OUTP and OUTN) run on channel trunks at different heights, so the two halves' wiring capacitances differ slightly. With the extracted op-amp the phase margins moved by less than 0.1 degree at tt in the first extracted loop run, so the asymmetry was left as it is.
+
+## Noise check trips on the pair's dummies
+
+The first CI run with the extracted op-amp failed the trim bench at tt and in 13 of 30 mismatch samples: "onoise_n.xdut.xop2.x34.nsg13_hv_pmos has a negative or zero noise density". X34 and X77 of the extracted netlist are the input pair's two dummy fingers, with drain, gate, source and bulk all on TAIL, so their noise is rounding error of either sign. The bench's guard against the negative thermal noise of fully-on switches now skips a device whose density stays below 1e-6 of the output's peak density, and prints how many it skipped (217 of 1003 noise sources at tt, the dummies, off switches and idle devices among them). A device that makes noise is still checked for a negative density.
+
+## CI time with the extracted op-amp
+
+The same CI run took 33 min on 8 cores (189 CPU-minutes), against the 30 min that CI aims at. The extracted op-amp has 87 MOS fingers and 315 wiring capacitors, and the capacitors made the default sparse solver's factorisation about five times slower (thd bench at tt: 14.4 s of factor time against 3.1 s on the schematic, 36.7 s in all against 16.6 s). The transient and AC decks now use KLU, which gave the same figures to the last printed digit (thd at tt: -59.79 dBc and 11.337 mW both ways, loop at tt: 71.17 and 69.90 degrees both ways) in 18.3 s instead of 36.7 s, and 49 s instead of 142 s for the loop bench. The trim bench runs its 16-code search and AC responses on a KLU copy of the circuit and its noise on a second, sparse copy, because .noise needs the default solver. It checks that the second copy holds the same mismatch draw by its output offset (0.498 mV in both at tt sample 1), and took 72 s instead of 126 s at tt.
