@@ -11,8 +11,9 @@ Start-up from power-down and mode changes, code 1000
 .include ../circuits/biquad_high_q_net.spice
 .include ../circuits/txfilter.spice
 
-* KLU factors the extracted op-amp's coupled wiring several times faster than the default solver
-.option method=gear reltol=1e-4 klu
+* The default solver, not KLU: with the op-amps held off, KLU's transient
+* operating point fails where the default solver's converges.
+.option method=gear reltol=1e-4
 
 Vsup vdd 0 {vdd}
 Iref vdd iref 10u
