@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the filter was reviewed before any circuit was designed, by reviewers who worked concrete cases through it by hand. Each finding below was fixed in the plan and is now covered by a bench, a test or a run. A second reading of the plan later added case 10. The figures are schematic figures from the CI run of ``signoff run signoff/txfilter.toml`` on 2026-12-23, unless the entry names another run.
+The plan of the filter was reviewed before any circuit was designed, by reviewers who worked concrete cases through it by hand. Each finding below was fixed in the plan and is now covered by a bench, a test or a run. A second reading of the plan later added case 10, and a review of the first transistor-level filter added cases 11 to 17. The figures of cases 1 to 10 are schematic figures from the CI run of the first transistor-level filter, before the op-amp was revised and drawn. The figures of cases 11 to 17 are from the CI run of ``signoff run`` on both configurations on 2026-12-23 with the drawn op-amp's extracted netlist in every op-amp, unless the entry names another run.
 
 .. list-table::
    :header-rows: 1
@@ -62,3 +62,38 @@ The plan of the filter was reviewed before any circuit was designed, by reviewer
      - Start-up rows pass with dead op-amps. With the DAC at its common mode the differential output is 0 V whether or not the op-amps run, and the resistors hold the outputs near 1.4 V, so settle_us and both common-mode rows would pass.
      - The startup bench holds a static 100 mV differential input and requires the output within 10 mV of +100 mV (the 0 dB value, sign included) after PD falls and after each MODE change. An output that never settles is reported as the whole window.
      - startup bench: 0.628, 0.561 and 0.565 us after PD falls, and both mode changes below 0.6 us, which are now rows of the project's own. The planted fault ``tests/faults/opamp_power_down_swapped.patch`` keeps the op-amps off, and the bench then reports 20 us and an output common mode near 0 V.
+   * - 11
+     - serious
+     - Start-up settling was measured against the ideal 0 dB value (100 mV), so corner gain and offset read as an output that never settles. At ff_hot, 4 of 10 mismatch samples settled at 87.2 to 89.4 mV and were reported as 20 us.
+     - The differential output settles to the window's own final value (the mean over its last microsecond, which must itself stay within 10 mV). That final value is judged apart against 100 +- 40 mV, which corner gain and offset can't reach but a dead op-amp (0 V) or a swapped sign can, and a row of the project's own (settled_output) holds it at every corner and sample.
+     - ``signoff sim signoff/txfilter.toml startup --corner ff_hot --samples 10`` on the schematic: settle_us 0.431 to 0.436 us in every sample. CI: settle_us 0.434 to 0.573 us over every corner and sample, settled output 86.5 to 103.2 mV. The power-down fault (op-amps held off) still reads 20 us and fails the startup row. ``tests/test_startup.py`` checks a 93 mV output, a dead and a reversed output, a ramp and a common mode out of band.
+   * - 12
+     - serious
+     - Power at tt was 11.78 mW against 12 mW, and over 10 tt mismatch samples it spanned 11.57 to 12.06 mW.
+     - The revised op-amp sets its second stage at the 375 uA that the mirror really gives, where the old ratio gave 389 uA. A row of the project's own (power_every_sample) holds every tt sample.
+     - thd bench at tt: 11.337 mW nominal, 11.14 to 11.61 mW over 10 samples (sigma 0.13 mW).
+   * - 13
+     - minor
+     - Output offset under mismatch, about 4.7 mV of sigma in the 100 mV step, a carrier-leakage term for a transmit path.
+     - The trim bench prints the output offset with the DAC at its common mode (output_offset_mv, gsm_output_offset_mv). The first-stage loads were widened from 34.1 to 42.9 um in the revision. Longer loads, which would cut the offset further, would move the second-stage mirror and the non-dominant pole and were not tried.
+     - trim bench, WCDMA: -7.36 to +5.22 mV over the 30 samples of the three corners, sigma 3.1 to 3.4 mV at each corner. GSM: sigma 2.3 to 2.5 mV.
+   * - 14
+     - minor
+     - The crossings omitted fast and hot at low supply (ff MOS, bcs passives, 85 C, 3.0 V).
+     - ff_hot_low is the fifth crossing of ``make crossings``, and all five were run with the extracted op-amp.
+     - ``make crossings``: every applicable row met at every crossing (see the corner crossings). At ff_hot_low THD -58.20 dBc, DR 71.14 dB, differential margin 63.70 degrees. The tightest margin is 62.51 degrees at ss_hot.
+   * - 15
+     - minor
+     - THD and the output common mode depend on matching, but only the cutoff row had mismatch samples.
+     - THD and both common-mode rows carry 10 samples at every corner.
+     - CI: THD -57.90 dBc at worst (ff_hot sample 2), output common mode 1.3797 to 1.4124 V.
+   * - 16
+     - serious
+     - Once the op-amp's layout is used, a patch to its schematic reaches no whole-filter bench, so the nulling-resistor fault could not be caught there.
+     - The fault moved into the layout script (``tests/faults/miller_caps_bypass_nulling_resistors.patch`` wires the Miller capacitors straight to the first-stage outputs), in the op-amp's own configuration with ``build = "make layout"``.
+     - faults check of ``signoff/opamp.toml``: caught by LVS. The extraction then no longer matches the schematic, so signoff writes no netlist to simulate.
+   * - 17
+     - serious
+     - Sizing the op-amp from a corrected loop model after drawing it would have forced a redraw, and the old model gave Cc 2.36 to 2.42 pF against the 2.97 pF in the circuit.
+     - The derivation's loop model was brought to the networks as built (admittances measured by ngspice at each corner, both modes, both extreme codes) before the op-amp was frozen, and the op-amp was re-derived and then drawn.
+     - ``python3 model/compensation.py --bench`` on the CI loop bench output: every one of the 30 loop margins within 1.25 degrees of the extracted bench (0.68 degrees against the schematic). Worst differential margin 63.88 degrees, common mode 69.00 degrees, both at ff_hot.

@@ -1095,7 +1095,7 @@ def main():
           f"(gm2 {m['gm2'] * 1e3:.2f} mS at {design['ID12'] * 1e6:.0f} uA)")
     print(f"  M3/M4       w={design['W3'] * 1e6:.1f}u l=1u  (M14 density)")
     print(f"  M11/M12     w={design['W11'] * 1e6:.0f}u l={L11 * 1e6:g}u  "
-          f"({design['ID12'] / CMFB_DIODE_I:.0f} x the {CMFB_DIODE_W * 1e6:g} um CMFB diode at {CMFB_DIODE_I * 1e6:.0f} uA)")
+          f"({design['ID12'] / CMFB_DIODE_I:.4g} x the {CMFB_DIODE_W * 1e6:g} um CMFB diode at {CMFB_DIODE_I * 1e6:.0f} uA)")
     side = math.sqrt(design["Cc"] / CMIM_DENSITY)
     print(f"  Cc cap_cmim w={side * 1e6:.1f}u l={side * 1e6:.1f}u  ({design['Cc'] * 1e12:.3f} pF)")
     print(f"  Rc rppd w={RC_WIDTH * 1e6:g}u l={design['Rc_length'] * 1e6:.2f}u  ({design['Rc']:.0f} Ohm)")

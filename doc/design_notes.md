@@ -64,6 +64,41 @@ The loop model now works on the filter as built. At each corner (tt, ss_cold and
 
 Run `python3 model/compensation.py --bench FOLDER` with the output folder of `signoff sim signoff/txfilter.toml loop --corner tt,ss_cold,ff_hot --samples 0` to print the model beside the bench, loop by loop. The script fails if any margin is more than 3 degrees from the bench. On the op-amp of the next section the largest difference was 0.68 degrees (gsm_0000 op1 at ss_cold), and the crossovers agree within 3%.
 
+The table below is the model beside the loop bench with the drawn op-amp's extracted netlist in all three op-amps, from the CI run of `signoff run signoff/txfilter.toml` on 2026-12-23 (`python3 model/compensation.py --bench build/signoff/txfilter`). The model takes no layout parasitics, and every margin is still within 1.25 degrees of the bench (0.68 degrees against the schematic).
+
+| Corner | Loop | Model margin, deg | Bench margin, deg | Error, deg | Model crossover, MHz | Bench crossover, MHz |
+|---|---|---|---|---|---|---|
+| tt | gsm_0000 op1 | 83.57 | 84.52 | -0.95 | 106.56 | 108.24 |
+| tt | gsm_0000 op3 | 75.33 | 75.03 | +0.30 | 80.35 | 81.70 |
+| tt | gsm_1111 op1 | 74.31 | 74.68 | -0.37 | 88.61 | 88.44 |
+| tt | gsm_1111 op3 | 71.30 | 71.17 | +0.13 | 76.94 | 77.07 |
+| tt | wcdma_0000 op1 | 83.93 | 84.42 | -0.49 | 73.81 | 73.31 |
+| tt | wcdma_0000 op2 | 106.10 | 107.11 | -1.01 | 64.22 | 63.02 |
+| tt | wcdma_0000 op3 | 103.48 | 104.02 | -0.54 | 41.10 | 40.46 |
+| tt | wcdma_1111 op1 | 75.94 | 76.22 | -0.28 | 69.13 | 68.25 |
+| tt | wcdma_1111 op2 | 99.61 | 100.54 | -0.93 | 63.85 | 62.34 |
+| tt | wcdma_1111 op3 | 91.82 | 92.29 | -0.47 | 46.75 | 45.87 |
+| ss_cold | gsm_0000 op1 | 85.03 | 85.23 | -0.20 | 153.23 | 154.87 |
+| ss_cold | gsm_0000 op3 | 80.72 | 79.94 | +0.78 | 102.93 | 103.74 |
+| ss_cold | gsm_1111 op1 | 79.29 | 79.33 | -0.04 | 115.80 | 114.46 |
+| ss_cold | gsm_1111 op3 | 77.13 | 76.65 | +0.48 | 96.65 | 95.90 |
+| ss_cold | wcdma_0000 op1 | 89.15 | 89.38 | -0.23 | 97.16 | 95.51 |
+| ss_cold | wcdma_0000 op2 | 112.81 | 113.97 | -1.16 | 91.64 | 88.10 |
+| ss_cold | wcdma_0000 op3 | 103.33 | 103.57 | -0.24 | 52.67 | 51.49 |
+| ss_cold | wcdma_1111 op1 | 81.55 | 81.57 | -0.02 | 86.90 | 84.91 |
+| ss_cold | wcdma_1111 op2 | 106.23 | 107.23 | -1.00 | 88.38 | 84.76 |
+| ss_cold | wcdma_1111 op3 | 94.01 | 94.22 | -0.21 | 57.99 | 56.41 |
+| ff_hot | gsm_0000 op1 | 75.33 | 76.58 | -1.25 | 88.24 | 89.70 |
+| ff_hot | gsm_0000 op3 | 67.82 | 67.71 | +0.11 | 69.79 | 71.25 |
+| ff_hot | gsm_1111 op1 | 66.12 | 66.74 | -0.62 | 76.13 | 76.28 |
+| ff_hot | gsm_1111 op3 | 63.80 | 63.88 | -0.08 | 67.26 | 67.67 |
+| ff_hot | wcdma_0000 op1 | 77.29 | 77.97 | -0.68 | 63.09 | 62.97 |
+| ff_hot | wcdma_0000 op2 | 101.00 | 102.07 | -1.07 | 52.48 | 51.91 |
+| ff_hot | wcdma_0000 op3 | 106.94 | 107.70 | -0.76 | 32.62 | 32.17 |
+| ff_hot | wcdma_1111 op1 | 69.48 | 70.00 | -0.52 | 60.13 | 59.66 |
+| ff_hot | wcdma_1111 op2 | 94.01 | 95.05 | -1.04 | 53.11 | 52.23 |
+| ff_hot | wcdma_1111 op3 | 91.37 | 92.06 | -0.69 | 39.71 | 39.11 |
+
 ## Mode switches above 1% at ss_cold
 
 A read-through of the switch sizes against a scratch DC run of the tgate showed that the 240 um switches of the high-Q section are 13.2 Ohm at ss_cold (10.4 Ohm at tt). That is 1.02% of the 1.3 kOhm input and feedback resistors, and 1.45% of the 0.91 kOhm X-to-virtual-ground resistor, against the plan's 1% for a switch that carries signal in WCDMA mode. The input and feedback switches are now 260 um (12 Ohm) and the virtual-ground shorts 360 um (8.8 Ohm). The 140 um switches of the other sections are 23 Ohm at ss_cold, 0.84% of 2.7 kOhm.
@@ -95,7 +130,7 @@ Magic writes rppd without the EXTBlock layer (111/0) that the kit's decks expect
 
 The generator gives a name only to the first instance of a repeated cell, and Magic refuses to place a copy on top of another. The script places each repeat at a spare spot with getcell and then moves it.
 
-The mirrored pairs sit at mirrored positions about the centre line with the same orientation. Their nets (O1N and O1P, OUTP and OUTN) run on channel trunks at different heights, so the two halves' wiring capacitances differ slightly. With the extracted op-amp the phase margins moved by less than 0.1 degree at tt in the first extracted loop run, so the asymmetry was left as it is.
+The mirrored pairs sit at mirrored positions about the centre line with the same orientation. Their nets (O1N and O1P, OUTP and OUTN) run on channel trunks at different heights, so the two halves' wiring capacitances differ slightly. Against the schematic, the extracted op-amp moved the worst differential margin at tt from 70.46 to 71.17 degrees and the worst common-mode margin from 73.08 to 69.90 degrees (`signoff sim signoff/txfilter.toml loop --corner tt --samples 0`, with and without --schematic). The common-mode loss was not traced to a net. The wiring of CMFBO and the sense node, which runs the length of the channel, is the likely cause. Both margins stay above 60 degrees at every corner, so the asymmetry and the long CMFB wiring were left as they are.
 
 ## Noise check trips on the pair's dummies
 
