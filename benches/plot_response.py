@@ -35,7 +35,7 @@ def main():
         axis.set_ylim(-90, 5)
         axis.grid(True, which="both", linewidth=0.3)
     axes[0].set_ylabel("gain (dB)")
-    figure.text(0.01, 0.01, "schematic, trim bench at tt; made by benches/plot_response.py", fontsize=7)
+    figure.text(0.01, 0.01, "extracted op-amp in the whole filter, trim bench at tt (make plots); made by benches/plot_response.py", fontsize=7)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(output, dpi=90)
     print(f"wrote {output}")

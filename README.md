@@ -18,39 +18,48 @@ Each section is a network cell (resistor banks, T-gate mode switches and trim ar
 
 ## Results
 
-All figures are schematic figures of the whole filter on transistors, from the CI run of `signoff run signoff/txfilter.toml` on 2026-12-23. The trim code is chosen at 27 C and 3.3 V for each corner and mismatch sample, then held at the corner's own supply and temperature. The corners are tt (3.3 V, 27 C), ss_cold (ss MOS, wcs passives, 3.0 V, -40 C) and ff_hot (ff MOS, bcs passives, 3.6 V, 85 C).
+The figures below are from the CI run of `signoff run` on `signoff/txfilter.toml` and `signoff/opamp.toml` on 2026-12-23. Every whole-filter bench simulates the drawn op-amp's extracted netlist (Magic, capacitance only) in all three op-amps, and the rest of the filter (networks, switches, trim arrays, bias, control) on its schematic with estimated wire loads. The specification's extracted rows are the phase margins and the op-amp DC gain. The other rows are transistor rows of the whole filter with the extracted op-amp inside. Note that signoff's tables label every figure of the models configuration "on the schematic", although each bench's cell netlist (cells.spice in its run folder) holds the op-amp "extracted by Magic".
+
+The trim code is chosen at 27 C and 3.3 V for each corner and mismatch sample, then held at the corner's own supply and temperature. The corners are tt (3.3 V, 27 C), ss_cold (ss MOS, wcs passives, 3.0 V, -40 C) and ff_hot (ff MOS, bcs passives, 3.6 V, 85 C). Where a row has mismatch samples, the nominal figure is followed by the range over 10 samples.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| WCDMA cutoff after trim, MHz (bench trim) | 3.15 to 3.85 | 3.460 | 3.497 | 3.485 |
-| WCDMA cutoff, 10 mismatch samples, MHz | 3.15 to 3.85 | 3.450 to 3.464 | 3.486 to 3.501 | 3.474 to 3.490 |
+| WCDMA cutoff after trim, MHz (bench trim) | 3.15 to 3.85 | 3.462; 3.452 to 3.460 | 3.499; 3.488 to 3.497 | 3.488; 3.478 to 3.485 |
 | Trim code chosen (nominal and every sample) | | 1000 | 0011 | 1110 |
-| WCDMA cutoff at code 1000, MHz | 3.15 to 3.85 (tt) | 3.466 | 2.871 | 4.258 |
-| WCDMA attenuation at 7.2 MHz, dB | at least 22 | 31.82 | 31.32 | 31.52 |
-| WCDMA passband flatness to 1.92 MHz, dB | at most 0.3 (own row) | 0.008 | 0.072 | 0.092 |
-| GSM cutoff after trim, kHz | 345 to 465 | 404.1 | 408.3 | 407.5 |
+| WCDMA cutoff at code 1000, MHz | 3.15 to 3.85 (tt) | 3.469 | 2.872 | 4.261 |
+| WCDMA attenuation at 7.2 MHz, dB | at least 22 | 31.81 | 31.31 | 31.50 |
+| WCDMA passband flatness to 1.92 MHz, dB | at most 0.3 (own row) | 0.015 | 0.062 | 0.102 |
+| GSM cutoff after trim, kHz | 345 to 465 | 404.2 | 408.4 | 407.7 |
 | GSM passband flatness to 140 kHz, dB | at most 0.2 (own row) | 0.007 | 0.003 | 0.018 |
-| GSM attenuation at 3.2 MHz, dB (transistors) | at least 50 (model row) | 53.85 | 53.58 | 53.61 |
-| Dynamic range, 10 kHz to 3.84 MHz, dB | at least 70 | 71.95 | 73.14 | 71.09 |
-| Output noise, 10 kHz to 3.84 MHz, uV rms | | 107.2 | 93.5 | 118.3 |
-| THD, 1.2 Vppd at 400 kHz, dBc (bench thd) | at most -55 | -60.67 | -61.35 | -59.70 |
-| Passband gain at 400 kHz, dB | -1 to 1 | -0.350 | -0.171 | -0.589 |
-| Supply power, WCDMA, mW | at most 12 (tt) | 11.78 | 10.57 | 13.02 |
-| Differential phase margin, worst of ten loops, deg (bench loop) | at least 55 | 73.0 | 78.6 | 65.4 |
-| Common-mode phase margin, worst of ten loops, deg | at least 55 | 79.6 | 81.2 | 78.1 |
-| Output common mode, WCDMA, V (bench startup) | 1.35 to 1.45 | 1.386 | 1.379 | 1.391 |
-| Output common mode, GSM, V | 1.35 to 1.45 | 1.387 | 1.381 | 1.392 |
-| Settling after PD falls, us | at most 10 | 0.628 | 0.561 | 0.565 |
-| Settling after MODE returns to WCDMA, us | at most 10 (own row) | 0.498 | 0.559 | 0.437 |
-| GSM THD, 1.2 Vppd at 100 kHz, dBc (bench thd_gsm) | at most -55 (own row) | -76.95 | -76.10 | -76.73 |
-| Op-amp unity-gain frequency with the first section's load, MHz (bench opamp) | at least 60 (own row) | 133.2 | 210.7 | 102.9 |
-| Op-amp DC gain, 2 pF and own sense, dB | at least 78 (stretch, ss_cold) | 69.40 | 71.08 | 67.54 |
+| GSM attenuation at 3.2 MHz, dB (transistors) | at least 50 (model row) | 53.85 | 53.57 | 53.61 |
+| Dynamic range, 10 kHz to 3.84 MHz, dB | at least 70 | 72.07 | 73.27 | 71.21 |
+| Output noise, 10 kHz to 3.84 MHz, uV rms | | 105.7 | 92.1 | 116.8 |
+| Output offset, DAC at its common mode, mV | | -7.14 to 5.12 (sigma 3.3) | -6.86 to 4.96 (sigma 3.1) | -7.36 to 5.22 (sigma 3.4) |
+| THD, 1.2 Vppd at 400 kHz, dBc (bench thd) | at most -55 | -59.79; -60.42 to -58.76 | -60.47; -61.13 to -59.37 | -58.84; -59.43 to -57.90 |
+| Passband gain at 400 kHz, dB | -1 to 1 | -0.346 | -0.170 | -0.580 |
+| Supply power, WCDMA, mW | at most 12 (tt, own row on every tt sample) | 11.34; 11.14 to 11.61 | 10.13 | 12.57 |
+| Differential phase margin, worst of ten loops, deg (bench loop), extracted | at least 55 | 71.17 | 76.65 | 63.88 |
+| Common-mode phase margin, worst of ten loops, deg, extracted | at least 55 | 69.90 | 70.98 | 69.00 |
+| Output common mode, WCDMA, V (bench startup) | 1.35 to 1.45 | 1.393; 1.385 to 1.406 | 1.388; 1.380 to 1.401 | 1.398; 1.390 to 1.410 |
+| Output common mode, GSM, V | 1.35 to 1.45 | 1.394; 1.386 to 1.408 | 1.389; 1.381 to 1.403 | 1.399; 1.391 to 1.412 |
+| Settled output for a 100 mV static input, mV | 60 to 140 (own row) | 96.1; 89.4 to 101.3 | 98.1; 91.7 to 103.2 | 93.5; 86.5 to 98.8 |
+| Settling after PD falls, us | at most 10 | 0.498 | 0.570 | 0.435 |
+| Settling after MODE returns to WCDMA, us | at most 10 (own row) | 0.358 | 0.421 | 0.301 |
+| GSM THD, 1.2 Vppd at 100 kHz, dBc (bench thd_gsm) | at most -55 (own row) | -76.17 | -75.64 | -75.81 |
+| Op-amp unity-gain frequency with the first section's load, MHz (bench opamp) | at least 60 (own row) | 120.8 | 179.1 | 98.1 |
+| Op-amp DC gain, 2 pF and own sense, dB, extracted | at least 78 (stretch, ss_cold) | 69.63 | 71.24 | 67.84 |
 
-The op-amp DC gain misses its stretch row, which gates nothing. Rows marked as own rows are the project's, added in `signoff/txfilter.toml` beside the specification's, and the opamp bench runs at every corner because of one of them.
-
-The rows marked extracted in the specification (phase margins and DC gain) are judged on the schematic until the op-amp is drawn. The real-number model and the drawn op-amp are not built yet, and stand in `signoff/pending`. The crossings that CI does not run (slow and hot, fast and cold, and transistors against passives) are recorded in `doc/crossings.md`. The derivation's model of the filter loops still uses the plan's section values and is listed as open.
+The op-amp DC gain misses its stretch row, which gates nothing, and stands in `signoff/pending` with its attempts. Rows marked as own rows are the project's, added in `signoff/txfilter.toml` beside the specification's. The real-number model, the poles and zeros measured from ngspice, and the datasheet are not built yet, and stand in `signoff/pending`. The crossings that CI does not run (slow and hot, fast and cold, fast and hot at low supply, and transistors against passives) are recorded in `doc/crossings.md`, run with the extracted op-amp. The op-amp's compensation derivation models every filter loop as built, and agrees with the extracted loop bench within 1.25 degrees on all 30 loops (see the design notes).
 
 ![Response at tt after trim](doc/response_tt.png)
+
+## Op-amp layout
+
+The op-amp is drawn in Magic by `layout/opamp.tcl` with the kit's device generators, and `make layout` writes `build/layout/opamp.gds`. It is 27,480 um2 (CI run, `opamp.area_um2`), with zero DRC errors in the kit's KLayout deck and an LVS match in `signoff run signoff/opamp.toml`.
+
+The input pair is one 42-finger device of 27.15 um fingers, wired as ten two-finger units a side in an interdigitated ABBA pattern with a dummy finger at each end, so it is common-centroid along the row. The tail and the bias mirror sit beside it. The first-stage loads, the second-stage devices, the Miller capacitors (four 22.25 um cap_cmim units a side) with their nulling resistors, the first-stage common-mode resistors and the CMFB sense resistors and capacitors are placed as pairs at mirrored positions about the centre line. Long rppd resistors are rows of straight units in series, and the schematic shows every drawn unit as its own instance. Nets run on horizontal Metal3 trunks in a channel between the PMOS and NMOS rows, reached from the devices by vertical Metal4 drops, and every port is labelled on its trunk in the top cell.
+
+![Op-amp layout](doc/opamp_layout.png)
 
 ## Pins
 
@@ -72,8 +81,9 @@ You need these on the machine:
 
 - `signoff`, the sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows of the specification stand in `signoff/pending`, it ends with SIGNOFF OPEN.
 - ngspice 45 with its shared library (`libngspice.so.0`), which the trim bench loads.
+- Magic 8.3 and Netgen, which signoff runs for extraction and LVS, and KLayout with its Python module (`$PYTHON_EXE`, or klayout from PyPI), which adds EXTBlock to the GDS and draws the layout picture.
 - The IHP SG13G2 kit under `$PDK_ROOT`.
-- Python 3 with numpy, and pytest for the tests.
+- Python 3 with numpy, pytest for the tests, and matplotlib for `make plots`.
 
 ## Use
 
@@ -81,10 +91,10 @@ Two commands do all the set-up.
 
 ```
 make sim     # whole filter at typical: the 16-code search, WCDMA and GSM cutoffs, noise
-make test    # the project's tests, then signoff run on every configuration and the pending list
+make test    # the project's tests, the op-amp layout, then signoff run on every configuration and the pending list
 ```
 
-`.ci/run` installs what it needs and calls `make test`. The whole run takes about 5 minutes on 8 cores. `make compensation` prints the op-amp derivation, `make gsm-thd` runs the GSM distortion bench at ss_cold, and `make crossings` runs every bench at the corner crossings.
+`.ci/run` installs what it needs and calls `make test`. The whole run takes about 13 minutes on 8 cores. `make layout` draws the op-amp, `make layout-plot` redraws its picture, `make compensation` prints the op-amp derivation (add `--bench FOLDER` with a loop bench's output folder to compare it loop by loop), `make gsm-thd` runs the GSM distortion bench at ss_cold, `make plots` redraws the response plot, and `make crossings` runs every bench at the corner crossings.
 
 ## Contents
 
@@ -92,7 +102,8 @@ make test    # the project's tests, then signoff run on every configuration and 
 |---|---|
 | circuits | one SPICE subcircuit a file: opamp, tgate, cap_trim, bias, vcm_sense, ctrl, the three section networks and txfilter |
 | benches | ngspice decks (loop, thd, thd_gsm, startup, opamp), the trim command bench, and the measurement code they share |
+| layout | the op-amp's Magic script, the EXTBlock step and the layout picture's script |
 | model | the compensation derivation |
-| tests | tests of the measurement code, of the derivation and of the op-amp sizes it gives, of the loop bench's copy of the top-level wiring, and the planted faults |
-| signoff | the sign-off configuration, the copy of the locked limits, and the pending list |
-| doc | the design review and the design notes |
+| tests | tests of the measurement code, of the startup settling, of the derivation and of the op-amp sizes it gives, of the loop bench's copy of the top-level wiring, and the planted faults (the op-amps' power-down drives swapped, and the Miller capacitors drawn around their nulling resistors) |
+| signoff | the sign-off configurations (the whole filter, and the drawn op-amp alone), the copies of the locked limits, and the pending list |
+| doc | the design review, the design notes, the corner crossings and the plots |
