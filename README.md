@@ -94,7 +94,7 @@ make sim     # whole filter at typical: the 16-code search, WCDMA and GSM cutoff
 make test    # the project's tests, the op-amp layout, then signoff run on every configuration and the pending list
 ```
 
-`.ci/run` installs what it needs and calls `make test`. The whole run takes about 13 minutes on 8 cores. `make layout` draws the op-amp, `make layout-plot` redraws its picture, `make compensation` prints the op-amp derivation (add `--bench FOLDER` with a loop bench's output folder to compare it loop by loop), `make gsm-thd` runs the GSM distortion bench at ss_cold, `make plots` redraws the response plot, and `make crossings` runs every bench at the corner crossings.
+`.ci/run` installs what it needs and calls `make test`. The whole run takes about 21 minutes on 8 cores. `make layout` draws the op-amp, `make layout-plot` redraws its picture, `make compensation` prints the op-amp derivation (add `--bench FOLDER` with a loop bench's output folder to compare it loop by loop), `make gsm-thd` runs the GSM distortion bench at ss_cold, `make plots` redraws the response plot, and `make crossings` runs every bench at the corner crossings.
 
 ## Contents
 

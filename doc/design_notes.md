@@ -138,4 +138,4 @@ The first CI run with the extracted op-amp failed the trim bench at tt and in 13
 
 ## CI time with the extracted op-amp
 
-The same CI run took 33 min on 8 cores (189 CPU-minutes), against the 30 min that CI aims at. The extracted op-amp has 87 MOS fingers and 315 wiring capacitors, and the capacitors made the default sparse solver's factorisation about five times slower (thd bench at tt: 14.4 s of factor time against 3.1 s on the schematic, 36.7 s in all against 16.6 s). The transient and AC decks now use KLU, which gave the same figures to the last printed digit (thd at tt: -59.79 dBc and 11.337 mW both ways, loop at tt: 71.17 and 69.90 degrees both ways) in 18.3 s instead of 36.7 s, and 49 s instead of 142 s for the loop bench. The trim bench runs its 16-code search and AC responses on a KLU copy of the circuit and its noise on a second, sparse copy, because .noise needs the default solver. It checks that the second copy holds the same mismatch draw by its output offset (0.498 mV in both at tt sample 1), and took 72 s instead of 126 s at tt.
+The same CI run took 33 min on 8 cores (189 CPU-minutes), against the 30 min that CI aims at. The extracted op-amp has 87 MOS fingers and 315 wiring capacitors, and the capacitors made the default sparse solver's factorisation about five times slower (thd bench at tt: 14.4 s of factor time against 3.1 s on the schematic, 36.7 s in all against 16.6 s). The thd, thd_gsm, loop and opamp decks now use KLU, which gave the same figures to the last printed digit (thd at tt: -59.79 dBc and 11.337 mW both ways, loop at tt: 71.17 and 69.90 degrees both ways) in 18.3 s instead of 36.7 s, and 49 s instead of 142 s for the loop bench. The trim bench runs its 16-code search and AC responses on a KLU copy of the circuit and its noise on a second, sparse copy, because .noise needs the default solver. It checks that the second copy holds the same mismatch draw by its output offset (0.498 mV in both at tt sample 1), and took 72 s instead of 126 s at tt. The startup bench stays on the default solver. With KLU, the planted power-down fault (op-amps held off) made its transient operating point fail at tt ("timestep too small"), and a crash is no catch, while the default solver's converges and reads 20 us. The next CI run took 20 min 35 s (119 CPU-minutes).
