@@ -96,7 +96,9 @@ def main():
     # load the copy for noise, which must hold the same mismatch draw
     spice.circuit(fixture.netlist("trim bench, noise", header, cells))
     setting(spice, code, 0, corner_vdd)
-    _, _, again = conditions(spice, "WCDMA noise")
+    vdd, temp, again = conditions(spice, "WCDMA noise")
+    if abs(vdd - corner_vdd) > 1e-6 or abs(temp - corner_temp) > 1e-6:
+        raise SimulationError("the noise did not run at the corner's supply and temperature")
     if abs(again - offset) > 1e-6:
         raise SimulationError(f"the noise copy's output offset is {again * 1e3:.4f} mV against {offset * 1e3:.4f} mV, "
                               "so it holds another mismatch draw")

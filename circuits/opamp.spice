@@ -42,8 +42,8 @@ XM2_10 O1P INN TAIL TAIL sg13_hv_pmos w=54.3u l=0.5u ng=2
 * (model/compensation.py), and the widest of the equal-power placements for offset.
 XM3 O1N CMG VSS VSS sg13_hv_nmos w=42.9u l=1u ng=2
 XM4 O1P CMG VSS VSS sg13_hv_nmos w=42.9u l=1u ng=2
-* 100 kOhm each, three times the first stage's output resistance (34 kOhm), so the
-* loss of first-stage gain stays near 25%
+* 100 kOhm each, twice the first stage's own output resistance (49 kOhm at tt),
+* so the first stage keeps two thirds of its gain (R1 32.7 kOhm, model/compensation.py)
 * 384 um each, drawn as eight straight units in series
 XRCM1_1 O1N RCM1_1 VSS rppd w=1u l=48u b=0
 XRCM1_2 RCM1_1 RCM1_2 VSS rppd w=1u l=48u b=0

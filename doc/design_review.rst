@@ -51,7 +51,7 @@ The plan of the filter was reviewed before any circuit was designed, by reviewer
      - minor
      - The reference derivation assumes a capacitive load and a large gm2 R2. Here gm2 R2 is about 5, so its approximate Cc misses the unity-gain target.
      - The script evaluates the reference's equation (13) exactly with the real load and treats both floors as constraints.
-     - ``make compensation`` against the opamp bench at tt, 2 pF load: DC gain 69.5 against 69.4 dB, dominant pole 38.2 against 38.2 kHz, unity-gain frequency 136.7 against 153.9 MHz (11% low) and phase margin 80.7 against 75.8 degrees, all within 15%. The non-dominant poles and zeros were not compared one by one, because ngspice's pole-zero analysis did not converge on this circuit. In the filter loops the script's margins (96 to 113 degrees) are well above the loop bench's (65.4 to 115 degrees), because its section model takes the plan's section values in WCDMA mode only and leaves out the switches and wire loads. That loop model stands open in the pending list (see the design notes).
+     - ``make compensation`` against the opamp bench of the latest CI run (extracted op-amp) at tt, 2 pF load: DC gain 69.6 against 69.63 dB, dominant pole 37.6 against 36.6 kHz, unity-gain frequency 142.9 against 138.9 MHz and phase margin 84.0 against 74.8 degrees, all within 15%. The margin difference has not been analysed yet. The non-dominant poles and zeros are not compared one by one yet, because ngspice's pole-zero analysis did not converge on this circuit (opamp_poles_zeros in the pending list). In the filter loops the script now models the networks as built and agrees with the loop bench within 1.25 degrees (case 17). In the first landing its section model took the plan's values in WCDMA mode only, and its margins (96 to 113 degrees) were well above the loop bench's.
    * - 9
      - minor
      - Node X swings 45% of the output in GSM in the high-Q section, so its GSM input switch carries the whole signal.

@@ -549,37 +549,6 @@ def poles_zeros(m):
 # loop gains
 # ---------------------------------------------------------------------------
 
-def feedback_network(elements, s):
-    """Feedback factor V(VG)/V(OUT) and load admittance at OUT."""
-    nodes = sorted({n for a, b, _, _ in elements for n in (a, b)} - {"OUT", "0"})
-    index = {n: i for i, n in enumerate(nodes)}
-    size = len(nodes)
-    matrix = np.zeros((s.size, size, size), dtype=complex)
-    rhs = np.zeros((s.size, size), dtype=complex)
-    branches = []
-    for a, b, r, c in elements:
-        y = np.zeros(s.size, dtype=complex)
-        if r is not None:
-            y = y + 1.0 / r
-        if c is not None:
-            y = y + c * s
-        branches.append((a, b, y))
-        for p, q in ((a, b), (b, a)):
-            if p in index:
-                matrix[:, index[p], index[p]] += y
-                if q in index:
-                    matrix[:, index[p], index[q]] -= y
-                elif q == "OUT":
-                    rhs[:, index[p]] += y
-    volts = np.linalg.solve(matrix, rhs[..., None])[..., 0]
-    yload = np.zeros(s.size, dtype=complex)
-    for a, b, y in branches:
-        if a == "OUT":
-            other = 0.0 if b == "0" else volts[:, index[b]]
-            yload += y * (1.0 - other)
-    return volts[:, index["VG"]], yload
-
-
 def crossing(freq, gain):
     """Unity-gain frequency and phase margin of a loop gain."""
     magnitude = np.abs(gain)
