@@ -6,7 +6,7 @@ MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test unit signoff compensation gsm-thd crossings plots layout layout-plot clean
+.PHONY: sim test unit signoff model compensation gsm-thd crossings plots layout layout-plot clean
 
 # whole filter at typical, no mismatch samples
 sim: layout
@@ -15,15 +15,27 @@ sim: layout
 # project tests, then the op-amp layout and sign-off of every configuration
 test: unit signoff
 
-unit:
+unit: model
 	$(PYTHON) -m pytest -v tests
 
-signoff: layout
+signoff: layout model
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || status=1; \
 	done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+# real-number model, built by Verilator for the model bench
+MODEL_SOURCES := model/txfilter_model.sv model/tone_main.cpp
+
+model: build/model/Vtxfilter_model
+
+build/model/Vtxfilter_model: $(MODEL_SOURCES)
+	mkdir -p build/model
+	verilator --cc --exe --build -O3 -Wall -Wno-DECLFILENAME --top-module txfilter_model \
+		-Mdir build/model -CFLAGS -O2 $(MODEL_SOURCES) > build/model/verilator.log 2>&1 \
+		|| { tail -40 build/model/verilator.log; exit 1; }
+	@echo "model: built build/model/Vtxfilter_model (Verilator's log in build/model/verilator.log)"
 
 compensation:
 	$(PYTHON) model/compensation.py

@@ -110,6 +110,8 @@ def main():
     spice.command(f"setplot {spectrum[-1]}")
     noise_frequency = np.real(spice.vector("frequency"))
     density = np.real(spice.vector("onoise_spectrum"))
+    np.savetxt(os.path.join(folder, "noise_density.csv"), np.column_stack([noise_frequency, density]),
+               delimiter=",", header="frequency_hz,density_v_rthz", comments="")
     noise = measure.integrate_noise(noise_frequency, density, *NOISE_BAND)
     print(f"output_noise_uv = {noise * 1e6:.2f}")
     print(f"dr_db = {measure.dynamic_range_db(SWING_VPPD, noise):.2f}")

@@ -944,6 +944,128 @@ def worst_disagreement(rows):
 
 
 # ---------------------------------------------------------------------------
+# derivation against the opamp bench
+# ---------------------------------------------------------------------------
+
+# figures of the opamp bench and its fit, and where each is printed
+OPAMP_FIGURES = {"dc_gain_db": "run.log", "pole1_khz": "run.log", "ugf_mhz": "run.log", "pm_deg": "run.log",
+                 "pole2_mhz": "post.log", "pole2_q": "post.log", "zero_mhz": "post.log"}
+# a figure that differs by more than these is explained in the design notes
+AGREEMENT_SHARE = 0.10
+AGREEMENT_DEG = 3.0
+
+
+def opamp_bench_figures(folder, corner):
+    """The opamp bench's figures at a corner from a signoff sim output folder."""
+    found = {}
+    for name, log in OPAMP_FIGURES.items():
+        for path in (os.path.join(folder, "spec", "opamp", corner, log), os.path.join(folder, "opamp", corner, log)):
+            if os.path.isfile(path):
+                with open(path) as text:
+                    found.update({k: v for k, v in printed_values(text.read()).items() if k in OPAMP_FIGURES})
+                break
+    missing = sorted(set(OPAMP_FIGURES) - set(found))
+    if missing:
+        raise FileNotFoundError(f"the opamp bench at {corner} under {folder} printed no {', '.join(missing)}")
+    return found
+
+
+def stage_currents(corner):
+    """Tail and second-stage currents of op-amp A of the opamp bench, on the schematic.
+
+    The extracted netlist renumbers its devices, and holds the same devices
+    with capacitance only, so its DC currents are the schematic's.
+    """
+    vdd, temp = CORNERS[corner][3], CORNERS[corner][4]
+    tail = "@n.xa.xm5.nsg13_hv_pmos[ids]"
+    second = "@n.xa.xm13.nsg13_hv_nmos[ids]"
+    lines = [f"* op-amp currents at {corner} for model/compensation.py", *corner_libs(corner),
+             ".option method=gear reltol=1e-4", f".temp {temp}",
+             f".include {os.path.join(ROOT, 'circuits', 'opamp.spice')}",
+             f".include {os.path.join(ROOT, 'circuits', 'bias.spice')}",
+             f"Vsup vdd 0 {vdd}", "Iref vdd iref 10u", "Vcm vcm 0 1.4", "Vpd pd 0 0", f"Vpdb pdb 0 {vdd}",
+             "XBIAS vdd 0 iref iba ibb ibc pd pdb pd pdb bias", "Vparkb ibb vdd 0", "Vparkc ibc vdd 0",
+             "XA vdd 0 ap an aop aon aop aon vcm iba pd pdb opamp",
+             "RAP aop an 1e9", "RAN aon ap 1e9", "CLAP aop 0 2p", "CLAN aon 0 2p",
+             ".control", "op", f"print {tail} {second}", ".endc", ".end", ""]
+    with tempfile.TemporaryDirectory(prefix="compensation_") as folder:
+        write_spiceinit(folder)
+        with open(os.path.join(folder, "currents.sp"), "w") as deck:
+            deck.write("\n".join(lines))
+        values = printed_values(run_ngspice(folder, "currents.sp"))
+    try:
+        return abs(values[tail]), abs(values[second])
+    except KeyError as missing:
+        raise RuntimeError(f"ngspice printed no {missing} for the op-amp currents") from None
+
+
+def derivation_at(design, data):
+    """Equation (13) at a corner's devices, passives and second-stage current, with 2 pF."""
+    devices = opamp_devices(design, data["tables"], data["temp"], data["passives"])
+    at_corner = dict(design, ID12=devices["ID12"])
+    m = small_signal(at_corner, data["tables"], data["temp"], res=devices["Rc"] / design["Rc"],
+                     cap=devices["Cc"] / design["Cc"])
+    zeros, poles = poles_zeros(m)
+    poles = poles[np.argsort(np.abs(poles))]
+    pair = poles[1:3]
+    if abs(pair[0].imag) > 0:
+        w0 = abs(pair[0])
+        q = w0 / (2.0 * abs(pair[0].real))
+    else:
+        w0 = math.sqrt(pair[0].real * pair[1].real)
+        q = w0 / abs(pair[0].real + pair[1].real)
+    left = [z for z in zeros if z.real < 0 and abs(z.imag) <= 1e-9 * abs(z)]
+    if len(left) != 1:
+        raise ValueError(f"equation (13) gives {len(left)} left-half-plane zeros at {data['corner']}")
+    fu, pm = crossing(FREQ, transfer_13(1j * TWO_PI * FREQ, m))
+    return {"Cc": m["Cc"], "Rc": m["Rc"], "ID5": design["ID5"], "ID12": devices["ID12"],
+            "dc_gain_db": 20.0 * math.log10(abs(transfer_13(1e-3j, m))),
+            "pole1_khz": abs(poles[0]) / TWO_PI / 1e3, "zero_mhz": abs(left[0]) / TWO_PI / 1e6,
+            "pole2_mhz": w0 / TWO_PI / 1e6, "pole2_q": q, "ugf_mhz": fu / 1e6, "pm_deg": pm}
+
+
+def derivation_table(design, corners, folder):
+    """Print the derivation beside the extracted opamp bench at every corner; return the rows off by more than allowed."""
+    rows = [("Cc (pF)", "Cc", 1e12, None), ("Rc (Ohm)", "Rc", 1.0, None),
+            ("tail current (uA)", "ID5", 1e6, "tail"), ("second stage, a side (uA)", "ID12", 1e6, "second"),
+            ("DC gain (dB)", "dc_gain_db", 1.0, "dc_gain_db"), ("dominant pole (kHz)", "pole1_khz", 1.0, "pole1_khz"),
+            ("zero (MHz)", "zero_mhz", 1.0, "zero_mhz"), ("pair frequency (MHz)", "pole2_mhz", 1.0, "pole2_mhz"),
+            ("pair Q", "pole2_q", 1.0, "pole2_q"), ("unity gain (MHz)", "ugf_mhz", 1.0, "ugf_mhz"),
+            ("phase margin (deg)", "pm_deg", 1.0, "pm_deg")]
+    derived, measured = {}, {}
+    for corner in LOOP_CORNERS:
+        derived[corner] = derivation_at(design, corners[corner])
+        measured[corner] = opamp_bench_figures(folder, corner)
+        measured[corner]["tail"], measured[corner]["second"] = stage_currents(corner)
+    print(f"  op-amp A of the opamp bench (2 pF and its own CMFB sense) in {folder}; "
+          "currents from the schematic, the rest extracted")
+    print("  | Figure | " + " | ".join(f"{c} derivation | {c} ngspice" for c in LOOP_CORNERS) + " |")
+    print("  |---|" + "---|---|" * len(LOOP_CORNERS))
+    off = []
+    for label, key, scale, bench in rows:
+        cells = []
+        for corner in LOOP_CORNERS:
+            value = derived[corner][key]
+            if bench is None:
+                cells += [f"{value * scale:.4g}", "as built"]
+                continue
+            other = measured[corner][bench]
+            other_scaled = other * (1e6 if bench in ("tail", "second") else 1.0)
+            cells += [f"{value * scale:.4g}", f"{other_scaled:.4g}"]
+            if key == "pm_deg":
+                miss = abs(value - other) > AGREEMENT_DEG
+            elif key == "dc_gain_db":
+                miss = abs(10 ** ((value - other) / 20.0) - 1.0) > AGREEMENT_SHARE
+            else:
+                miss = abs(value * scale / other_scaled - 1.0) > AGREEMENT_SHARE
+            if miss:
+                off.append(f"{label} at {corner}")
+        print(f"  | {label} | " + " | ".join(cells) + " |")
+    print("  figures off by more than 10% (3 deg for the margin): " + ("; ".join(off) if off else "none"))
+    return off
+
+
+# ---------------------------------------------------------------------------
 # report
 # ---------------------------------------------------------------------------
 
@@ -1053,6 +1175,8 @@ def main():
     status = 0
     if args.bench:
         status = bench_table(rows, args.bench)
+        print(f"(f) derivation against the opamp bench at {', '.join(LOOP_CORNERS)}")
+        derivation_table(design, corners, args.bench)
 
     # (e) sizes, whose finger counts are the layout's
     print("(e) sizes")

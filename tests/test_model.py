@@ -1,0 +1,195 @@
+"""Real-number model, its network reader and its sweep"""
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import network  # noqa: E402
+import sweep  # noqa: E402
+
+PASSIVES = {"rppd": {2000: (20.0, 260.0), 1000: (20.0, 260.0)}, "cmim_area": 1.5e-3, "cmim_edge": 40e-12,
+            "tgate_ohm_m": 270.0 * 10e-6}
+OPAMP = {"a0": 3000.0, "p1": 2 * math.pi * 36e3, "w0": 2 * math.pi * 300e6, "q": 0.6}
+
+
+def values(folder=None, opamp=OPAMP):
+    return network.model_values(PASSIVES, opamp, 500.0, folder)
+
+
+def trimmed(v, name, code):
+    return v[f"{name}_fixed"] + sum(v[f"{name}_bit{j}"] for j in range(4) if (code >> j) & 1)
+
+
+def reference(v, mode, code, freq_hz):
+    """The model's network solved by nodes in the frequency domain."""
+    s = 2j * math.pi * freq_hz
+    gain = v["a0"] / ((1 + s / v["p1"]) * (1 + s / (v["q"] * v["w0"]) + (s / v["w0"]) ** 2))
+    tag = "gsm" if mode else "wcdma"
+
+    # section 1
+    g_in, g_fb, c_fb = v[f"g1_in_{tag}"], v[f"g1_fb_{tag}"], trimmed(v, "c1_fb", code)
+    vg1 = v["input_gain"] * g_in / (g_in + (1 + gain) * (g_fb + s * c_fb))
+    vo1 = -gain * vg1
+
+    def mfb(number, inputs):
+        g_ox, g_xv = v[f"g{number}_out_x_{tag}"], v[f"g{number}_x_vg_{tag}"]
+        c_x, c_fb = trimmed(v, f"c{number}_x", code), trimmed(v, f"c{number}_fb", code)
+        g_sum = sum(g for g, _ in inputs)
+        # unknowns vx and vg, with vo = -A vg
+        matrix = np.array([[g_sum + g_ox + g_xv + s * c_x, gain * g_ox - g_xv],
+                           [-g_xv, g_xv + (1 + gain) * s * c_fb]])
+        rhs = np.array([sum(g * u for g, u in inputs), 0.0])
+        _, vg = np.linalg.solve(matrix, rhs)
+        return -gain * vg
+
+    vo2 = 0.0 if mode else mfb(2, [(v[f"g2_in_{tag}"], vo1)])
+    vo3 = mfb(3, [(v[f"g3_in_{tag}"], vo2), (v[f"g3_in_gsm_{tag}"], -vo1)])
+    return -vo3
+
+
+@pytest.fixture(scope="module")
+def built():
+    print("building the model")
+    subprocess.run(["make", "-C", ROOT, "model"], check=True, stdout=subprocess.DEVNULL)
+    return sweep.BINARY
+
+
+def test_circuits_read_as_built():
+    v = values()
+    side = 1e-6 * (math.sqrt(0.0256 + 6e15 * 0.5883e-12) - 0.16) / 3
+    unit = 1.5e-3 * side * side + 40e-12 * 4 * side
+    print(f"first-section unit {unit * 1e15:.1f} fF")
+    assert v["c1_fb_fixed"] == pytest.approx(21 * unit, rel=1e-9)
+    assert [v[f"c1_fb_bit{j}"] / unit for j in range(4)] == pytest.approx([1, 2, 4, 8], rel=1e-9)
+
+    # 2.2 kOhm input, the 18 Ohm switch across the 20.3 kOhm GSM segment, then the source
+    rin = 20 + 260 * 16.76 / 2
+    segment = 20 + 260 * 157.2 / 2
+    switch = 270 * 10 / 140
+    gain = 1 / (1 + 500 / (20 + 260 * 389))
+    expected = rin + switch * segment / (switch + segment) + 500 * gain
+    assert 1 / v["g1_in_wcdma"] == pytest.approx(expected, rel=1e-6)
+    assert 1 / v["g1_in_gsm"] == pytest.approx(rin + segment + 500 * gain, rel=1e-3)
+
+    # the X capacitor is between the X nodes, so it counts twice in the half circuit
+    side = 1e-6 * (math.sqrt(0.0256 + 6e15 * 0.6494e-12) - 0.16) / 3
+    unit = 1.5e-3 * side * side + 40e-12 * 4 * side
+    assert v["c2_x_fixed"] == pytest.approx(2 * 21 * unit, rel=1e-9)
+
+    # open switches: the idle input paths carry nothing
+    assert v["g2_in_gsm"] < 1e-12
+    assert v["g3_in_gsm_wcdma"] < 1e-12
+    assert v["g3_in_gsm"] < 1e-12
+
+
+def test_reversed_trim_bits_are_read(tmp_path):
+    shutil.copytree(os.path.join(ROOT, "circuits"), tmp_path / "circuits")
+    patch = os.path.join(ROOT, "tests", "faults", "cap_trim_bits_reversed.patch")
+    subprocess.run(["patch", "-p1", "-s", "-i", patch], cwd=tmp_path, check=True)
+    v = values(str(tmp_path / "circuits"))
+    w = values()
+    assert [v[f"c3_fb_bit{j}"] for j in range(4)] == pytest.approx([w[f"c3_fb_bit{j}"] for j in (3, 2, 1, 0)])
+
+
+def test_unknown_element_fails(tmp_path):
+    shutil.copytree(os.path.join(ROOT, "circuits"), tmp_path / "circuits")
+    path = tmp_path / "circuits" / "real_pole_net.spice"
+    text = path.read_text().replace("XRFP OP MFP VSS rppd w=2u l=20.63u b=0", "XRFP OP MFP res_metal1 w=2u l=20.63u")
+    path.write_text(text)
+    with pytest.raises(network.NetworkError):
+        values(str(tmp_path / "circuits"))
+
+
+def test_extra_path_fails(tmp_path):
+    shutil.copytree(os.path.join(ROOT, "circuits"), tmp_path / "circuits")
+    path = tmp_path / "circuits" / "biquad_low_q_net.spice"
+    text = path.read_text().replace(".ends biquad_low_q_net", "XRX IP OP VSS rppd w=2u l=20u b=0\n.ends biquad_low_q_net")
+    path.write_text(text)
+    with pytest.raises(network.NetworkError):
+        values(str(tmp_path / "circuits"))
+
+
+@pytest.mark.parametrize("mode,code", [(0, 0b1000), (0, 0b0001), (1, 0b1000), (1, 0b1110)])
+def test_model_matches_its_network(built, tmp_path, mode, code):
+    v = values()
+    path = tmp_path / "values.txt"
+    network.write_values(v, str(path))
+    frequencies = (1e5, 1e6, 3.5e6, 7.2e6, 20e6) if mode == 0 else (1e4, 2e5, 4e5, 1e6, 3.2e6)
+    with sweep.Model(str(path), w0=v["w0"]) as model:
+        dc = model.gain(mode, code, 0.0)
+        print(f"mode {mode} code {code:04b}: DC {dc.real:.6f} against {reference(v, mode, code, 0.0).real:.6f}")
+        assert dc.real == pytest.approx(reference(v, mode, code, 0.0).real, rel=1e-4)
+        for freq in frequencies:
+            found = model.gain(mode, code, freq)
+            expected = reference(v, mode, code, freq)
+            error_db = 20 * math.log10(abs(found) / abs(expected))
+            print(f"  {freq / 1e6:8.3f} MHz: {20 * math.log10(abs(found)):8.3f} dB, error {error_db:+.4f} dB")
+            assert abs(error_db) < 0.01
+            # the input is held over each step, which delays the output by half a step
+            lag = math.degrees(math.pi * freq * sweep.STEP_S)
+            assert abs(math.degrees(np.angle(found / expected)) + lag) < 0.05
+
+
+def test_cutoff_of_known_network(built, tmp_path):
+    v = values()
+    path = tmp_path / "values.txt"
+    network.write_values(v, str(path))
+    with sweep.Model(str(path), w0=v["w0"]) as model:
+        found = sweep.cutoff_hz(model, 0, 8)
+    frequency = np.logspace(6, 7, 20001)
+    response = np.abs([reference(v, 0, 8, f) for f in frequency])
+    expected = frequency[np.argmax(20 * np.log10(response / abs(reference(v, 0, 8, 0.0))) < -3)]
+    print(f"cutoff {found / 1e6:.5f} MHz against {expected / 1e6:.5f} MHz")
+    assert found == pytest.approx(expected, rel=2e-4)
+
+
+def test_missing_value_fails(built, tmp_path):
+    v = values()
+    del v["c2_fb_bit3"]
+    path = tmp_path / "values.txt"
+    network.write_values(v, str(path))
+    with pytest.raises(sweep.ModelError):
+        with sweep.Model(str(path)) as model:
+            model.gain(0, 8, 0.0)
+
+
+def test_unknown_value_and_bad_job_fail(built, tmp_path):
+    v = values()
+    v["g9_in_wcdma"] = 1e-3
+    path = tmp_path / "values.txt"
+    network.write_values(v, str(path))
+    with pytest.raises(sweep.ModelError):
+        with sweep.Model(str(path)) as model:
+            model.gain(0, 8, 0.0)
+    del v["g9_in_wcdma"]
+    network.write_values(v, str(path))
+    with pytest.raises(sweep.ModelError):
+        with sweep.Model(str(path)) as model:
+            model.gain(0, 16, 0.0)
+
+
+def test_step_too_long_for_the_pair_fails(tmp_path):
+    with pytest.raises(sweep.ModelError):
+        sweep.Model(str(tmp_path / "unused.txt"), step_s=1e-9, w0=2 * math.pi * 300e6)
+
+
+def test_smallest_fall():
+    # each step falls by 120 kHz, the smallest share at code 0000
+    falling = {code: 4e6 - 120e3 * code for code in range(16)}
+    assert sweep.smallest_fall_pct(falling) == pytest.approx(3.0)
+    rising = dict(falling)
+    rising[5], rising[6] = falling[6], falling[5]
+    assert sweep.smallest_fall_pct(rising) < 0
+    # the same rise, placed the other way round, is found too
+    rising = dict(falling)
+    rising[14], rising[15] = falling[15], falling[14]
+    assert sweep.smallest_fall_pct(rising) < 0
+    with pytest.raises(sweep.ModelError):
+        sweep.smallest_fall_pct({code: 1.0 for code in range(15)})
