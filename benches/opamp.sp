@@ -41,6 +41,8 @@ RLBP bop vcm 2.7k
 RLBN bon vcm 2.7k
 
 .control
+set wr_singlescale
+set wr_vecnames
 op
 print v(aop) v(aon) v(xa.o1n) v(xa.tail) v(xa.cmfbo)
 ac dec 20 1 1e10
@@ -48,6 +50,9 @@ let ga = db((v(aop) - v(aon)) / (v(ap) - v(an)))
 let pa = 180 / pi * cph((v(aop) - v(aon)) / (v(ap) - v(an)))
 let gb = db((v(bop) - v(bon)) / (v(bp) - v(bn)))
 let pb = 180 / pi * cph((v(bop) - v(bon)) / (v(bp) - v(bn)))
+* op-amp A's open-loop response for opamp_post.py, which fits its poles and zeros
+let open_loop_a = (v(aop) - v(aon)) / (v(ap) - v(an))
+wrdata opamp_a_open_loop open_loop_a
 meas ac dc_gain_db find ga at=10
 meas ac pole_a_hz when ga=dc_gain_db-3
 meas ac ugf_a_hz when ga=0
