@@ -14,6 +14,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
 import fixture  # noqa: E402
 import measure  # noqa: E402
 import network  # noqa: E402
+import opamp_post  # noqa: E402
 import rational_fit  # noqa: E402
 import sweep  # noqa: E402
 from ngshared import Ngspice, SimulationError  # noqa: E402
@@ -23,10 +24,6 @@ SEARCH_VDD = 3.3
 TARGET_HZ = 3.5e6
 SOURCE_OHM = 500.0
 ATTENUATION_HZ = {"5m4": 5.4e6, "7m2": 7.2e6, "10m": 10e6, "13m5": 13.5e6, "20m": 20e6}
-
-# The op-amp's own response is fitted up to a few times its unity-gain frequency,
-# where the three poles of the model still describe it.
-FIT_TOP_HZ = 500e6
 
 # rppd probes at each width in the circuits, cap_cmim sides, and the unit tgate
 RPPD_PROBES = {2e-6: (10e-6, 40e-6), 1e-6: (100e-6, 400e-6)}
@@ -81,7 +78,7 @@ def at_conditions(spice, vdd, temp, what):
     print(f"{what}: supply {seen_vdd:.3f} V, temperature {seen_temp:.1f} C", flush=True)
 
 
-def measure_passives(spice, header, vdd, temp):
+def measure_passives(spice, header, vdd, temp, prefix):
     spice.circuit(passive_deck(header))
     at_conditions(spice, vdd, temp, "passives")
     found = {"rppd": {}}
@@ -95,10 +92,11 @@ def measure_passives(spice, header, vdd, temp):
         per_square = (ohms[1] - ohms[0]) / ((lengths[1] - lengths[0]) / width)
         heads = ohms[0] - per_square * lengths[0] / width
         found["rppd"][round(width * 1e9)] = (heads, per_square)
-        print(f"rppd {width * 1e6:g} um: {per_square:.2f} Ohm/sq, heads {heads:.2f} Ohm")
+        print(f"{prefix}rppd_{round(width * 1e6)}u_ohm_sq = {per_square:.3f}")
+        print(f"{prefix}rppd_{round(width * 1e6)}u_heads_ohm = {heads:.3f}")
     tgate_ohm = 0.02 / -float(spice.vector("vta#branch")[0])
     found["tgate_ohm_m"] = tgate_ohm * TGATE_WN
-    print(f"tgate {TGATE_WN * 1e6:g} um: {tgate_ohm:.1f} Ohm at 1.4 V")
+    print(f"{prefix}tgate_10u_ohm = {tgate_ohm:.2f}")
 
     spice.command(f"ac lin 1 {PROBE_HZ} {PROBE_HZ}")
     farads = [-float(np.imag(spice.vector(f"vc{round(side * 1e9)}#branch")[0])) / (2 * math.pi * PROBE_HZ)
@@ -106,25 +104,30 @@ def measure_passives(spice, header, vdd, temp):
     # C = area density * side^2 + edge density * 4 side
     matrix = np.array([[side * side, 4 * side] for side in CMIM_SIDES])
     found["cmim_area"], found["cmim_edge"] = np.linalg.solve(matrix, farads)
-    print(f"cap_cmim: {found['cmim_area'] * 1e3:.4f} fF/um2, {found['cmim_edge'] * 1e12:.2f} aF/um")
+    print(f"{prefix}cmim_ff_um2 = {found['cmim_area'] * 1e3:.5f}")
+    print(f"{prefix}cmim_edge_af_um = {found['cmim_edge'] * 1e12:.3f}")
     return found
 
 
-def fit_opamp(spice, header, cells, vdd, temp):
+def fit_opamp(spice, header, cells, vdd, temp, prefix):
     """DC gain, dominant pole and non-dominant pair of the op-amp, fitted to its open-loop response."""
     spice.circuit(opamp_deck(header, cells))
     at_conditions(spice, vdd, temp, "op-amp")
     spice.command("ac dec 20 1 1e10")
     freq = np.real(spice.vector("frequency"))
     gain = (spice.vector("aop") - spice.vector("aon")) / (spice.vector("ap") - spice.vector("an"))
-    band = freq <= FIT_TOP_HZ
-    fit = rational_fit.fit_rational(freq[band], gain[band], zeros=0, poles=3)
-    roots = rational_fit.opamp_roots(fit, with_zero=False)
-    opamp = {"a0": abs(fit.dc_gain), "p1": roots["pole1"], "w0": roots["pair_w0"], "q": roots["pair_q"]}
-    print(f"op-amp fit: A0 {20 * math.log10(opamp['a0']):.2f} dB, p1 {opamp['p1'] / 2 / math.pi / 1e3:.2f} kHz, "
-          f"pair {opamp['w0'] / 2 / math.pi / 1e6:.1f} MHz Q {opamp['q']:.3f}, "
-          f"worst error {fit.magnitude_error_db:.3f} dB and {fit.phase_error_deg:.2f} deg up to "
-          f"{FIT_TOP_HZ / 1e6:.0f} MHz", flush=True)
+    fit = rational_fit.fit_rational(freq, gain, opamp_post.ZEROS, opamp_post.POLES, f_max_hz=opamp_post.TOP_HZ)
+    roots = rational_fit.opamp_roots(fit, opamp_post.PARASITIC_ZEROS, opamp_post.PARASITIC_POLES)
+
+    # the model keeps the DC gain, the dominant pole and the pair
+    opamp = {"a0": abs(fit.dc_gain), "p1": -roots.dominant, "w0": roots.pair_w0, "q": roots.pair_q}
+    megahertz = 2e6 * math.pi
+    print(f"op-amp fit: A0 {20 * math.log10(opamp['a0']):.2f} dB, p1 {opamp['p1'] / megahertz * 1e3:.2f} kHz, "
+          f"pair {opamp['w0'] / megahertz:.1f} MHz Q {opamp['q']:.3f}, zero {-roots.zero / megahertz:.1f} MHz "
+          f"(not in the model), worst error {fit.error_db:.3f} dB and {fit.error_deg:.2f} deg", flush=True)
+    for name, value in (("a0_db", 20 * math.log10(opamp["a0"])), ("p1_khz", opamp["p1"] / megahertz * 1e3),
+                        ("pair_mhz", opamp["w0"] / megahertz), ("pair_q", opamp["q"])):
+        print(f"{prefix}opamp_{name} = {value:.4g}")
     return opamp
 
 
@@ -145,8 +148,8 @@ def transistor_cutoff(spice, header, cells, code, vdd, temp):
 
 
 def model_at(spice, header, cells, vdd, temp, folder, name):
-    opamp = fit_opamp(spice, header, cells, vdd, temp)
-    passives = measure_passives(spice, header, vdd, temp)
+    opamp = fit_opamp(spice, header, cells, vdd, temp, f"{name}_")
+    passives = measure_passives(spice, header, vdd, temp, f"{name}_")
     values = network.model_values(passives, opamp, SOURCE_OHM)
     path = os.path.join(folder, f"{name}_values.txt")
     network.write_values(values, path)
@@ -163,7 +166,7 @@ def main():
     with sweep.Model(path, w0=opamp["w0"]) as model:
         search = sweep.trim_sweep(model, modes=(0,))[0]
     for code, fc in search.items():
-        print(f"model.search_code_{code:04b}_fc_mhz = {fc / 1e6:.4f}")
+        print(f"search_code_{code:04b}_fc_mhz = {fc / 1e6:.4f}")
     code = measure.nearest_code(search, TARGET_HZ)
     print(f"trim_code = {code}")
     print(f"chosen code {code:04b}")

@@ -948,8 +948,10 @@ def worst_disagreement(rows):
 # ---------------------------------------------------------------------------
 
 # figures of the opamp bench and its fit, and where each is printed
-OPAMP_FIGURES = {"dc_gain_db": "run.log", "pole1_khz": "run.log", "ugf_mhz": "run.log", "pm_deg": "run.log",
-                 "pole2_mhz": "post.log", "pole2_q": "post.log", "zero_mhz": "post.log"}
+OPAMP_FIGURES = {"dc_gain_db": ("opamp", "run.log"), "pole1_khz": ("opamp", "run.log"),
+                 "ugf_mhz": ("opamp", "run.log"), "pm_deg": ("opamp", "run.log"),
+                 "pole2_mhz": ("opamp_roots", "post.log"), "pole2_q": ("opamp_roots", "post.log"),
+                 "zero_mhz": ("opamp_roots", "post.log")}
 # a figure that differs by more than these is explained in the design notes
 AGREEMENT_SHARE = 0.10
 AGREEMENT_DEG = 3.0
@@ -958,11 +960,13 @@ AGREEMENT_DEG = 3.0
 def opamp_bench_figures(folder, corner):
     """The opamp bench's figures at a corner from a signoff sim output folder."""
     found = {}
-    for name, log in OPAMP_FIGURES.items():
-        for path in (os.path.join(folder, "spec", "opamp", corner, log), os.path.join(folder, "opamp", corner, log)):
+    for name, (bench, log) in OPAMP_FIGURES.items():
+        for path in (os.path.join(folder, "spec", bench, corner, log), os.path.join(folder, bench, corner, log)):
             if os.path.isfile(path):
                 with open(path) as text:
-                    found.update({k: v for k, v in printed_values(text.read()).items() if k in OPAMP_FIGURES})
+                    value = printed_values(text.read()).get(name)
+                if value is not None:
+                    found[name] = value
                 break
     missing = sorted(set(OPAMP_FIGURES) - set(found))
     if missing:
