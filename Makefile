@@ -49,10 +49,11 @@ crossings: layout
 	signoff sim benches/crossings.toml opamp loop thd thd_gsm startup trim \
 		--corner ss_hot,ff_cold,ss_bcs,ff_wcs,ff_hot_low --samples 0 --out build/crossings
 
-# datasheet plot of both modes' response at tt
-plots: layout
-	signoff sim signoff/txfilter.toml trim --corner tt --samples 0 --out build/plots
-	$(PYTHON) benches/plot_response.py build/plots/spec/trim/tt doc/response_tt.png
+# datasheet plots: both modes' responses, cutoff against code, the worst loop and the noise
+plots: layout model
+	signoff sim signoff/txfilter.toml trim loop opamp opamp_roots model --corner tt,ss_cold,ff_hot \
+		--samples 0 --out build/plots
+	$(PYTHON) benches/plot_datasheet.py build/plots doc
 
 # op-amp layout from the Magic script, with EXTBlock added to its resistors
 layout:
