@@ -49,9 +49,10 @@ crossings: layout
 	signoff sim benches/crossings.toml opamp loop thd thd_gsm startup trim \
 		--corner ss_hot,ff_cold,ss_bcs,ff_wcs,ff_hot_low --samples 0 --out build/crossings
 
-# datasheet plots: both modes' responses, cutoff against code, the worst loop and the noise
+# datasheet plots: both modes' responses, cutoff against code, the worst loop and the noise,
+# and the runs behind the datasheet's tables
 plots: layout model
-	signoff sim signoff/txfilter.toml trim loop opamp opamp_roots model --corner tt,ss_cold,ff_hot \
+	signoff sim signoff/txfilter.toml trim loop opamp opamp_roots model power --corner tt,ss_cold,ff_hot \
 		--samples 0 --out build/plots
 	$(PYTHON) benches/plot_datasheet.py build/plots doc
 

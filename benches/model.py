@@ -131,20 +131,29 @@ def fit_opamp(spice, header, cells, vdd, temp, prefix):
     return opamp
 
 
-def transistor_cutoff(spice, header, cells, code, vdd, temp):
-    """The whole filter on transistors at one code, at the corner's supply and temperature."""
+def transistor_response(spice, header, cells, code, vdd, temp):
+    """The whole filter on transistors at one code, at the corner's supply and temperature, both modes."""
     spice.circuit(fixture.netlist("model bench, filter", header, cells, code=code, solver="klu"))
-    spice.command(f"alterparam vdd={vdd}")
-    spice.command("reset")
-    spice.command("op")
-    seen_vdd, seen_temp = float(spice.vector("vdd")[0]), float(spice.vector("tsense")[0])
-    if abs(seen_vdd - vdd) > 1e-6 or abs(seen_temp - temp) > 1e-6:
-        raise SimulationError(f"the filter ran at {seen_vdd:.3f} V and {seen_temp:.1f} C, not {vdd} V and {temp} C")
-    print(f"filter at code {code:04b}: supply {seen_vdd:.3f} V, temperature {seen_temp:.1f} C", flush=True)
-    spice.command("ac dec 50 1e3 2e7")
-    freq = np.real(spice.vector("frequency"))
-    gain = spice.vector("outp") - spice.vector("outn")
-    return measure.cutoff_hz(freq, gain, ref_hz=10e3)
+    found = {}
+    for mode, name in sweep.MODES.items():
+        spice.command(f"alterparam mode={mode}")
+        spice.command(f"alterparam vdd={vdd}")
+        spice.command("reset")
+        spice.command("op")
+        seen_vdd, seen_temp = float(spice.vector("vdd")[0]), float(spice.vector("tsense")[0])
+        if abs(seen_vdd - vdd) > 1e-6 or abs(seen_temp - temp) > 1e-6:
+            raise SimulationError(f"the filter ran at {seen_vdd:.3f} V and {seen_temp:.1f} C, not {vdd} V and {temp} C")
+        print(f"filter in {name} at code {code:04b}: supply {seen_vdd:.3f} V, temperature {seen_temp:.1f} C",
+              flush=True)
+        spice.command("ac dec 50 1e3 3e7")
+        freq = np.real(spice.vector("frequency"))
+        gain = spice.vector("outp") - spice.vector("outn")
+        found[f"{name}_fc"] = measure.cutoff_hz(freq, gain, ref_hz=10e3)
+        reference = measure.gain_db_at(freq, gain, 10e3)
+        points = ATTENUATION_HZ if mode == 0 else {"3m2": 3.2e6}
+        for label, hz in points.items():
+            found[f"{name}_att_{label}"] = reference - measure.gain_db_at(freq, gain, hz)
+    return found
 
 
 def model_at(spice, header, cells, vdd, temp, folder, name):
@@ -193,9 +202,14 @@ def main():
     print(f"gsm_att_3m2_db = {gsm_attenuation:.2f}")
 
     # transistors at the same code
-    transistor_fc = transistor_cutoff(spice, header, cells, code, corner_vdd, corner_temp)
-    print(f"transistor_wcdma_fc_mhz = {transistor_fc / 1e6:.4f}")
-    print(f"fc_error_pct = {100.0 * (model_fc - transistor_fc) / transistor_fc:.3f}")
+    transistor = transistor_response(spice, header, cells, code, corner_vdd, corner_temp)
+    print(f"transistor_wcdma_fc_mhz = {transistor['wcdma_fc'] / 1e6:.4f}")
+    print(f"transistor_gsm_fc_khz = {transistor['gsm_fc'] / 1e3:.3f}")
+    for name in ATTENUATION_HZ:
+        print(f"transistor_wcdma_att_{name}_db = {transistor[f'wcdma_att_{name}']:.2f}")
+    print(f"transistor_gsm_att_3m2_db = {transistor['gsm_att_3m2']:.2f}")
+    print(f"fc_error_pct = {100.0 * (model_fc - transistor['wcdma_fc']) / transistor['wcdma_fc']:.3f}")
+    print(f"gsm_fc_error_pct = {100.0 * (cutoffs[1][code] - transistor['gsm_fc']) / transistor['gsm_fc']:.3f}")
 
 
 if __name__ == "__main__":

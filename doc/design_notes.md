@@ -139,3 +139,46 @@ The first CI run with the extracted op-amp failed the trim bench at tt and in 13
 ## CI time with the extracted op-amp
 
 The same CI run took 33 min on 8 cores (189 CPU-minutes), against the 30 min that CI aims at. The extracted op-amp has 87 MOS fingers and 315 wiring capacitors, and the capacitors made the default sparse solver's factorisation about five times slower (thd bench at tt: 14.4 s of factor time against 3.1 s on the schematic, 36.7 s in all against 16.6 s). The thd, thd_gsm, loop and opamp decks now use KLU, which gave the same figures to the last printed digit (thd at tt: -59.79 dBc and 11.337 mW both ways, loop at tt: 71.17 and 69.90 degrees both ways) in 18.3 s instead of 36.7 s, and 49 s instead of 142 s for the loop bench. The trim bench runs its 16-code search and AC responses on a KLU copy of the circuit and its noise on a second, sparse copy, because .noise needs the default solver. It checks that the second copy holds the same mismatch draw by its output offset (0.498 mV in both at tt sample 1), and took 72 s instead of 126 s at tt. The startup bench stays on the default solver. With KLU, the planted power-down fault (op-amps held off) made its transient operating point fail at tt ("timestep too small"), and a crash is no catch, while the default solver's converges and reads 20 us. The next CI run took 20 min 35 s (119 CPU-minutes).
+
+## Op-amp DC gain
+
+The DC gain is the product of two stages, each a transconductance into the conductance at its output. In the differential half circuit CMG and SENSE are AC grounds, so RCM and the CMFB sense resistors load the stage outputs beside the devices' own output conductances. The operating point of the opamp bench at ss_cold on the schematic gives the budget below, with RCM and the sense resistors measured at the corner in a scratch run.
+
+| Stage | gm | Output conductance | Total | Gain |
+|---|---|---|---|---|
+| First | M1 2.497 mS | M1 9.17 uS, M3 11.89 uS, RCM (108.1 kOhm) 9.25 uS | 30.31 uS | 38.32 dB |
+| Second | M13 2.856 mS | M13 24.62 uS, M11 9.08 uS, sense (32.5 kOhm) 30.78 uS | 64.47 uS | 32.93 dB |
+
+The product, 71.25 dB, agrees with the bench's 71.24 dB. The extracted op-amp gives the same figure, because its extraction holds capacitance only. The 78 dB of the stretch row needs 6.8 dB more, a factor of 2.2.
+
+The second stage is the weaker one, and the sense resistors take half of its conductance. Attempt 2 above raised them to 100 kOhm and lost 12 degrees of common-mode margin. The next term is M13's own. M13/M14 at L = 2 um and 206.8 um halved it (12.8 uS) but put four times the gate area on O1N and O1P, and the opamp bench's margin at ss_cold fell from 67 to 37 degrees (scratch run). In the first stage, M3/M4 at L = 2 um and 85.8 um gave 72.8 dB, and M1/M2 stay at 0.5 um for the dynamic range. With no NMOS output conductance at all the gain would still be only about 79.7 dB, so no sizing of the present devices reaches the row with margin to spare.
+
+### Attempt 3: cross-coupled first-stage load, not kept
+
+MX3/MX4, a cross-coupled NMOS pair on O1N and O1P, present a negative conductance to the differential signal and a positive one to the common mode. At 2.2 um by 3 um each cancels 19.5 uS of the 30.3 uS at ss_cold. Past full cancellation the first stage turns bistable, so the pair is sized for about two thirds. Narrow short devices were tried first in scratch runs (0.4 um by 1 um), but their gm per width was 1.5 times M3's and their cancellation fell from 56 % at ss_cold to 34 % at ff_hot. At L = 3 um it stays between 55 and 65 % over the three corners. The pair takes 2.7 uA of each load's 150 uA, so M13/M14 run 2 % below the derivation's current. No other size changed.
+
+Every whole-filter figure below is on the schematic with `--samples 0`, against the present op-amp in the same checkout.
+
+| Figure (bench) | Present tt | ss_cold | ff_hot | Attempt 3 tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| DC gain, dB (opamp) | 69.63 | 71.24 | 67.84 | 77.73 | 80.20 | 74.88 |
+| Loaded unity gain, MHz (opamp) | 123.8 | 187.5 | 100.1 | 123.5 | 185.6 | 100.0 |
+| Differential margin, deg (loop) | 70.46 | 76.24 | 63.23 | 68.99 | 74.70 | 61.76 |
+| Common-mode margin, deg (loop) | 73.08 | 74.48 | 72.04 | 74.51 | 75.92 | 73.26 |
+| Power, mW (thd) | 11.337 | 10.134 | 12.572 | 11.227 | 10.033 | 12.455 |
+| THD, dBc (thd) | -59.80 | -60.48 | -58.85 | -59.64 | -60.34 | -58.67 |
+| Dynamic range, dB (trim) | 72.05 | 73.24 | 71.19 | 71.90 | 73.12 | 70.92 |
+| Cutoff after trim, MHz (trim) | 3.461 | 3.499 | 3.486 | 3.493 | 3.528 | 3.424 |
+| Trim code (trim) | 8 | 3 | 14 | 8 | 3 | 15 |
+| GSM cutoff, kHz (trim) | 404.1 | 408.3 | 407.5 | 404.4 | 408.5 | 396.9 |
+| GSM THD, dBc (thd_gsm) | -76.20 | -75.66 | -75.84 | -76.17 | -75.70 | -75.77 |
+| Settling after PD, us (startup) | 0.498 | 0.570 | 0.434 | 0.497 | 0.569 | 0.434 |
+| Output common mode, V (startup) | 1.393 | 1.388 | 1.398 | 1.396 | 1.391 | 1.402 |
+
+The passband gain rose by 0.13 to 0.19 dB toward 0 dB, and the output noise rose with it by 0.12 to 0.27 dB, which is the loss of dynamic range. At ff_hot the search now picks code 1111, the last code. With 10 mismatch samples, the DC gain was 79.84 to 80.42 dB at ss_cold and 77.42 to 77.94 dB at tt, and the thd bench at tt gave 11.02 to 11.51 mW and -59.29 dBc at worst. The opamp bench at the five crossings of benches/crossings.toml gave 74.44 dB (ss_hot) to 80.44 dB (ff_cold), so the coldest fast corner still keeps the first stage monostable.
+
+The trim bench with 10 samples at ff_hot gave 3.411 to 3.418 MHz and 70.86 to 70.95 dB in seven runs. Samples 2, 4 and 8 failed the operating point of the KLU copy during the code search ("timestep too small", node iref), against sample 2 alone with the present op-amp. In scratch runs of those three decks the default solver converged, with the outputs at 1.394 to 1.401 V and the first-stage outputs within 7 mV of each other. The failure is therefore one of convergence, not a second operating point, but the trim bench must fall back to the default solver before the attempt can pass its mismatch rows.
+
+Attempt 3 was screened on a branch and not kept. It reaches the stretch row on the schematic, but it moves the ff_hot trim to the last code, where a mismatch sample has no code left above it, and it spends the 3 degrees of differential margin that the derivation keeps for the layout (61.76 degrees at ff_hot on the schematic, against 60). Drawing it would also take MX3/MX4 into layout/opamp.tcl, the pair into model/compensation.py, and a fallback to the default solver into the trim bench. The stretch row gates nothing, so the drawn op-amp stays as it is, and the row stands unmet at 71.24 dB (extracted, ss_cold) with its three attempts.
+
+The present op-amp on the schematic also failed the KLU operating point of the trim bench in sample 2 at ff_hot in these runs. CI simulates the extracted op-amp, whose trim runs converge in every sample.
