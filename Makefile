@@ -53,7 +53,8 @@ crossings: layout
 # and the runs behind the datasheet's tables
 plots: layout model
 	signoff sim signoff/txfilter.toml trim loop opamp opamp_roots model power --corner tt,ss_cold,ff_hot \
-		--samples 0 --out build/plots
+		--samples 0 --out build/plots \
+		|| echo "plots: signoff sim exited non-zero (rows judged at corners they don't hold at, or a failed bench)"
 	$(PYTHON) benches/plot_datasheet.py build/plots doc
 
 # op-amp layout from the Magic script, with EXTBlock added to its resistors

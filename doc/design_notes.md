@@ -182,3 +182,27 @@ The trim bench with 10 samples at ff_hot gave 3.411 to 3.418 MHz and 70.86 to 70
 Attempt 3 was screened on a branch and not kept. It reaches the stretch row on the schematic, but it moves the ff_hot trim to the last code, where a mismatch sample has no code left above it, and it spends the 3 degrees of differential margin that the derivation keeps for the layout (61.76 degrees at ff_hot on the schematic, against 60). Drawing it would also take MX3/MX4 into layout/opamp.tcl, the pair into model/compensation.py, and a fallback to the default solver into the trim bench. The stretch row gates nothing, so the drawn op-amp stays as it is, and the row stands unmet at 71.24 dB (extracted, ss_cold) with its three attempts.
 
 The present op-amp on the schematic also failed the KLU operating point of the trim bench in sample 2 at ff_hot in these runs. CI simulates the extracted op-amp, whose trim runs converge in every sample.
+
+## Poles and zeros of the drawn op-amp
+
+ngspice's pole-zero analysis returned spurious roots on the op-amp, so the opamp_roots bench fits a rational function to op-amp A's open-loop response (benches/rational_fit.py, by Sanathanan-Koerner iteration) and names its roots. A fit of one zero and three poles up to 300 or 500 MHz missed the data by 0.1 to 2.2 dB, and placed the nulling zero up to 4 times too high, or in the right half-plane at ff_hot, because the extracted op-amp has two right-half-plane zeros at 1.4 to 2.1 GHz that turn the phase at the pair by 13 to 18 degrees. Three zeros and four poles over the whole sweep (1 Hz to 10 GHz) match within 0.04 dB and 0.5 degrees at tt, ss_cold and ff_hot, and the extra two zeros and one pole are printed as parasitic. The schematic op-amp, without the wiring, has other roots above 10 GHz, and this order does not fit it.
+
+At the ss_hot crossing (ss MOS, bcs passives, 3.0 V, 85 C) the nulling zero lands on one of the pair's poles, and the fit finds no left-half-plane zero and no pair to name. The fit fails there, and so does the model bench, which takes its op-amp from the same fit. The fit runs in a bench of its own (opamp_roots, the same deck as the opamp bench), so that the opamp bench's rows still stand at that crossing.
+
+## Real-number model against transistors
+
+The model bench fits the op-amp and measures the passives at 27 C and 3.3 V, runs the model's 16-code search there, and then runs the model and the transistor filter at that code at the corner's own supply and temperature. At the three corners of CI and the four crossings where the op-amp's pair can be named, the model's WCDMA cutoff lies 0.49 to 1.03% below the transistors', within the 3% of the specification, and its GSM cutoff within 0.14%. Halving the step to 25 ps, or doubling the settling time, moved no cutoff by more than 1e-5 of its value.
+
+The WCDMA bias was followed at tt, code 0111, with a frequency-domain solution of the model's own network (tests/test_model.py solves it to check the model). The transistor filter gives 3.5902 MHz and 30.39 dB at 7.2 MHz. The same network with ideal op-amps gives 3.5996 MHz and 26.71 dB, and with the model's op-amps 3.5553 MHz and 29.22 dB. The transistor op-amps therefore lower the cutoff by 0.26%, while the model's lower it by 1.23%. The nulling zero, which the model leaves out because its op-amp is the DC gain, the dominant pole and the pair, does not explain the difference: with every root of the fit in the op-amp the cutoff falls further, to 3.5349 MHz. The model drives each network from an ideal source with op-amp A's response, taken with 2 pF and no resistive load, while each op-amp in the filter drives its network from a Miller stage with a finite output impedance. The difference was not traced further.
+
+The model's search picks the code one step below the transistors' at tt and ss_cold (0111 and 0010 against 1000 and 0011), because its cutoffs at 27 C and 3.3 V lie about 1% low as well.
+
+## Derivation against the drawn op-amp
+
+`make compensation` with `--bench` on a run of the loop, opamp and opamp_roots benches prints the derivation's equation (13) at each corner beside the drawn op-amp's figures (the table is in the datasheet). The currents, the DC gain, the dominant pole and the pair's Q agree within 10%. Four figures differ by more, and the unity-gain frequency at ss_cold comes close (7%).
+
+- The pair lies at 282 to 287 MHz in the derivation and at 239 to 248 MHz in the drawn op-amp, 13 to 17% lower. Equation (13) holds the devices' own capacitances at the first-stage output and the output, and the extracted netlist adds the wiring of O1N and O1P, which run the length of the channel to M13/M14's gates and to Rc.
+- The phase margin of op-amp A is 84.1, 80.8 and 75.2 degrees in the derivation against 74.8, 69.4 and 68.0 degrees drawn. At tt the fitted roots account for the 9.3 degrees: the lower pair takes 5.4 degrees more at the 139 MHz unity-gain frequency, and the drawn op-amp's right-half-plane zeros at 1.7 and 2.1 GHz take 5.4 degrees more than the derivation's at 4.0 and 8.3 GHz, while the lower nulling zero gives back 1.6 degrees. The drawn right-half-plane zeros lie 2 to 4 times lower because the wiring couples the first-stage outputs to the output trunks, beside the gate-drain capacitance of M13/M14.
+- The nulling zero at ff_hot is 171 MHz in the derivation and 144 MHz drawn (19%). At ff_hot the pair is two real poles, at 166 and 344 MHz, and the zero sits between them, where the fit places it least firmly.
+
+The margins that the specification holds are those of each op-amp in its filter feedback, where the loop model and the loop bench agree within 1.25 degrees, and the drawn op-amp keeps 63.88 degrees at worst. The derivation was not re-sized for these differences, because the op-amp was frozen and drawn from it.
