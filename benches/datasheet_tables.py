@@ -123,7 +123,7 @@ def noise_table(root):
 def loop_table(root):
     print("### Loop margins (deg) and crossovers (MHz), extracted op-amp, 2 pF\n")
     data = {c: bench(root, "loop", c, "post.log") for c in CORNERS}
-    names = sorted({k[3:-7] for k in data["tt"] if k.startswith("pm_") and k.endswith("_dm_deg")})
+    names = sorted({k[3:-7] for k in data["tt"] if k.startswith("pm_") and k.endswith("_dm_deg") and k != "pm_dm_deg"})
     rows = []
     for name in names:
         row = [name.replace("_op", " op-amp ").replace("_", " ")]
@@ -162,11 +162,13 @@ def model_table(root):
 
 
 def main():
-    root = sys.argv[1]
-    print(f"<!-- tables printed by benches/datasheet_tables.py from {root} -->\n")
+    if len(sys.argv) != 3:
+        sys.exit("usage: datasheet_tables.py CI_RUN_FOLDER PLOTS_RUN_FOLDER")
+    root, plots = sys.argv[1], sys.argv[2]
+    print(f"<!-- tables printed by benches/datasheet_tables.py from {root}, power from {plots} -->\n")
     trim_tables(root)
     offset_table(root)
-    power_table(root)
+    power_table(plots)
     noise_table(root)
     loop_table(root)
     model_table(root)

@@ -18,7 +18,7 @@ Each section is a network cell (resistor banks, T-gate mode switches and trim ar
 
 ## Results
 
-The figures below are from the CI run of `signoff run` on `signoff/txfilter.toml` and `signoff/opamp.toml` on 2026-12-23. Every whole-filter bench simulates the drawn op-amp's extracted netlist (Magic, capacitance only) in all three op-amps, and the rest of the filter (networks, switches, trim arrays, bias, control) on its schematic with estimated wire loads. The specification's extracted rows are the phase margins and the op-amp DC gain. The other rows are transistor rows of the whole filter with the extracted op-amp inside. Note that signoff's tables label every figure of the models configuration "on the schematic", although each bench's cell netlist (cells.spice in its run folder) holds the op-amp "extracted by Magic".
+The datasheet (`doc/datasheet.md`) is the user guide: pins, operation, the trim table and the untrimmed spread, noise, offset and power of each block, every loop's margins, the derivation against the drawn op-amp, and the real-number model against transistors. The figures below are from the CI run of `signoff run` on `signoff/txfilter.toml` and `signoff/opamp.toml` on 2026-12-23. Every whole-filter bench simulates the drawn op-amp's extracted netlist (Magic, capacitance only) in all three op-amps, and the rest of the filter (networks, switches, trim arrays, bias, control) on its schematic with estimated wire loads. The specification's extracted rows are the phase margins and the op-amp DC gain. The other rows are transistor rows of the whole filter with the extracted op-amp inside. Note that signoff's tables label every figure of the models configuration "on the schematic", although each bench's cell netlist (cells.spice in its run folder) holds the op-amp "extracted by Magic".
 
 The trim code is chosen at 27 C and 3.3 V for each corner and mismatch sample, then held at the corner's own supply and temperature. The corners are tt (3.3 V, 27 C), ss_cold (ss MOS, wcs passives, 3.0 V, -40 C) and ff_hot (ff MOS, bcs passives, 3.6 V, 85 C). Where a row has mismatch samples, the nominal figure is followed by the range over 10 samples.
 
@@ -31,7 +31,7 @@ The trim code is chosen at 27 C and 3.3 V for each corner and mismatch sample, t
 | WCDMA passband flatness to 1.92 MHz, dB | at most 0.3 (own row) | 0.015 | 0.062 | 0.102 |
 | GSM cutoff after trim, kHz | 345 to 465 | 404.2 | 408.4 | 407.7 |
 | GSM passband flatness to 140 kHz, dB | at most 0.2 (own row) | 0.007 | 0.003 | 0.018 |
-| GSM attenuation at 3.2 MHz, dB (transistors) | at least 50 (model row) | 53.85 | 53.57 | 53.61 |
+| GSM attenuation at 3.2 MHz after trim, dB (transistors, bench trim) | | 53.85 | 53.57 | 53.61 |
 | Dynamic range, 10 kHz to 3.84 MHz, dB | at least 70 | 72.07 | 73.27 | 71.21 |
 | Output noise, 10 kHz to 3.84 MHz, uV rms | | 105.7 | 92.1 | 116.8 |
 | Output offset, DAC at its common mode, mV | | -7.14 to 5.12 (sigma 3.3) | -6.86 to 4.96 (sigma 3.1) | -7.36 to 5.22 (sigma 3.4) |
@@ -48,10 +48,17 @@ The trim code is chosen at 27 C and 3.3 V for each corner and mismatch sample, t
 | GSM THD, 1.2 Vppd at 100 kHz, dBc (bench thd_gsm) | at most -55 (own row) | -76.17 | -75.64 | -75.81 |
 | Op-amp unity-gain frequency with the first section's load, MHz (bench opamp) | at least 60 (own row) | 120.8 | 179.1 | 98.1 |
 | Op-amp DC gain, 2 pF and own sense, dB, extracted | at least 78 (stretch, ss_cold) | 69.63 | 71.24 | 67.84 |
+| Op-amp non-dominant pair, MHz and Q, extracted (bench opamp_roots) | Q 0.4 to 0.7 (own row) | 247.7, 0.520 | 247.3, 0.566 | 239.1, 0.469 |
+| Op-amp nulling zero, MHz, extracted | | 112.6 | 85.8 | 143.7 |
+| Model's WCDMA cutoff against transistors at the model's code, % (bench model) | -3 to 3 | -0.99 | -0.92 | -0.56 |
+| Model's code (27 C, 3.3 V) | | 0111 | 0010 | 1110 |
+| Model's GSM cutoff against transistors, % | | +0.004 | -0.149 | +0.108 |
+| GSM attenuation at 3.2 MHz, dB, model (transistors at the same code) | at least 50 (stretch) | 52.70 (52.94) | 52.26 (52.46) | 53.33 (53.61) |
+| Model's smallest fall of the cutoff a code step, both modes, % | at least 1 (own row) | 2.735 | 2.741 | 2.724 |
 
-The op-amp DC gain misses its stretch row, which gates nothing, and stands in `signoff/pending` with its attempts. Rows marked as own rows are the project's, added in `signoff/txfilter.toml` beside the specification's. The real-number model, the poles and zeros measured from ngspice, and the datasheet are not built yet, and stand in `signoff/pending`. The crossings that CI does not run (slow and hot, fast and cold, fast and hot at low supply, and transistors against passives) are recorded in `doc/crossings.md`, run with the extracted op-amp. The op-amp's compensation derivation models every filter loop as built, and agrees with the extracted loop bench within 1.25 degrees on all 30 loops (see the design notes).
+The op-amp DC gain misses its stretch row, which gates nothing, and stands in `signoff/pending` with its three attempts. Rows marked as own rows are the project's, added in `signoff/txfilter.toml` beside the specification's. The model picks its code at 27 C and 3.3 V as the trim bench does, and at tt and ss_cold its cutoffs lie about 1% low, so it picks the code one step below the transistors'. The crossings that CI does not run (slow and hot, fast and cold, fast and hot at low supply, and transistors against passives) are recorded in `doc/crossings.md`, run with the extracted op-amp. The op-amp's compensation derivation models every filter loop as built, and agrees with the extracted loop bench within 1.25 degrees on all 30 loops (see the design notes).
 
-![Response at tt after trim](doc/response_tt.png)
+![Response in both modes after trim](doc/response_modes.png)
 
 ## Op-amp layout
 
@@ -61,19 +68,13 @@ The input pair is one 42-finger device of 27.15 um fingers, wired as ten two-fin
 
 ![Op-amp layout](doc/opamp_layout.png)
 
+## Real-number model
+
+`model/txfilter_model.sv` models the whole filter in SystemVerilog with real numbers, built by Verilator (`make model`). Each op-amp is its DC gain, dominant pole and non-dominant pair, fitted to the drawn op-amp's open-loop response at the corner, and each section is its network as built, read from `circuits/` by `model/network.py` with the rppd, cap_cmim and switch values that ngspice gives at the corner. The model bench runs its 16-code sweep in both modes and the WCDMA attenuation from 5.4 to 20 MHz, and compares it with the transistor filter at the same code.
+
 ## Pins
 
-| Pin | Direction | Use |
-|---|---|---|
-| VDD, VSS | supply | 3.0 to 3.6 V |
-| INP, INN | input | DAC output, 1.4 V common mode, 0.6 Vpp a side |
-| OUTP, OUTN | output | to the PGA, 2 pF plus its input a side |
-| IREF | input | 10 uA reference current, into the pin |
-| MODE | input | low for WCDMA, high for GSM |
-| TRIM3 to TRIM0 | input | capacitor trim, 1111 is the largest capacitance |
-| PD | input | high powers the whole filter down |
-
-The passband gain is 0 dB from the DAC's open-circuit voltage with 500 Ohm of DAC source resistance a side, and both modes are non-inverting. The output common mode follows the DAC's common mode, which is sensed at the input pins.
+The pins, with their use, are in the datasheet.
 
 ## Tools
 
@@ -83,6 +84,7 @@ You need these on the machine:
 - ngspice 45 with its shared library (`libngspice.so.0`), which the trim bench loads.
 - Magic 8.3 and Netgen, which signoff runs for extraction and LVS, and KLayout with its Python module (`$PYTHON_EXE`, or klayout from PyPI), which adds EXTBlock to the GDS and draws the layout picture.
 - The IHP SG13G2 kit under `$PDK_ROOT`.
+- Verilator 5 and a C++ compiler, which build the real-number model.
 - Python 3 with numpy, pytest for the tests, and matplotlib for `make plots`.
 
 ## Use
@@ -94,16 +96,16 @@ make sim     # whole filter at typical: the 16-code search, WCDMA and GSM cutoff
 make test    # the project's tests, the op-amp layout, then signoff run on every configuration and the pending list
 ```
 
-`.ci/run` installs what it needs and calls `make test`. The whole run takes about 21 minutes on 8 cores. `make layout` draws the op-amp, `make layout-plot` redraws its picture, `make compensation` prints the op-amp derivation (add `--bench FOLDER` with a loop bench's output folder to compare it loop by loop), `make gsm-thd` runs the GSM distortion bench at ss_cold, `make plots` redraws the response plot, and `make crossings` runs every bench at the corner crossings.
+`.ci/run` installs what it needs and calls `make test`. The whole run takes about 21 minutes on 8 cores. `make layout` draws the op-amp, `make layout-plot` redraws its picture, `make model` builds the real-number model, `make compensation` prints the op-amp derivation (add `--bench FOLDER` with an output folder of the loop, opamp and opamp_roots benches to compare it loop by loop and root by root), `make gsm-thd` runs the GSM distortion bench at ss_cold, `make plots` runs the benches behind the datasheet's plots and per-block power at the three corners and redraws the plots, and `make crossings` runs every bench at the corner crossings. `python3 benches/datasheet_tables.py build/signoff/txfilter` prints the datasheet's tables from a CI run.
 
 ## Contents
 
 | Folder | Contents |
 |---|---|
 | circuits | one SPICE subcircuit a file: opamp, tgate, cap_trim, bias, vcm_sense, ctrl, the three section networks and txfilter |
-| benches | ngspice decks (loop, thd, thd_gsm, startup, opamp), the trim command bench, and the measurement code they share |
+| benches | ngspice decks (loop, thd, thd_gsm, startup, opamp, power), the trim and model command benches, the measurement and rational-fit code they share, and the datasheet's plot and table scripts |
 | layout | the op-amp's Magic script, the EXTBlock step and the layout picture's script |
-| model | the compensation derivation |
-| tests | tests of the measurement code, of the startup settling, of the derivation and of the op-amp sizes it gives, of the loop bench's copy of the top-level wiring, and the planted faults (the op-amps' power-down drives swapped, and the Miller capacitors drawn around their nulling resistors) |
+| model | the real-number model (SystemVerilog, its Verilator tone driver, the network reader and the sweep), and the compensation derivation |
+| tests | tests of the measurement code, the rational fit, the real-number model and its network reader, the startup settling, the derivation and the op-amp sizes it gives, the loop bench's copy of the top-level wiring, and the planted faults (the op-amps' power-down drives swapped, the Miller capacitors drawn around their nulling resistors, and the trim bits wired in reverse order) |
 | signoff | the sign-off configurations (the whole filter, and the drawn op-amp alone), the copies of the locked limits, and the pending list |
-| doc | the design review, the design notes, the corner crossings and the plots |
+| doc | the datasheet, the design review, the design notes, the corner crossings and the plots |

@@ -1,6 +1,6 @@
 # Corner crossings
 
-CI judges every row at tt, ss_cold and ff_hot. The specification's ranges also allow the crossings below, where slow transistors meet hot or fast passives, fast transistors meet cold or slow passives, and fast hot transistors meet the low supply. You run every bench once at each of them with `make crossings`, which uses `benches/crossings.toml` (the sign-off configuration plus these four corners) and leaves out the mismatch samples.
+CI judges every row at tt, ss_cold and ff_hot. The specification's ranges also allow the crossings below, where slow transistors meet hot or fast passives, fast transistors meet cold or slow passives, and fast hot transistors meet the low supply. You run every bench once at each of them with `make crossings`, which uses `benches/crossings.toml` (the sign-off configuration plus these five corners) and leaves out the mismatch samples.
 
 | Crossing | MOS | Passives | Supply | Temperature |
 |---|---|---|---|---|
@@ -40,3 +40,18 @@ The figures below are from `make crossings` on 2026-12-23, with the drawn op-amp
 | Cutoff at code 1000, MHz | 3.15 to 3.85 at tt | 4.249 | 2.880 | 4.249 | 2.880 | 4.261 |
 
 The tightest figures are the differential phase margin at ss_hot (62.5 degrees), the crossing that the design review named for the phase margin, and THD at ff_hot_low (-58.2 dBc), where the low supply meets the fast, hot op-amps.
+
+## Op-amp roots and the real-number model
+
+The opamp_roots and model benches, added with the real-number model, were run at the same crossings (`signoff sim benches/crossings.toml opamp_roots model --corner ss_hot,ff_cold,ss_bcs,ff_wcs,ff_hot_low --samples 0`). At ss_hot both fail, because the fit of the op-amp's open-loop response finds no non-dominant pair there (the nulling zero lands on one of the pair's poles, see the design notes). That is a miss of the measurement, and it stays listed here. Elsewhere every row whose limit applies was met.
+
+| Figure | Limit | ss_hot | ff_cold | ss_bcs | ff_wcs | ff_hot_low |
+|---|---|---|---|---|---|---|
+| Op-amp pair, MHz | | no fit | 252.0 | 253.3 | 238.9 | 238.1 |
+| Op-amp pair Q | 0.4 to 0.7 (own row) | no fit | 0.585 | 0.480 | 0.557 | 0.467 |
+| Op-amp nulling zero, MHz | | no fit | 83.1 | 145.5 | 87.3 | 143.3 |
+| Model's code |  | no fit | 0011 | 1110 | 0011 | 1110 |
+| Model's WCDMA cutoff against transistors, % | -3 to 3 | no fit | -1.03 | -0.64 | -0.96 | -0.49 |
+| Model's GSM cutoff against transistors, % | | no fit | -0.12 | +0.12 | -0.09 | +0.14 |
+| GSM attenuation at 3.2 MHz, model, dB | at least 50 (stretch) | no fit | 53.37 | 53.04 | 53.62 | 53.33 |
+| Model's smallest fall a code step, % | at least 1 (own row) | no fit | 2.744 | 2.729 | 2.744 | 2.722 |

@@ -187,11 +187,11 @@ The present op-amp on the schematic also failed the KLU operating point of the t
 
 ngspice's pole-zero analysis returned spurious roots on the op-amp, so the opamp_roots bench fits a rational function to op-amp A's open-loop response (benches/rational_fit.py, by Sanathanan-Koerner iteration) and names its roots. A fit of one zero and three poles up to 300 or 500 MHz missed the data by 0.1 to 2.2 dB, and placed the nulling zero up to 4 times too high, or in the right half-plane at ff_hot, because the extracted op-amp has two right-half-plane zeros at 1.4 to 2.1 GHz that turn the phase at the pair by 13 to 18 degrees. Three zeros and four poles over the whole sweep (1 Hz to 10 GHz) match within 0.04 dB and 0.5 degrees at tt, ss_cold and ff_hot, and the extra two zeros and one pole are printed as parasitic. The schematic op-amp, without the wiring, has other roots above 10 GHz, and this order does not fit it.
 
-At the ss_hot crossing (ss MOS, bcs passives, 3.0 V, 85 C) the nulling zero lands on one of the pair's poles, and the fit finds no left-half-plane zero and no pair to name. The fit fails there, and so does the model bench, which takes its op-amp from the same fit. The fit runs in a bench of its own (opamp_roots, the same deck as the opamp bench), so that the opamp bench's rows still stand at that crossing.
+At the ss_hot crossing (ss MOS, bcs passives, 3.0 V, 85 C) the fit fails, with a zero and a pole at 1.84 and 1.87 GHz that nearly cancel (`signoff sim benches/crossings.toml opamp_roots model --corner ss_hot,ff_cold,ss_bcs,ff_wcs,ff_hot_low --samples 0`). With that check lifted in a trial, the fit found no left-half-plane zero below 1 GHz, so there the nulling zero lands on one of the pair's poles and no pair can be named. The model bench, which takes its op-amp from the same fit, fails there too. The fit runs in a bench of its own (opamp_roots, the same deck as the opamp bench), so that the opamp bench's rows still stand at that crossing.
 
 ## Real-number model against transistors
 
-The model bench fits the op-amp and measures the passives at 27 C and 3.3 V, runs the model's 16-code search there, and then runs the model and the transistor filter at that code at the corner's own supply and temperature. At the three corners of CI and the four crossings where the op-amp's pair can be named, the model's WCDMA cutoff lies 0.49 to 1.03% below the transistors', within the 3% of the specification, and its GSM cutoff within 0.14%. Halving the step to 25 ps, or doubling the settling time, moved no cutoff by more than 1e-5 of its value.
+The model bench fits the op-amp and measures the passives at 27 C and 3.3 V, runs the model's 16-code search there, and then runs the model and the transistor filter at that code at the corner's own supply and temperature. At the three corners of CI and the four crossings where the op-amp's pair can be named, the model's WCDMA cutoff lies 0.49 to 1.03% below the transistors', within the 3% of the specification, and its GSM cutoff within 0.15%. At tt, code 0111, halving the step to 25 ps moved both modes' cutoffs by less than 3e-6 of their value, and doubling the settling time and the window moved the gains at 3.5 and 7.2 MHz (WCDMA) and at 400 kHz and 3.2 MHz (GSM) by less than 3e-6 (scratch run of the built model on the make plots run's values).
 
 The WCDMA bias was followed at tt, code 0111, with a frequency-domain solution of the model's own network (tests/test_model.py solves it to check the model). The transistor filter gives 3.5902 MHz and 30.39 dB at 7.2 MHz. The same network with ideal op-amps gives 3.5996 MHz and 26.71 dB, and with the model's op-amps 3.5553 MHz and 29.22 dB. The transistor op-amps therefore lower the cutoff by 0.26%, while the model's lower it by 1.23%. The nulling zero, which the model leaves out because its op-amp is the DC gain, the dominant pole and the pair, does not explain the difference: with every root of the fit in the op-amp the cutoff falls further, to 3.5349 MHz. The model drives each network from an ideal source with op-amp A's response, taken with 2 pF and no resistive load, while each op-amp in the filter drives its network from a Miller stage with a finite output impedance. The difference was not traced further.
 
@@ -201,8 +201,9 @@ The model's search picks the code one step below the transistors' at tt and ss_c
 
 `make compensation` with `--bench` on a run of the loop, opamp and opamp_roots benches prints the derivation's equation (13) at each corner beside the drawn op-amp's figures (the table is in the datasheet). The currents, the DC gain, the dominant pole and the pair's Q agree within 10%. Four figures differ by more, and the unity-gain frequency at ss_cold comes close (7%).
 
-- The pair lies at 282 to 287 MHz in the derivation and at 239 to 248 MHz in the drawn op-amp, 13 to 17% lower. Equation (13) holds the devices' own capacitances at the first-stage output and the output, and the extracted netlist adds the wiring of O1N and O1P, which run the length of the channel to M13/M14's gates and to Rc.
-- The phase margin of op-amp A is 84.1, 80.8 and 75.2 degrees in the derivation against 74.8, 69.4 and 68.0 degrees drawn. At tt the fitted roots account for the 9.3 degrees: the lower pair takes 5.4 degrees more at the 139 MHz unity-gain frequency, and the drawn op-amp's right-half-plane zeros at 1.7 and 2.1 GHz take 5.4 degrees more than the derivation's at 4.0 and 8.3 GHz, while the lower nulling zero gives back 1.6 degrees. The drawn right-half-plane zeros lie 2 to 4 times lower because the wiring couples the first-stage outputs to the output trunks, beside the gate-drain capacitance of M13/M14.
-- The nulling zero at ff_hot is 171 MHz in the derivation and 144 MHz drawn (19%). At ff_hot the pair is two real poles, at 166 and 344 MHz, and the zero sits between them, where the fit places it least firmly.
+- The pair lies at 282 to 287 MHz in the derivation and at 239 to 248 MHz in the drawn op-amp, 13 to 17% lower.
+- The phase margin of op-amp A is 84.1, 80.8 and 75.2 degrees in the derivation against 74.8, 69.4 and 68.0 degrees drawn. At tt the fitted roots account for the 9.3 degrees: the lower pair takes 5.4 degrees more at the 139 MHz unity-gain frequency, and the drawn op-amp's right-half-plane zeros at 1.7 and 2.1 GHz take 5.4 degrees more than the derivation's at 4.0 and 8.3 GHz, while the lower nulling zero gives back 1.6 degrees.
+- The wiring is not the cause. The op-amp's schematic gives 74.0, 67.2 and 67.4 degrees and 143.3, 209.7 and 114.0 MHz (`signoff sim signoff/txfilter.toml opamp --corner tt,ss_cold,ff_hot --schematic`), within 2.2 degrees of the drawn op-amp. The difference lies between equation (13), whose model of the reference's Fig. 3 holds two nodes with Cgs, Cgd and Cdb, and the transistors. The loop model of the same script stamps each device's whole capacitance matrix, the first-stage common-mode resistors and the CMFB sense, and agrees with the loop bench within 1.25 degrees. Equation (13) was not extended.
+- The nulling zero at ff_hot is 171 MHz in the derivation and 144 MHz drawn (19%). At ff_hot the drawn pair is two real poles, at 166 and 344 MHz, with the zero between them. Narrower fit bands (1 Hz to 2 or 3 GHz) moved this zero by up to 4%, so the fit does not explain the 19%, which belongs with the difference in the model above.
 
 The margins that the specification holds are those of each op-amp in its filter feedback, where the loop model and the loop bench agree within 1.25 degrees, and the drawn op-amp keeps 63.88 degrees at worst. The derivation was not re-sized for these differences, because the op-amp was frozen and drawn from it.
