@@ -4,7 +4,6 @@
 import math
 import os
 import sys
-import tempfile
 
 import numpy as np
 
@@ -49,9 +48,9 @@ def probe_name(width, length):
     return f"r{round(width * 1e9)}_{round(length * 1e9)}"
 
 
-def passive_deck(header):
+def passive_deck(header, cells):
     """rppd, cap_cmim and a 10 um tgate, each alone."""
-    lines = ["model bench, passives", f".include {header}", f".include {os.environ['SIGNOFF_NETLIST']}",
+    lines = ["model bench, passives", f".include {header}", f".include {cells}",
              "Vsup vdd 0 {vdd}"]
     for width, lengths in RPPD_PROBES.items():
         for length in lengths:
@@ -78,8 +77,8 @@ def at_conditions(spice, vdd, temp, what):
     print(f"{what}: supply {seen_vdd:.3f} V, temperature {seen_temp:.1f} C", flush=True)
 
 
-def measure_passives(spice, header, vdd, temp, prefix):
-    spice.circuit(passive_deck(header))
+def measure_passives(spice, header, cells, vdd, temp, prefix):
+    spice.circuit(passive_deck(header, cells))
     at_conditions(spice, vdd, temp, "passives")
     found = {"rppd": {}}
     for width, lengths in RPPD_PROBES.items():
@@ -158,7 +157,7 @@ def transistor_response(spice, header, cells, code, vdd, temp):
 
 def model_at(spice, header, cells, vdd, temp, folder, name):
     opamp = fit_opamp(spice, header, cells, vdd, temp, f"{name}_")
-    passives = measure_passives(spice, header, vdd, temp, f"{name}_")
+    passives = measure_passives(spice, header, cells, vdd, temp, f"{name}_")
     values = network.model_values(passives, opamp, SOURCE_OHM)
     path = os.path.join(folder, f"{name}_values.txt")
     network.write_values(values, path)

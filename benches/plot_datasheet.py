@@ -15,6 +15,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import loop_post  # noqa: E402
 import measure  # noqa: E402
+from datasheet_tables import figures  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
@@ -25,7 +26,6 @@ MASKS = {
     "wcdma": [(5.4e6, 10), (7.2e6, 22), (10e6, 36), (13.5e6, 49), (20e6, 66)],
     "gsm": [(680e3, 10), (1.1e6, 22), (1.8e6, 35), (3.2e6, 50)],
 }
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 NOTE = "extracted op-amp in the whole filter, signoff sim at tt, ss_cold and ff_hot (make plots); plotted by benches/plot_datasheet.py"
 
 
@@ -34,22 +34,6 @@ def run_folder(root, bench, corner):
     if not os.path.isdir(path):
         raise FileNotFoundError(f"no {bench} run at {corner} under {root}")
     return path
-
-
-def figures(path):
-    """Figures a bench printed, by name."""
-    found = {}
-    with open(path) as log:
-        for line in log:
-            match = FIGURE.match(line.strip())
-            if match:
-                try:
-                    found[match.group(1)] = float(match.group(2))
-                except ValueError:
-                    pass
-    if not found:
-        raise ValueError(f"{path} holds no figures")
-    return found
 
 
 def finish(figure, path):

@@ -14,6 +14,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import measure  # noqa: E402
+import network  # noqa: E402
 
 # Equation numbers refer to "A Power Optimization Method to Design Butterworth
 # Filter on SiGe Process" (R. Tang, Y.-B. Kim, B. McDaniel), Section III.
@@ -347,21 +348,10 @@ PGA_C = 2e-12
 DAC_R = 500.0
 
 
-def spice_cards(text):
-    cards = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if line.startswith("+") and cards:
-            cards[-1] += " " + line[1:].strip()
-        elif line and not line.startswith("*"):
-            cards.append(line)
-    return cards
-
-
 def top_level_body():
     """Cards of the txfilter subcircuit, and the op-amp instances by number."""
     with open(os.path.join(ROOT, "circuits", "txfilter.spice")) as source:
-        cards = spice_cards(source.read())
+        cards = network.spice_cards(source.read())
     inside, body, opamps, ports = False, [], {}, None
     for card in cards:
         words = card.split()

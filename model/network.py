@@ -54,17 +54,21 @@ def value(text, params=None):
         raise NetworkError(f"can't evaluate '{text}': {error}") from None
 
 
-def cards(path):
-    """Lines of a SPICE file with continuations joined and comments dropped."""
+def spice_cards(text):
+    """Lines of SPICE text with continuations joined and comments dropped."""
     found = []
-    with open(path) as source:
-        for raw in source:
-            line = raw.strip()
-            if line.startswith("+") and found:
-                found[-1] += " " + line[1:].strip()
-            elif line and not line.startswith("*"):
-                found.append(line)
+    for raw in text.splitlines():
+        line = raw.strip()
+        if line.startswith("+") and found:
+            found[-1] += " " + line[1:].strip()
+        elif line and not line.startswith("*"):
+            found.append(line)
     return found
+
+
+def cards(path):
+    with open(path) as source:
+        return spice_cards(source.read())
 
 
 class Subcircuit:

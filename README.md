@@ -56,7 +56,7 @@ The trim code is chosen at 27 C and 3.3 V for each corner and mismatch sample, t
 | GSM attenuation at 3.2 MHz, dB, model (transistors at the same code) | at least 50 (stretch) | 52.70 (52.94) | 52.26 (52.46) | 53.33 (53.61) |
 | Model's smallest fall of the cutoff a code step, both modes, % | at least 1 (own row) | 2.735 | 2.741 | 2.724 |
 
-The op-amp DC gain misses its stretch row, which gates nothing, and stands in `signoff/pending` with its three attempts. Rows marked as own rows are the project's, added in `signoff/txfilter.toml` beside the specification's. The model picks its code at 27 C and 3.3 V as the trim bench does, and at tt and ss_cold its cutoffs lie about 1% low, so it picks the code one step below the transistors'. The crossings that CI does not run (slow and hot, fast and cold, fast and hot at low supply, and transistors against passives) are recorded in `doc/crossings.md`, run with the extracted op-amp. The op-amp's compensation derivation models every filter loop as built, and agrees with the extracted loop bench within 1.25 degrees on all 30 loops (see the design notes).
+The op-amp DC gain misses its stretch row, which gates nothing, and stands in `signoff/pending` with its three attempts. Rows marked as own rows are the project's, added in `signoff/txfilter.toml` beside the specification's. The model picks its code at 27 C and 3.3 V as the trim bench does, and at tt and ss_cold its cutoffs lie about 1% low, so it picks the code one step below the transistors'. The crossings that CI does not run (slow and hot, fast and cold, fast and hot at low supply, and transistors against passives) are recorded in `doc/crossings.md`, run with the extracted op-amp. At the slow and hot crossing the fit of the op-amp's response finds no non-dominant pair, so the opamp_roots and model benches fail there, and the crossings record lists it. The op-amp's compensation derivation models every filter loop as built, and agrees with the extracted loop bench within 1.25 degrees on all 30 loops (see the design notes).
 
 ![Response in both modes after trim](doc/response_modes.png)
 
