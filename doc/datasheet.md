@@ -51,7 +51,7 @@ You trim the cutoff once for each part, at 27 C and 3.3 V in WCDMA mode. Step TR
 
 ## Characteristics
 
-The figures are from the CI run of `signoff run signoff/txfilter.toml` on 2026-12-23 (`.ci/run` on a clean clone), which simulates the whole filter on transistors with the drawn op-amp's extracted netlist (Magic, capacitance only) in all three op-amps, and the rest on its schematic with estimated wire loads. A source marked extracted is a figure of the op-amp's own loops or open-loop response, transistors is the whole filter with the extracted op-amp inside, and model is the real-number model. The corners are tt (3.3 V, 27 C), ss_cold (ss MOS, wcs passives, 3.0 V, -40 C) and ff_hot (ff MOS, bcs passives, 3.6 V, 85 C). Where a row has mismatch samples, the nominal figure is followed by the range over 10 samples.
+The figures are from the CI run of `signoff run signoff/txfilter.toml` on 2026-12-23 (`.ci/run` on a clean clone), which simulates the whole filter on transistors with the drawn op-amp's extracted netlist (Magic, capacitance only) in all three op-amps, and the rest on its schematic with estimated wire loads. A source marked extracted is a figure of the op-amp's own loops or open-loop response, transistors is the whole filter with the extracted op-amp inside, and model is the real-number model. The corners are tt (3.3 V, 27 C), ss_cold (ss MOS, wcs passives, 3.0 V, -40 C) and ff_hot (ff MOS, bcs passives, 3.6 V, 85 C). Where a row has mismatch samples, the nominal figure is followed by the range over 10 samples. The later tables are from the same CI run, printed by `benches/datasheet_tables.py`, except the power of each block, which is from the `make plots` run of the same circuits, and the derivation's table, which `make compensation` printed from the CI run. The plots are from the `make plots` run.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source, bench |
 |---|---|---|---|---|---|

@@ -185,7 +185,7 @@ The present op-amp on the schematic also failed the KLU operating point of the t
 
 ## Poles and zeros of the drawn op-amp
 
-ngspice's pole-zero analysis returned spurious roots on the op-amp, so the opamp_roots bench fits a rational function to op-amp A's open-loop response (benches/rational_fit.py, by Sanathanan-Koerner iteration) and names its roots. A fit of one zero and three poles up to 300 or 500 MHz missed the data by 0.1 to 2.2 dB, and placed the nulling zero up to 4 times too high, or in the right half-plane at ff_hot, because the extracted op-amp has two right-half-plane zeros at 1.4 to 2.1 GHz that turn the phase at the pair by 13 to 18 degrees. Three zeros and four poles over the whole sweep (1 Hz to 10 GHz) match within 0.04 dB and 0.5 degrees at tt, ss_cold and ff_hot, and the extra two zeros and one pole are printed as parasitic. The schematic op-amp, without the wiring, has other roots above 10 GHz, and this order does not fit it.
+ngspice's pole-zero analysis returned spurious roots on the op-amp, so the opamp_roots bench fits a rational function to op-amp A's open-loop response (benches/rational_fit.py, by Sanathanan-Koerner iteration) and names its roots. A fit of one zero and three poles up to 300 or 500 MHz missed the data by 0.1 to 2.2 dB, and placed the nulling zero up to 4 times too high, or in the right half-plane at ff_hot, because the extracted op-amp has two right-half-plane zeros at 1.4 to 2.1 GHz that turn the phase at the pair by 13 to 18 degrees. Three zeros and four poles over the whole sweep (1 Hz to 10 GHz) match within 0.04 dB and 0.5 degrees at tt, ss_cold and ff_hot, and the extra two zeros and one pole are printed as parasitic. The schematic op-amp, without the wiring, has other roots above 10 GHz, and this order misses its response by 0.26 to 0.59 dB (opamp_roots with --schematic), so the fit is used on the drawn op-amp only.
 
 At the ss_hot crossing (ss MOS, bcs passives, 3.0 V, 85 C) the fit fails, with a zero and a pole at 1.84 and 1.87 GHz that nearly cancel (`signoff sim benches/crossings.toml opamp_roots model --corner ss_hot,ff_cold,ss_bcs,ff_wcs,ff_hot_low --samples 0`). With that check lifted in a trial, the fit found no left-half-plane zero below 1 GHz, so there the nulling zero lands on one of the pair's poles and no pair can be named. The model bench, which takes its op-amp from the same fit, fails there too. The fit runs in a bench of its own (opamp_roots, the same deck as the opamp bench), so that the opamp bench's rows still stand at that crossing.
 
@@ -199,7 +199,7 @@ The model's search picks the code one step below the transistors' at tt and ss_c
 
 ## Derivation against the drawn op-amp
 
-`make compensation` with `--bench` on a run of the loop, opamp and opamp_roots benches prints the derivation's equation (13) at each corner beside the drawn op-amp's figures (the table is in the datasheet). The currents, the DC gain, the dominant pole and the pair's Q agree within 10%. Four figures differ by more, and the unity-gain frequency at ss_cold comes close (7%).
+`make compensation` with `--bench` on a run of the loop, opamp and opamp_roots benches prints the derivation's equation (13) at each corner beside the drawn op-amp's figures (the table is in the datasheet). The currents, the DC gain, the dominant pole and the pair's Q agree within 10% at every corner, and the unity-gain frequency within 7.5%. Three figures differ by more: the pair's frequency and the phase margin at every corner, and the nulling zero at ff_hot.
 
 - The pair lies at 282 to 287 MHz in the derivation and at 239 to 248 MHz in the drawn op-amp, 13 to 17% lower.
 - The phase margin of op-amp A is 84.1, 80.8 and 75.2 degrees in the derivation against 74.8, 69.4 and 68.0 degrees drawn. At tt the fitted roots account for the 9.3 degrees: the lower pair takes 5.4 degrees more at the 139 MHz unity-gain frequency, and the drawn op-amp's right-half-plane zeros at 1.7 and 2.1 GHz take 5.4 degrees more than the derivation's at 4.0 and 8.3 GHz, while the lower nulling zero gives back 1.6 degrees.
