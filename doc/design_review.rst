@@ -51,7 +51,7 @@ The plan of the filter was reviewed before any circuit was designed, by reviewer
      - minor
      - The reference derivation assumes a capacitive load and a large gm2 R2. Here gm2 R2 is about 5, so its approximate Cc misses the unity-gain target.
      - The script evaluates the reference's equation (13) exactly with the real load and treats both floors as constraints.
-     - ``make compensation`` with ``--bench`` on the ``make plots`` run (extracted op-amp, 2 pF and its own CMFB sense), at tt, ss_cold and ff_hot: the stage currents, DC gain, dominant pole and the pair's Q agree within 10%, and the unity-gain frequency within 7%. The pair lies 13 to 17% lower in the drawn op-amp (248 against 284 MHz at tt), the nulling zero at ff_hot 19% lower, and op-amp A's margin 7 to 11 degrees lower (74.8 against 84.1 degrees at tt). The schematic op-amp's margins lie within 2.2 degrees of the drawn op-amp's, so the design notes place the difference in equation (13)'s two-node model, and account for the tt margin from the roots that the opamp_roots bench fits. In the filter loops the script models the networks as built and agrees with the loop bench within 1.25 degrees (case 17).
+     - ``make compensation`` with ``--bench`` on the ``make plots`` run (extracted op-amp, 2 pF and its own CMFB sense), at tt, ss_cold and ff_hot: the stage currents, DC gain, dominant pole and the pair's Q agree within 10%, and the unity-gain frequency within 7.5%. The pair lies 13 to 17% lower in the drawn op-amp (248 against 284 MHz at tt), the nulling zero at ff_hot 19% lower, and op-amp A's margin 7 to 11 degrees lower (74.8 against 84.1 degrees at tt). The schematic op-amp's margins lie within 2.2 degrees of the drawn op-amp's, so the design notes place the difference in equation (13)'s two-node model, and account for the tt margin from the roots that the opamp_roots bench fits. In the filter loops the script models the networks as built and agrees with the loop bench within 1.25 degrees (case 17).
    * - 9
      - minor
      - Node X swings 45% of the output in GSM in the high-Q section, so its GSM input switch carries the whole signal.

@@ -226,6 +226,7 @@ def reduce(elements, terminals, mode, passives):
         if kind == "rppd":
             stamp(pins[0], pins[1], 1.0 / resistance(sizes, passives))
         else:
+            # on-resistance from the 10 um probe, scaled by width
             on = switch_on(pins[2], mode, 0)
             stamp(pins[0], pins[1], sizes["wn"] / passives["tgate_ohm_m"] if on else OPEN_S)
 

@@ -191,7 +191,7 @@ At the ss_hot crossing (ss MOS, bcs passives, 3.0 V, 85 C) the fit fails, with a
 
 ## Real-number model against transistors
 
-The model bench fits the op-amp and measures the passives at 27 C and 3.3 V, runs the model's 16-code search there, and then runs the model and the transistor filter at that code at the corner's own supply and temperature. At the three corners of CI and the four crossings where the op-amp's pair can be named, the model's WCDMA cutoff lies 0.49 to 1.03% below the transistors', within the 3% of the specification, and its GSM cutoff within 0.15%. At tt, code 0111, halving the step to 25 ps moved both modes' cutoffs by less than 3e-6 of their value, and doubling the settling time and the window moved the gains at 3.5 and 7.2 MHz (WCDMA) and at 400 kHz and 3.2 MHz (GSM) by less than 3e-6 (scratch run of the built model on the make plots run's values).
+The model bench fits the op-amp and measures the passives at 27 C and 3.3 V, runs the model's 16-code search there, and then runs the model and the transistor filter at that code at the corner's own supply and temperature. At the three corners of CI and the four crossings where the op-amp's pair can be named, the model's WCDMA cutoff lies 0.49 to 1.03% below the transistors', within the 3% of the specification, and its GSM cutoff within 0.15%. At tt, code 0111, halving the step to 25 ps moved both modes' cutoffs by less than 3e-6 of their value, and doubling the settling time and the window moved the gains at 3.5 and 7.2 MHz (WCDMA) and at 400 kHz and 3.2 MHz (GSM) by less than 3e-6 (scratch run of the built model on the make plots run's values). The model measures each cutoff against its DC gain, and the transistor benches against the gain at 10 kHz. In the same scratch run the model's gain at 10 kHz lay 1.2e-5 dB (WCDMA) and 1.7e-4 dB (GSM) below its DC gain, far below what moves a cutoff.
 
 The WCDMA bias was followed at tt, code 0111, with a frequency-domain solution of the model's own network (tests/test_model.py solves it to check the model). The transistor filter gives 3.5902 MHz and 30.39 dB at 7.2 MHz. The same network with ideal op-amps gives 3.5996 MHz and 26.71 dB, and with the model's op-amps 3.5553 MHz and 29.22 dB. The transistor op-amps therefore lower the cutoff by 0.26%, while the model's lower it by 1.23%. The nulling zero, which the model leaves out because its op-amp is the DC gain, the dominant pole and the pair, does not explain the difference: with every root of the fit in the op-amp the cutoff falls further, to 3.5349 MHz. The model drives each network from an ideal source with op-amp A's response, taken with 2 pF and no resistive load, while each op-amp in the filter drives its network from a Miller stage with a finite output impedance. The difference was not traced further.
 
