@@ -4,8 +4,6 @@
 import argparse
 import math
 import os
-import re
-import subprocess
 import sys
 import tempfile
 
@@ -14,16 +12,16 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import measure  # noqa: E402
-import network  # noqa: E402
+from kit import (CFB, CL, CMIM_DENSITY, CORNERS, LOOP_CORNERS, RC_WIDTH, RCM, RFB, TWO_PI, VCM,  # noqa: E402
+                 corner_libs, run_ngspice, write_spiceinit)
+from loop_model import (corner_loops, crossing, measure_networks, measure_passives, opamp_devices,  # noqa: E402
+                        open_loop_gain, rc_length, rppd_length)
 
 # Equation numbers refer to "A Power Optimization Method to Design Butterworth
 # Filter on SiGe Process" (R. Tang, Y.-B. Kim, B. McDaniel), Section III.
 
-TWO_PI = 2.0 * math.pi
-
-# supply and bias
+# bias current
 IREF = 10e-6
-VCM = 1.4
 
 # device lengths
 L1 = 0.5e-6
@@ -39,14 +37,7 @@ GM1_MIN = 2.24e-3
 ID12_MIN = 1.2 * 311e-6
 ID12_STEP = 5e-6
 
-# fixed parts of the op-amp
-RCM = 100e3
-RFB = 30e3
-CFB = 0.15e-12
-CL = 2e-12
-CMIM_DENSITY = 1.5e-3
-RPPD_SHEET = 260.0
-RC_WIDTH = 2e-6
+# bias and CMFB diodes that the sizes are ratios of
 CMFB_DIODE_W = 4e-6
 CMFB_DIODE_I = 20e-6
 BIAS_DIODE_W = 5e-6
@@ -58,19 +49,10 @@ BENCH_LOAD_R = 2.7e3
 # loaded unity gain at tt that the section capacitors were tuned with (opamp bench)
 FU_TUNED = 133e6
 FU_TUNED_BAND = 0.05
-LOOP_AGREEMENT = 3.0
 PM_MIN = 55.0
 # the loop bench agrees within a degree, and the drawn op-amp's wiring will take a few more
 PM_DESIGN = 63.0
 Q = 0.5
-
-
-CORNERS = {
-    "tt": ("mos_tt", "res_typ", "cap_typ", 3.3, 27.0),
-    "ss_cold": ("mos_ss", "res_wcs", "cap_wcs", 3.0, -40.0),
-    "ff_hot": ("mos_ff", "res_bcs", "cap_bcs", 3.6, 85.0),
-}
-LOOP_CORNERS = ("tt", "ss_cold", "ff_hot")
 
 FREQ = np.logspace(5, 10, 1500)
 
@@ -90,38 +72,6 @@ FIELDS = ("ids", "gm", "gds", "cgs", "cgsol", "cgd", "cgdol", "cjd", "cds", "cdb
 # gate total, drain-from-gate transcapacitance and drain self-capacitance
 EXTRA_FIELDS = ("cgg", "cdg", "cdd")
 REF_FINGERS = 4
-
-
-def kit_paths():
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    base = os.path.join(pdk, "ihp-sg13g2", "libs.tech", "ngspice")
-    models, osdi = os.path.join(base, "models"), os.path.join(base, "osdi")
-    if not os.path.isdir(models):
-        raise RuntimeError(f"no ngspice models of the kit under {models}")
-    return models, osdi
-
-
-def write_spiceinit(folder):
-    _, osdi = kit_paths()
-    with open(os.path.join(folder, ".spiceinit"), "w") as init:
-        init.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n")
-        for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
-            init.write(f"osdi {os.path.join(osdi, name)}\n")
-
-
-def corner_libs(corner):
-    models, _ = kit_paths()
-    mos, res, cap = CORNERS[corner][:3]
-    return [f".lib {os.path.join(models, 'cornerMOShv.lib')} {mos}",
-            f".lib {os.path.join(models, 'cornerRES.lib')} {res}",
-            f".lib {os.path.join(models, 'cornerCAP.lib')} {cap}"]
-
-
-def run_ngspice(folder, deck, timeout=300):
-    run = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=timeout)
-    if run.returncode != 0 or "error" in run.stdout.lower() and "no such" in run.stdout.lower():
-        raise RuntimeError(f"ngspice failed on {deck} ({run.returncode}): {(run.stdout + run.stderr)[-600:]}")
-    return run.stdout
 
 
 def spice_deck(corner, temps, folder):
@@ -241,229 +191,6 @@ def measure_devices(corner, temps=(27.0,)):
     return tables
 
 
-# ---------------------------------------------------------------------------
-# passives and filter networks from ngspice
-# ---------------------------------------------------------------------------
-
-# rppd and cap_cmim sizes measured at each corner
-RPPD_PROBES = {"rc_short": (RC_WIDTH, 5e-6), "rc_long": (RC_WIDTH, 20e-6)}
-CMIM_PROBES = {"small": 20e-6, "large": 40e-6}
-PROBE_FREQ = 100e6
-
-
-def rppd_length(resistance, width):
-    return resistance / RPPD_SHEET * width
-
-
-def passive_deck(corner, folder, fixed):
-    """Resistance and end capacitance of rppd, capacitance of cap_cmim."""
-    temp = CORNERS[corner][4]
-    lines = ["* passives for model/compensation.py", *corner_libs(corner), f".temp {temp}"]
-    resistors = dict(RPPD_PROBES, **fixed)
-    for name, (width, length) in resistors.items():
-        lines += [f"v{name} a_{name} 0 dc 1 ac 1", f"x{name} a_{name} b_{name} 0 rppd w={width} l={length} b=0",
-                  f"vb{name} b_{name} 0 dc 0"]
-    for name, side in CMIM_PROBES.items():
-        lines += [f"vc{name} c_{name} 0 dc 0 ac 1", f"xc{name} c_{name} 0 cap_cmim w={side} l={side}"]
-    currents = [f"i(v{n})" for n in resistors] + [f"i(vc{n})" for n in CMIM_PROBES]
-    lines += [".control", "op", "print " + " ".join(f"i(v{n})" for n in resistors),
-              f"ac lin 1 {PROBE_FREQ} {PROBE_FREQ}",
-              "print " + " ".join(f"real({c}) imag({c})" for c in currents),
-              ".endc", ".end", ""]
-    with open(os.path.join(folder, "passives.sp"), "w") as deck:
-        deck.write("\n".join(lines))
-    return resistors
-
-
-def printed_values(text):
-    values = {}
-    for line in text.splitlines():
-        words = line.split("=")
-        if len(words) == 2:
-            try:
-                values[words[0].strip()] = float(words[1])
-            except ValueError:
-                pass
-    return values
-
-
-def measure_passives(corner, fixed):
-    """Resistances and capacitances at the corner; fixed maps a name to an rppd (w, l)."""
-    with tempfile.TemporaryDirectory(prefix="compensation_") as folder:
-        write_spiceinit(folder)
-        resistors = passive_deck(corner, folder, fixed)
-        values = printed_values(run_ngspice(folder, "passives.sp"))
-    omega = TWO_PI * PROBE_FREQ
-    found = {}
-    try:
-        for name in resistors:
-            dc = -values[f"i(v{name})"]
-            if not dc > 0:
-                raise RuntimeError(f"rppd {name} carries no current")
-            found[f"R_{name}"] = 1.0 / dc
-            found[f"C_{name}"] = -values[f"imag(i(v{name}))"] / omega
-        for name in CMIM_PROBES:
-            found[f"C_cmim_{name}"] = -values[f"imag(i(vc{name}))"] / omega
-    except KeyError as missing:
-        raise RuntimeError(f"ngspice printed no {missing} for the passives") from None
-
-    # straight-line fits: rppd per length with its heads, cap_cmim per area with its edges
-    (w, short), (_, long) = RPPD_PROBES["rc_short"], RPPD_PROBES["rc_long"]
-    found["rc_per_m"] = (found["R_rc_long"] - found["R_rc_short"]) / (long - short)
-    found["rc_heads"] = found["R_rc_short"] - found["rc_per_m"] * short
-    a, b = CMIM_PROBES["small"], CMIM_PROBES["large"]
-    ca, cb = found["C_cmim_small"], found["C_cmim_large"]
-    # C = area density * side^2 + edge density * 4 side
-    matrix = np.array([[a * a, 4 * a], [b * b, 4 * b]])
-    found["cmim_area"], found["cmim_edge"] = np.linalg.solve(matrix, [ca, cb])
-    for key, value in found.items():
-        if not np.isfinite(value):
-            raise RuntimeError(f"passive value {key} is not finite")
-    return found
-
-
-def cmim_value(passives, capacitance):
-    side = math.sqrt(capacitance / CMIM_DENSITY)
-    return passives["cmim_area"] * side * side + passives["cmim_edge"] * 4.0 * side
-
-
-def rc_length(passives, resistance):
-    """Length of the nulling resistor, heads included, at the passives of the design corner."""
-    return (resistance - passives["rc_heads"]) / passives["rc_per_m"]
-
-
-# op-amps of the top level: pins INP INN OUTP OUTN of each, and the settings of the loop bench
-OPAMP_PINS = ("INP", "INN", "OUTP", "OUTN")
-SETTINGS = {
-    "wcdma_0000": (0, "0000", (1, 2, 3)),
-    "wcdma_1111": (0, "1111", (1, 2, 3)),
-    "gsm_0000": (1, "0000", (1, 3)),
-    "gsm_1111": (1, "1111", (1, 3)),
-}
-NETWORK_CELLS = ("opamp", "tgate", "bias", "vcm_sense", "ctrl", "cap_trim",
-                 "real_pole_net", "biquad_low_q_net", "biquad_high_q_net")
-AC_SWEEP = "dec 20 1e4 2e9"
-PGA_R = 20e3
-PGA_C = 2e-12
-DAC_R = 500.0
-
-
-def top_level_body():
-    """Cards of the txfilter subcircuit, and the op-amp instances by number."""
-    with open(os.path.join(ROOT, "circuits", "txfilter.spice")) as source:
-        cards = network.spice_cards(source.read())
-    inside, body, opamps, ports = False, [], {}, None
-    for card in cards:
-        words = card.split()
-        if words[0].lower() == ".subckt" and words[1] == "txfilter":
-            inside, ports = True, words[2:]
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and words[0].upper().startswith("XOP") and words[-1] == "opamp":
-            opamps[int(words[0][3:])] = words[1:-1]
-        elif inside:
-            body.append(card)
-    if ports is None or sorted(opamps) != [1, 2, 3]:
-        raise RuntimeError("circuits/txfilter.spice has no txfilter subcircuit with op-amps XOP1 to XOP3")
-    return ports, body, opamps
-
-
-OPAMP_PORTS = ("VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "SP", "SN", "VCM", "IBIAS", "PD", "PDB")
-
-
-def network_deck(corner, mode, active, folder):
-    """The filter as built with the active op-amps taken out and their pins brought out."""
-    vdd, temp = CORNERS[corner][3], CORNERS[corner][4]
-    ports, body, opamps = top_level_body()
-    pins = {k: dict(zip(OPAMP_PORTS, nodes)) for k, nodes in opamps.items()}
-    brought = []
-    cards = list(body)
-    outside = {p.upper() for p in ports}
-    for k, nodes in opamps.items():
-        if k in active:
-            brought += [pins[k][p] for p in OPAMP_PINS if pins[k][p].upper() not in outside]
-            cards.append(f"RPARK{k} {pins[k]['IBIAS']} {pins[k]['VDD']} 100k")
-        else:
-            cards.append(f"XOP{k} {' '.join(nodes)} opamp")
-    lines = [f"* filter networks at {corner}, mode {mode}, for model/compensation.py", *corner_libs(corner),
-             ".option method=gear reltol=1e-4", f".temp {temp}", f".param vdd={vdd} t3=0 t2=0 t1=0 t0=0"]
-    lines += [f".include {os.path.join(ROOT, 'circuits', cell + '.spice')}" for cell in NETWORK_CELLS]
-    lines += [f".subckt filter_ports {' '.join(ports)} {' '.join(brought)}", *cards, ".ends filter_ports"]
-
-    # DAC, PGA load and pins as in the loop bench
-    lines += [f"Vsup vdd 0 {vdd}", "Iref vdd iref 10u", f"Vdac dac 0 {VCM}",
-              f"Rdp dac inp {DAC_R}", f"Rdn dac inn {DAC_R}", f"Vload vload 0 {VCM}",
-              f"Rlp outp vload {PGA_R}", f"Rln outn vload {PGA_R}", f"Clp outp 0 {PGA_C}", f"Cln outn 0 {PGA_C}",
-              f"Vmode mode 0 {mode * vdd}", "Vt3 trim3 0 {t3*vdd}", "Vt2 trim2 0 {t2*vdd}",
-              "Vt1 trim1 0 {t1*vdd}", "Vt0 trim0 0 {t0*vdd}", "Vpd pd 0 0"]
-    top = {"VDD": "vdd", "VSS": "0", "INP": "inp", "INN": "inn", "OUTP": "outp", "OUTN": "outn", "IREF": "iref",
-           "MODE": "mode", "TRIM3": "trim3", "TRIM2": "trim2", "TRIM1": "trim1", "TRIM0": "trim0", "PD": "pd"}
-    outer = [top[p] for p in ports] + [f"p_{n.lower()}" for n in brought]
-    lines.append(f"XF {' '.join(outer)} filter_ports")
-    sources = {}
-    for k in active:
-        for pin in OPAMP_PINS:
-            name = f"v{k}{pin.lower()}"
-            sources[(k, pin)] = name
-            node = pins[k][pin]
-            node = top[node.upper()] if node.upper() in top else f"p_{node.lower()}"
-            lines.append(f"{name} {node} 0 dc {VCM} ac 0")
-
-    # one differential drive a port, every port's current recorded
-    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
-    codes = sorted({code for m, code, _ in SETTINGS.values() if m == mode})
-    vectors = " ".join(f"i({sources[(k, pin)]})" for k in active for pin in OPAMP_PINS)
-    for code in codes:
-        for bit, value in zip((3, 2, 1, 0), code):
-            lines.append(f"alterparam t{bit}={value}")
-        lines += ["reset", "op"]
-        for k in active:
-            for side in ("IN", "OUT"):
-                p, n = sources[(k, side + "P")], sources[(k, side + "N")]
-                lines += [f"alter {p} acmag=1", f"alter {n} acmag=-1", f"ac {AC_SWEEP}",
-                          f"wrdata net_{code}_{k}_{side.lower()} {vectors}",
-                          f"alter {p} acmag=0", f"alter {n} acmag=0"]
-    lines += [".endc", ".end", ""]
-    with open(os.path.join(folder, f"network_{mode}.sp"), "w") as deck:
-        deck.write("\n".join(lines))
-    return sources
-
-
-def port_names(active):
-    return [f"{side}{k}" for k in active for side in ("g", "o")]
-
-
-def measure_networks(corner):
-    """Half-circuit admittance matrix of the filter network at the active op-amps' pins."""
-    networks = {}
-    with tempfile.TemporaryDirectory(prefix="compensation_") as folder:
-        write_spiceinit(folder)
-        for mode in (0, 1):
-            active = next(a for m, _, a in SETTINGS.values() if m == mode)
-            sources = network_deck(corner, mode, active, folder)
-            run_ngspice(folder, f"network_{mode}.sp", timeout=600)
-            for tag, (m, code, loops) in SETTINGS.items():
-                if m != mode:
-                    continue
-                ports = port_names(active)
-                freq, columns = None, []
-                for k in active:
-                    for side in ("in", "out"):
-                        table = measure.read_table(os.path.join(folder, f"net_{code}_{k}_{side}"))
-                        freq = table["frequency"].real if freq is None else freq
-                        column = []
-                        for j in active:
-                            for pin_side in ("IN", "OUT"):
-                                p = table[f"i({sources[(j, pin_side + 'P')]})"]
-                                n = table[f"i({sources[(j, pin_side + 'N')]})"]
-                                # current into the network at the plus pin, half the difference
-                                column.append(-(p - n) / 2.0)
-                        columns.append(np.array(column))
-                admittance = np.transpose(np.array(columns), (2, 1, 0))
-                networks[tag] = {"freq": freq, "ports": ports, "Y": admittance, "loops": loops}
-    return networks
-
-
 def effective_factors(params, length, density):
     """Cox from (28), Lov from (26), mu Cox from (25) and (27)."""
     cox = 1.5 * params["cgs_int"] / length
@@ -536,25 +263,6 @@ def poles_zeros(m):
 
 
 # ---------------------------------------------------------------------------
-# loop gains
-# ---------------------------------------------------------------------------
-
-def crossing(freq, gain):
-    """Unity-gain frequency and phase margin of a loop gain."""
-    magnitude = np.abs(gain)
-    below = np.nonzero(magnitude < 1.0)[0]
-    if below.size == 0 or below[0] == 0:
-        return float("nan"), float("nan")
-    i = below[0]
-    x0, x1 = math.log(freq[i - 1]), math.log(freq[i])
-    y0, y1 = math.log(magnitude[i - 1]), math.log(magnitude[i])
-    fu = math.exp(x0 - y0 * (x1 - x0) / (y1 - y0))
-    phase = np.unwrap(np.angle(gain))
-    phase_u = np.interp(math.log(fu), np.log(freq), phase)
-    return fu, 180.0 + math.degrees(phase_u)
-
-
-# ---------------------------------------------------------------------------
 # small-signal values of a sized op-amp
 # ---------------------------------------------------------------------------
 
@@ -584,120 +292,6 @@ def small_signal(design, tables, temp=27.0, res=1.0, cap=1.0, load_c=CL):
         if not (np.isfinite(value) and value > 0.0):
             raise ValueError(f"small-signal value {key} = {value} is not usable")
     return m
-
-
-def opamp_devices(design, tables, temp, passives):
-    """Half-circuit devices of a sized op-amp at one corner.
-
-    The second stage's current follows from M3 as a mirror, with the drain
-    voltages of the tables, so that its channel-length modulation is kept.
-    """
-    id1 = design["ID5"] / 2.0
-    t1, t3 = tables[("m1", temp)], tables[("m3", temp)]
-    t14, t11 = tables[("m14", temp)], tables[("m11", temp)]
-    vgs = t3.sweep_at(id1 / design["W3"])
-    id12 = t14.density_at(vgs) * design["W14"]
-    devices = {}
-    for name, table, width, current in (("m1", t1, design["W1"], id1), ("m3", t3, design["W3"], id1),
-                                        ("m14", t14, design["W14"], id12), ("m11", t11, design["W11"], id12)):
-        devices[name] = {key: value * width for key, value in table.at(current / width).items()}
-    devices["ID12"] = id12
-    devices["Rc"] = passives["rc_per_m"] * design["Rc_length"] + passives["rc_heads"]
-    devices["Cc"] = cmim_value(passives, design["Cc"])
-    devices["Rcm"], devices["Ccm"] = passives["R_rcm"], passives["C_rcm"]
-    devices["Rfb"], devices["Cfb_end"] = passives["R_rfb"], passives["C_rfb"]
-    devices["Cfb"] = cmim_value(passives, CFB)
-    return devices
-
-
-def stamp(matrix, a, b, y):
-    """Two-terminal admittance between rows a and b (None is ground)."""
-    for p, q, sign in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):
-        if p is not None and q is not None:
-            matrix[:, p, q] += sign * y
-
-
-def stamp_mos(matrix, s, gate, drain, p):
-    """Gate and drain rows of a MOS whose source and bulk are at AC ground."""
-    entries = ((gate, gate, s * (p["cgg"] + p["cgsol"] + p["cgdol"])),
-               (gate, drain, -s * (p["cgd_int"] + p["cgdol"])),
-               (drain, gate, p["gm"] - s * (p["cdg"] + p["cgdol"])),
-               (drain, drain, p["gds"] + s * (p["cdd"] + p["cgdol"] + p["cjd"])))
-    for row, column, y in entries:
-        if row is not None and column is not None:
-            matrix[:, row, column] += y
-
-
-def stamp_opamp(matrix, s, devices, gate, first, zero, out, load):
-    """One half of an op-amp: M1, M3, M13, M11, RCM, Rc, Cc, and the CMFB sense at load."""
-    stamp_mos(matrix, s, gate, first, devices["m1"])
-    stamp_mos(matrix, s, None, first, devices["m3"])
-    stamp_mos(matrix, s, first, out, devices["m14"])
-    stamp_mos(matrix, s, None, out, devices["m11"])
-    stamp(matrix, first, None, 1.0 / devices["Rcm"] + s * devices["Ccm"])
-    stamp(matrix, first, zero, 1.0 / devices["Rc"])
-    stamp(matrix, zero, out, s * devices["Cc"])
-    stamp(matrix, load, None, 1.0 / devices["Rfb"] + s * (devices["Cfb"] + devices["Cfb_end"]))
-
-
-def loop_gain(network, devices, opamp):
-    """Return ratio of one op-amp in its filter, cut at its outputs as the loop bench cuts it."""
-    freq, ports = network["freq"], network["ports"]
-    s = 1j * TWO_PI * freq
-    active = [int(name[1:]) for name in ports if name.startswith("g")]
-    index = {name: i for i, name in enumerate(ports)}
-    for k in active:
-        index[f"n{k}"], index[f"z{k}"] = len(index), len(index) + 1
-    drive, probe = len(index), len(index) + 1
-    size = probe + 1
-    matrix = np.zeros((freq.size, size, size), dtype=complex)
-    count = len(ports)
-    matrix[:, :count, :count] += network["Y"]
-    for k in active:
-        out = drive if k == opamp else index[f"o{k}"]
-        stamp_opamp(matrix, s, devices, index[f"g{k}"], index[f"n{k}"], index[f"z{k}"], out, index[f"o{k}"])
-
-    # Tian probe from the load side (the network) to the op-amp side
-    load = index[f"o{opamp}"]
-    matrix[:, load, probe] += 1.0
-    matrix[:, drive, probe] -= 1.0
-    matrix[:, probe, load] += 1.0
-    matrix[:, probe, drive] -= 1.0
-    rhs = np.zeros((freq.size, size, 2), dtype=complex)
-    rhs[:, probe, 0] = 1.0
-    rhs[:, drive, 1] = 1.0
-    solved = np.linalg.solve(matrix, rhs)
-    return freq, measure.tian_loop_gain(solved[:, drive, 0], solved[:, probe, 1])
-
-
-def open_loop_gain(network, devices, opamp):
-    """Op-amp gain from its input pins to its outputs, loaded by the network with the other pins held."""
-    freq = network["freq"]
-    s = 1j * TWO_PI * freq
-    o = network["ports"].index(f"o{opamp}")
-    matrix = np.zeros((freq.size, 4, 4), dtype=complex)
-    stamp_opamp(matrix, s, devices, 0, 1, 2, 3, 3)
-    matrix[:, 3, 3] += network["Y"][:, o, o]
-    matrix[:, 0, :] = 0.0
-    matrix[:, 0, 0] = 1.0
-    rhs = np.zeros((freq.size, 4), dtype=complex)
-    rhs[:, 0] = 1.0
-    return freq, np.linalg.solve(matrix, rhs[..., None])[:, 3, 0]
-
-
-def corner_loops(design, data):
-    """Differential margin and crossover of every loop of the loop bench at one corner."""
-    devices = opamp_devices(design, data["tables"], data["temp"], data["passives"])
-    rows = []
-    for tag, network in data["networks"].items():
-        for k in network["loops"]:
-            freq, gain = loop_gain(network, devices, k)
-            margin, crossover = measure.phase_margin(freq, gain)
-            freq, open_gain = open_loop_gain(network, devices, k)
-            fu_open, _ = crossing(freq, open_gain)
-            rows.append({"tag": tag, "opamp": k, "pm": margin, "fu": crossover, "fu_open": fu_open,
-                         "corner": data["corner"]})
-    return rows
 
 
 def fixed_resistors():
@@ -868,235 +462,14 @@ def search(tables, passives, corners, vcc, progress=print):
     return design, ratio_u, ratio_p0
 
 
-# ---------------------------------------------------------------------------
-# model against the loop bench
-# ---------------------------------------------------------------------------
-
-FIGURE = re.compile(r"^(pm|fu)_(\w+)_op(\d+)_dm_(deg|mhz) = (\S+)$")
-
-
-def read_loop_figures(text):
-    """Differential margin (deg) and crossover (Hz) of each loop from the loop bench's printout."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
-        kind, tag, opamp, unit, value = match.groups()
-        if (kind, unit) not in (("pm", "deg"), ("fu", "mhz")):
-            raise ValueError(f"loop figure with the wrong unit: {line.strip()}")
-        try:
-            number = float(value)
-        except ValueError:
-            raise ValueError(f"loop figure is not a number: {line.strip()}") from None
-        if not math.isfinite(number):
-            raise ValueError(f"loop figure is not finite: {line.strip()}")
-        entry = found.setdefault((tag, int(opamp)), {})
-        if kind in entry:
-            raise ValueError(f"loop figure printed twice: {line.strip()}")
-        entry[kind] = number if kind == "pm" else number * 1e6
-    if not found:
-        raise ValueError("no differential loop figures in the printout")
-    for loop, entry in found.items():
-        if set(entry) != {"pm", "fu"}:
-            raise ValueError(f"loop {loop[0]} op{loop[1]} lacks its margin or its crossover")
-    return found
-
-
-def bench_printout(folder, corner):
-    """The loop bench's printout at a corner from a signoff sim output folder."""
-    for path in (os.path.join(folder, "spec", "loop", corner, "post.log"),
-                 os.path.join(folder, "loop", corner, "post.log")):
-        if os.path.isfile(path):
-            with open(path) as log:
-                return log.read()
-    raise FileNotFoundError(f"no loop bench printout for {corner} under {folder}")
-
-
-def compare_loops(model_rows, bench):
-    """Model rows beside the bench figures, loop by loop; every loop must be in both."""
-    model = {(r["tag"], r["opamp"]): r for r in model_rows}
-    if set(model) != set(bench):
-        missing = sorted(set(model) ^ set(bench))
-        raise ValueError(f"the model and the bench hold different loops: {missing}")
-    rows = []
-    for loop in sorted(model):
-        r, b = model[loop], bench[loop]
-        rows.append({"tag": loop[0], "opamp": loop[1], "pm": r["pm"], "fu": r["fu"],
-                     "bench_pm": b["pm"], "bench_fu": b["fu"], "error": r["pm"] - b["pm"]})
-    return rows
-
-
-def worst_disagreement(rows):
-    if not rows:
-        raise ValueError("no loops to compare")
-    return max(rows, key=lambda r: abs(r["error"]))
-
-
-# ---------------------------------------------------------------------------
-# derivation against the opamp bench
-# ---------------------------------------------------------------------------
-
-# figures of the opamp bench and its fit, and where each is printed
-OPAMP_FIGURES = {"dc_gain_db": ("opamp", "run.log"), "pole1_khz": ("opamp", "run.log"),
-                 "ugf_mhz": ("opamp", "run.log"), "pm_deg": ("opamp", "run.log"),
-                 "pole2_mhz": ("opamp_roots", "post.log"), "pole2_q": ("opamp_roots", "post.log"),
-                 "zero_mhz": ("opamp_roots", "post.log")}
-# a figure that differs by more than these is explained in the design notes
-AGREEMENT_SHARE = 0.10
-AGREEMENT_DEG = 3.0
-
-
-def opamp_bench_figures(folder, corner):
-    """The opamp bench's figures at a corner from a signoff sim output folder."""
-    found = {}
-    for name, (bench, log) in OPAMP_FIGURES.items():
-        for path in (os.path.join(folder, "spec", bench, corner, log), os.path.join(folder, bench, corner, log)):
-            if os.path.isfile(path):
-                with open(path) as text:
-                    value = printed_values(text.read()).get(name)
-                if value is not None:
-                    found[name] = value
-                break
-    missing = sorted(set(OPAMP_FIGURES) - set(found))
-    if missing:
-        raise FileNotFoundError(f"the opamp bench at {corner} under {folder} printed no {', '.join(missing)}")
-    return found
-
-
-def stage_currents(corner):
-    """Tail and second-stage currents of op-amp A of the opamp bench, on the schematic.
-
-    The extracted netlist renumbers its devices, and holds the same devices
-    with capacitance only, so its DC currents are the schematic's.
-    """
-    vdd, temp = CORNERS[corner][3], CORNERS[corner][4]
-    tail = "@n.xa.xm5.nsg13_hv_pmos[ids]"
-    second = "@n.xa.xm13.nsg13_hv_nmos[ids]"
-    lines = [f"* op-amp currents at {corner} for model/compensation.py", *corner_libs(corner),
-             ".option method=gear reltol=1e-4", f".temp {temp}",
-             f".include {os.path.join(ROOT, 'circuits', 'opamp.spice')}",
-             f".include {os.path.join(ROOT, 'circuits', 'bias.spice')}",
-             f"Vsup vdd 0 {vdd}", "Iref vdd iref 10u", "Vcm vcm 0 1.4", "Vpd pd 0 0", f"Vpdb pdb 0 {vdd}",
-             "XBIAS vdd 0 iref iba ibb ibc pd pdb pd pdb bias", "Vparkb ibb vdd 0", "Vparkc ibc vdd 0",
-             "XA vdd 0 ap an aop aon aop aon vcm iba pd pdb opamp",
-             "RAP aop an 1e9", "RAN aon ap 1e9", "CLAP aop 0 2p", "CLAN aon 0 2p",
-             ".control", "op", f"print {tail} {second}", ".endc", ".end", ""]
-    with tempfile.TemporaryDirectory(prefix="compensation_") as folder:
-        write_spiceinit(folder)
-        with open(os.path.join(folder, "currents.sp"), "w") as deck:
-            deck.write("\n".join(lines))
-        values = printed_values(run_ngspice(folder, "currents.sp"))
-    try:
-        return abs(values[tail]), abs(values[second])
-    except KeyError as missing:
-        raise RuntimeError(f"ngspice printed no {missing} for the op-amp currents") from None
-
-
-def derivation_at(design, data):
-    """Equation (13) at a corner's devices, passives and second-stage current, with 2 pF."""
-    devices = opamp_devices(design, data["tables"], data["temp"], data["passives"])
-    at_corner = dict(design, ID12=devices["ID12"])
-    m = small_signal(at_corner, data["tables"], data["temp"], res=devices["Rc"] / design["Rc"],
-                     cap=devices["Cc"] / design["Cc"])
-    zeros, poles = poles_zeros(m)
-    poles = poles[np.argsort(np.abs(poles))]
-    pair = poles[1:3]
-    if abs(pair[0].imag) > 0:
-        w0 = abs(pair[0])
-        q = w0 / (2.0 * abs(pair[0].real))
-    else:
-        w0 = math.sqrt(pair[0].real * pair[1].real)
-        q = w0 / abs(pair[0].real + pair[1].real)
-    left = [z for z in zeros if z.real < 0 and abs(z.imag) <= 1e-9 * abs(z)]
-    if len(left) != 1:
-        raise ValueError(f"equation (13) gives {len(left)} left-half-plane zeros at {data['corner']}")
-    fu, pm = crossing(FREQ, transfer_13(1j * TWO_PI * FREQ, m))
-    return {"Cc": m["Cc"], "Rc": m["Rc"], "ID5": design["ID5"], "ID12": devices["ID12"],
-            "dc_gain_db": 20.0 * math.log10(abs(transfer_13(1e-3j, m))),
-            "pole1_khz": abs(poles[0]) / TWO_PI / 1e3, "zero_mhz": abs(left[0]) / TWO_PI / 1e6,
-            "pole2_mhz": w0 / TWO_PI / 1e6, "pole2_q": q, "ugf_mhz": fu / 1e6, "pm_deg": pm}
-
-
-def derivation_table(design, corners, folder):
-    """Print the derivation beside the extracted opamp bench at every corner; return the rows off by more than allowed."""
-    rows = [("Cc (pF)", "Cc", 1e12, None), ("Rc (Ohm)", "Rc", 1.0, None),
-            ("tail current (uA)", "ID5", 1e6, "tail"), ("second stage, a side (uA)", "ID12", 1e6, "second"),
-            ("DC gain (dB)", "dc_gain_db", 1.0, "dc_gain_db"), ("dominant pole (kHz)", "pole1_khz", 1.0, "pole1_khz"),
-            ("zero (MHz)", "zero_mhz", 1.0, "zero_mhz"), ("pair frequency (MHz)", "pole2_mhz", 1.0, "pole2_mhz"),
-            ("pair Q", "pole2_q", 1.0, "pole2_q"), ("unity gain (MHz)", "ugf_mhz", 1.0, "ugf_mhz"),
-            ("phase margin (deg)", "pm_deg", 1.0, "pm_deg")]
-    derived, measured = {}, {}
-    for corner in LOOP_CORNERS:
-        derived[corner] = derivation_at(design, corners[corner])
-        measured[corner] = opamp_bench_figures(folder, corner)
-        measured[corner]["tail"], measured[corner]["second"] = stage_currents(corner)
-    print(f"  op-amp A of the opamp bench (2 pF and its own CMFB sense) in {folder}; "
-          "currents from the schematic, the rest extracted")
-    print("  | Figure | " + " | ".join(f"{c} derivation | {c} ngspice" for c in LOOP_CORNERS) + " |")
-    print("  |---|" + "---|---|" * len(LOOP_CORNERS))
-    off = []
-    for label, key, scale, bench in rows:
-        cells = []
-        for corner in LOOP_CORNERS:
-            value = derived[corner][key]
-            if bench is None:
-                cells += [f"{value * scale:.4g}", "as built"]
-                continue
-            other = measured[corner][bench]
-            other_scaled = other * (1e6 if bench in ("tail", "second") else 1.0)
-            cells += [f"{value * scale:.4g}", f"{other_scaled:.4g}"]
-            if key == "pm_deg":
-                miss = abs(value - other) > AGREEMENT_DEG
-            elif key == "dc_gain_db":
-                miss = abs(10 ** ((value - other) / 20.0) - 1.0) > AGREEMENT_SHARE
-            else:
-                miss = abs(value * scale / other_scaled - 1.0) > AGREEMENT_SHARE
-            if miss:
-                off.append(f"{label} at {corner}")
-        print(f"  | {label} | " + " | ".join(cells) + " |")
-    print("  figures off by more than 10% (3 deg for the margin): " + ("; ".join(off) if off else "none"))
-    return off
-
-
-# ---------------------------------------------------------------------------
-# report
-# ---------------------------------------------------------------------------
-
-def bench_table(rows, folder):
-    """Print the model beside the loop bench, loop by loop; non-zero if any margin is off by more than allowed."""
-    print(f"  against the loop bench in {folder}")
-    print("  | Corner | Loop | Model margin, deg | Bench margin, deg | Error, deg | Model crossover, MHz "
-          "| Bench crossover, MHz |")
-    print("  |---|---|---|---|---|---|---|")
-    compared = []
-    for corner in LOOP_CORNERS:
-        bench = read_loop_figures(bench_printout(folder, corner))
-        for row in compare_loops([r for r in rows if r["corner"] == corner], bench):
-            compared.append(dict(row, corner=corner))
-            print(f"  | {corner} | {row['tag']} op{row['opamp']} | {row['pm']:.2f} | {row['bench_pm']:.2f} | "
-                  f"{row['error']:+.2f} | {row['fu'] / 1e6:.2f} | {row['bench_fu'] / 1e6:.2f} |")
-    worst = worst_disagreement(compared)
-    print(f"  largest disagreement {worst['error']:+.2f} deg, {worst['tag']} op{worst['opamp']} at {worst['corner']}")
-    if abs(worst["error"]) > LOOP_AGREEMENT:
-        print(f"FAIL: the loop model is more than {LOOP_AGREEMENT:g} deg from the loop bench")
-        return 1
-    return 0
-
-
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS),
-                        help="corner of the design point")
-    parser.add_argument("--bench", metavar="FOLDER",
-                        help="signoff sim output folder of the loop bench at tt, ss_cold and ff_hot")
-    args = parser.parse_args()
-    vcc, temp = CORNERS[args.corner][3], CORNERS[args.corner][4]
+def derivation(design_corner, compare=None):
+    """Print the derivation at the design corner; compare, if given, prints the benches beside it after the loops."""
+    vcc, temp = CORNERS[design_corner][3], CORNERS[design_corner][4]
 
     # (a) device parameters
     print(f"(a) measuring devices, passives and the filter networks in ngspice at {', '.join(LOOP_CORNERS)}")
-    corners = {corner: measure_corner(corner) for corner in dict.fromkeys((args.corner,) + LOOP_CORNERS)}
-    tables = corners[args.corner]["tables"]
+    corners = {corner: measure_corner(corner) for corner in dict.fromkeys((design_corner,) + LOOP_CORNERS)}
+    tables = corners[design_corner]["tables"]
     t1, t14 = tables[("m1", temp)], tables[("m14", temp)]
     density1 = t1.density_for_gm_id(GM_ID_1)
     p1 = t1.at(density1)
@@ -1106,7 +479,7 @@ def main():
           f"Cgd {p1['cgd'] * 1e9:.3f} fF/um, Cdb {p1['cdb'] * 1e9:.3f} fF/um")
     print(f"      (25) mup Cox {f1['mu_cox'] * 1e6:.1f} uA/V2, (28) Cox {f1['cox'] * 1e3:.2f} fF/um2, "
           f"(26) Lov {f1['lov'] * 1e9:.1f} nm")
-    passives = corners[args.corner]["passives"]
+    passives = corners[design_corner]["passives"]
     print(f"  rppd {RC_WIDTH * 1e6:g} um wide: {passives['rc_per_m'] * 1e-6:.1f} Ohm/um and "
           f"{passives['rc_heads']:.1f} Ohm of heads; cap_cmim {passives['cmim_area'] * 1e3:.3f} fF/um2 and "
           f"{passives['cmim_edge'] * 1e12:.1f} aF/um")
@@ -1134,7 +507,7 @@ def main():
     print(f"  (24) power {design['P'] * 1e3:.2f} mW with CMFB and bias, binding: {'; '.join(opt['binds'])}")
 
     # (c) exact transfer function
-    print(f"(c) equation (13), exact, {args.corner}")
+    print(f"(c) equation (13), exact, {design_corner}")
     m = small_signal(design, tables, temp)
     print("  gm1 {:.3f} mS, gm2 {:.3f} mS, R1 {:.1f} kOhm, R2 {:.2f} kOhm, C1 {:.3f} pF, C2 {:.3f} pF, "
           "Cgd1 {:.1f} fF, Cgd2 {:.1f} fF".format(m["gm1"] * 1e3, m["gm2"] * 1e3, m["R1"] / 1e3, m["R2"] / 1e3,
@@ -1167,10 +540,8 @@ def main():
         print(f"FAIL: phase margin below {PM_MIN} deg")
         return 1
     status = 0
-    if args.bench:
-        status = bench_table(rows, args.bench)
-        print(f"(f) derivation against the opamp bench at {', '.join(LOOP_CORNERS)}")
-        derivation_table(design, corners, args.bench)
+    if compare:
+        status = compare(design, corners, rows)
 
     # (e) sizes, whose finger counts are the layout's
     print("(e) sizes")
@@ -1187,6 +558,14 @@ def main():
     print(f"  Cc cap_cmim w={side * 1e6:.1f}u l={side * 1e6:.1f}u  ({design['Cc'] * 1e12:.3f} pF)")
     print(f"  Rc rppd w={RC_WIDTH * 1e6:g}u l={design['Rc_length'] * 1e6:.2f}u  ({design['Rc']:.0f} Ohm)")
     return status
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS),
+                        help="corner of the design point")
+    args = parser.parse_args()
+    return derivation(args.corner)
 
 
 if __name__ == "__main__":

@@ -9,7 +9,9 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
 
+import bench_compare  # noqa: E402
 import compensation as comp  # noqa: E402
+import loop_model  # noqa: E402
 
 # numerical example of Section III.C
 PAPER_K = {"k0": 3.4079e-8, "k1": 1.2566e8, "k2": 2.6526e-9, "k3": 2.3167e-5}
@@ -143,7 +145,7 @@ pm_dm_deg = 73.01
 
 
 def test_loop_figures_read():
-    figures = comp.read_loop_figures(BENCH_PRINTOUT)
+    figures = bench_compare.read_loop_figures(BENCH_PRINTOUT)
     print(f"loop figures: {sorted(figures)}")
     assert sorted(figures) == [("gsm_1111", 3), ("wcdma_0000", 1)]
     assert figures[("wcdma_0000", 1)]["pm"] == pytest.approx(85.80)
@@ -157,9 +159,9 @@ def model_rows(first, second):
 
 @pytest.mark.parametrize("first, second, tag", [(87.80, 72.51, "wcdma_0000"), (85.30, 76.01, "gsm_1111")])
 def test_worst_disagreement_either_order(first, second, tag):
-    bench = comp.read_loop_figures(BENCH_PRINTOUT)
+    bench = bench_compare.read_loop_figures(BENCH_PRINTOUT)
     for rows in (model_rows(first, second), model_rows(first, second)[::-1]):
-        worst = comp.worst_disagreement(comp.compare_loops(rows, bench))
+        worst = bench_compare.worst_disagreement(bench_compare.compare_loops(rows, bench))
         print(f"worst disagreement {worst['error']:+.2f} deg in {worst['tag']} op{worst['opamp']}")
         assert worst["tag"] == tag
     assert abs(worst["error"]) == pytest.approx(max(abs(first - 85.80), abs(second - 73.01)))
@@ -176,16 +178,16 @@ def test_worst_disagreement_either_order(first, second, tag):
 ])
 def test_garbled_loop_figures_raise(label, text):
     with pytest.raises(ValueError):
-        comp.read_loop_figures(text)
+        bench_compare.read_loop_figures(text)
     print(f"garbled loop figures rejected: {label}")
 
 
 def test_loops_missing_on_one_side_raise():
-    bench = comp.read_loop_figures(BENCH_PRINTOUT)
+    bench = bench_compare.read_loop_figures(BENCH_PRINTOUT)
     with pytest.raises(ValueError):
-        comp.compare_loops(model_rows(85.0, 73.0)[:1], bench)
+        bench_compare.compare_loops(model_rows(85.0, 73.0)[:1], bench)
     with pytest.raises(ValueError):
-        comp.worst_disagreement([])
+        bench_compare.worst_disagreement([])
     print("a loop missing from the model or the bench is rejected")
 
 
@@ -195,8 +197,8 @@ def test_mos_stamp_against_a_known_stage():
     device = {"gm": 2e-3, "gds": 1e-4, "cgg": 0.0, "cgsol": 0.0, "cgdol": 0.0, "cgd_int": 0.0,
               "cdg": 0.0, "cdd": 0.0, "cjd": 0.0}
     matrix = np.zeros((2, 2, 2), dtype=complex)
-    comp.stamp_mos(matrix, s, 0, 1, device)
-    comp.stamp(matrix, 1, None, 1e-4 + s * 1e-12)
+    loop_model.stamp_mos(matrix, s, 0, 1, device)
+    loop_model.stamp(matrix, 1, None, 1e-4 + s * 1e-12)
     matrix[:, 0, :] = 0.0
     matrix[:, 0, 0] = 1.0
     gain = np.linalg.solve(matrix, np.array([[1.0, 0.0]] * 2)[..., None])[:, 1, 0]
