@@ -51,7 +51,7 @@ The plan of the filter was reviewed before any circuit was designed, by reviewer
      - minor
      - The reference derivation assumes a capacitive load and a large gm2 R2. Here gm2 R2 is about 5, so its approximate Cc misses the unity-gain target.
      - The script evaluates the reference's equation (13) exactly with the real load and treats both floors as constraints.
-     - ``make compensation`` with ``--bench`` on the ``make plots`` run (extracted op-amp, 2 pF and its own CMFB sense), at tt, ss_cold and ff_hot: the stage currents, DC gain, dominant pole and the pair's Q agree within 10%, and the unity-gain frequency within 7.5%. The pair lies 13 to 17% lower in the drawn op-amp (248 against 284 MHz at tt), the nulling zero at ff_hot 19% lower, and op-amp A's margin 7 to 11 degrees lower (74.8 against 84.1 degrees at tt). The schematic op-amp's margins lie within 2.2 degrees of the drawn op-amp's, so the design notes place the difference in equation (13)'s two-node model, and account for the tt margin from the roots that the opamp_roots bench fits. In the filter loops the script models the networks as built and agrees with the loop bench within 1.25 degrees (case 17).
+     - ``model/bench_compare.py`` on the ``make plots`` run (extracted op-amp, 2 pF and its own CMFB sense), at tt, ss_cold and ff_hot: the stage currents, DC gain, dominant pole and the pair's Q agree within 10%, and the unity-gain frequency within 7.5%. The pair lies 13 to 17% lower in the drawn op-amp (248 against 284 MHz at tt), the nulling zero at ff_hot 19% lower, and op-amp A's margin 7 to 11 degrees lower (74.8 against 84.1 degrees at tt). The schematic op-amp's margins lie within 2.2 degrees of the drawn op-amp's, so the design notes place the difference in equation (13)'s two-node model, and account for the tt margin from the roots that the opamp_roots bench fits. In the filter loops the script models the networks as built and agrees with the loop bench within 1.25 degrees (case 17).
    * - 9
      - minor
      - Node X swings 45% of the output in GSM in the high-Q section, so its GSM input switch carries the whole signal.
@@ -96,4 +96,4 @@ The plan of the filter was reviewed before any circuit was designed, by reviewer
      - serious
      - Sizing the op-amp from a corrected loop model after drawing it would have forced a redraw, and the old model gave Cc 2.36 to 2.42 pF against the 2.97 pF in the circuit.
      - The derivation's loop model was brought to the networks as built (admittances measured by ngspice at each corner, both modes, both extreme codes) before the op-amp was frozen, and the op-amp was re-derived and then drawn.
-     - ``python3 model/compensation.py --bench`` on the CI loop bench output: every one of the 30 loop margins within 1.25 degrees of the extracted bench (0.68 degrees against the schematic). Worst differential margin 63.88 degrees, common mode 69.00 degrees, both at ff_hot.
+     - ``python3 model/bench_compare.py --bench`` on the CI loop bench output: every one of the 30 loop margins within 1.25 degrees of the extracted bench (0.68 degrees against the schematic). Worst differential margin 63.88 degrees, common mode 69.00 degrees, both at ff_hot.

@@ -96,7 +96,7 @@ make sim     # whole filter at typical: the 16-code search, WCDMA and GSM cutoff
 make test    # the project's tests, the op-amp layout, then signoff run on every configuration and the pending list
 ```
 
-`.ci/run` installs what it needs and calls `make test`. The whole run takes about 21 minutes on 8 cores. `make layout` draws the op-amp, `make layout-plot` redraws its picture, `make model` builds the real-number model, `make compensation` prints the op-amp derivation (add `--bench FOLDER` with an output folder of the loop, opamp and opamp_roots benches to compare it loop by loop and root by root), `make gsm-thd` runs the GSM distortion bench at ss_cold, `make plots` runs the benches behind the datasheet's plots and per-block power at the three corners and redraws the plots, and `make crossings` runs every bench at the corner crossings. `python3 benches/datasheet_tables.py build/signoff/txfilter` prints the datasheet's tables from a CI run.
+`.ci/run` installs what it needs and calls `make test`. The whole run takes about 21 minutes on 8 cores. `make layout` draws the op-amp, `make layout-plot` redraws its picture, `make model` builds the real-number model, `make compensation` prints the op-amp derivation (`python3 model/bench_compare.py --bench FOLDER`, with an output folder of the loop, opamp and opamp_roots benches, prints it beside them loop by loop and root by root), `make gsm-thd` runs the GSM distortion bench at ss_cold, `make plots` runs the benches behind the datasheet's plots and per-block power at the three corners and redraws the plots, and `make crossings` runs every bench at the corner crossings. `python3 benches/datasheet_tables.py build/signoff/txfilter` prints the datasheet's tables from a CI run.
 
 ## Contents
 
@@ -105,7 +105,7 @@ make test    # the project's tests, the op-amp layout, then signoff run on every
 | circuits | one SPICE subcircuit a file: opamp, tgate, cap_trim, bias, vcm_sense, ctrl, the three section networks and txfilter |
 | benches | ngspice decks (loop, thd, thd_gsm, startup, opamp, power), the trim and model command benches, the measurement and rational-fit code they share, and the datasheet's plot and table scripts |
 | layout | the op-amp's Magic script, the EXTBlock step and the layout picture's script |
-| model | the real-number model (SystemVerilog, its Verilator tone driver, the network reader and the sweep), and the compensation derivation |
+| model | the real-number model (SystemVerilog, its Verilator tone driver, the network reader and the sweep), and the compensation derivation with its loop model and its comparison with the benches |
 | tests | tests of the measurement code, the rational fit, the real-number model and its network reader, the startup settling, the derivation and the op-amp sizes it gives, the loop bench's copy of the top-level wiring, and the planted faults (the op-amps' power-down drives swapped, the Miller capacitors drawn around their nulling resistors, and the trim bits wired in reverse order) |
 | signoff | the sign-off configurations (the whole filter, and the drawn op-amp alone), the copies of the locked limits, and the pending list |
 | doc | the datasheet, the design review, the design notes, the corner crossings and the plots |

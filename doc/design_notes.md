@@ -60,11 +60,11 @@ The opamp bench first fed the outputs back to the inputs through 1 MH inductors.
 
 The derivation first modelled each section's loop with the plan's section values in WCDMA mode, and its margins ran 6 to 12 degrees above the loop bench. It also left out the next section's input, which loads every op-amp's output, the junction capacitance of multi-finger devices, the input pair's gate-to-bulk capacitance and the drain-from-gate transcapacitance. Its open-loop unity-gain frequency was 11% below ngspice's at tt.
 
-The loop model now works on the filter as built. At each corner (tt, ss_cold and ff_hot) the script takes the cards of the txfilter subcircuit, removes the active op-amps, brings their pins out to DC sources at 1.4 V, and lets ngspice measure the half-circuit admittance matrix at those pins, one differential drive per pin pair. The matrix therefore holds every resistor, trim array and T-gate switch at its operating point, the wire loads, the DAC's 500 Ohm and the 2 pF plus 20 kOhm PGA load, in both modes and at codes 0000 and 1111. In GSM the idle low-Q op-amp stays in the deck, powered down. Each active op-amp is then stamped as a device-level half circuit (M1, M3, M13, M11, RCM, Rc, Cc and the CMFB sense) from device tables measured at the corner with 10 um fingers, and rppd and cap_cmim values measured at the corner. The second-stage current follows from M3 as a mirror at each device's own drain voltage. Every loop is cut at its op-amp's outputs with the Tian probe of the loop bench, with the other op-amps live, and the margin is read with the bench's own code.
+The loop model (`model/loop_model.py`) now works on the filter as built. At each corner (tt, ss_cold and ff_hot) the script takes the cards of the txfilter subcircuit, removes the active op-amps, brings their pins out to DC sources at 1.4 V, and lets ngspice measure the half-circuit admittance matrix at those pins, one differential drive per pin pair. The matrix therefore holds every resistor, trim array and T-gate switch at its operating point, the wire loads, the DAC's 500 Ohm and the 2 pF plus 20 kOhm PGA load, in both modes and at codes 0000 and 1111. In GSM the idle low-Q op-amp stays in the deck, powered down. Each active op-amp is then stamped as a device-level half circuit (M1, M3, M13, M11, RCM, Rc, Cc and the CMFB sense) from device tables measured at the corner with 10 um fingers, and rppd and cap_cmim values measured at the corner. The second-stage current follows from M3 as a mirror at each device's own drain voltage. Every loop is cut at its op-amp's outputs with the Tian probe of the loop bench, with the other op-amps live, and the margin is read with the bench's own code.
 
-Run `python3 model/compensation.py --bench FOLDER` with the output folder of `signoff sim signoff/txfilter.toml loop --corner tt,ss_cold,ff_hot --samples 0` to print the model beside the bench, loop by loop. The script fails if any margin is more than 3 degrees from the bench. On the op-amp of the next section the largest difference was 0.68 degrees (gsm_0000 op1 at ss_cold), and the crossovers agree within 3%.
+Run `python3 model/bench_compare.py --bench FOLDER` with the output folder of `signoff sim signoff/txfilter.toml loop --corner tt,ss_cold,ff_hot --samples 0` to print the model beside the bench, loop by loop. The script fails if any margin is more than 3 degrees from the bench. On the op-amp of the next section the largest difference was 0.68 degrees (gsm_0000 op1 at ss_cold), and the crossovers agree within 3%.
 
-The table below is the model beside the loop bench with the drawn op-amp's extracted netlist in all three op-amps, from the CI run of `signoff run signoff/txfilter.toml` on 2026-12-23 (`python3 model/compensation.py --bench build/signoff/txfilter`). The model takes no layout parasitics, and every margin is still within 1.25 degrees of the bench (0.68 degrees against the schematic).
+The table below is the model beside the loop bench with the drawn op-amp's extracted netlist in all three op-amps, from the CI run of `signoff run signoff/txfilter.toml` on 2026-12-23 (`python3 model/bench_compare.py --bench build/signoff/txfilter`). The model takes no layout parasitics, and every margin is still within 1.25 degrees of the bench (0.68 degrees against the schematic).
 
 | Corner | Loop | Model margin, deg | Bench margin, deg | Error, deg | Model crossover, MHz | Bench crossover, MHz |
 |---|---|---|---|---|---|---|
@@ -199,7 +199,7 @@ The model's search picks the code one step below the transistors' at tt and ss_c
 
 ## Derivation against the drawn op-amp
 
-`make compensation` with `--bench` on a run of the loop, opamp and opamp_roots benches prints the derivation's equation (13) at each corner beside the drawn op-amp's figures (the table is in the datasheet). The currents, the DC gain, the dominant pole and the pair's Q agree within 10% at every corner, and the unity-gain frequency within 7.5%. Three figures differ by more: the pair's frequency and the phase margin at every corner, and the nulling zero at ff_hot.
+`python3 model/bench_compare.py --bench FOLDER` on a run of the loop, opamp and opamp_roots benches prints the derivation's equation (13) at each corner beside the drawn op-amp's figures (the table is in the datasheet). The currents, the DC gain, the dominant pole and the pair's Q agree within 10% at every corner, and the unity-gain frequency within 7.5%. Three figures differ by more: the pair's frequency and the phase margin at every corner, and the nulling zero at ff_hot.
 
 - The pair lies at 282 to 287 MHz in the derivation and at 239 to 248 MHz in the drawn op-amp, 13 to 17% lower.
 - The phase margin of op-amp A is 84.1, 80.8 and 75.2 degrees in the derivation against 74.8, 69.4 and 68.0 degrees drawn. At tt the fitted roots account for the 9.3 degrees: the lower pair takes 5.4 degrees more at the 139 MHz unity-gain frequency, and the drawn op-amp's right-half-plane zeros at 1.7 and 2.1 GHz take 5.4 degrees more than the derivation's at 4.0 and 8.3 GHz, while the lower nulling zero gives back 1.6 degrees.
