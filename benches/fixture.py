@@ -8,11 +8,18 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 UPPER = ["cap_trim", "real_pole_net", "biquad_low_q_net", "biquad_high_q_net", "txfilter"]
 
 
-def netlist(title, header, cells, code=8, mode=0, solver="sparse"):
-    """The filter between the DAC and the PGA, with MODE, TRIM and PD driven through 1 kOhm."""
+def netlist(title, header, cells, code=8, mode=0, solver="sparse", tone_hz=None):
+    """The filter between the DAC and the PGA, with MODE, TRIM and PD driven through 1 kOhm.
+
+    The DAC drives a unit AC signal, or with tone_hz a 1.2 Vppd sine at that frequency.
+    """
     if solver not in ("sparse", "klu"):
         raise ValueError(f"unknown solver {solver}")
     bits = [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
+    if tone_hz is None:
+        dac = ["Vdp dp 0 dc 1.4 ac 0.5", "Vdn dn 0 dc 1.4 ac -0.5"]
+    else:
+        dac = [f"Vdp dp 0 dc 1.4 sin(1.4 0.3 {tone_hz:g})", f"Vdn dn 0 dc 1.4 sin(1.4 -0.3 {tone_hz:g})"]
     lines = [title, f".include {header}", f".include {cells}"]
     lines += [f".include {ROOT}/circuits/{name}.spice" for name in UPPER]
     lines += [
@@ -20,8 +27,7 @@ def netlist(title, header, cells, code=8, mode=0, solver="sparse"):
         f".param mode={mode} t3={bits[0]} t2={bits[1]} t1={bits[2]} t0={bits[3]}",
         "Vsup vdd 0 {vdd}",
         "Iref vdd iref 10u",
-        "Vdp dp 0 dc 1.4 ac 0.5",
-        "Vdn dn 0 dc 1.4 ac -0.5",
+        *dac,
         "Rdp dp inp 500 noisy=0",
         "Rdn dn inn 500 noisy=0",
         # The PGA input is noiseless, because its noise is the PGA's, as is the DAC's.

@@ -495,6 +495,18 @@ def thd_dbc(t, v, f0, periods, harmonics=9):
     return float(10.0 * math.log10(distortion / amplitudes[0] ** 2))
 
 
+def harmonic_dbc(t, v, f0, periods, order):
+    """Return one harmonic of f0 in dBc over the last periods whole periods (order 2 for HD2)."""
+    if isinstance(order, bool) or not isinstance(order, (int, np.integer)) or order < 2:
+        raise MeasureError(f"order must be an integer of at least 2, got {order!r}")
+    amplitudes = _fundamental_bins(t, v, f0, periods, order)
+    if amplitudes[0] == 0:
+        raise MeasureError(f"no signal at {f0:g} Hz")
+    if amplitudes[-1] == 0:
+        raise MeasureError(f"no content at harmonic {order}, which has no dB value")
+    return float(20.0 * math.log10(amplitudes[-1] / amplitudes[0]))
+
+
 def amplitude_at(t, v, f0, periods):
     """Return the peak amplitude of the fundamental over the last periods whole periods of f0."""
     return float(_fundamental_bins(t, v, f0, periods, 2)[0])

@@ -1,4 +1,4 @@
-Distortion, gain and power at 400 kHz, WCDMA, code 1000
+Distortion, gain and power at 400 kHz, WCDMA, codes 0000 and 1111
 
 .include ../circuits/opamp.spice
 .include ../circuits/tgate.spice
@@ -30,27 +30,34 @@ Rln outn vload 20k
 Clp outp 0 2p
 Cln outn 0 2p
 
-* WCDMA, code 1000, pins through 1 kOhm
+* WCDMA, both extreme codes in turn, pins through 1 kOhm
 Vmode vmode 0 0
 Rmode vmode mode 1k
-Vt3 vt3 0 {vdd}
+Vt3 vt3 0 {code*vdd}
 Rt3 vt3 trim3 1k
-Vt2 vt2 0 0
+Vt2 vt2 0 {code*vdd}
 Rt2 vt2 trim2 1k
-Vt1 vt1 0 0
+Vt1 vt1 0 {code*vdd}
 Rt1 vt1 trim1 1k
-Vt0 vt0 0 0
+Vt0 vt0 0 {code*vdd}
 Rt0 vt0 trim0 1k
 Vpd vpd 0 0
 Rpd vpd pd 1k
 
 XDUT vdd 0 inp inn outp outn iref mode trim3 trim2 trim1 trim0 pd txfilter
 
+* code 0000, then 1111
+.param code=0
+
 .control
 set wr_singlescale
 set wr_vecnames
 * eight periods to settle, four to measure, 200 points a period
 tran 12.5n 30u 0 12.5n
-wrdata wcdma_thd_out v(outp) v(outn) i(vsup)
+wrdata wcdma_thd_0000 v(outp) v(outn) i(vsup)
+alterparam code=1
+reset
+tran 12.5n 30u 0 12.5n
+wrdata wcdma_thd_1111 v(outp) v(outn) i(vsup)
 .endc
 .end

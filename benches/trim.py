@@ -15,6 +15,8 @@ SEARCH_TEMP = 27.0
 SEARCH_VDD = 3.3
 TARGET_HZ = 3.5e6
 SWING_VPPD = 1.2
+# the thd bench's tone, at which the output swing is taken
+TONE_HZ = 400e3
 NOISE_BAND = (10e3, 3.84e6)
 NEGLIGIBLE = 1e-6
 SECTIONS = {"real_pole": "xdut.xnet1", "low_q": "xdut.xnet2", "high_q": "xdut.xnet3",
@@ -87,6 +89,8 @@ def main():
     save_response(folder, "wcdma", frequency, gain)
     reference = abs(measure.gain_db_at(frequency, gain, 10e3))
     print(f"wcdma_gain_10k_db = {measure.gain_db_at(frequency, gain, 10e3):.3f}")
+    tone_gain_db = measure.gain_db_at(frequency, gain, TONE_HZ)
+    print(f"wcdma_gain_400k_db = {tone_gain_db:.3f}")
     print(f"wcdma_fc_mhz = {measure.cutoff_hz(frequency, gain) / 1e6:.4f}")
     print(f"wcdma_passband_db = {measure.passband_deviation_db(frequency, gain, 10e3, 1.92e6):.3f}")
     for name, at_hz in (("5m4", 5.4e6), ("7m2", 7.2e6), ("10m", 10e6), ("13m5", 13.5e6), ("20m", 20e6)):
@@ -114,7 +118,12 @@ def main():
                delimiter=",", header="frequency_hz,density_v_rthz", comments="")
     noise = measure.integrate_noise(noise_frequency, density, *NOISE_BAND)
     print(f"output_noise_uv = {noise * 1e6:.2f}")
-    print(f"dr_db = {measure.dynamic_range_db(SWING_VPPD, noise):.2f}")
+
+    # take the swing at the output, where the passband gain has acted on the DAC's 1.2 Vppd
+    swing = SWING_VPPD * 10 ** (tone_gain_db / 20)
+    print(f"dr_input_db = {measure.dynamic_range_db(SWING_VPPD, noise):.2f}")
+    print(f"output_swing_vppd = {swing:.4f}")
+    print(f"dr_db = {measure.dynamic_range_db(swing, noise):.2f}")
     shares(spice, noise_frequency, noise)
 
     # GSM with the same code

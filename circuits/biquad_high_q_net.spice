@@ -4,7 +4,7 @@
 * sections' poles and Q give a flat Butterworth response despite the op-amps' bandwidth.
 
 .subckt biquad_high_q_net IP IN GP GN OP ON VP VN T3 T2 T1 T0 TB3 TB2 TB1 TB0 WC WCB GS GSB VDD VSS
-+ cu1=2.734p cu2=0.2906p
++ cu1=2.749p cu2=0.2922p
 
 * WCDMA input resistors from the low-Q section, series switch at node X
 * 260 um NMOS gives 12 Ohm at ss_cold, below 1% of 1.3 kOhm
@@ -39,9 +39,13 @@ XRG3N M3N VP VSS rppd w=2u l=151.7u b=0
 XS3P M3P VN WC WCB VDD VSS tgate wn=360u wp=720u
 XS3N M3N VP WC WCB VDD VSS tgate wn=360u wp=720u
 
-* C1 as one differential capacitor of C1/2 between the X nodes
-* trim switches put their zero near 3 GHz with these units
-XC1 XA XB T3 T2 T1 T0 TB3 TB2 TB1 TB0 VDD VSS cap_trim cu={cu1} wsw=160u
+* C1 as one differential capacitor of C1/2 between the X nodes, split into two
+* half arrays wired anti-parallel, so that XA and XB carry the same switches,
+* bottom plates and hold switches. One whole array put every switch on XB, and the
+* output common-mode ripple at twice the tone came back as a second harmonic.
+* Half the unit and half the switch keep each bit's zero near 3 GHz.
+XC1A XA XB T3 T2 T1 T0 TB3 TB2 TB1 TB0 VDD VSS cap_trim cu={cu1/2} wsw=80u
+XC1B XB XA T3 T2 T1 T0 TB3 TB2 TB1 TB0 VDD VSS cap_trim cu={cu1/2} wsw=80u
 
 * C2 from output to virtual ground
 XC2P OP VN T3 T2 T1 T0 TB3 TB2 TB1 TB0 VDD VSS cap_trim cu={cu2} wsw=10u

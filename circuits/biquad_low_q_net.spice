@@ -4,7 +4,7 @@
 * sections' poles and Q give a flat Butterworth response despite the op-amps' bandwidth.
 
 .subckt biquad_low_q_net IP IN OP ON VP VN T3 T2 T1 T0 TB3 TB2 TB1 TB0 WC WCB VDD VSS
-+ cu1=0.6494p cu2=0.4642p
++ cu1=0.6529p cu2=0.4667p
 
 * input resistors, opened at node X in GSM so the idle section does not load the first one
 XR1P IP R1P VSS rppd w=2u l=20.63u b=0
@@ -22,9 +22,11 @@ XR2N XB VP VSS rppd w=2u l=10.18u b=0
 XR3P OP XA VSS rppd w=2u l=20.63u b=0
 XR3N ON XB VSS rppd w=2u l=20.63u b=0
 
-* C1 as one differential capacitor of C1/2 between the X nodes
-* trim switches put their zero above 1 GHz with these units
-XC1 XA XB T3 T2 T1 T0 TB3 TB2 TB1 TB0 VDD VSS cap_trim cu={cu1} wsw=40u
+* C1 as one differential capacitor of C1/2 between the X nodes, split into two
+* half arrays wired anti-parallel as in the high-Q section
+* Half the unit and half the switch keep each bit's zero above 1 GHz.
+XC1A XA XB T3 T2 T1 T0 TB3 TB2 TB1 TB0 VDD VSS cap_trim cu={cu1/2} wsw=20u
+XC1B XB XA T3 T2 T1 T0 TB3 TB2 TB1 TB0 VDD VSS cap_trim cu={cu1/2} wsw=20u
 
 * C2 from output to virtual ground
 XC2P OP VN T3 T2 T1 T0 TB3 TB2 TB1 TB0 VDD VSS cap_trim cu={cu2} wsw=10u

@@ -4,11 +4,13 @@
 * sections' poles and Q give a flat Butterworth response despite the op-amps' bandwidth.
 
 .subckt real_pole_net IP IN OP ON VP VN T3 T2 T1 T0 TB3 TB2 TB1 TB0 WC WCB VDD VSS
-+ cu=0.5883p
++ cu=0.5915p
 
-* input resistors, 2.2 kOhm plus the DAC's 500 Ohm
-XRINP IP MIP VSS rppd w=2u l=16.76u b=0
-XRINN IN MIN VSS rppd w=2u l=16.76u b=0
+* input resistors, 2.09 kOhm plus the DAC's 500 Ohm
+* 110 Ohm below the 2.2 kOhm of the ideal section, which wins back the loss of the
+* low-Q input switch and the sense load, so the passband gain is 0 dB at tt
+XRINP IP MIP VSS rppd w=2u l=15.93u b=0
+XRINN IN MIN VSS rppd w=2u l=15.93u b=0
 
 * feedback resistors, 2.7 kOhm
 XRFP OP MFP VSS rppd w=2u l=20.63u b=0

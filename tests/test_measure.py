@@ -518,6 +518,23 @@ def test_thd_uneven_grid():
     report(f"thd_dbc uneven grid: {thd:.3f} dBc, expected -59.586 dBc")
 
 
+def test_harmonics_apart():
+    f0 = 405e3
+    t, v = uneven_sine(f0, 14)
+    second = measure.harmonic_dbc(t, v, f0, 10, 2)
+    third = measure.harmonic_dbc(t, v, f0, 10, 3)
+    assert second == pytest.approx(-60.0, abs=0.1)
+    assert third == pytest.approx(-70.0, abs=0.1)
+    report(f"harmonic_dbc: HD2 {second:.3f} dBc and HD3 {third:.3f} dBc, expected -60 and -70")
+
+    for bad in (1, 0, True, 2.0):
+        with pytest.raises(MeasureError):
+            measure.harmonic_dbc(t, v, f0, 10, bad)
+    with pytest.raises(MeasureError):
+        measure.harmonic_dbc(t, v, f0, 20, 2)
+    report("harmonic_dbc rejects orders below 2 and short records")
+
+
 def test_thd_rejects():
     f0 = 405e3
     t, v = uneven_sine(f0, 4)

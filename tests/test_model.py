@@ -63,14 +63,14 @@ def built():
 
 def test_circuits_read_as_built():
     v = values()
-    side = 1e-6 * (math.sqrt(0.0256 + 6e15 * 0.5883e-12) - 0.16) / 3
+    side = 1e-6 * (math.sqrt(0.0256 + 6e15 * 0.5915e-12) - 0.16) / 3
     unit = 1.5e-3 * side * side + 40e-12 * 4 * side
     print(f"first-section unit {unit * 1e15:.1f} fF")
     assert v["c1_fb_fixed"] == pytest.approx(21 * unit, rel=1e-9)
     assert [v[f"c1_fb_bit{j}"] / unit for j in range(4)] == pytest.approx([1, 2, 4, 8], rel=1e-9)
 
-    # 2.2 kOhm input, the 18 Ohm switch across the 20.3 kOhm GSM segment, then the source
-    rin = 20 + 260 * 16.76 / 2
+    # 2.09 kOhm input, the 18 Ohm switch across the 20.3 kOhm GSM segment, then the source
+    rin = 20 + 260 * 15.93 / 2
     segment = 20 + 260 * 157.2 / 2
     switch = 270 * 10 / 140
     gain = 1 / (1 + 500 / (20 + 260 * 389))
@@ -78,10 +78,12 @@ def test_circuits_read_as_built():
     assert 1 / v["g1_in_wcdma"] == pytest.approx(expected, rel=1e-6)
     assert 1 / v["g1_in_gsm"] == pytest.approx(rin + segment + 500 * gain, rel=1e-3)
 
-    # the X capacitor is between the X nodes, so it counts twice in the half circuit
-    side = 1e-6 * (math.sqrt(0.0256 + 6e15 * 0.6494e-12) - 0.16) / 3
+    # the X capacitor is between the X nodes, so it counts twice in the half circuit,
+    # and it is two anti-parallel half arrays of half units
+    side = 1e-6 * (math.sqrt(0.0256 + 6e15 * 0.6529e-12 / 2) - 0.16) / 3
     unit = 1.5e-3 * side * side + 40e-12 * 4 * side
-    assert v["c2_x_fixed"] == pytest.approx(2 * 21 * unit, rel=1e-9)
+    assert v["c2_x_fixed"] == pytest.approx(2 * 2 * 21 * unit, rel=1e-9)
+    assert [v[f"c2_x_bit{j}"] / unit for j in range(4)] == pytest.approx([4, 8, 16, 32], rel=1e-9)
 
     # open switches: the idle input paths carry nothing
     assert v["g2_in_gsm"] < 1e-12
