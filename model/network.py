@@ -285,6 +285,35 @@ def trim_array(elements, a, b, passives):
 # the model's values
 # ---------------------------------------------------------------------------
 
+def terminal_roles(kind, pins):
+    """What each pin of an element is, for comparing the devices on two nets."""
+    if kind == "cap_cmim":
+        return {pins[0]: "top plate", pins[1]: "bottom plate"}
+    if kind == "tgate":
+        return {pins[0]: "channel", pins[1]: "channel"}
+    return {pins[0]: "end", pins[1]: "end"}
+
+
+def devices_on(elements, net):
+    """Every device that touches a net, with its sizes and the pin that it touches by."""
+    found = []
+    for kind, pins, sizes, _ in elements:
+        for pin, role in terminal_roles(kind, pins).items():
+            if pin == net:
+                shape = tuple(sorted((key, round(number, 18)) for key, number in sizes.items()
+                                     if isinstance(number, float)))
+                found.append((kind, role, shape))
+    return sorted(found)
+
+
+def check_mirror(elements, pairs, instance):
+    """Both halves of a differential section must carry the same devices on each pair of nets."""
+    for plus, minus in pairs:
+        if devices_on(elements, plus) != devices_on(elements, minus):
+            raise NetworkError(f"{instance}: {plus} and {minus} carry unequal devices, "
+                               "so the halves see unequal parasitics")
+
+
 def section_values(library, instance, passives, number):
     """Conductances and trim arrays of one section, from its plus half, checked against its minus half."""
     model, nets, elements = section_elements(library, instance)
@@ -298,6 +327,8 @@ def section_values(library, instance, passives, number):
 
     role_nets = {role: net(port) for role, port in roles.items()}
     mirrored = {role: net(MIRROR[port]) for role, port in roles.items() if role != "x_other"}
+    check_mirror(elements, [(net(port), net(other)) for port, other in MIRROR.items()
+                            if port in library[model].ports or port in roles.values()], instance)
     terminals = sorted({n for n in list(role_nets.values()) + list(mirrored.values())})
     values = {}
     for mode_name, mode in MODES.items():

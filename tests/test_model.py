@@ -91,6 +91,19 @@ def test_circuits_read_as_built():
     assert v["g3_in_gsm"] < 1e-12
 
 
+def test_one_sided_x_array_fails(tmp_path):
+    print("a C1 drawn as one array between XA and XB puts every trim switch on XB, which must fail")
+    shutil.copytree(os.path.join(ROOT, "circuits"), tmp_path / "circuits")
+    path = tmp_path / "circuits" / "biquad_high_q_net.spice"
+    text = path.read_text()
+    halves = ("XC1A XA XB T3 T2 T1 T0 TB3 TB2 TB1 TB0 VDD VSS cap_trim cu={cu1/2} wsw=80u\n"
+              "XC1B XB XA T3 T2 T1 T0 TB3 TB2 TB1 TB0 VDD VSS cap_trim cu={cu1/2} wsw=80u\n")
+    assert halves in text
+    path.write_text(text.replace(halves, "XC1 XA XB T3 T2 T1 T0 TB3 TB2 TB1 TB0 VDD VSS cap_trim cu={cu1} wsw=160u\n"))
+    with pytest.raises(network.NetworkError, match="unequal devices"):
+        values(str(tmp_path / "circuits"))
+
+
 def test_reversed_trim_bits_are_read(tmp_path):
     shutil.copytree(os.path.join(ROOT, "circuits"), tmp_path / "circuits")
     patch = os.path.join(ROOT, "tests", "faults", "cap_trim_bits_reversed.patch")
