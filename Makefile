@@ -6,7 +6,7 @@ MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test unit signoff model compensation gsm-thd crossings plots layout layout-plot clean
+.PHONY: sim test unit signoff model compensation gsm-thd thd-codes crossings plots layout layout-plot clean
 
 # whole filter at typical, no mismatch samples
 sim: layout
@@ -44,10 +44,15 @@ compensation:
 gsm-thd: layout
 	signoff sim signoff/txfilter.toml thd_gsm --corner ss_cold
 
+# THD, HD2 and HD3 at every trim code, typical and fast-hot, then THD against code for the datasheet
+thd-codes: layout
+	signoff sim signoff/txfilter.toml thd_codes --corner tt,ff_hot --samples 0 --out build/thd_codes
+	$(PYTHON) benches/plot_datasheet.py --thd-codes build/thd_codes doc
+
 # every bench once at the crossings that CI does not run
 crossings: layout
 	signoff sim benches/crossings.toml opamp loop thd thd_gsm startup trim \
-		--corner ss_hot,ff_cold,ss_bcs,ff_wcs,ff_hot_low --samples 0 --out build/crossings
+		--corner ss_hot,ff_cold,ss_bcs,ff_wcs,ff_hot_low,sf,fs --samples 0 --out build/crossings
 
 # datasheet plots: both modes' responses, cutoff against code, the worst loop and the noise,
 # and the runs behind the datasheet's tables

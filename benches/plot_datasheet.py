@@ -36,8 +36,8 @@ def run_folder(root, bench, corner):
     return path
 
 
-def finish(figure, path):
-    figure.text(0.01, 0.01, NOTE, fontsize=6)
+def finish(figure, path, note=NOTE):
+    figure.text(0.01, 0.01, note, fontsize=6)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(path, dpi=80)
     plt.close(figure)
@@ -129,7 +129,36 @@ def noise_density(root, output):
     finish(figure, os.path.join(output, "noise_density.png"))
 
 
+def thd_against_code(root, output):
+    """HD2 and HD3 at every code, from the thd_codes bench at tt and ff_hot."""
+    figure, axis = plt.subplots(figsize=(5.5, 3.6))
+    codes = np.arange(16)
+    for corner in ("tt", "ff_hot"):
+        table = np.loadtxt(os.path.join(run_folder(root, "thd_codes", corner), "thd_codes.csv"),
+                           delimiter=",", skiprows=1)
+        if table.shape != (16, 4) or list(table[:, 0]) != list(codes):
+            raise ValueError(f"the thd_codes table at {corner} does not hold the 16 codes in order")
+        axis.plot(codes, table[:, 1], "o-", color=COLOURS[corner], markersize=4, linewidth=1, label=f"{corner}, THD")
+        axis.plot(codes, table[:, 2], "s:", color=COLOURS[corner], markersize=3, linewidth=0.8, label=f"{corner}, HD2")
+        axis.plot(codes, table[:, 3], "^--", color=COLOURS[corner], markersize=3, linewidth=0.8, label=f"{corner}, HD3")
+    axis.axhline(-55, color="tab:red", linewidth=0.8, linestyle=":")
+    axis.set_xticks(codes)
+    axis.set_xticklabels([f"{c:04b}" for c in codes], rotation=90, fontsize=7)
+    axis.set_xlabel("TRIM")
+    axis.set_ylabel("dBc, 1.2 Vppd at 400 kHz, WCDMA")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=6, ncol=2)
+    finish(figure, os.path.join(output, "thd_code.png"),
+           "extracted op-amp in the whole filter, signoff sim thd_codes at tt and ff_hot (make thd-codes); "
+           "plotted by benches/plot_datasheet.py")
+
+
 def main():
+    if sys.argv[1] == "--thd-codes":
+        root, output = sys.argv[2], sys.argv[3]
+        print(f"reading the thd_codes runs under {root}")
+        thd_against_code(root, output)
+        return
     root, output = sys.argv[1], sys.argv[2]
     print(f"reading the runs under {root}")
     responses(root, output)

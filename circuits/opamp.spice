@@ -98,8 +98,12 @@ XCS1 SP SENSE cap_cmim w=10u l=10u
 XCS2 SN SENSE cap_cmim w=10u l=10u
 
 * CMFB error amplifier, 40 uA tail, 4 x the NBIAS diode
-XM15 DA SENSE CTAIL VSS sg13_hv_nmos w=20u l=1u ng=2
-XM16 CMFBO VCM CTAIL VSS sg13_hv_nmos w=20u l=1u ng=2
+* 80 um at 20 uA a side runs the pair near weak inversion. The higher gm/ID raises
+* the common-mode loop gain about 1.6 times against the second stage's square-law
+* current under a full-scale tone, which dipped the output common mode 30 mV at tt
+* with 20 um pairs and now dips it 19 mV.
+XM15 DA SENSE CTAIL VSS sg13_hv_nmos w=80u l=1u ng=8
+XM16 CMFBO VCM CTAIL VSS sg13_hv_nmos w=80u l=1u ng=8
 XM17 CTAIL NBIAS VSS VSS sg13_hv_nmos w=20u l=1u ng=2
 * diodes at the density of M11 and M12, so CMFBO mirrors 18.75 times into them
 XM18 DA DA VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1
