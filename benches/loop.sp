@@ -50,9 +50,9 @@ Rpd vpd pd 1k
 * the filter as wired at the top level, with a probe at each op-amp's outputs
 XCTRL vdd 0 mode trim3 trim2 trim1 trim0 pd t3 t2 t1 t0 tb3 tb2 tb1 tb0 wc wcb gs gsb pdo pdob pd2 pd2b ctrl
 XBIAS vdd 0 iref ib1 ib2 ib3 pdo pdob pd2 pd2b bias
-XVCM inp inn vcm 0 vcm_sense
+XVCM inp inn vcm vdd 0 pdo pdob vcm_sense
 
-XNET1 inp inn o1p o1n v1p v1n t3 t2 t1 t0 tb3 tb2 tb1 tb0 wc wcb vdd 0 real_pole_net
+XNET1 inp inn o1p o1n v1p v1n t3 t2 t1 t0 tb3 tb2 tb1 tb0 wc wcb gs gsb vdd 0 real_pole_net
 XOP1 vdd 0 v1p v1n y1a y1b o1p o1n vcm ib1 pdo pdob opamp
 Vl1a o1p y1a dc 0 ac 0
 Vl1b o1n y1b dc 0 ac 0

@@ -53,14 +53,6 @@ XMNIM AM MODE VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XMPIM AM MODE VDD VDD sg13_hv_pmos w=4u l=0.4u ng=1
 XMNMM BM AM VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
 XMPMM BM AM VDD VDD sg13_hv_pmos w=8u l=0.4u ng=1
-XMNGS GS AM VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1
-XMPGS GS AM VDD VDD sg13_hv_pmos w=20u l=0.4u ng=2
-XMNGSB GSB BM VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1
-XMPGSB GSB BM VDD VDD sg13_hv_pmos w=20u l=0.4u ng=2
-XMNWC WC BM VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1
-XMPWC WC BM VDD VDD sg13_hv_pmos w=20u l=0.4u ng=2
-XMNWCB WCB AM VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1
-XMPWCB WCB AM VDD VDD sg13_hv_pmos w=20u l=0.4u ng=2
 
 * power-down
 XMNIP AP PD VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
@@ -71,6 +63,38 @@ XMNPDO PDO AP VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1
 XMPPDO PDO AP VDD VDD sg13_hv_pmos w=20u l=0.4u ng=2
 XMNPDOB PDOB BP VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1
 XMPPDOB PDOB BP VDD VDD sg13_hv_pmos w=20u l=0.4u ng=2
+
+* WCDMA switches, NOR of MODE and PD
+* Both sets of mode switches open in power-down, so that the input pins have no
+* DC path into the filter while the op-amps hold their outputs at VSS.
+* NOR pull-downs at the 4 um of the middle inverters
+XMNW1 NW BM VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XMNW2 NW BP VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
+* series PMOS pair at twice the inverter width
+XMPW1 NWS BP VDD VDD sg13_hv_pmos w=16u l=0.4u ng=2
+XMPW2 NW BM NWS VDD sg13_hv_pmos w=16u l=0.4u ng=2
+* inverter at the middle inverters' 4 um and 8 um
+XMNMW BW NW VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XMPMW BW NW VDD VDD sg13_hv_pmos w=8u l=0.4u ng=1
+XMNWC WC BW VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1
+XMPWC WC BW VDD VDD sg13_hv_pmos w=20u l=0.4u ng=2
+XMNWCB WCB NW VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1
+XMPWCB WCB NW VDD VDD sg13_hv_pmos w=20u l=0.4u ng=2
+
+* GSM switches, NOR of the inverted MODE and PD
+* NOR pull-downs at the 4 um of the middle inverters
+XMNG1 NG AM VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XMNG2 NG BP VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
+* series PMOS pair at twice the inverter width
+XMPG1 NGS BP VDD VDD sg13_hv_pmos w=16u l=0.4u ng=2
+XMPG2 NG AM NGS VDD sg13_hv_pmos w=16u l=0.4u ng=2
+* inverter at the middle inverters' 4 um and 8 um
+XMNMG BG NG VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XMPMG BG NG VDD VDD sg13_hv_pmos w=8u l=0.4u ng=1
+XMNGS GS BG VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1
+XMPGS GS BG VDD VDD sg13_hv_pmos w=20u l=0.4u ng=2
+XMNGSB GSB NG VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1
+XMPGSB GSB NG VDD VDD sg13_hv_pmos w=20u l=0.4u ng=2
 
 * power-down of the middle section, PD or MODE
 XMNR1 NR BP VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1

@@ -3,7 +3,7 @@
 * The trim unit cu is tuned on the transistor-level response at tt, so that the
 * sections' poles and Q give a flat Butterworth response despite the op-amps' bandwidth.
 
-.subckt real_pole_net IP IN OP ON VP VN T3 T2 T1 T0 TB3 TB2 TB1 TB0 WC WCB VDD VSS
+.subckt real_pole_net IP IN OP ON VP VN T3 T2 T1 T0 TB3 TB2 TB1 TB0 WC WCB GS GSB VDD VSS
 + cu=0.5883p
 
 * input resistors, 2.2 kOhm plus the DAC's 500 Ohm
@@ -15,17 +15,24 @@ XRFP OP MFP VSS rppd w=2u l=20.63u b=0
 XRFN ON MFN VSS rppd w=2u l=20.63u b=0
 
 * GSM segments, 20.34 kOhm, for 405 kHz at the code that WCDMA picks
-XRGIP MIP VN VSS rppd w=2u l=157.2u b=0
-XRGIN MIN VP VSS rppd w=2u l=157.2u b=0
+XRGIP MIP GIP VSS rppd w=2u l=157.2u b=0
+XRGIN MIN GIN VSS rppd w=2u l=157.2u b=0
 XRGFP MFP VN VSS rppd w=2u l=157.2u b=0
 XRGFN MFN VP VSS rppd w=2u l=157.2u b=0
 
-* segment shorts at the virtual ground, closed in WCDMA
+* shorts to the virtual ground, closed in WCDMA
 * 140 um NMOS gives 18 Ohm at tt and 23 Ohm at ss_cold, below 1% of 2.7 kOhm
 XSIP MIP VN WC WCB VDD VSS tgate wn=140u wp=280u
 XSIN MIN VP WC WCB VDD VSS tgate wn=140u wp=280u
 XSFP MFP VN WC WCB VDD VSS tgate wn=140u wp=280u
 XSFN MFN VP WC WCB VDD VSS tgate wn=140u wp=280u
+
+* GSM input switches at the virtual ground
+* In power-down these and the WCDMA shorts are all open, so that the input pins
+* have no DC path to the op-amp outputs, which are then held at VSS.
+* 60 um NMOS gives 42 Ohm at tt and 53 Ohm at ss_cold, 0.24% of the 22.5 kOhm input path
+XSGIP GIP VN GS GSB VDD VSS tgate wn=60u wp=120u
+XSGIN GIN VP GS GSB VDD VSS tgate wn=60u wp=120u
 
 * integrating capacitors
 * trim switches put their zero near 2 GHz with these units

@@ -6,10 +6,10 @@
 XCTRL VDD VSS MODE TRIM3 TRIM2 TRIM1 TRIM0 PD T3 T2 T1 T0 TB3 TB2 TB1 TB0 WC WCB GS GSB
 + PDO PDOB PD2 PD2B ctrl
 XBIAS VDD VSS IREF IB1 IB2 IB3 PDO PDOB PD2 PD2B bias
-XVCM INP INN VCM VSS vcm_sense
+XVCM INP INN VCM VDD VSS PDO PDOB vcm_sense
 
 * first-order section
-XNET1 INP INN O1P O1N V1P V1N T3 T2 T1 T0 TB3 TB2 TB1 TB0 WC WCB VDD VSS real_pole_net
+XNET1 INP INN O1P O1N V1P V1N T3 T2 T1 T0 TB3 TB2 TB1 TB0 WC WCB GS GSB VDD VSS real_pole_net
 XOP1 VDD VSS V1P V1N O1P O1N O1P O1N VCM IB1 PDO PDOB opamp
 
 * low-Q biquad, powered down in GSM

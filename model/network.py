@@ -19,6 +19,10 @@ OPEN_S = 1e-15
 MODES = {"wcdma": 0, "gsm": 1}
 MODE_NETS = {0: {"WC": 1, "WCB": 0, "GS": 0, "GSB": 1}, 1: {"WC": 0, "WCB": 1, "GS": 1, "GSB": 0}}
 TRIM_NETS = {f"T{j}": j for j in range(4)}
+# The model's filter is powered up.
+POWER_NETS = {"PDO": 0, "PDOB": 1}
+# gate level that holds each device off
+OFF_GATE = {"sg13_hv_nmos": 0, "sg13_hv_pmos": 1}
 
 # the half circuit of each section: the plus input reaches the minus virtual ground
 SECTIONS = {
@@ -173,6 +177,8 @@ def flatten(library, name, nets, given=None, prefix="", outer=None):
             elements += flatten(library, model, inner, assignments, f"{prefix}{instance}.", params)
         elif model in ("rppd", "cap_cmim"):
             elements.append((model, mapped, sizes, f"{prefix}{instance}"))
+        elif model in OFF_GATE and is_open_in_operation(model, mapped[1]):
+            continue
         else:
             raise NetworkError(f"{name} holds {instance} of {model}, which the model does not know")
     return elements
@@ -197,8 +203,16 @@ def capacitance(sizes, passives):
     return passives["cmim_area"] * sizes["w"] * sizes["l"] + passives["cmim_edge"] * 2.0 * (sizes["w"] + sizes["l"])
 
 
+def is_open_in_operation(model, gate):
+    """A power-down device, whose gate holds it off while the filter runs."""
+    level = POWER_NETS.get(gate.upper())
+    return level is not None and level == OFF_GATE[model]
+
+
 def switch_on(enable, mode, code):
     name = enable.upper()
+    if name in POWER_NETS:
+        return bool(POWER_NETS[name])
     if name in MODE_NETS[mode]:
         return bool(MODE_NETS[mode][name])
     if name in TRIM_NETS:

@@ -69,14 +69,17 @@ def test_circuits_read_as_built():
     assert v["c1_fb_fixed"] == pytest.approx(21 * unit, rel=1e-9)
     assert [v[f"c1_fb_bit{j}"] / unit for j in range(4)] == pytest.approx([1, 2, 4, 8], rel=1e-9)
 
-    # 2.2 kOhm input, the 18 Ohm switch across the 20.3 kOhm GSM segment, then the source
+    # 2.2 kOhm input and the 19 Ohm WCDMA short, or the 20.3 kOhm GSM segment and its
+    # 45 Ohm switch, then the source behind the sense and its closed 2 um switch
     rin = 20 + 260 * 16.76 / 2
     segment = 20 + 260 * 157.2 / 2
-    switch = 270 * 10 / 140
-    gain = 1 / (1 + 500 / (20 + 260 * 389))
-    expected = rin + switch * segment / (switch + segment) + 500 * gain
-    assert 1 / v["g1_in_wcdma"] == pytest.approx(expected, rel=1e-6)
-    assert 1 / v["g1_in_gsm"] == pytest.approx(rin + segment + 500 * gain, rel=1e-3)
+    short = 270 * 10 / 140
+    gsm_switch = 270 * 10 / 60
+    sense = 20 + 260 * 389 + 270 * 10 / 2
+    gain = 1 / (1 + 500 / sense)
+    assert v["input_gain"] == pytest.approx(gain, rel=1e-9)
+    assert 1 / v["g1_in_wcdma"] == pytest.approx(rin + short + 500 * gain, rel=1e-6)
+    assert 1 / v["g1_in_gsm"] == pytest.approx(rin + segment + gsm_switch + 500 * gain, rel=1e-6)
 
     # the X capacitor is between the X nodes, so it counts twice in the half circuit
     side = 1e-6 * (math.sqrt(0.0256 + 6e15 * 0.6494e-12) - 0.16) / 3
@@ -105,6 +108,46 @@ def test_unknown_element_fails(tmp_path):
     path.write_text(text)
     with pytest.raises(network.NetworkError):
         values(str(tmp_path / "circuits"))
+
+
+def test_power_down_device_is_left_out():
+    print("the sense's VCM pull-down is open in operation and leaves no element")
+    library = network.read_library()
+    nets = {"INP": "INP", "INN": "INN", "VCM": "VCM", "VDD": "VDD", "VSS": "VSS", "PD": "PDO", "PDB": "PDOB"}
+    elements = network.flatten(library, "vcm_sense", nets)
+    kinds = sorted(kind for kind, _, _, _ in elements)
+    print(f"  {kinds}")
+    assert kinds == ["cap_cmim", "rppd", "rppd", "tgate", "tgate"]
+    assert all(network.switch_on(pins[2], 0, 0) for kind, pins, _, _ in elements if kind == "tgate")
+
+
+@pytest.mark.parametrize("gate", ["PDB", "VDD"])
+def test_conducting_bare_device_fails(tmp_path, gate):
+    print(f"a bare NMOS gated by {gate} conducts in operation, so the reader must refuse it")
+    shutil.copytree(os.path.join(ROOT, "circuits"), tmp_path / "circuits")
+    path = tmp_path / "circuits" / "vcm_sense.spice"
+    text = path.read_text()
+    assert "XMPD VCM PD VSS VSS sg13_hv_nmos" in text
+    path.write_text(text.replace("XMPD VCM PD VSS VSS sg13_hv_nmos", f"XMPD VCM {gate} VSS VSS sg13_hv_nmos"))
+    with pytest.raises(network.NetworkError):
+        values(str(tmp_path / "circuits"))
+
+
+def test_gsm_input_switch_is_read(tmp_path):
+    print("GSM input switches driven by WC leave GSM with no input and WCDMA with the segment across its short")
+    shutil.copytree(os.path.join(ROOT, "circuits"), tmp_path / "circuits")
+    path = tmp_path / "circuits" / "real_pole_net.spice"
+    text = path.read_text()
+    assert "XSGIP GIP VN GS GSB" in text and "XSGIN GIN VP GS GSB" in text
+    path.write_text(text.replace("XSGIP GIP VN GS GSB", "XSGIP GIP VN WC WCB").replace(
+        "XSGIN GIN VP GS GSB", "XSGIN GIN VP WC WCB"))
+    swapped, good = values(str(tmp_path / "circuits")), values()
+    print(f"  GSM input {swapped['g1_in_gsm']:.3g} S, WCDMA input {1 / swapped['g1_in_wcdma']:.2f} "
+          f"against {1 / good['g1_in_wcdma']:.2f} Ohm")
+    assert swapped["g1_in_gsm"] < 1e-12
+    short, path = 270 * 10 / 140, 20 + 260 * 157.2 / 2 + 270 * 10 / 60
+    drop = short - short * path / (short + path)
+    assert 1 / good["g1_in_wcdma"] - 1 / swapped["g1_in_wcdma"] == pytest.approx(drop, rel=1e-3)
 
 
 def test_extra_path_fails(tmp_path):
