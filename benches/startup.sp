@@ -1,4 +1,4 @@
-Start-up from power-down and mode changes, code 1000
+Power-down input current, start-up and mode changes, code 1000
 
 .include ../circuits/opamp.spice
 .include ../circuits/tgate.spice
@@ -13,7 +13,11 @@ Start-up from power-down and mode changes, code 1000
 
 * The default solver, not KLU: with the op-amps held off, KLU's transient
 * operating point fails where the default solver's converges.
-.option method=gear reltol=1e-4
+* rshunt ties every node to ground through 10 TOhm. With the op-amps enabled but
+* unbiased in power-down (the planted power-down fault), their outputs see only open
+* switches and gates, and the operating point fails without it. It adds about 2 pA
+* to the pin current in power-down.
+.option method=gear reltol=1e-4 rshunt=1e13
 
 Vsup vdd 0 {vdd}
 Iref vdd iref 10u
@@ -33,8 +37,9 @@ Rln outn vload 20k
 Clp outp 0 2p
 Cln outn 0 2p
 
-* PD falls at 2 us, MODE goes to GSM at 22 us and back at 42 us, 5 ns edges
-Vmode vmode 0 pwl(0 0 22u 0 22.005u {vdd} 42u {vdd} 42.005u 0)
+* PD high in GSM, then in WCDMA from 1 us, and falls at 2 us
+* MODE goes to GSM at 14 us and back at 26 us, 5 ns edges
+Vmode vmode 0 pwl(0 {vdd} 1u {vdd} 1.005u 0 14u 0 14.005u {vdd} 26u {vdd} 26.005u 0)
 Rmode vmode mode 1k
 Vt3 vt3 0 {vdd}
 Rt3 vt3 trim3 1k
@@ -52,7 +57,7 @@ XDUT vdd 0 inp inn outp outn iref mode trim3 trim2 trim1 trim0 pd txfilter
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10n 62u 0 20n
-wrdata startup_out v(outp) v(outn) i(vsup)
+tran 10n 38u 0 20n
+wrdata startup_out v(outp) v(outn) i(vsup) i(vdp) i(vdn)
 .endc
 .end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Start-up, mode-change settling and output common mode"""
+"""Power-down input current, start-up, mode-change settling and output common mode"""
 
 import os
 import sys
@@ -19,9 +19,13 @@ COMMON_MODE_V = 1.4
 COMMON_MODE_BAND_V = 0.050
 FINAL_SPAN = 1e-6
 PD_FALLS = 2e-6
-TO_GSM = 22e-6
-TO_WCDMA = 42e-6
-WINDOW_END = {PD_FALLS: TO_GSM, TO_GSM: TO_WCDMA, TO_WCDMA: 62e-6}
+TO_GSM = 14e-6
+TO_WCDMA = 26e-6
+WINDOW_END = {PD_FALLS: TO_GSM, TO_GSM: TO_WCDMA, TO_WCDMA: 38e-6}
+SETTLED_SPAN = 2e-6
+# power-down windows, GSM first, then WCDMA until PD falls
+PD_WINDOWS = {"gsm": (0.0, 1e-6), "wcdma": (1e-6, PD_FALLS)}
+PD_SPAN = 0.5e-6
 
 
 def window(time, values, start, end):
@@ -75,6 +79,11 @@ def mean_over(time, values, start, end):
     return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (t[-1] - t[0]))
 
 
+def pin_current(time, first, second, start, end):
+    """The larger magnitude of two pins' mean currents from start to end."""
+    return max(abs(mean_over(time, first, start, end)), abs(mean_over(time, second, start, end)))
+
+
 def main():
     folder, vdd = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"])
     table = measure.read_table(os.path.join(folder, "startup_out"))
@@ -82,8 +91,15 @@ def main():
     differential = table["v(outp)"] - table["v(outn)"]
     common = (table["v(outp)"] + table["v(outn)"]) / 2
 
-    # power-down current before PD falls, with the 10 uA reference that the bench still forces
-    print(f"pd_current_ua = {-mean_over(time, table['i(vsup)'], 1e-6, PD_FALLS) * 1e6:.3f}")
+    # power-down currents at the end of each mode's window
+    # The supply current includes the 10 uA reference that the bench still forces.
+    supply, inputs = [], {}
+    for name, (_, end) in PD_WINDOWS.items():
+        supply.append(-mean_over(time, table["i(vsup)"], end - PD_SPAN, end))
+        inputs[name] = pin_current(time, table["i(vdp)"], table["i(vdn)"], end - PD_SPAN, end)
+        print(f"pd_input_{name}_ua = {inputs[name] * 1e6:.6f}")
+    print(f"pd_input_ua = {max(inputs.values()) * 1e6:.6f}")
+    print(f"pd_current_ua = {max(supply) * 1e6:.3f}")
 
     # settle after PD falls and after each mode change
     print(f"settle_us = {settling(time, differential, common, PD_FALLS) * 1e6:.3f}")
@@ -91,10 +107,11 @@ def main():
     print(f"settle_to_wcdma_us = {settling(time, differential, common, TO_WCDMA) * 1e6:.3f}")
 
     # settled values at the end of each window
-    for name, start, end in (("wcdma", 20e-6, TO_GSM), ("gsm", 40e-6, TO_WCDMA), ("wcdma", 60e-6, 62e-6)):
-        print(f"vcm_{name}_v = {mean_over(time, common, start, end):.4f}")
-        print(f"vout_{name}_mv = {mean_over(time, differential, start, end) * 1e3:.2f}")
-        print(f"supply_{name}_ma = {-mean_over(time, table['i(vsup)'], start, end) * 1e3:.4f}")
+    for name, start in (("wcdma", PD_FALLS), ("gsm", TO_GSM), ("wcdma", TO_WCDMA)):
+        end = WINDOW_END[start]
+        print(f"vcm_{name}_v = {mean_over(time, common, end - SETTLED_SPAN, end):.4f}")
+        print(f"vout_{name}_mv = {mean_over(time, differential, end - SETTLED_SPAN, end) * 1e3:.2f}")
+        print(f"supply_{name}_ma = {-mean_over(time, table['i(vsup)'], end - SETTLED_SPAN, end) * 1e3:.4f}")
 
 
 if __name__ == "__main__":
