@@ -207,3 +207,37 @@ The model's search picks the code one step below the transistors' at tt and ss_c
 - The nulling zero at ff_hot is 171 MHz in the derivation and 144 MHz drawn (19%). At ff_hot the drawn pair is two real poles, at 166 and 344 MHz, with the zero between them. Narrower fit bands (1 Hz to 2 or 3 GHz) moved this zero by up to 4%, so the fit does not explain the 19%, which belongs with the difference in the model above.
 
 The margins that the specification holds are those of each op-amp in its filter feedback, where the loop model and the loop bench agree within 1.25 degrees, and the drawn op-amp keeps 63.88 degrees at worst. The derivation was not re-sized for these differences, because the op-amp was frozen and drawn from it.
+
+## DC path from the input pins in power-down
+
+With PD high the op-amps hold their outputs at VSS, but the mode switches stayed closed, so the DAC drove current through the first section into those outputs. The startup bench on the circuit before this fix (`signoff sim signoff/txfilter.toml startup --corner tt --samples 0`) gave 238.2 uA at INP and 221.0 uA at INN in WCDMA, and 31.4 and 28.3 uA in GSM. There were three paths. In WCDMA the input resistors reached the virtual ground through the closed shorts and the feedback resistors led on to the grounded output. In GSM the 20.34 kOhm input segments ran straight to the virtual ground, so the same path remained through the segments. The two 100 kOhm sense resistors joined INP and INN at VCM in both modes.
+
+Fix: the control block gates the mode drives with PD, so WC = NOR(MODE, PD) and GS = MODE AND NOT PD, and both sets of mode switches are open in power-down. PD2 is unchanged. Each GSM input segment of the first section now ends in its own switch at the virtual ground, closed by GS. At 60 um it is 53 Ohm at ss_cold, 0.24% of the 22.5 kOhm GSM input path. The feedback segments need no switch, since nothing reaches them once the input switches are open. The sense opens each resistor with a 2 um switch at its VCM end, where the voltage barely moves, and a 2 um NMOS holds VCM at VSS. Every node keeps a DC path, and the power-down operating point converges without the transient fallback at the three corners. The sense now holds two tgates, so it is no longer listed among the leaf cells of signoff/txfilter.toml, and each deck includes it as a level above them. It gained three ports, wired at the top level as below.
+
+| Port | Connection at the top level |
+|---|---|
+| VDD | VDD |
+| PD | PDO |
+| PDB | PDOB |
+
+The startup bench now holds PD high in GSM from 0 to 1 us and in WCDMA from 1 to 2 us, and prints the larger of the two pins' mean currents over the last 0.5 us of each mode (pd_input_gsm_ua, pd_input_wcdma_ua and the worse of them, pd_input_ua). A row of the project's own holds pd_input_ua below 0.1 uA. PD falls at 2 us and MODE changes at 14 and 26 us, so each window is 12 us long, which is more than the 10 us limit and the 1 us over which the final value is taken. The bench's settled values are taken over the last 2 us of each window.
+
+With the planted power-down fault the op-amps are enabled but unbiased in power-down, and their outputs then see only open switches and gates. The operating point failed there ("timestep too small"), and a crash is no catch. The bench therefore sets rshunt to 10 TOhm, which adds about 2 pA to the pin current and changes no other figure. The fault reads 12 us at tt, ss_cold and ff_hot and fails the startup row.
+
+The startup bench at each corner (`signoff sim signoff/txfilter.toml startup --corner CORNER --samples 0`) gave the figures below.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Pin current in power-down, GSM, uA | 0.000008 | 0.000002 | 0.001201 |
+| Pin current in power-down, WCDMA, uA | 0.000008 | 0.000002 | 0.001201 |
+| Supply current in power-down, uA | 10.004 | 10.000 | 10.214 |
+| Settling after PD falls, us | 1.007 | 1.245 | 0.807 |
+| Settling after MODE goes to GSM, us | 0.006 | 0.005 | 0.006 |
+| Settling after MODE returns to WCDMA, us | 0.358 | 0.421 | 0.301 |
+| Output common mode, WCDMA, V | 1.3930 | 1.3876 | 1.3978 |
+| Output common mode, GSM, V | 1.3942 | 1.3890 | 1.3988 |
+| Settled output, WCDMA, mV | 96.09 | 98.15 | 93.47 |
+
+The settling after PD falls has doubled, from 0.499 us at tt and 0.570 us at ss_cold before the fix, because VCM now starts from VSS and charges through the sense's 50 kOhm into 5 pF. The supply current includes the 10 uA reference that the bench forces.
+
+The trim bench at tt (`signoff sim signoff/txfilter.toml trim --corner tt --samples 0`) gave a GSM cutoff of 404.219 kHz against 404.209 kHz before, and a GSM gain at 40 kHz of -0.161 dB against -0.146 dB, which is the GSM switch's 0.2% of the input path. The WCDMA cutoff after trim was 3.4622 MHz against 3.4621 MHz, and the dynamic range stayed at 72.07 dB. In the loop bench at tt the worst margins are 71.17 degrees differential (unchanged) and 69.83 degrees common mode (69.90 before). The first op-amp in GSM lost 2.6 degrees of differential margin (81.92 degrees at code 0000), from the GSM switch's capacitance at its virtual ground, and at ff_hot the worst margins are 63.88 and 68.82 degrees (63.88 and 69.00 before).
