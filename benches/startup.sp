@@ -13,11 +13,7 @@ Power-down input current, start-up and mode changes, code 1000
 
 * The default solver, not KLU: with the op-amps held off, KLU's transient
 * operating point fails where the default solver's converges.
-* rshunt ties every node to ground through 10 TOhm. With the op-amps enabled but
-* unbiased in power-down (the planted power-down fault), their outputs see only open
-* switches and gates, and the operating point fails without it. It adds about 2 pA
-* to the pin current in power-down.
-.option method=gear reltol=1e-4 rshunt=1e13
+.option method=gear reltol=1e-4
 
 Vsup vdd 0 {vdd}
 Iref vdd iref 10u
@@ -37,9 +33,13 @@ Rln outn vload 20k
 Clp outp 0 2p
 Cln outn 0 2p
 
-* PD high in GSM, then in WCDMA from 1 us, and falls at 2 us
-* MODE goes to GSM at 14 us and back at 26 us, 5 ns edges
-Vmode vmode 0 pwl(0 {vdd} 1u {vdd} 1.005u 0 14u 0 14.005u {vdd} 26u {vdd} 26.005u 0)
+* GSM, PD rises at 0.5 us, MODE goes to WCDMA at 2 us, and PD falls at 4 us
+* MODE goes to GSM at 16 us and back at 28 us, 5 ns edges
+* The run starts with the filter enabled, whose operating point is well defined
+* whether or not the op-amps run. With the op-amps enabled but unbiased in
+* power-down (the planted power-down fault) their outputs see only open switches
+* and gates, and an operating point in power-down fails there.
+Vmode vmode 0 pwl(0 {vdd} 2u {vdd} 2.005u 0 16u 0 16.005u {vdd} 28u {vdd} 28.005u 0)
 Rmode vmode mode 1k
 Vt3 vt3 0 {vdd}
 Rt3 vt3 trim3 1k
@@ -49,7 +49,7 @@ Vt1 vt1 0 0
 Rt1 vt1 trim1 1k
 Vt0 vt0 0 0
 Rt0 vt0 trim0 1k
-Vpd vpd 0 pwl(0 {vdd} 2u {vdd} 2.005u 0)
+Vpd vpd 0 pwl(0 0 0.5u 0 0.505u {vdd} 4u {vdd} 4.005u 0)
 Rpd vpd pd 1k
 
 XDUT vdd 0 inp inn outp outn iref mode trim3 trim2 trim1 trim0 pd txfilter
@@ -57,7 +57,7 @@ XDUT vdd 0 inp inn outp outn iref mode trim3 trim2 trim1 trim0 pd txfilter
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10n 38u 0 20n
+tran 10n 40u 0 20n
 wrdata startup_out v(outp) v(outn) i(vsup) i(vdp) i(vdn)
 .endc
 .end

@@ -220,9 +220,9 @@ Fix: the control block gates the mode drives with PD, so WC = NOR(MODE, PD) and 
 | PD | PDO |
 | PDB | PDOB |
 
-The startup bench now holds PD high in GSM from 0 to 1 us and in WCDMA from 1 to 2 us, and prints the larger of the two pins' mean currents over the last 0.5 us of each mode (pd_input_gsm_ua, pd_input_wcdma_ua and the worse of them, pd_input_ua). A row of the project's own holds pd_input_ua below 0.1 uA. PD falls at 2 us and MODE changes at 14 and 26 us, so each window is 12 us long, which is more than the 10 us limit and the 1 us over which the final value is taken. The bench's settled values are taken over the last 2 us of each window.
+The startup bench now starts with the filter enabled in GSM, raises PD at 0.5 us, moves MODE to WCDMA at 2 us with PD still high, and releases PD at 4 us. It prints the larger of the two pins' mean currents over the last 0.5 us of each power-down mode (pd_input_gsm_ua, pd_input_wcdma_ua and the worse of them, pd_input_ua), and a row of the project's own holds pd_input_ua below 0.1 uA. MODE changes at 16 and 28 us, so each settling window is 12 us long, which is more than the 10 us limit and the 1 us over which the final value is taken. The bench's settled values are taken over the last 2 us of each window.
 
-With the planted power-down fault the op-amps are enabled but unbiased in power-down, and their outputs then see only open switches and gates. The operating point failed there ("timestep too small"), and a crash is no catch. The bench therefore sets rshunt to 10 TOhm, which adds about 2 pA to the pin current and changes no other figure. The fault reads 12 us at tt, ss_cold and ff_hot and fails the startup row.
+The run starts with PD low because of the planted power-down fault. There the op-amps are enabled but unbiased in power-down, and their outputs see only open switches and gates, so an operating point taken in power-down failed ("timestep too small"), and a crash is no catch. A first cut tied every node to ground through 10 TOhm (rshunt), which converged with the 20 um CMFB pair but failed again once the pair was widened (see Output common mode under signal), and which could also hide a floating node of the circuit itself. The operating point with the filter enabled converges without the transient fallback (after ngspice's dynamic gmin stepping) at the three corners, with the fault too, and the fault then reads 12 us at tt, ss_cold and ff_hot and fails the startup row (`signoff sim signoff/txfilter.toml startup --corner tt,ss_cold,ff_hot --samples 0` on a patched copy). The power-down operating point of the circuit without the fault, which the first cut of the bench took at t = 0, converged at the three corners without rshunt.
 
 The startup bench at each corner (`signoff sim signoff/txfilter.toml startup --corner CORNER --samples 0`) gave the figures below.
 
