@@ -116,8 +116,36 @@ def noise_table(root):
     data = {c: bench(root, "trim", c) for c in CORNERS}
     rows = [[label] + [f"{data[c][f'noise_share_{key}_pct']:.1f}" for c in CORNERS] for key, label in keys]
     rows.append(["output noise, 10 kHz to 3.84 MHz (uV rms)"] + [f"{data[c]['output_noise_uv']:.1f}" for c in CORNERS])
-    rows.append(["dynamic range, 1.2 Vppd (dB)"] + [f"{data[c]['dr_db']:.2f}" for c in CORNERS])
+    rows.append(["dynamic range at the output (dB)"] + [f"{data[c]['dr_db']:.2f}" for c in CORNERS])
     table(["Share of the output noise power (%)"] + list(CORNERS), rows)
+
+
+def distortion_table(root):
+    print("### Distortion at the extreme codes, 1.2 Vppd at 400 kHz, WCDMA (dBc)\n")
+    rows = []
+    for corner in CORNERS:
+        nominal = bench(root, "thd", corner, "post.log")
+        spread_of = samples(root, "thd", corner, "post.log")
+        row = [corner]
+        for key in ("code_0000_thd_dbc", "code_1111_thd_dbc", "hd2_dbc", "hd3_dbc"):
+            values = [s[key] for s in spread_of]
+            row.append(f"{nominal[key]:.2f}; {min(values):.2f} to {max(values):.2f}")
+        low = min(s["vcm_low_v"] for s in spread_of + [nominal])
+        high = max(s["vcm_high_v"] for s in spread_of + [nominal])
+        row.append(f"{low:.4f} to {high:.4f}")
+        rows.append(row)
+    table(["Corner", "THD, code 0000", "THD, code 1111", "HD2, worse code", "HD3, worse code",
+           "Output common mode under the tone (V)"], rows)
+
+
+def dynamic_range_table(root):
+    print("### Dynamic range, WCDMA after trim\n")
+    data = {c: bench(root, "trim", c) for c in CORNERS}
+    keys = [("wcdma_gain_400k_db", "gain at 400 kHz (dB)", "{:+.3f}"), ("output_swing_vppd", "output swing (Vppd)", "{:.4f}"),
+            ("output_noise_uv", "output noise, 10 kHz to 3.84 MHz (uV rms)", "{:.1f}"),
+            ("dr_input_db", "1.2 Vppd at the DAC against the output noise (dB)", "{:.2f}"),
+            ("dr_db", "output swing against the output noise (dB)", "{:.2f}")]
+    table(["Figure"] + list(CORNERS), [[label] + [form.format(data[c][key]) for c in CORNERS] for key, label, form in keys])
 
 
 def loop_table(root):
@@ -170,6 +198,8 @@ def main():
     offset_table(root)
     power_table(plots)
     noise_table(root)
+    distortion_table(root)
+    dynamic_range_table(root)
     loop_table(root)
     model_table(root)
 

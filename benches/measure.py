@@ -524,10 +524,10 @@ def worst(figures, lowest=True):
     return name, values[name]
 
 
-def run_bench(main, bench):
-    """Run a bench script's main, and exit non-zero with one line when a measurement fails."""
+def run_bench(main, bench, *errors):
+    """Run a bench script's main, and exit non-zero with one line when a measurement, or one of errors, fails."""
     try:
         main()
-    except (MeasureError, KeyError) as error:
+    except (MeasureError, KeyError, *errors) as error:
         print(f"{bench} bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -44,6 +44,17 @@ def finish(figure, path, note=NOTE):
     print(f"wrote {path}")
 
 
+def code_axis(axis, label):
+    """The 16 trim codes along x."""
+    codes = np.arange(16)
+    axis.set_xticks(codes)
+    axis.set_xticklabels([f"{c:04b}" for c in codes], rotation=90, fontsize=7)
+    axis.set_xlabel("TRIM")
+    axis.set_ylabel(label)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=6, ncol=2)
+
+
 def responses(root, output):
     figure, axes = plt.subplots(1, 2, figsize=(9, 3.4))
     for axis, mode in zip(axes, ("wcdma", "gsm")):
@@ -75,12 +86,7 @@ def cutoff_against_code(root, output):
                   linewidth=1, label=f"{corner}, model")
     axis.axhspan(3.15, 3.85, color="grey", alpha=0.15)
     axis.axhline(3.5, color="grey", linewidth=0.6, linestyle=":")
-    axis.set_xticks(codes)
-    axis.set_xticklabels([f"{c:04b}" for c in codes], rotation=90, fontsize=7)
-    axis.set_xlabel("TRIM")
-    axis.set_ylabel("WCDMA cutoff at 27 C, 3.3 V (MHz)")
-    axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=6, ncol=2)
+    code_axis(axis, "WCDMA cutoff at 27 C, 3.3 V (MHz)")
     finish(figure, os.path.join(output, "cutoff_code.png"))
 
 
@@ -142,12 +148,7 @@ def thd_against_code(root, output):
         axis.plot(codes, table[:, 2], "s:", color=COLOURS[corner], markersize=3, linewidth=0.8, label=f"{corner}, HD2")
         axis.plot(codes, table[:, 3], "^--", color=COLOURS[corner], markersize=3, linewidth=0.8, label=f"{corner}, HD3")
     axis.axhline(-55, color="tab:red", linewidth=0.8, linestyle=":")
-    axis.set_xticks(codes)
-    axis.set_xticklabels([f"{c:04b}" for c in codes], rotation=90, fontsize=7)
-    axis.set_xlabel("TRIM")
-    axis.set_ylabel("dBc, 1.2 Vppd at 400 kHz, WCDMA")
-    axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=6, ncol=2)
+    code_axis(axis, "dBc, 1.2 Vppd at 400 kHz, WCDMA")
     finish(figure, os.path.join(output, "thd_code.png"),
            "extracted op-amp in the whole filter, signoff sim thd_codes at tt and ff_hot (make thd-codes); "
            "plotted by benches/plot_datasheet.py")

@@ -11,9 +11,10 @@ Power-down input current, start-up and mode changes, code 1000
 .include ../circuits/biquad_high_q_net.spice
 .include ../circuits/txfilter.spice
 
-* The default solver, not KLU: with the op-amps held off, KLU's transient
-* operating point fails where the default solver's converges.
-.option method=gear reltol=1e-4
+* KLU factors the extracted op-amp's coupled wiring several times faster than the
+* default solver. Its operating point with the op-amps held off failed in power-down,
+* but this run starts with the filter enabled.
+.option method=gear reltol=1e-4 klu
 
 Vsup vdd 0 {vdd}
 Iref vdd iref 10u
@@ -57,7 +58,8 @@ XDUT vdd 0 inp inn outp outn iref mode trim3 trim2 trim1 trim0 pd txfilter
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10n 40u 0 20n
+* 50 ns steps at most between edges, since every window settles in microseconds
+tran 10n 40u 0 50n
 wrdata startup_out v(outp) v(outn) i(vsup) i(vdp) i(vdn)
 .endc
 .end

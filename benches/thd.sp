@@ -52,12 +52,12 @@ XDUT vdd 0 inp inn outp outn iref mode trim3 trim2 trim1 trim0 pd txfilter
 .control
 set wr_singlescale
 set wr_vecnames
-* eight periods to settle, four to measure, 200 points a period
-tran 12.5n 30u 0 12.5n
+* four periods to settle, four to measure, 200 points a period
+tran 12.5n 20u 0 12.5n
 wrdata wcdma_thd_0000 v(outp) v(outn) i(vsup)
 alterparam code=1
 reset
-tran 12.5n 30u 0 12.5n
+tran 12.5n 20u 0 12.5n
 wrdata wcdma_thd_1111 v(outp) v(outn) i(vsup)
 .endc
 .end

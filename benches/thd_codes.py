@@ -14,8 +14,8 @@ from trim import setting  # noqa: E402
 
 TONE_HZ = 400e3
 PERIODS = 4
-# eight periods to settle, four to measure, 200 points a period, as in the thd bench
-TRANSIENT = "tran 12.5n 30u 0 12.5n"
+# four periods to settle, four to measure, 200 points a period, as in the thd bench
+TRANSIENT = "tran 12.5n 20u 0 12.5n"
 
 
 def main():
@@ -52,8 +52,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, measure.MeasureError, KeyError) as error:
-        print(f"thd_codes bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run_bench(main, "thd_codes", SimulationError)

@@ -53,12 +53,12 @@ XDUT vdd 0 inp inn outp outn iref mode trim3 trim2 trim1 trim0 pd txfilter
 .control
 set wr_singlescale
 set wr_vecnames
-* four periods to settle, four to measure, 400 points a period
-tran 25n 80u 0 25n
+* two periods to settle, four to measure, 400 points a period
+tran 25n 60u 0 25n
 wrdata gsm_thd_0000 v(outp) v(outn) i(vsup)
 alterparam code=1
 reset
-tran 25n 80u 0 25n
+tran 25n 60u 0 25n
 wrdata gsm_thd_1111 v(outp) v(outn) i(vsup)
 .endc
 .end

@@ -241,3 +241,33 @@ The startup bench at each corner (`signoff sim signoff/txfilter.toml startup --c
 The settling after PD falls has doubled, from 0.499 us at tt and 0.570 us at ss_cold before the fix, because VCM now starts from VSS and charges through the sense's 50 kOhm into 5 pF. The supply current includes the 10 uA reference that the bench forces.
 
 The trim bench at tt (`signoff sim signoff/txfilter.toml trim --corner tt --samples 0`) gave a GSM cutoff of 404.219 kHz against 404.209 kHz before, and a GSM gain at 40 kHz of -0.161 dB against -0.146 dB, which is the GSM switch's 0.2% of the input path. The WCDMA cutoff after trim was 3.4622 MHz against 3.4621 MHz, and the dynamic range stayed at 72.07 dB. In the loop bench at tt the worst margins are 71.17 degrees differential (unchanged) and 69.83 degrees common mode (69.90 before). The first op-amp in GSM lost 2.6 degrees of differential margin (81.92 degrees at code 0000), from the GSM switch's capacitance at its virtual ground, and at ff_hot the worst margins are 63.88 and 68.82 degrees (63.88 and 69.00 before).
+
+## Second harmonic that grows with the trim code
+
+The thd bench ran code 1000 alone, where every part met the THD row, but parts trim to other codes. On scratch copies of the filter with the extracted op-amp and only the thd bench's TRIM sources changed (`signoff sim signoff/txfilter.toml thd --samples 0`), THD at ff_hot was -84.5, -76.2, -60.0, -58.8, -53.8 and -53.2 dBc at codes 0000, 0001, 0111, 1000, 1110 and 1111, and -54.1 dBc at tt at code 1111, against the specification's -55 dBc. ff_hot trims to 1110. The distortion was all second harmonic (HD2 -58.9 dBc and HD3 -84.5 dBc at code 1000 at ff_hot), and mismatch samples moved it by about 1 dB.
+
+The cause was the differential capacitor C1 of both biquads, one array between XA and XB. Every trim switch of that array hung on XB, and every bottom plate and hold switch on XA. The output common mode ripples at twice the tone, and the unequal parasitics of the X nodes turned that ripple into a differential second harmonic, which grew with the capacitance switched in.
+
+Fix: each C1 is two half arrays wired anti-parallel (cu1/2 and wsw/2 each, XA and XB swapped in the second), so both X nodes carry the same switches, plates and hold switches. Each bit keeps its switch RC. The feedback arrays (Cf and C2) are one array a half, from each output to its own virtual ground with the switches on the virtual-ground side, so they were already mirror images. The network reader of the real-number model (model/network.py) now checks that each pair of nets of a section (the inputs, the outputs, the virtual grounds and the X nodes) carries the same devices with the same sizes on the same pins, and tests/test_model.py shows that the single C1 array fails that check.
+
+The thd and thd_gsm benches now run codes 0000 and 1111, which bound every code, and print the worse of the two. After the split, `signoff sim signoff/txfilter.toml thd --corner tt,ff_hot --samples 0` gave -83.9 and -81.3 dBc at tt (codes 0000 and 1111) and -84.6 and -81.6 dBc at ff_hot, with HD2 near -110 dBc. What remains is third harmonic.
+
+## Capacitors re-centred after the split
+
+With the split arrays, the trim bench at ff_hot picked code 1111, the last code (3.5516 MHz at 1110 and 3.4576 MHz at 1111, `signoff sim signoff/txfilter.toml trim --corner ff_hot --samples 0`), while tt still picked 1000 at 3.4746 MHz. The kit's spread is not centred on the code range in capacitance: at 27 C and 3.3 V, ss_cold needs about 23.8 units and ff_hot about 35.4 of the 21 to 36 units that the codes give, when code 1000 (29 units) is centred at tt. Between its neighbours, code 1000 stays the nearest code at tt for a cutoff from 3.442 to 3.470 MHz, and ff_hot keeps 1110 for a tt cutoff at code 1000 below 3.470 MHz, so the window for the unit is 0.8% wide.
+
+Fix: every unit rose by 0.54% (real_pole_net cu 0.5915 pF, biquad_low_q_net 0.6529 and 0.4667 pF, biquad_high_q_net 2.749 and 0.2922 pF), which puts code 1000 at 3.4534 MHz at tt, near the middle of that window. The trim bench at the three corners then picked 1000, 0011 and 1110 with the cutoff after trim at 3.448, 3.479 and 3.483 MHz (`signoff sim signoff/txfilter.toml trim --corner tt,ss_cold,ff_hot --samples 0`). A row of the project's own (trim_spare_code) holds the code between 0001 and 1110 in every corner and sample.
+
+## Passband gain and the dynamic range at the output
+
+The dynamic range was taken as 1.2 Vppd at the DAC's open-circuit voltage against the output noise, but the passband gain was -0.35 dB at tt, -0.16 dB at ss_cold and -0.59 dB at ff_hot (trim bench, gain at 10 kHz, after the split), so the output carried less than 1.2 Vppd. The loss is mostly the DAC's fixed 500 Ohm against the first section's rppd, which the passive corner moves, and the low-Q section's input switch, which is in series with R1 but not with R3.
+
+Fix: the first section's input resistor is 2.09 kOhm (15.93 um) instead of 2.2 kOhm. The trim bench gave +0.002, +0.191 and -0.245 dB at 10 kHz at tt, ss_cold and ff_hot (`signoff sim signoff/txfilter.toml trim --corner tt,ss_cold,ff_hot --samples 0`). The trim bench now takes the output swing as 1.2 Vppd times the gain at 400 kHz at the corner and the picked code, and prints dr_db from it, beside dr_input_db from the DAC's 1.2 Vppd. At ff_hot, for example, the output swing is 1.167 Vppd, and the two figures are 71.19 and 71.43 dB.
+
+## Output common mode under signal
+
+Under the 1.2 Vppd tone the output common mode falls below its static value, and the rows of the specification see only the static value. After the split and the gain centring, the thd bench with 10 samples (`signoff sim signoff/txfilter.toml thd --corner tt,ss_cold,ff_hot --samples 10`) gave a lowest output common mode of 1.3479 V at ss_cold sample 1, and 3 of the 30 samples fell below 1.35 V (1.3479, 1.3490 and 1.3495 V at ss_cold, ff_hot and tt, all sample 1). At tt, nominal, the common mode sat at 1.3938 V static and swung between 1.3640 and 1.3933 V under the tone, a dip of 30 mV that follows the square of the signal. The low-Q section's output dipped 45 mV.
+
+The cause is the class-A second stage. The two sides' NMOS currents add to twice the quiescent current plus a term in the square of the signal current, and only the CMFB loop can answer it. With diode loads on the CMFB amplifier, that loop's gain is the mirror ratio times the CMFB pair's gm/ID times the load current over the output's common-mode conductance, about 4 at DC.
+
+Fix: the CMFB pair M15/M16 is 80 um (8 fingers of 10 um) instead of 20 um, at the same 40 uA tail, which raises its gm/ID and the loop gain about 1.6 times and also halves the pair's offset (four times the area). On the schematic at tt (`--schematic`) the dip fell from 30 to 19 mV, the static common mode rose from 1.3938 to 1.3970 V, and THD moved from -83.3 to -82.5 dBc at code 0000. The worst common-mode margin in the loop bench fell from 73.1 to 67.6 degrees at tt and from 72.1 to 65.6 degrees at ff_hot on the schematic, and to 63.63 degrees at ff_hot with the extracted op-amp (`signoff sim signoff/txfilter.toml opamp opamp_roots loop --corner tt,ss_cold,ff_hot --samples 0`). The layout script takes the new finger count, and the drawn op-amp keeps its area (27,480 um2) with zero DRC errors and an LVS match (`signoff run signoff/opamp.toml --only drawn`). The thd bench with 10 samples then gave 1.3708 to 1.3888 V for the lowest common mode and 1.3872 to 1.4101 V for the highest, and THD -76.4 dBc at worst (ff_hot sample 1). Two rows of the project's own hold both to 1.35 to 1.45 V at every corner and sample.
