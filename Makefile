@@ -51,7 +51,7 @@ thd-codes: layout
 
 # every bench once at the crossings that CI does not run
 crossings: layout
-	signoff sim benches/crossings.toml opamp loop thd thd_gsm startup trim \
+	signoff sim benches/crossings.toml opamp opamp_roots loop thd thd_gsm startup trim model \
 		--corner ss_hot,ff_cold,ss_bcs,ff_wcs,ff_hot_low,sf,fs --samples 0 --out build/crossings
 
 # datasheet plots: both modes' responses, cutoff against code, the worst loop and the noise,

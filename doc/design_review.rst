@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the filter was reviewed before any circuit was designed, by reviewers who worked concrete cases through it by hand. Each finding below was fixed in the plan and is now covered by a bench, a test or a run. A second reading of the plan later added case 10, and a review of the first transistor-level filter added cases 11 to 17. The figures of cases 1 to 10 are schematic figures from the CI run of the first transistor-level filter, before the op-amp was revised and drawn. The figures of cases 11 to 17 are from the CI run of ``signoff run`` on both configurations on 2026-12-23 with the drawn op-amp's extracted netlist in every op-amp, unless the entry names another run.
+The plan of the filter was reviewed before any circuit was designed, by reviewers who worked concrete cases through it by hand. Each finding below was fixed in the plan and is now covered by a bench, a test or a run. A second reading of the plan later added case 10, and a review of the first transistor-level filter added cases 11 to 17. The figures of cases 1 to 10 are schematic figures from the CI run of the first transistor-level filter, before the op-amp was revised and drawn. The figures of cases 11 to 17 are from the CI run of ``signoff run`` on both configurations on 2026-12-23 with the drawn op-amp's extracted netlist in every op-amp, unless the entry names another run. A review of the drawn op-amp and the real-number model added cases 18 to 23, whose figures are from the CI run of the symmetric trim arrays, also on 2026-12-23 and with the extracted op-amp, unless the entry names another run.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,34 @@ The plan of the filter was reviewed before any circuit was designed, by reviewer
      - Sizing the op-amp from a corrected loop model after drawing it would have forced a redraw, and the old model gave Cc 2.36 to 2.42 pF against the 2.97 pF in the circuit.
      - The derivation's loop model was brought to the networks as built (admittances measured by ngspice at each corner, both modes, both extreme codes) before the op-amp was frozen, and the op-amp was re-derived and then drawn.
      - ``python3 model/bench_compare.py --bench`` on the CI loop bench output: every one of the 30 loop margins within 1.25 degrees of the extracted bench (0.68 degrees against the schematic). Worst differential margin 63.88 degrees, common mode 69.00 degrees, both at ff_hot.
+   * - 18
+     - serious
+     - THD depends on the trim code, and the thd bench ran code 1000 alone. At ff_hot the filter trims to 1110, where THD was -53.8 dBc (-53.2 dBc at 1111, -54.1 dBc at tt at 1111), all second harmonic. Every trim switch of each biquad's C1 hung on XB and every bottom plate and hold switch on XA, so the output common-mode ripple at twice the tone came back as a differential second harmonic that grew with the code.
+     - Each C1 is two half arrays wired anti-parallel, so both X nodes carry the same switches, plates and hold switches. The network reader checks that both halves of every section carry the same devices on each pair of nets. The thd and thd_gsm benches run codes 0000 and 1111 and print the worse. The capacitors were re-centred (every unit 0.54% larger), because ff_hot then picked the last code, and a row of the project's own (trim_spare_code) keeps a spare code at each end.
+     - thd bench with 10 samples: -81.29, -80.48 and -81.74 dBc nominal at tt, ss_cold and ff_hot, -75.98 dBc at worst (ff_hot sample 1, code 1111), HD2 -134 to -136 dBc nominal and -76.8 dBc at worst in a sample. ``make thd-codes`` at tt and ff_hot shows THD growing with the code, so the two extreme codes bound the rest (design notes). Codes picked: 1000, 0011 (0010 in samples 6 to 8) and 1110. ``tests/test_model.py`` shows that one C1 array fails the reader's mirror check.
+   * - 19
+     - serious
+     - The dynamic range was 1.2 Vppd at the DAC's open-circuit voltage against the output noise, but the passband gain was -0.35 dB (tt) to -0.58 dB (ff_hot), so the output carried less.
+     - The trim bench takes the output swing as 1.2 Vppd times the gain at 400 kHz at the corner and the picked code. The first section's input resistor is 2.09 kOhm, which centres the passband gain on 0 dB at tt.
+     - trim bench: gain at 10 kHz +0.002, +0.191 and -0.244 dB at tt, ss_cold and ff_hot, dynamic range at the output 72.15, 73.45 and 71.19 dB (71.10 dB at worst in a sample). Output-referred, the previous CI run gave about 71.72, 73.10 and 70.63 dB (its 72.07, 73.27 and 71.21 dB plus its passband gain at 400 kHz of -0.35, -0.17 and -0.58 dB).
+   * - 20
+     - moderate
+     - In power-down the op-amps pull their outputs to VSS while the WCDMA switches stayed closed, so the DAC drove 238 and 221 uA into the filter at tt (31 and 28 uA in GSM through the first section's segments), and the supply current in power-down did not show it.
+     - The mode drives are gated by PD, each GSM input segment of the first section has its own switch at the virtual ground, and the input common-mode sense is opened in power-down with VCM held at VSS. The startup bench prints the input pin current in power-down in both modes, held below 0.1 uA by a row of the project's own.
+     - startup bench with 10 samples: at most 1.37 nA (ff_hot sample 2), and 0.006 nA at tt. The settling after PD falls rose to 1.03, 1.25 and 0.84 us, because VCM now charges from VSS.
+   * - 21
+     - minor
+     - Under the 1.2 Vppd tone the output common mode fell 13 to 20 mV below its static value. After the gain centring, 3 of 30 samples fell below 1.35 V (1.3479 V at ss_cold sample 1).
+     - The CMFB pair is 80 um instead of 20 um, which raises the common-mode loop gain against the second stage's square-law current and halves the dip (30 to 19 mV at tt on the schematic). The thd bench prints the lowest and highest common mode over its measured periods, held to 1.35 to 1.45 V by two rows of the project's own. The drawn op-amp takes the new finger count and still signs off.
+     - thd bench with 10 samples: 1.3735 to 1.4036 V over every corner and sample. Common-mode margin 65.40, 67.58 and 63.63 degrees (loop bench), against 69.90, 70.98 and 69.00 before. ``signoff run signoff/opamp.toml``: zero DRC errors and an LVS match.
+   * - 22
+     - minor
+     - No run covered the skewed MOS corners.
+     - sf (85 C, 3.0 V, bcs) and fs (-40 C, 3.6 V, wcs) join ``make crossings``.
+     - ``make crossings`` at all seven crossings, recorded in the corner crossings: differential margin 62.47 degrees at sf and 62.51 at ss_hot, common-mode margin 62.98 degrees at ss_bcs, THD -73.88 dBc at fs (code 1111), every applicable row met. The op-amp fit names no pair at ss_hot and sf, so the opamp_roots and model benches fail there, which the record lists.
+   * - 23
+     - minor
+     - CI took 20 min 12 s, and the startup bench was about 40% of the spec check's CPU time. The next work adds extracted arrays to every bench.
+     - The startup bench's windows are 12 us, longer than the 10 us limit and the 1 us over which the final value is taken, and the bench starts enabled and runs on KLU. The thd benches settle for four periods (two in GSM). ``tests/test_startup.py`` feeds a dead output at the new timing and expects more than 10 us. The power-down fault still fails the startup row.
+     - CI time in the closing record of the design notes (CI time with the symmetric arrays).
+

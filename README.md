@@ -24,39 +24,45 @@ The trim code is chosen at 27 C and 3.3 V for each corner and mismatch sample, t
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| WCDMA cutoff after trim, MHz (bench trim) | 3.15 to 3.85 | 3.462; 3.452 to 3.460 | 3.499; 3.488 to 3.497 | 3.488; 3.478 to 3.485 |
-| Trim code chosen (nominal and every sample) | | 1000 | 0011 | 1110 |
-| WCDMA cutoff at code 1000, MHz | 3.15 to 3.85 (tt) | 3.469 | 2.872 | 4.261 |
-| WCDMA attenuation at 7.2 MHz, dB | at least 22 | 31.81 | 31.31 | 31.50 |
-| WCDMA passband flatness to 1.92 MHz, dB | at most 0.3 (own row) | 0.015 | 0.062 | 0.102 |
-| GSM cutoff after trim, kHz | 345 to 465 | 404.2 | 408.4 | 407.7 |
+| WCDMA cutoff after trim, MHz (bench trim) | 3.15 to 3.85 | 3.448; 3.437 to 3.452 | 3.479; 3.470 to 3.616 | 3.483; 3.471 to 3.488 |
+| Trim code chosen, nominal and samples | 0001 to 1110 (own row) | 1000; 1000 | 0011; 0010 to 0011 | 1110; 1110 |
+| WCDMA cutoff at code 1000, MHz | 3.15 to 3.85 (tt) | 3.454 | 2.859 | 4.246 |
+| WCDMA attenuation at 7.2 MHz, dB | at least 22 | 32.05 | 31.54 | 31.77 |
+| WCDMA passband flatness to 1.92 MHz, dB | at most 0.3 (own row) | 0.013 | 0.066 | 0.108 |
+| GSM cutoff after trim, kHz | 345 to 465 | 402.4 | 406.2 | 406.2 |
 | GSM passband flatness to 140 kHz, dB | at most 0.2 (own row) | 0.007 | 0.003 | 0.018 |
-| GSM attenuation at 3.2 MHz after trim, dB (transistors, bench trim) | | 53.85 | 53.57 | 53.61 |
-| Dynamic range, 10 kHz to 3.84 MHz, dB | at least 70 | 72.07 | 73.27 | 71.21 |
-| Output noise, 10 kHz to 3.84 MHz, uV rms | | 105.7 | 92.1 | 116.8 |
-| Output offset, DAC at its common mode, mV | | -7.14 to 5.12 (sigma 3.3) | -6.86 to 4.96 (sigma 3.1) | -7.36 to 5.22 (sigma 3.4) |
-| THD, 1.2 Vppd at 400 kHz, dBc (bench thd) | at most -55 | -59.79; -60.42 to -58.76 | -60.47; -61.13 to -59.37 | -58.84; -59.43 to -57.90 |
-| Passband gain at 400 kHz, dB | -1 to 1 | -0.346 | -0.170 | -0.580 |
-| Supply power, WCDMA, mW | at most 12 (tt, own row on every tt sample) | 11.34; 11.14 to 11.61 | 10.13 | 12.57 |
-| Differential phase margin, worst of ten loops, deg (bench loop), extracted | at least 55 | 71.17 | 76.65 | 63.88 |
-| Common-mode phase margin, worst of ten loops, deg, extracted | at least 55 | 69.90 | 70.98 | 69.00 |
-| Output common mode, WCDMA, V (bench startup) | 1.35 to 1.45 | 1.393; 1.385 to 1.406 | 1.388; 1.380 to 1.401 | 1.398; 1.390 to 1.410 |
-| Output common mode, GSM, V | 1.35 to 1.45 | 1.394; 1.386 to 1.408 | 1.389; 1.381 to 1.403 | 1.399; 1.391 to 1.412 |
-| Settled output for a 100 mV static input, mV | 60 to 140 (own row) | 96.1; 89.4 to 101.3 | 98.1; 91.7 to 103.2 | 93.5; 86.5 to 98.8 |
-| Settling after PD falls, us | at most 10 | 0.498 | 0.570 | 0.435 |
-| Settling after MODE returns to WCDMA, us | at most 10 (own row) | 0.358 | 0.421 | 0.301 |
-| GSM THD, 1.2 Vppd at 100 kHz, dBc (bench thd_gsm) | at most -55 (own row) | -76.17 | -75.64 | -75.81 |
-| Op-amp unity-gain frequency with the first section's load, MHz (bench opamp) | at least 60 (own row) | 120.8 | 179.1 | 98.1 |
-| Op-amp DC gain, 2 pF and own sense, dB, extracted | at least 78 (stretch, ss_cold) | 69.63 | 71.24 | 67.84 |
-| Op-amp non-dominant pair, MHz and Q, extracted (bench opamp_roots) | Q 0.4 to 0.7 (own row) | 247.7, 0.520 | 247.3, 0.566 | 239.1, 0.469 |
-| Op-amp nulling zero, MHz, extracted | | 112.6 | 85.8 | 143.7 |
-| Model's WCDMA cutoff against transistors at the model's code, % (bench model) | -3 to 3 | -0.99 | -0.92 | -0.56 |
+| GSM attenuation at 3.2 MHz after trim, dB (transistors, bench trim) | | 54.00 | 53.71 | 53.80 |
+| Passband gain at 10 kHz, dB (bench trim) | | +0.002 | +0.191 | -0.244 |
+| Output swing for the 1.2 Vppd drive at 400 kHz, Vppd | | 1.200 | 1.226 | 1.167 |
+| Output noise, 10 kHz to 3.84 MHz, uV rms | | 104.7 | 92.1 | 113.8 |
+| Dynamic range at the output, 10 kHz to 3.84 MHz, dB | at least 70 | 72.15; 72.07 to 72.21 | 73.45; 73.36 to 73.62 | 71.19; 71.10 to 71.25 |
+| Output offset, DAC at its common mode, mV | | -5.47 to 3.60 (sigma 2.9) | -5.34 to 3.53 (sigma 2.8) | -5.58 to 3.62 (sigma 3.0) |
+| THD, 1.2 Vppd at 400 kHz, code 0000, dBc (bench thd) | | -82.86; -82.47 to -77.15 | -81.09; -81.02 to -77.69 | -83.57; -83.41 to -76.04 |
+| THD, 1.2 Vppd at 400 kHz, code 1111, dBc | | -81.29; -80.98 to -77.15 | -80.48; -80.81 to -77.97 | -81.74; -81.21 to -75.98 |
+| THD, worse of codes 0000 and 1111, dBc | at most -55 | -81.29; -80.98 to -77.15 | -80.48; -80.81 to -77.69 | -81.74; -81.21 to -75.98 |
+| Output common mode under the tone, lowest to highest, V | 1.35 to 1.45 (own rows) | 1.3742 to 1.4005 | 1.3741 to 1.3973 | 1.3735 to 1.4036 |
+| Passband gain at 400 kHz, dB | -1 to 1 | +0.007 | +0.192 | -0.240 |
+| Supply power, WCDMA, mW | at most 12 (tt, own row on every tt sample) | 11.41; 11.32 to 11.70 | 10.20 | 12.65 |
+| Differential phase margin, worst of ten loops, deg (bench loop), extracted | at least 55 | 71.18 | 76.65 | 63.88 |
+| Common-mode phase margin, worst of ten loops, deg, extracted | at least 55 | 65.40 | 67.58 | 63.63 |
+| Output common mode, WCDMA, V (bench startup) | 1.35 to 1.45 | 1.397; 1.394 to 1.400 | 1.393; 1.390 to 1.397 | 1.400; 1.397 to 1.403 |
+| Output common mode, GSM, V | 1.35 to 1.45 | 1.397; 1.394 to 1.401 | 1.394; 1.391 to 1.398 | 1.400; 1.397 to 1.404 |
+| Settled output for a 100 mV static input, mV | 60 to 140 (own row) | 100.0; 94.5 to 102.7 | 102.2; 96.8 to 104.8 | 97.2; 91.6 to 99.9 |
+| Settling after PD falls, us | at most 10 | 1.033 | 1.251 | 0.843 |
+| Settling after MODE returns to WCDMA, us | at most 10 (own row) | 0.476 | 0.548 | 0.409 |
+| Input pin current in power-down, both modes, nA | at most 100 (own row) | 0.006; 0.006 to 0.007 | below 0.001 | 1.20; 1.14 to 1.37 |
+| GSM THD, 1.2 Vppd at 100 kHz, worse of codes 0000 and 1111, dBc (bench thd_gsm) | at most -55 (own row) | -106.02 | -95.83 | -106.43 |
+| Op-amp unity-gain frequency with the first section's load, MHz (bench opamp) | at least 60 (own row) | 121.0 | 179.5 | 98.2 |
+| Op-amp DC gain, 2 pF and own sense, dB, extracted | at least 78 (stretch, ss_cold) | 69.64 | 71.25 | 67.84 |
+| Op-amp non-dominant pair, MHz and Q, extracted (bench opamp_roots) | Q 0.4 to 0.7 (own row) | 247.9, 0.521 | 247.5, 0.567 | 239.5, 0.469 |
+| Op-amp nulling zero, MHz, extracted | | 112.5 | 85.7 | 143.9 |
+| Model's WCDMA cutoff against transistors at the model's code, % (bench model) | -3 to 3 | -1.15 | -0.96 | -0.98 |
 | Model's code (27 C, 3.3 V) | | 0111 | 0010 | 1110 |
-| Model's GSM cutoff against transistors, % | | +0.004 | -0.149 | +0.108 |
-| GSM attenuation at 3.2 MHz, dB, model (transistors at the same code) | at least 50 (stretch) | 52.70 (52.94) | 52.26 (52.46) | 53.33 (53.61) |
-| Model's smallest fall of the cutoff a code step, both modes, % | at least 1 (own row) | 2.735 | 2.741 | 2.724 |
+| Model's GSM cutoff against transistors, % | | -0.050 | -0.125 | -0.066 |
+| GSM attenuation at 3.2 MHz, dB, model (transistors at the same code) | at least 50 (stretch) | 52.84 (53.09) | 52.41 (52.60) | 53.48 (53.80) |
+| Model's smallest fall of the cutoff a code step, both modes, % | at least 1 (own row) | 2.737 | 2.740 | 2.722 |
 
-The op-amp DC gain misses its stretch row, which gates nothing, and stands in `signoff/pending` with its three attempts. Rows marked as own rows are the project's, added in `signoff/txfilter.toml` beside the specification's. The model picks its code at 27 C and 3.3 V as the trim bench does, and at tt and ss_cold its cutoffs lie about 1% low, so it picks the code one step below the transistors'. The crossings that CI does not run (slow and hot, fast and cold, fast and hot at low supply, and transistors against passives) are recorded in `doc/crossings.md`, run with the extracted op-amp. At the slow and hot crossing the fit of the op-amp's response finds no non-dominant pair, so the opamp_roots and model benches fail there, and the crossings record lists it. The op-amp's compensation derivation models every filter loop as built, and agrees with the extracted loop bench within 1.25 degrees on all 30 loops (see the design notes).
+The op-amp DC gain misses its stretch row, which gates nothing, and stands in `signoff/pending` with its three attempts. Rows marked as own rows are the project's, added in `signoff/txfilter.toml` beside the specification's. The THD row holds the worse of codes 0000 and 1111, which bound every code, and `make thd-codes` sweeps all 16 codes at tt and ff_hot (worst -81.74 dBc at 1111 at ff_hot, nominal). Each biquad's differential capacitor is two half arrays wired anti-parallel, so both of its nodes carry the same switches and bottom plates. The dynamic range is taken at the output, from the swing that the 1.2 Vppd drive gives at the corner and code. The model picks its code at 27 C and 3.3 V as the trim bench does, and its cutoffs lie about 1% low, so at tt and ss_cold it picks the code one step below the transistors'. The crossings that CI does not run (slow and hot, fast and cold, fast and hot at low supply, transistors against passives, and the skewed sf and fs corners) are recorded in `doc/crossings.md`, run with the extracted op-amp. At the ss_hot and sf crossings the fit of the op-amp's response finds no non-dominant pair, so the opamp_roots and model benches fail there, and the crossings record lists it. The op-amp's compensation derivation models every filter loop as built, and agrees with the extracted loop bench within 1.22 degrees on all 30 loops (see the design notes).
 
 ![Response in both modes after trim](doc/response_modes.png)
 
@@ -96,14 +102,14 @@ make sim     # whole filter at typical: the 16-code search, WCDMA and GSM cutoff
 make test    # the project's tests, the op-amp layout, then signoff run on every configuration and the pending list
 ```
 
-`.ci/run` installs what it needs and calls `make test`. The whole run takes about 21 minutes on 8 cores. `make layout` draws the op-amp, `make layout-plot` redraws its picture, `make model` builds the real-number model, `make compensation` prints the op-amp derivation (`python3 model/bench_compare.py --bench FOLDER`, with an output folder of the loop, opamp and opamp_roots benches, prints it beside them loop by loop and root by root), `make gsm-thd` runs the GSM distortion bench at ss_cold, `make plots` runs the benches behind the datasheet's plots and per-block power at the three corners and redraws the plots, and `make crossings` runs every bench at the corner crossings. `python3 benches/datasheet_tables.py build/signoff/txfilter` prints the datasheet's tables from a CI run.
+`.ci/run` installs what it needs and calls `make test`. The whole run takes about 21 minutes on 8 cores. `make layout` draws the op-amp, `make layout-plot` redraws its picture, `make model` builds the real-number model, `make compensation` prints the op-amp derivation (`python3 model/bench_compare.py --bench FOLDER`, with an output folder of the loop, opamp and opamp_roots benches, prints it beside them loop by loop and root by root), `make gsm-thd` runs the GSM distortion bench at ss_cold, `make thd-codes` runs the distortion at all 16 codes at tt and ff_hot and redraws its plot, `make plots` runs the benches behind the datasheet's plots and per-block power at the three corners and redraws the plots, and `make crossings` runs every bench at the corner crossings. `python3 benches/datasheet_tables.py build/signoff/txfilter build/plots` prints the datasheet's tables from a CI run and a `make plots` run.
 
 ## Contents
 
 | Folder | Contents |
 |---|---|
 | circuits | one SPICE subcircuit a file: opamp, tgate, cap_trim, bias, vcm_sense, ctrl, the three section networks and txfilter |
-| benches | ngspice decks (loop, thd, thd_gsm, startup, opamp, power), the trim and model command benches, the measurement and rational-fit code they share, and the datasheet's plot and table scripts |
+| benches | ngspice decks (loop, thd, thd_gsm, startup, opamp, power), the trim, thd_codes and model command benches, the measurement and rational-fit code they share, and the datasheet's plot and table scripts |
 | layout | the op-amp's Magic script, the EXTBlock step and the layout picture's script |
 | model | the real-number model (SystemVerilog, its Verilator tone driver, the network reader and the sweep), and the compensation derivation with its loop model and its comparison with the benches |
 | tests | tests of the measurement code, the rational fit, the real-number model and its network reader, the startup settling, the derivation and the op-amp sizes it gives, the loop bench's copy of the top-level wiring, and the planted faults (the op-amps' power-down drives swapped, the Miller capacitors drawn around their nulling resistors, and the trim bits wired in reverse order) |

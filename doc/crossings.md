@@ -1,6 +1,6 @@
 # Corner crossings
 
-CI judges every row at tt, ss_cold and ff_hot. The specification's ranges also allow the crossings below, where slow transistors meet hot or fast passives, fast transistors meet cold or slow passives, and fast hot transistors meet the low supply. You run every bench once at each of them with `make crossings`, which uses `benches/crossings.toml` (the sign-off configuration plus these five corners) and leaves out the mismatch samples.
+CI judges every row at tt, ss_cold and ff_hot. The specification's ranges also allow the crossings below, where slow transistors meet hot or fast passives, fast transistors meet cold or slow passives, fast hot transistors meet the low supply, and one MOS type is slow while the other is fast. You run every bench once at each of them with `make crossings`, which uses `benches/crossings.toml` (the sign-off configuration plus these seven corners) and leaves out the mismatch samples.
 
 | Crossing | MOS | Passives | Supply | Temperature |
 |---|---|---|---|---|
@@ -9,49 +9,55 @@ CI judges every row at tt, ss_cold and ff_hot. The specification's ranges also a
 | ss_bcs | ss | bcs | 3.3 V | 27 C |
 | ff_wcs | ff | wcs | 3.3 V | 27 C |
 | ff_hot_low | ff | bcs | 3.0 V | 85 C |
+| sf | sf (slow NMOS, fast PMOS) | bcs | 3.0 V | 85 C |
+| fs | fs (fast NMOS, slow PMOS) | wcs | 3.6 V | -40 C |
 
 ## Results
 
-The figures below are from `make crossings` on 2026-12-23, with the drawn op-amp's extracted netlist in every op-amp of the whole filter (capacitance only) and the rest of the filter on its schematic. Every block worked at every crossing, and every row whose limit applies there was met. `signoff sim` also judges the rows that apply only at tt (the cutoff at code 1000) and the stretch DC gain row at these corners, so `make crossings` ends with an error on those two misses. They are shown for information.
+The figures below are from one run of `make crossings` on 2026-12-23 (`signoff sim benches/crossings.toml opamp opamp_roots loop thd thd_gsm startup trim model --corner ss_hot,ff_cold,ss_bcs,ff_wcs,ff_hot_low,sf,fs --samples 0`, run as two `signoff sim` calls, the opamp_roots and model benches in the second), on the filter with the split trim arrays and the 80 um CMFB pair, with the drawn op-amp's extracted netlist in every op-amp of the whole filter (capacitance only) and the rest of the filter on its schematic. Every block worked at every crossing, and every row whose limit applies there was met, except the two misses of the op-amp fit below. `signoff sim` also judges the rows that apply only at tt (the cutoff at code 1000 and the power) and the stretch DC gain row at these corners, so `make crossings` ends with an error on those misses. They are shown for information. The rows with mismatch samples (THD, the common mode under the tone and the power-down pin current among them) are not judged by `signoff sim` without samples, and their nominal figures are given here.
 
-| Figure | Limit | ss_hot | ff_cold | ss_bcs | ff_wcs | ff_hot_low |
-|---|---|---|---|---|---|---|
-| Trim code chosen |  | 1110 | 0011 | 1110 | 0011 | 1110 |
-| WCDMA cutoff after trim, MHz | 3.15 to 3.85 | 3.469 | 3.509 | 3.531 | 3.463 | 3.481 |
-| WCDMA attenuation at 7.2 MHz, dB | at least 22 | 31.73 | 31.20 | 30.87 | 31.89 | 31.62 |
-| WCDMA passband flatness to 1.92 MHz, dB | at most 0.3 | 0.140 | 0.074 | 0.030 | 0.010 | 0.127 |
-| GSM cutoff after trim, kHz | 345 to 465 | 408.3 | 408.1 | 412.7 | 404.2 | 407.8 |
-| GSM passband flatness to 140 kHz, dB | at most 0.2 | 0.019 | 0.003 | 0.014 | 0.004 | 0.021 |
-| Dynamic range, dB | at least 70 | 71.09 | 73.35 | 72.22 | 71.98 | 71.14 |
-| THD at 400 kHz, dBc | at most -55 | -58.56 | -59.99 | -60.03 | -59.86 | -58.20 |
-| Passband gain at 400 kHz, dB | -1 to 1 | -0.646 | -0.141 | -0.578 | -0.159 | -0.602 |
-| Power, mW | at most 12 at tt | 10.35 | 10.20 | 11.40 | 11.29 | 10.42 |
-| Differential phase margin, deg | at least 55 | 62.51 | 76.69 | 64.81 | 76.82 | 63.70 |
-| Common-mode phase margin, deg | at least 55 | 70.25 | 69.69 | 68.64 | 71.33 | 68.87 |
-| Output common mode, WCDMA, V | 1.35 to 1.45 | 1.394 | 1.389 | 1.392 | 1.394 | 1.395 |
-| Output common mode, GSM, V | 1.35 to 1.45 | 1.395 | 1.391 | 1.393 | 1.395 | 1.397 |
-| Settled output for a 100 mV input, WCDMA, mV | 60 to 140 | 92.7 | 98.5 | 93.5 | 98.2 | 93.2 |
-| Settling after PD falls, us | at most 10 | 0.440 | 0.576 | 0.428 | 0.578 | 0.442 |
-| Settling after MODE goes to GSM, us | at most 10 | 0.006 | 0.005 | 0.006 | 0.006 | 0.005 |
-| Settling after MODE returns to WCDMA, us | at most 10 | 0.304 | 0.415 | 0.380 | 0.427 | 0.299 |
-| Op-amp loaded unity-gain frequency, MHz | at least 60 | 90.8 | 206.5 | 110.9 | 143.1 | 97.4 |
-| Op-amp DC gain, dB | at least 78 (stretch) | 67.46 | 71.42 | 68.72 | 70.39 | 67.65 |
-| GSM THD at 100 kHz, dBc | at most -55 | -75.35 | -76.98 | -75.85 | -76.62 | -75.32 |
-| Cutoff at code 1000, MHz | 3.15 to 3.85 at tt | 4.249 | 2.880 | 4.249 | 2.880 | 4.261 |
+| Figure | Limit | ss_hot | ff_cold | ss_bcs | ff_wcs | ff_hot_low | sf | fs |
+|---|---|---|---|---|---|---|---|---|
+| Trim code chosen |  | 1110 | 0011 | 1110 | 0011 | 1110 | 1110 | 0011 |
+| WCDMA cutoff after trim, MHz | 3.15 to 3.85 | 3.464 | 3.489 | 3.523 | 3.444 | 3.477 | 3.473 | 3.481 |
+| WCDMA attenuation at 7.2 MHz, dB | at least 22 | 32.00 | 31.44 | 31.13 | 32.12 | 31.89 | 31.93 | 31.33 |
+| WCDMA passband flatness to 1.92 MHz, dB | at most 0.3 | 0.146 | 0.079 | 0.035 | 0.016 | 0.135 | 0.145 | 0.125 |
+| GSM cutoff after trim, kHz | 345 to 465 | 406.8 | 406.0 | 411.0 | 402.1 | 406.4 | 406.6 | 405.9 |
+| GSM passband flatness to 140 kHz, dB | at most 0.2 | 0.019 | 0.003 | 0.014 | 0.004 | 0.022 | 0.021 | 0.008 |
+| Dynamic range at the output, dB | at least 70 | 71.00 | 73.57 | 72.17 | 72.19 | 71.13 | 71.08 | 73.60 |
+| THD at 400 kHz, code 0000, dBc |  | -83.14 | -81.96 | -80.87 | -84.17 | -83.93 | -84.39 | -81.83 |
+| THD at 400 kHz, code 1111, dBc | at most -55 (worse code) | -83.86 | -80.96 | -79.32 | -82.46 | -83.48 | -84.41 | -73.88 |
+| Lowest output common mode under the tone, V | 1.35 to 1.45 | 1.3740 | 1.3798 | 1.3743 | 1.3817 | 1.3756 | 1.3741 | 1.3813 |
+| Highest output common mode under the tone, V | 1.35 to 1.45 | 1.3979 | 1.3946 | 1.3966 | 1.3975 | 1.3987 | 1.3979 | 1.3959 |
+| Passband gain at 400 kHz, dB | -1 to 1 | -0.308 | +0.221 | -0.240 | +0.204 | -0.262 | -0.285 | +0.229 |
+| Power, mW | at most 12 at tt | 10.42 | 10.26 | 11.48 | 11.36 | 10.48 | 10.43 | 12.38 |
+| Differential phase margin, deg | at least 55 | 62.51 | 76.68 | 64.82 | 76.82 | 63.70 | 62.47 | 77.40 |
+| Common-mode phase margin, deg | at least 55 | 64.08 | 66.59 | 62.98 | 68.14 | 63.11 | 64.12 | 67.16 |
+| Output common mode, WCDMA, V | 1.35 to 1.45 | 1.397 | 1.394 | 1.396 | 1.397 | 1.398 | 1.397 | 1.395 |
+| Output common mode, GSM, V | 1.35 to 1.45 | 1.398 | 1.395 | 1.397 | 1.398 | 1.399 | 1.398 | 1.396 |
+| Settled output for a 100 mV input, WCDMA, mV | 60 to 140 | 96.4 | 102.6 | 97.2 | 102.4 | 97.0 | 96.7 | 102.7 |
+| Settling after PD falls, us | at most 10 | 0.865 | 1.235 | 0.859 | 1.222 | 0.855 | 0.863 | 1.222 |
+| Settling after MODE goes to GSM, us | at most 10 | 0.009 | 0.007 | 0.008 | 0.009 | 0.008 | 0.009 | 0.009 |
+| Settling after MODE returns to WCDMA, us | at most 10 | 0.416 | 0.546 | 0.403 | 0.557 | 0.412 | 0.414 | 0.542 |
+| Input pin current in power-down, nA | at most 100 | 0.012 | 0.001 | 0.001 | 0.024 | 1.428 | 0.081 | 0.000 |
+| Op-amp loaded unity-gain frequency, MHz | at least 60 | 90.8 | 207.0 | 111.0 | 143.5 | 97.5 | 94.1 | 197.4 |
+| Op-amp DC gain, dB | at least 78 (stretch) | 67.46 | 71.43 | 68.73 | 70.39 | 67.65 | 67.60 | 71.46 |
+| GSM THD at 100 kHz, worse code, dBc | at most -55 | -107.30 | -108.65 | -107.05 | -106.92 | -107.34 | -107.50 | -88.18 |
+| Cutoff at code 1000, MHz | 3.15 to 3.85 at tt | 4.233 | 2.867 | 4.233 | 2.867 | 4.246 | 4.243 | 2.862 |
 
-The tightest figures are the differential phase margin at ss_hot (62.5 degrees), the crossing that the design review named for the phase margin, and THD at ff_hot_low (-58.2 dBc), where the low supply meets the fast, hot op-amps.
+The tightest figures are the differential phase margin at sf (62.47 degrees) and ss_hot (62.51 degrees), the common-mode margin at ss_bcs (62.98 degrees), and the dynamic range at ss_hot (71.00 dB). THD is worst at fs at code 1111 (-73.88 dBc), where fast NMOS meets slow PMOS at the high supply and -40 C, and GSM THD is worst there too (-88.18 dBc). The power at fs (12.38 mW) is above the 12 mW that the specification holds at tt alone.
 
 ## Op-amp roots and the real-number model
 
-The opamp_roots and model benches, added with the real-number model, were run at the same crossings (`signoff sim benches/crossings.toml opamp_roots model --corner ss_hot,ff_cold,ss_bcs,ff_wcs,ff_hot_low --samples 0`). At ss_hot both fail, because the fit of the op-amp's open-loop response finds no non-dominant pair there (the nulling zero lands on one of the pair's poles, see the design notes). That is a miss of the measurement, and it stays listed here. Elsewhere every row whose limit applies was met.
+At ss_hot and sf the fit of the op-amp's open-loop response names no non-dominant pair, so the opamp_roots and model benches fail there. At ss_hot a zero and a pole at 2.41 and 2.44 GHz nearly cancel, as in the earlier runs (see the design notes). At sf the fit did not converge in 40 iterations (worst error 0.032 dB). Both are misses of the measurement, and they stay listed here. Elsewhere every row whose limit applies was met.
 
-| Figure | Limit | ss_hot | ff_cold | ss_bcs | ff_wcs | ff_hot_low |
-|---|---|---|---|---|---|---|
-| Op-amp pair, MHz | | no fit | 252.0 | 253.3 | 238.9 | 238.1 |
-| Op-amp pair Q | 0.4 to 0.7 (own row) | no fit | 0.585 | 0.480 | 0.557 | 0.467 |
-| Op-amp nulling zero, MHz | | no fit | 83.1 | 145.5 | 87.3 | 143.3 |
-| Model's code |  | no fit | 0011 | 1110 | 0011 | 1110 |
-| Model's WCDMA cutoff against transistors, % | -3 to 3 | no fit | -1.03 | -0.64 | -0.96 | -0.49 |
-| Model's GSM cutoff against transistors, % | | no fit | -0.12 | +0.12 | -0.09 | +0.14 |
-| GSM attenuation at 3.2 MHz, model, dB | at least 50 (stretch) | no fit | 53.37 | 53.04 | 53.62 | 53.33 |
-| Model's smallest fall a code step, % | at least 1 (own row) | no fit | 2.744 | 2.729 | 2.744 | 2.722 |
+| Figure | Limit | ss_hot | ff_cold | ss_bcs | ff_wcs | ff_hot_low | sf | fs |
+|---|---|---|---|---|---|---|---|---|
+| Op-amp pair, MHz | | no fit | 252.2 | 253.6 | 239.0 | 238.5 | no fit | 250.7 |
+| Op-amp pair Q | 0.4 to 0.7 (own row) | no fit | 0.585 | 0.480 | 0.557 | 0.468 | no fit | 0.582 |
+| Op-amp nulling zero, MHz | | no fit | 83.1 | 145.5 | 87.3 | 143.6 | no fit | 83.5 |
+| Model's code | | no fit | 0010 | 1110 | 0010 | 1110 | no fit | 0010 |
+| Model's WCDMA cutoff against transistors, % | -3 to 3 | no fit | -1.06 | -0.99 | -1.05 | -0.94 | no fit | -0.84 |
+| Model's GSM cutoff against transistors, % | | no fit | -0.125 | -0.037 | -0.085 | -0.060 | no fit | -0.124 |
+| GSM attenuation at 3.2 MHz, model, dB | at least 50 (stretch) | no fit | 52.40 | 53.19 | 52.66 | 53.48 | no fit | 52.41 |
+| Model's smallest fall a code step, % | at least 1 (own row) | no fit | 2.744 | 2.728 | 2.744 | 2.721 | no fit | 2.742 |

@@ -64,7 +64,7 @@ The loop model (`model/loop_model.py`) now works on the filter as built. At each
 
 Run `python3 model/bench_compare.py --bench FOLDER` with the output folder of `signoff sim signoff/txfilter.toml loop --corner tt,ss_cold,ff_hot --samples 0` to print the model beside the bench, loop by loop. The script fails if any margin is more than 3 degrees from the bench. On the op-amp of the next section the largest difference was 0.68 degrees (gsm_0000 op1 at ss_cold), and the crossovers agree within 3%.
 
-The table below is the model beside the loop bench with the drawn op-amp's extracted netlist in all three op-amps, from the CI run of `signoff run signoff/txfilter.toml` on 2026-12-23 (`python3 model/bench_compare.py --bench build/signoff/txfilter`). The model takes no layout parasitics, and every margin is still within 1.25 degrees of the bench (0.68 degrees against the schematic).
+The table below is the model beside the loop bench with the drawn op-amp's extracted netlist in all three op-amps, from the CI run of `signoff run signoff/txfilter.toml` on 2026-12-23 before the trim arrays were split (the CI run of the split arrays agrees within 1.22 degrees, see the datasheet) (`python3 model/bench_compare.py --bench build/signoff/txfilter`). The model takes no layout parasitics, and every margin is still within 1.25 degrees of the bench (0.68 degrees against the schematic).
 
 | Corner | Loop | Model margin, deg | Bench margin, deg | Error, deg | Model crossover, MHz | Bench crossover, MHz |
 |---|---|---|---|---|---|---|
@@ -224,7 +224,7 @@ The startup bench now starts with the filter enabled in GSM, raises PD at 0.5 us
 
 The run starts with PD low because of the planted power-down fault. There the op-amps are enabled but unbiased in power-down, and their outputs see only open switches and gates, so an operating point taken in power-down failed ("timestep too small"), and a crash is no catch. A first cut tied every node to ground through 10 TOhm (rshunt), which converged with the 20 um CMFB pair but failed again once the pair was widened (see Output common mode under signal), and which could also hide a floating node of the circuit itself. The operating point with the filter enabled converges without the transient fallback (after ngspice's dynamic gmin stepping) at the three corners, with the fault too, and the fault then reads 12 us at tt, ss_cold and ff_hot and fails the startup row (`signoff sim signoff/txfilter.toml startup --corner tt,ss_cold,ff_hot --samples 0` on a patched copy). The power-down operating point of the circuit without the fault, which the first cut of the bench took at t = 0, converged at the three corners without rshunt.
 
-The startup bench at each corner (`signoff sim signoff/txfilter.toml startup --corner CORNER --samples 0`) gave the figures below.
+The startup bench at each corner (`signoff sim signoff/txfilter.toml startup --corner CORNER --samples 0`) gave the figures below, on the filter before the capacitors were re-centred and the CMFB pair widened, and with the first cut of the bench, which took its operating point in power-down. The README gives the figures of the present filter.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -271,3 +271,32 @@ Under the 1.2 Vppd tone the output common mode falls below its static value, and
 The cause is the class-A second stage. The two sides' NMOS currents add to twice the quiescent current plus a term in the square of the signal current, and only the CMFB loop can answer it. With diode loads on the CMFB amplifier, that loop's gain is the mirror ratio times the CMFB pair's gm/ID times the load current over the output's common-mode conductance, about 4 at DC.
 
 Fix: the CMFB pair M15/M16 is 80 um (8 fingers of 10 um) instead of 20 um, at the same 40 uA tail, which raises its gm/ID and the loop gain about 1.6 times and also halves the pair's offset (four times the area). On the schematic at tt (`--schematic`) the dip fell from 30 to 19 mV, the static common mode rose from 1.3938 to 1.3970 V, and THD moved from -83.3 to -82.5 dBc at code 0000. The worst common-mode margin in the loop bench fell from 73.1 to 67.6 degrees at tt and from 72.1 to 65.6 degrees at ff_hot on the schematic, and to 63.63 degrees at ff_hot with the extracted op-amp (`signoff sim signoff/txfilter.toml opamp opamp_roots loop --corner tt,ss_cold,ff_hot --samples 0`). The layout script takes the new finger count, and the drawn op-amp keeps its area (27,480 um2) with zero DRC errors and an LVS match (`signoff run signoff/opamp.toml --only drawn`). The thd bench with 10 samples then gave 1.3708 to 1.3888 V for the lowest common mode and 1.3872 to 1.4101 V for the highest, and THD -76.4 dBc at worst (ff_hot sample 1). Two rows of the project's own hold both to 1.35 to 1.45 V at every corner and sample.
+
+## Distortion at every code
+
+`make thd-codes` runs the thd_codes bench, one 1.2 Vppd 400 kHz transient for each of the 16 codes in WCDMA mode at the corner's own supply and temperature, at tt and ff_hot with no mismatch samples, and draws doc/thd_code.png. The run after the split arrays and the wider CMFB pair gave the figures below (dBc, THD / HD2 / HD3).
+
+| TRIM | tt | ff_hot |
+|---|---|---|
+| 0000 | -82.86 / -137.9 / -83.99 | -83.57 / -138.8 / -85.16 |
+| 0001 | -82.79 / -137.7 / -83.95 | -83.63 / -138.7 / -85.05 |
+| 0010 | -82.66 / -137.4 / -83.90 | -83.53 / -138.6 / -84.92 |
+| 0011 | -82.74 / -137.3 / -83.84 | -83.29 / -138.4 / -84.80 |
+| 0100 | -82.53 / -137.1 / -83.77 | -83.35 / -138.3 / -84.64 |
+| 0101 | -82.62 / -137.1 / -83.68 | -83.10 / -138.2 / -84.50 |
+| 0110 | -82.40 / -136.8 / -83.58 | -83.11 / -137.9 / -84.34 |
+| 0111 | -82.46 / -136.7 / -83.48 | -82.90 / -137.8 / -84.18 |
+| 1000 | -82.22 / -136.4 / -83.34 | -82.83 / -137.5 / -83.98 |
+| 1001 | -82.24 / -136.2 / -83.21 | -82.65 / -137.4 / -83.81 |
+| 1010 | -82.05 / -135.9 / -83.06 | -82.53 / -137.2 / -83.62 |
+| 1011 | -81.88 / -135.7 / -82.90 | -82.38 / -136.9 / -83.43 |
+| 1100 | -81.81 / -135.4 / -82.71 | -82.16 / -136.7 / -83.22 |
+| 1101 | -81.69 / -135.1 / -82.53 | -82.02 / -136.4 / -83.02 |
+| 1110 | -81.51 / -134.8 / -82.33 | -81.90 / -136.2 / -82.80 |
+| 1111 | -81.29 / -134.7 / -82.12 | -81.74 / -136.0 / -82.59 |
+
+HD3 and HD2 both grow with every code step, and THD is worst at 1111 at both corners. The inner codes stay 0.22 dB (tt) and 0.16 dB (ff_hot) better than the worse extreme code. THD steps back by up to 0.1 dB between some neighbouring codes, which is the resampling floor of the THD measurement (about -95 dBc with 200 points a period) adding to the ninth-order sum, while HD3 alone never steps back. The run holds no mismatch samples. Under mismatch, HD2 rises to -90 to -77 dBc (thd bench with 10 samples) and was not swept over the codes, so the bound of the two extreme codes is shown for the nominal circuit only.
+
+## CI time with the symmetric arrays
+
+The first CI run of this work took 33 min 9 s (209 CPU-minutes), with other simulations running beside it on the same 8 cores. The startup bench took 107 s a run on average and 244 s at worst (33 runs), the thd bench 73 s a run with its two codes, and the trim bench 135 s a run. The startup bench ran on the default solver with 20 ns steps, because KLU's operating point in power-down had failed with the op-amps held off. Once the bench started with the filter enabled, KLU converged with and without the power-down fault, and 50 ns steps gave the same figures to the last printed digit at ss_cold (1.250 against 1.251 us after PD falls, every other figure equal) in 37 s instead of 208 s. The thd bench settles for four periods instead of eight (-81.0918 dBc at ss_cold code 0000 both ways), and the thd_gsm bench for two instead of four (-95.83 dBc at ss_cold both ways).
