@@ -150,7 +150,7 @@ The distortion grows with the capacitance that the trim switches in, so the thd 
 | ss_cold | -81.09; -81.02 to -77.69 | -80.48; -80.81 to -77.97 | -131.82; -90.38 to -80.18 | -81.17; -82.30 to -80.69 | 1.3741 to 1.3973 |
 | ff_hot | -83.57; -83.41 to -76.04 | -81.74; -81.21 to -75.98 | -135.99; -91.00 to -76.83 | -82.59; -83.63 to -82.25 | 1.3735 to 1.4036 |
 
-Each cell gives the nominal figure and then the range over 10 mismatch samples. The common mode is the lowest and highest instantaneous output common mode over the four measured periods, over both codes, the nominal circuit and every sample.
+Each cell gives the nominal figure and then the range over 10 mismatch samples. The worst THD of any corner, code and sample is -75.98 dBc, at code 1111 at ff_hot in sample 1. The common mode is the lowest and highest instantaneous output common mode over the four measured periods, over both codes, the nominal circuit and every sample.
 
 The sweep of all 16 codes at tt and ff_hot (`make thd-codes`, no mismatch samples) shows THD, HD2 and HD3 growing with the code, worst at 1111 (-81.29 dBc at tt and -81.74 dBc at ff_hot), with the inner codes 0.16 to 0.22 dB better.
 
