@@ -35,11 +35,12 @@ Clp outp 0 2p
 Cln outn 0 2p
 
 * GSM, PD rises at 0.5 us, MODE goes to WCDMA at 2 us, and PD falls at 4 us
-* MODE goes to GSM at 16 us and back at 28 us, 5 ns edges
+* MODE goes to GSM at 16 us and back at 28 us, 5 ns edges on MODE and 20 ns on PD
 * The run starts with the filter enabled, whose operating point is well defined
 * whether or not the op-amps run. With the op-amps enabled but unbiased in
 * power-down (the planted power-down fault) their outputs see only open switches
-* and gates, and an operating point in power-down fails there.
+* and gates, and an operating point in power-down fails there. With 5 ns edges on PD
+* KLU's transient also stopped there at tt as PD fell (timestep too small at IREF).
 Vmode vmode 0 pwl(0 {vdd} 2u {vdd} 2.005u 0 16u 0 16.005u {vdd} 28u {vdd} 28.005u 0)
 Rmode vmode mode 1k
 Vt3 vt3 0 {vdd}
@@ -50,7 +51,7 @@ Vt1 vt1 0 0
 Rt1 vt1 trim1 1k
 Vt0 vt0 0 0
 Rt0 vt0 trim0 1k
-Vpd vpd 0 pwl(0 0 0.5u 0 0.505u {vdd} 4u {vdd} 4.005u 0)
+Vpd vpd 0 pwl(0 0 0.5u 0 0.52u {vdd} 4u {vdd} 4.02u 0)
 Rpd vpd pd 1k
 
 XDUT vdd 0 inp inn outp outn iref mode trim3 trim2 trim1 trim0 pd txfilter

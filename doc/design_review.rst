@@ -111,7 +111,7 @@ The plan of the filter was reviewed before any circuit was designed, by reviewer
      - moderate
      - In power-down the op-amps pull their outputs to VSS while the WCDMA switches stayed closed, so the DAC drove 238 and 221 uA into the filter at tt (31 and 28 uA in GSM through the first section's segments), and the supply current in power-down did not show it.
      - The mode drives are gated by PD, each GSM input segment of the first section has its own switch at the virtual ground, and the input common-mode sense is opened in power-down with VCM held at VSS. The startup bench prints the input pin current in power-down in both modes, held below 0.1 uA by a row of the project's own.
-     - startup bench with 10 samples: at most 1.37 nA (ff_hot sample 2), and 0.006 nA at tt. The settling after PD falls rose to 1.03, 1.25 and 0.84 us, because VCM now charges from VSS.
+     - startup bench with 10 samples: at most 1.37 nA (ff_hot sample 2), and 0.006 nA at tt. The settling after PD falls rose to 1.04, 1.26 and 0.85 us, because VCM now charges from VSS.
    * - 21
      - minor
      - Under the 1.2 Vppd tone the output common mode fell 13 to 20 mV below its static value. After the gain centring, 3 of 30 samples fell below 1.35 V (1.3479 V at ss_cold sample 1).

@@ -48,7 +48,7 @@ The trim code is chosen at 27 C and 3.3 V for each corner and mismatch sample, t
 | Output common mode, WCDMA, V (bench startup) | 1.35 to 1.45 | 1.397; 1.394 to 1.400 | 1.393; 1.390 to 1.397 | 1.400; 1.397 to 1.403 |
 | Output common mode, GSM, V | 1.35 to 1.45 | 1.397; 1.394 to 1.401 | 1.394; 1.391 to 1.398 | 1.400; 1.397 to 1.404 |
 | Settled output for a 100 mV static input, mV | 60 to 140 (own row) | 100.0; 94.5 to 102.7 | 102.2; 96.8 to 104.8 | 97.2; 91.6 to 99.9 |
-| Settling after PD falls, us | at most 10 | 1.033 | 1.251 | 0.843 |
+| Settling after PD falls, us | at most 10 | 1.041 | 1.260 | 0.851 |
 | Settling after MODE returns to WCDMA, us | at most 10 (own row) | 0.476 | 0.548 | 0.409 |
 | Input pin current in power-down, both modes, nA | at most 100 (own row) | 0.006; 0.006 to 0.007 | below 0.001 | 1.20; 1.14 to 1.37 |
 | GSM THD, 1.2 Vppd at 100 kHz, worse of codes 0000 and 1111, dBc (bench thd_gsm) | at most -55 (own row) | -106.02 | -95.83 | -106.43 |
