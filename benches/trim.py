@@ -66,9 +66,12 @@ def main():
     for code in range(16):
         setting(spice, code, 0, SEARCH_VDD)
         spice.command(f"option temp={SEARCH_TEMP}")
-        vdd, temp, _ = conditions(spice, f"search code {code:04b}")
-        if abs(vdd - SEARCH_VDD) > 1e-6 or abs(temp - SEARCH_TEMP) > 1e-6:
-            raise SimulationError("the search did not run at 27 C and 3.3 V")
+        # Check the supply and temperature at the first and last code only: every code
+        # sets them alike, and an operating point for each code took a quarter of the bench.
+        if code in (0, 15):
+            vdd, temp, _ = conditions(spice, f"search code {code:04b}")
+            if abs(vdd - SEARCH_VDD) > 1e-6 or abs(temp - SEARCH_TEMP) > 1e-6:
+                raise SimulationError("the search did not run at 27 C and 3.3 V")
         cutoffs[code] = measure.cutoff_hz(*response(spice, 1e5, 2e7, 50))
         print(f"code_{code:04b}_fc_mhz = {cutoffs[code] / 1e6:.4f}", flush=True)
     code = measure.nearest_code(cutoffs, TARGET_HZ)

@@ -302,3 +302,5 @@ HD3 and HD2 both grow with every code step, and THD is worst at 1111 at both cor
 The first CI run of this work took 33 min 9 s (209 CPU-minutes), with other simulations running beside it on the same 8 cores. The startup bench took 107 s a run on average and 244 s at worst (33 runs), the thd bench 73 s a run with its two codes, and the trim bench 135 s a run. The startup bench ran on the default solver with 20 ns steps, because KLU's operating point in power-down had failed with the op-amps held off. Once the bench started with the filter enabled, KLU converged with and without the power-down fault, and 50 ns steps gave the same figures to the last printed digit at ss_cold (1.250 against 1.251 us after PD falls, every other figure equal) in 37 s instead of 208 s. The thd bench settles for four periods instead of eight (-81.0918 dBc at ss_cold code 0000 both ways), and the thd_gsm bench for two instead of four (-95.83 dBc at ss_cold both ways).
 
 The next CI run, with those benches, took 18 min 16 s (122 CPU-minutes, spec check 880 s) and failed its faults check. With the power-down fault applied, KLU's transient stopped at tt as PD fell ("timestep too small", node iref at 4.0015 us), so the startup row gave no value there and the fault was not caught. The default solver carried the fault through at every corner, but took 146 s at ss_cold against 27 s. PD now has 20 ns edges (still through 1 kOhm), and with them KLU runs the fault to 12 us at tt, ss_cold and ff_hot in 26 to 31 s (`signoff sim signoff/txfilter.toml startup --corner tt,ss_cold,ff_hot --samples 0` on a patched copy). Without the fault the slower edge adds 8 to 9 ns to the settling after PD falls (1.041, 1.260 and 0.851 us against 1.033, 1.251 and 0.843 us), and every other figure of the bench is unchanged.
+
+That run took 20 min 31 s (139 CPU-minutes, spec check 1004 s), and the trim bench was then 57% of the spec check's CPU time (136 s a run on average over 33 runs). Timed at tt on its own, its 16-code search took 75 of its 102 s, 4.6 s a code, of which an operating point for each code, run only to print and check the supply and temperature, took about a third. The search now checks them at the first and last code, which set them as every other code does. The search fell to 48 s and the whole run to 76 s, with every printed cutoff, the code and the dynamic range unchanged (`signoff sim signoff/txfilter.toml trim --corner tt --samples 0`, before and after).
