@@ -126,5 +126,5 @@ The plan of the filter was reviewed before any circuit was designed, by reviewer
      - minor
      - CI took 20 min 12 s, and the startup bench was about 40% of the spec check's CPU time. The next work adds extracted arrays to every bench.
      - The startup bench's windows are 12 us, longer than the 10 us limit and the 1 us over which the final value is taken, and the bench starts enabled and runs on KLU. The thd benches settle for four periods (two in GSM). ``tests/test_startup.py`` feeds a dead output at the new timing and expects more than 10 us. The power-down fault still fails the startup row.
-     - CI time in the closing record of the design notes (CI time with the symmetric arrays).
+     - CI run on a clean clone: 15 min 42 s (102 CPU-minutes), against 20 min 12 s before. The startup bench takes 26 s a run on average (33 runs), against about 150 s at ss_cold before. The power-down fault reads 12 us at every corner. The design notes record the runs on the way (CI time with the symmetric arrays).
 

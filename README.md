@@ -49,7 +49,7 @@ The trim code is chosen at 27 C and 3.3 V for each corner and mismatch sample, t
 | Output common mode, GSM, V | 1.35 to 1.45 | 1.397; 1.394 to 1.401 | 1.394; 1.391 to 1.398 | 1.400; 1.397 to 1.404 |
 | Settled output for a 100 mV static input, mV | 60 to 140 (own row) | 100.0; 94.5 to 102.7 | 102.2; 96.8 to 104.8 | 97.2; 91.6 to 99.9 |
 | Settling after PD falls, us | at most 10 | 1.041 | 1.260 | 0.851 |
-| Settling after MODE returns to WCDMA, us | at most 10 (own row) | 0.476 | 0.548 | 0.409 |
+| Settling after MODE returns to WCDMA, us | at most 10 (own row) | 0.477 | 0.549 | 0.409 |
 | Input pin current in power-down, both modes, nA | at most 100 (own row) | 0.006; 0.006 to 0.007 | below 0.001 | 1.20; 1.14 to 1.37 |
 | GSM THD, 1.2 Vppd at 100 kHz, worse of codes 0000 and 1111, dBc (bench thd_gsm) | at most -55 (own row) | -106.02 | -95.83 | -106.43 |
 | Op-amp unity-gain frequency with the first section's load, MHz (bench opamp) | at least 60 (own row) | 121.0 | 179.5 | 98.2 |
@@ -102,7 +102,7 @@ make sim     # whole filter at typical: the 16-code search, WCDMA and GSM cutoff
 make test    # the project's tests, the op-amp layout, then signoff run on every configuration and the pending list
 ```
 
-`.ci/run` installs what it needs and calls `make test`. The whole run takes about 21 minutes on 8 cores. `make layout` draws the op-amp, `make layout-plot` redraws its picture, `make model` builds the real-number model, `make compensation` prints the op-amp derivation (`python3 model/bench_compare.py --bench FOLDER`, with an output folder of the loop, opamp and opamp_roots benches, prints it beside them loop by loop and root by root), `make gsm-thd` runs the GSM distortion bench at ss_cold, `make thd-codes` runs the distortion at all 16 codes at tt and ff_hot and redraws its plot, `make plots` runs the benches behind the datasheet's plots and per-block power at the three corners and redraws the plots, and `make crossings` runs every bench at the corner crossings. `python3 benches/datasheet_tables.py build/signoff/txfilter build/plots` prints the datasheet's tables from a CI run and a `make plots` run.
+`.ci/run` installs what it needs and calls `make test`. The whole run takes about 16 minutes on 8 cores (15 min 42 s in the CI run of the figures above). `make layout` draws the op-amp, `make layout-plot` redraws its picture, `make model` builds the real-number model, `make compensation` prints the op-amp derivation (`python3 model/bench_compare.py --bench FOLDER`, with an output folder of the loop, opamp and opamp_roots benches, prints it beside them loop by loop and root by root), `make gsm-thd` runs the GSM distortion bench at ss_cold, `make thd-codes` runs the distortion at all 16 codes at tt and ff_hot and redraws its plot, `make plots` runs the benches behind the datasheet's plots and per-block power at the three corners and redraws the plots, and `make crossings` runs every bench at the corner crossings. `python3 benches/datasheet_tables.py build/signoff/txfilter build/plots` prints the datasheet's tables from a CI run and a `make plots` run.
 
 ## Contents
 

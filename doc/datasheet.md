@@ -74,7 +74,7 @@ The figures are from the CI run of `signoff run signoff/txfilter.toml` on 2026-1
 | Output common mode, WCDMA, V | 1.35 to 1.45 | 1.397; 1.394 to 1.400 | 1.393; 1.390 to 1.397 | 1.400; 1.397 to 1.403 | transistors, startup |
 | Output common mode, GSM, V | 1.35 to 1.45 | 1.397; 1.394 to 1.401 | 1.394; 1.391 to 1.398 | 1.400; 1.397 to 1.404 | transistors, startup |
 | Settling after PD falls, us | at most 10 | 1.041 | 1.260 | 0.851 | transistors, startup |
-| Settling after MODE returns to WCDMA, us | at most 10 | 0.476 | 0.548 | 0.409 | transistors, startup |
+| Settling after MODE returns to WCDMA, us | at most 10 | 0.477 | 0.549 | 0.409 | transistors, startup |
 | Input pin current in power-down, both modes, nA | at most 100 | 0.006; 0.006 to 0.007 | below 0.001 | 1.20; 1.14 to 1.37 | transistors, startup |
 | Op-amp differential margin in its filter, worst of ten loops, deg | at least 55 | 71.18 | 76.65 | 63.88 | extracted, loop |
 | Op-amp common-mode margin in its filter, worst of ten loops, deg | at least 55 | 65.40 | 67.58 | 63.63 | extracted, loop |

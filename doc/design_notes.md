@@ -304,3 +304,5 @@ The first CI run of this work took 33 min 9 s (209 CPU-minutes), with other simu
 The next CI run, with those benches, took 18 min 16 s (122 CPU-minutes, spec check 880 s) and failed its faults check. With the power-down fault applied, KLU's transient stopped at tt as PD fell ("timestep too small", node iref at 4.0015 us), so the startup row gave no value there and the fault was not caught. The default solver carried the fault through at every corner, but took 146 s at ss_cold against 27 s. PD now has 20 ns edges (still through 1 kOhm), and with them KLU runs the fault to 12 us at tt, ss_cold and ff_hot in 26 to 31 s (`signoff sim signoff/txfilter.toml startup --corner tt,ss_cold,ff_hot --samples 0` on a patched copy). Without the fault the slower edge adds 8 to 9 ns to the settling after PD falls (1.041, 1.260 and 0.851 us against 1.033, 1.251 and 0.843 us), and every other figure of the bench is unchanged.
 
 That run took 20 min 31 s (139 CPU-minutes, spec check 1004 s), and the trim bench was then 57% of the spec check's CPU time (136 s a run on average over 33 runs). Timed at tt on its own, its 16-code search took 75 of its 102 s, 4.6 s a code, of which an operating point for each code, run only to print and check the supply and temperature, took about a third. The search now checks them at the first and last code, which set them as every other code does. The search fell to 48 s and the whole run to 76 s, with every printed cutoff, the code and the dynamic range unchanged (`signoff sim signoff/txfilter.toml trim --corner tt --samples 0`, before and after).
+
+The CI run with the shorter search took 15 min 42 s (102 CPU-minutes, spec check 733 s, faults 46 s) on a clean clone with nothing else running, and its figures are those of the README and the datasheet.
