@@ -47,7 +47,7 @@ The passband gain is 0 dB from the DAC's open-circuit voltage with 500 Ohm of DA
 
 With PD low the filter settles within 1.3 us. MODE selects the filter order and cutoff, and the output settles within 0.6 us of a change. With PD high every path from INP and INN is open (both sets of mode switches, the first section's GSM input switches and the input common-mode sense), so the pins draw only leakage, below 2 nA at 85 C, and VCM is held at VSS. The filter holds no state, so you can change MODE and TRIM at any time.
 
-You trim the cutoff once for each part, at 27 C and 3.3 V in WCDMA mode. Step TRIM through its 16 codes, measure the -3 dB frequency at each, and keep the code whose cutoff lies nearest 3.5 MHz. Then hold that code over supply, temperature and both modes. Each step of TRIM moves the cutoff by 2.7 to 4.5%, and GSM mode needs no trim of its own, because its resistor segments are sized for 405 kHz at the code that WCDMA picks.
+You trim the cutoff once for each part, at 27 C and 3.3 V in WCDMA mode. Step TRIM through its 16 codes, measure the -3 dB frequency at each, and keep the code whose cutoff lies nearest 3.5 MHz. Then hold that code over supply, temperature and both modes. Each step of TRIM moves the cutoff by 2.7 to 4.4%, and GSM mode needs no trim of its own, because its resistor segments are sized for 405 kHz at the code that WCDMA picks.
 
 ## Characteristics
 
@@ -303,7 +303,7 @@ The op-amp is drawn in Magic by `layout/opamp.tcl`, 27,480 um2, with a common-ce
 | cap_cmim (fF/um2) | 1.5000 | 1.6496 | 1.3503 |
 | 10 um tgate at 1.4 V (Ohm) | 250.7 | 319.4 | 227.4 |
 
-The model runs the full 16-code sweep in both modes at the corner's own supply and temperature, and the cutoff falls by 2.7 to 4.5% with every step at every corner (the smallest step is the last). Against the transistor filter at the same code, the model's WCDMA cutoff is 0.96 to 1.15% low at the three corners and 0.84 to 1.06% low at the five crossings where the op-amp's pair can be named, within the 3% that the specification allows. Its GSM cutoff agrees within 0.13%, and its GSM attenuation at 3.2 MHz within 0.35 dB. In WCDMA mode it gives 0.9 to 1.4 dB less attenuation than the transistors from 5.4 to 10 MHz, and up to 2.0 dB more at 20 MHz.
+The model runs the full 16-code sweep in both modes at the corner's own supply and temperature, and the cutoff falls by 2.7 to 4.4% with every step at every corner (the smallest step is the last). Against the transistor filter at the same code, the model's WCDMA cutoff is 0.96 to 1.15% low at the three corners and 0.84 to 1.06% low at the five crossings where the op-amp's pair can be named, within the 3% that the specification allows. Its GSM cutoff agrees within 0.13%, and its GSM attenuation at 3.2 MHz within 0.35 dB. In WCDMA mode it gives 0.9 to 1.4 dB less attenuation than the transistors from 5.4 to 10 MHz, and up to 2.0 dB more at 20 MHz.
 
 To run the model yourself, build it with `make model` and run `signoff sim signoff/txfilter.toml model --corner tt`. The bench writes the values that it gives the model (`search_values.txt` and `corner_values.txt`) into its run folder, and you can drive `build/model/Vtxfilter_model +network=FILE +step=5e-11` with one tone a line ("MODE TRIM FREQ_HZ SETTLE_S WINDOW_S") on its standard input. It answers each with the gain and phase of the differential output.
 
