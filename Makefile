@@ -5,11 +5,12 @@ PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CAP_TRIM_CELLS := cap_trim_real_pole cap_trim_low_q_c1 cap_trim_low_q_c2 cap_trim_high_q_c1 cap_trim_high_q_c2
 
-.PHONY: sim test unit signoff model compensation gsm-thd thd-codes crossings plots layout layout-plot clean
+.PHONY: sim test unit signoff model compensation gsm-thd thd-codes crossings plots layout extract layout-plot clean
 
 # whole filter at typical, no mismatch samples
-sim: layout
+sim: extract
 	signoff sim signoff/txfilter.toml trim --corner tt --samples 0
 
 # project tests, then the op-amp layout and sign-off of every configuration
@@ -18,7 +19,7 @@ test: unit signoff
 unit: model
 	$(PYTHON) -m pytest -v tests
 
-signoff: layout model
+signoff: extract model
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || status=1; \
@@ -41,28 +42,29 @@ compensation:
 	$(PYTHON) model/compensation.py
 
 # GSM distortion at 100 kHz, slow and cold, where the high-Q input switch is weakest
-gsm-thd: layout
+gsm-thd: extract
 	signoff sim signoff/txfilter.toml thd_gsm --corner ss_cold
 
 # THD, HD2 and HD3 at every trim code, typical and fast-hot, then THD against code for the datasheet
-thd-codes: layout
+thd-codes: extract
 	signoff sim signoff/txfilter.toml thd_codes --corner tt,ff_hot --samples 0 --out build/thd_codes
 	$(PYTHON) benches/plot_datasheet.py --thd-codes build/thd_codes doc
 
 # every bench once at the crossings that CI does not run
-crossings: layout
+crossings: extract
 	signoff sim benches/crossings.toml opamp opamp_roots loop thd thd_gsm startup trim model \
 		--corner ss_hot,ff_cold,ss_bcs,ff_wcs,ff_hot_low,sf,fs --samples 0 --out build/crossings
 
 # datasheet plots: both modes' responses, cutoff against code, the worst loop and the noise,
 # and the runs behind the datasheet's tables
-plots: layout model
+plots: extract model
 	signoff sim signoff/txfilter.toml trim loop opamp opamp_roots model power --corner tt,ss_cold,ff_hot \
 		--samples 0 --out build/plots \
 		|| echo "plots: signoff sim exited non-zero (rows judged at corners they don't hold at, or a failed bench)"
 	$(PYTHON) benches/plot_datasheet.py build/plots doc
 
-# op-amp layout from the Magic script, with EXTBlock added to its resistors
+# op-amp and capacitor trim array layouts from the Magic scripts, with EXTBlock added to
+# the op-amp's resistors
 layout:
 	rm -f build/layout/opamp.gds
 	mkdir -p build/layout
@@ -71,6 +73,23 @@ layout:
 	test -s build/layout/opamp.gds || { tail -40 build/layout/magic.log; exit 1; }
 	@echo "layout: wrote build/layout/opamp.gds (Magic's log in build/layout/magic.log)"
 	$(PYTHON_KLAYOUT) layout/add_extblock.py build/layout/opamp.gds
+	rm -f $(CAP_TRIM_CELLS:%=build/layout/%.gds)
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/cap_trim.tcl < /dev/null > build/layout/cap_trim.log 2>&1 \
+		|| { tail -40 build/layout/cap_trim.log; exit 1; }
+	for cell in $(CAP_TRIM_CELLS); do \
+		test -s build/layout/$$cell.gds || { tail -40 build/layout/cap_trim.log; exit 1; }; \
+	done
+	@echo "layout: wrote the cap_trim cells in build/layout (Magic's log in build/layout/cap_trim.log)"
+
+# trim arrays extracted by Magic, then each switch's parallel fingers merged into one
+# device, for the whole-filter benches
+extract: layout
+	signoff extract signoff/cap_trim.toml $(CAP_TRIM_CELLS) > build/layout/extract.log 2>&1 \
+		|| { tail -40 build/layout/extract.log; exit 1; }
+	mkdir -p build/merged
+	for cell in $(CAP_TRIM_CELLS); do \
+		$(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
 
 # picture of the op-amp layout for the documents
 layout-plot: layout

@@ -5,7 +5,7 @@ import os
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # blocks above the leaf cells, which signoff does not supply
-UPPER = ["vcm_sense", "cap_trim", "real_pole_net", "biquad_low_q_net", "biquad_high_q_net", "txfilter"]
+UPPER = ["vcm_sense", "real_pole_net", "biquad_low_q_net", "biquad_high_q_net", "txfilter"]
 
 
 def netlist(title, header, cells, code=8, mode=0, solver="sparse", tone_hz=None):

@@ -7,7 +7,11 @@ Loop gain of every op-amp in its own section
 .include ../circuits/bias.spice
 .include ../circuits/vcm_sense.spice
 .include ../circuits/ctrl.spice
-.include ../circuits/cap_trim.spice
+.include ../circuits/cap_trim_real_pole.spice
+.include ../circuits/cap_trim_low_q_c1.spice
+.include ../circuits/cap_trim_low_q_c2.spice
+.include ../circuits/cap_trim_high_q_c1.spice
+.include ../circuits/cap_trim_high_q_c2.spice
 .include ../circuits/real_pole_net.spice
 .include ../circuits/biquad_low_q_net.spice
 .include ../circuits/biquad_high_q_net.spice

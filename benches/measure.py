@@ -512,6 +512,29 @@ def amplitude_at(t, v, f0, periods):
     return float(_fundamental_bins(t, v, f0, periods, 2)[0])
 
 
+# Trim arrays
+
+def trim_lsb(capacitance):
+    """The array's mean step, (C(15) - C(0)) / 15, after checking every code's value."""
+    if not isinstance(capacitance, dict) or sorted(capacitance) != list(range(16)):
+        raise MeasureError("capacitance: expected a value for every code 0 to 15")
+    values = {code: _scalar(f"capacitance at code {code}", value) for code, value in capacitance.items()}
+    lsb = (values[15] - values[0]) / 15
+    if values[0] <= 0 or lsb <= 0:
+        raise MeasureError("the capacitance must be positive and grow from code 0 to code 15")
+    return lsb
+
+
+def trim_step_error_lsb(capacitance):
+    """Largest |(C(code) - C(0)) / LSB - code| over every code, the LSB being the mean step.
+
+    A bit drawn a unit long or short moves the mean step and its own steps apart, so it
+    shows even where the schematic carries the same slip.
+    """
+    lsb = trim_lsb(capacitance)
+    return max(abs((capacitance[code] - capacitance[0]) / lsb - code) for code in range(16))
+
+
 # Summaries
 
 def worst(figures, lowest=True):

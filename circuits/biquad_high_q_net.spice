@@ -1,10 +1,9 @@
 * High-Q biquad network, Q 1.618 in WCDMA and 1.0 in GSM
 
-* The trim unit cu is tuned on the transistor-level response at tt, so that the
+* The trim units are tuned on the transistor-level response at tt, so that the
 * sections' poles and Q give a flat Butterworth response despite the op-amps' bandwidth.
 
 .subckt biquad_high_q_net IP IN GP GN OP ON VP VN T3 T2 T1 T0 TB3 TB2 TB1 TB0 WC WCB GS GSB VDD VSS
-+ cu1=2.749p cu2=0.2922p
 
 * WCDMA input resistors from the low-Q section, series switch at node X
 * 260 um NMOS gives 12 Ohm at ss_cold, below 1% of 1.3 kOhm
@@ -43,12 +42,11 @@ XS3N M3N VP WC WCB VDD VSS tgate wn=360u wp=720u
 * half arrays wired anti-parallel, so that XA and XB carry the same switches,
 * bottom plates and hold switches. One whole array put every switch on XB, and the
 * output common-mode ripple at twice the tone came back as a second harmonic.
-* Half the unit and half the switch keep each bit's zero near 3 GHz.
-XC1A XA XB T3 T2 T1 T0 TB3 TB2 TB1 TB0 VDD VSS cap_trim cu={cu1/2} wsw=80u
-XC1B XB XA T3 T2 T1 T0 TB3 TB2 TB1 TB0 VDD VSS cap_trim cu={cu1/2} wsw=80u
+XC1A XA XB T3 T2 T1 T0 TB3 TB2 TB1 TB0 VDD VSS cap_trim_high_q_c1
+XC1B XB XA T3 T2 T1 T0 TB3 TB2 TB1 TB0 VDD VSS cap_trim_high_q_c1
 
 * C2 from output to virtual ground
-XC2P OP VN T3 T2 T1 T0 TB3 TB2 TB1 TB0 VDD VSS cap_trim cu={cu2} wsw=10u
-XC2N ON VP T3 T2 T1 T0 TB3 TB2 TB1 TB0 VDD VSS cap_trim cu={cu2} wsw=10u
+XC2P OP VN T3 T2 T1 T0 TB3 TB2 TB1 TB0 VDD VSS cap_trim_high_q_c2
+XC2N ON VP T3 T2 T1 T0 TB3 TB2 TB1 TB0 VDD VSS cap_trim_high_q_c2
 
 .ends biquad_high_q_net

@@ -1,10 +1,9 @@
 * Low-Q biquad network, Q 0.618
 
-* The trim unit cu is tuned on the transistor-level response at tt, so that the
+* The trim units are tuned on the transistor-level response at tt, so that the
 * sections' poles and Q give a flat Butterworth response despite the op-amps' bandwidth.
 
 .subckt biquad_low_q_net IP IN OP ON VP VN T3 T2 T1 T0 TB3 TB2 TB1 TB0 WC WCB VDD VSS
-+ cu1=0.6529p cu2=0.4667p
 
 * input resistors, opened at node X in GSM so the idle section does not load the first one
 XR1P IP R1P VSS rppd w=2u l=20.63u b=0
@@ -24,12 +23,11 @@ XR3N ON XB VSS rppd w=2u l=20.63u b=0
 
 * C1 as one differential capacitor of C1/2 between the X nodes, split into two
 * half arrays wired anti-parallel as in the high-Q section
-* Half the unit and half the switch keep each bit's zero above 1 GHz.
-XC1A XA XB T3 T2 T1 T0 TB3 TB2 TB1 TB0 VDD VSS cap_trim cu={cu1/2} wsw=20u
-XC1B XB XA T3 T2 T1 T0 TB3 TB2 TB1 TB0 VDD VSS cap_trim cu={cu1/2} wsw=20u
+XC1A XA XB T3 T2 T1 T0 TB3 TB2 TB1 TB0 VDD VSS cap_trim_low_q_c1
+XC1B XB XA T3 T2 T1 T0 TB3 TB2 TB1 TB0 VDD VSS cap_trim_low_q_c1
 
 * C2 from output to virtual ground
-XC2P OP VN T3 T2 T1 T0 TB3 TB2 TB1 TB0 VDD VSS cap_trim cu={cu2} wsw=10u
-XC2N ON VP T3 T2 T1 T0 TB3 TB2 TB1 TB0 VDD VSS cap_trim cu={cu2} wsw=10u
+XC2P OP VN T3 T2 T1 T0 TB3 TB2 TB1 TB0 VDD VSS cap_trim_low_q_c2
+XC2N ON VP T3 T2 T1 T0 TB3 TB2 TB1 TB0 VDD VSS cap_trim_low_q_c2
 
 .ends biquad_low_q_net

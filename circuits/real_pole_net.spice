@@ -1,10 +1,6 @@
 * First-order section network
 
-* The trim unit cu is tuned on the transistor-level response at tt, so that the
-* sections' poles and Q give a flat Butterworth response despite the op-amps' bandwidth.
-
 .subckt real_pole_net IP IN OP ON VP VN T3 T2 T1 T0 TB3 TB2 TB1 TB0 WC WCB GS GSB VDD VSS
-+ cu=0.5915p
 
 * input resistors, 2.09 kOhm plus the DAC's 500 Ohm
 * 110 Ohm below the 2.2 kOhm of the ideal section, which wins back the loss of the
@@ -36,9 +32,8 @@ XSFN MFN VP WC WCB VDD VSS tgate wn=140u wp=280u
 XSGIP GIP VN GS GSB VDD VSS tgate wn=60u wp=120u
 XSGIN GIN VP GS GSB VDD VSS tgate wn=60u wp=120u
 
-* integrating capacitors
-* trim switches put their zero near 2 GHz with these units
-XCFP OP VN T3 T2 T1 T0 TB3 TB2 TB1 TB0 VDD VSS cap_trim cu={cu} wsw=20u
-XCFN ON VP T3 T2 T1 T0 TB3 TB2 TB1 TB0 VDD VSS cap_trim cu={cu} wsw=20u
+* integrating capacitors, unit tuned on the transistor-level response at tt
+XCFP OP VN T3 T2 T1 T0 TB3 TB2 TB1 TB0 VDD VSS cap_trim_real_pole
+XCFN ON VP T3 T2 T1 T0 TB3 TB2 TB1 TB0 VDD VSS cap_trim_real_pole
 
 .ends real_pole_net

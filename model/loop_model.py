@@ -114,7 +114,8 @@ SETTINGS = {
     "gsm_0000": (1, "0000", (1, 3)),
     "gsm_1111": (1, "1111", (1, 3)),
 }
-NETWORK_CELLS = ("opamp", "tgate", "bias", "vcm_sense", "ctrl", "cap_trim",
+NETWORK_CELLS = ("opamp", "tgate", "bias", "vcm_sense", "ctrl", "cap_trim_real_pole", "cap_trim_low_q_c1",
+                 "cap_trim_low_q_c2", "cap_trim_high_q_c1", "cap_trim_high_q_c2",
                  "real_pole_net", "biquad_low_q_net", "biquad_high_q_net")
 AC_SWEEP = "dec 20 1e4 2e9"
 PGA_R = 20e3

@@ -23,6 +23,8 @@ TRIM_NETS = {f"T{j}": j for j in range(4)}
 POWER_NETS = {"PDO": 0, "PDOB": 1}
 # gate level that holds each device off
 OFF_GATE = {"sg13_hv_nmos": 0, "sg13_hv_pmos": 1}
+# cells whose MOS devices are trim switches, by name prefix
+TRIM_CELL = "cap_trim"
 
 # the half circuit of each section: the plus input reaches the minus virtual ground
 SECTIONS = {
@@ -161,7 +163,7 @@ def section_elements(library, instance_name):
 
 
 def flatten(library, name, nets, given=None, prefix="", outer=None):
-    """Elements of a subcircuit as (kind, nodes, sizes, name), each tgate kept whole as a switch."""
+    """Elements of a subcircuit as (kind, nodes, sizes, name), each tgate and each trim cell's MOS kept as a switch."""
     cell = library[name]
     params = scope_of(cell, given or {}, outer or {})
     elements = []
@@ -170,12 +172,16 @@ def flatten(library, name, nets, given=None, prefix="", outer=None):
         sizes = {key: value(text, params) for key, text in assignments.items()}
         if model == "tgate":
             inner = scope_of(library["tgate"], assignments, params)
-            inner["within"] = name
             elements.append(("tgate", mapped, inner, f"{prefix}{instance}"))
         elif model in library:
             inner = dict(zip(library[model].ports, mapped))
             elements += flatten(library, model, inner, assignments, f"{prefix}{instance}.", params)
+        elif model == "cap_cmim" and mapped[0] == mapped[1]:
+            # drop dummies, both plates on one net
+            continue
         elif model in ("rppd", "cap_cmim"):
+            elements.append((model, mapped, sizes, f"{prefix}{instance}"))
+        elif model in OFF_GATE and name.startswith(TRIM_CELL):
             elements.append((model, mapped, sizes, f"{prefix}{instance}"))
         elif model in OFF_GATE and is_open_in_operation(model, mapped[1]):
             continue
@@ -224,7 +230,7 @@ def switch_on(enable, mode, code):
 
 def reduce(elements, terminals, mode, passives):
     """Conductance between every pair of terminals, inner nodes eliminated."""
-    resistive = [e for e in elements if e[0] == "rppd" or (e[0] == "tgate" and not is_trim_switch(e))]
+    resistive = [e for e in elements if e[0] in ("rppd", "tgate")]
     nodes = sorted({n for _, pins, _, _ in resistive for n in pins[:2]} | set(terminals))
     index = {node: i for i, node in enumerate(nodes)}
     matrix = np.zeros((len(nodes), len(nodes)))
@@ -255,8 +261,14 @@ def reduce(elements, terminals, mode, passives):
 
 
 def is_trim_switch(element):
-    # the switches inside a capacitor trim array carry no resistive path between its plates
-    return element[0] == "tgate" and element[2]["within"] == "cap_trim"
+    # flatten keeps MOS devices only inside trim cells, and they carry no resistive path between the plates
+    return element[0] in OFF_GATE
+
+
+def trim_switch_on(element, code):
+    """NMOS conducts with its gate high, PMOS with its gate low."""
+    kind, pins = element[0], element[1]
+    return switch_on(pins[1], 0, code) != bool(OFF_GATE[kind])
 
 
 def trim_capacitance(elements, a, b, code, passives):
@@ -269,10 +281,11 @@ def trim_capacitance(elements, a, b, code, passives):
             node = parent[node]
         return node
 
+    # join drain and source of every closed switch
     for element in elements:
         pins = element[1]
-        if is_trim_switch(element) and switch_on(pins[2], 0, code):
-            parent[root(pins[0])] = root(pins[1])
+        if is_trim_switch(element) and trim_switch_on(element, code):
+            parent[root(pins[0])] = root(pins[2])
     total = 0.0
     for kind, pins, sizes, _ in elements:
         if kind != "cap_cmim":
@@ -287,6 +300,9 @@ def trim_array(elements, a, b, passives):
     """Fixed capacitance and the capacitance that each TRIM bit adds; the array must add up."""
     fixed = trim_capacitance(elements, a, b, 0, passives)
     bits = [trim_capacitance(elements, a, b, 1 << j, passives) - fixed for j in range(4)]
+    for j, bit in enumerate(bits):
+        if not bit > 1e-9 * fixed:
+            raise NetworkError(f"trim bit {j} of the array between {a} and {b} adds no capacitance")
     for code in range(16):
         expected = fixed + sum(bits[j] for j in range(4) if (code >> j) & 1)
         found = trim_capacitance(elements, a, b, code, passives)
@@ -305,6 +321,8 @@ def terminal_roles(kind, pins):
         return {pins[0]: "top plate", pins[1]: "bottom plate"}
     if kind == "tgate":
         return {pins[0]: "channel", pins[1]: "channel"}
+    if kind in OFF_GATE:
+        return {pins[3]: "bulk", pins[1]: "gate", pins[0]: "channel", pins[2]: "channel"}
     return {pins[0]: "end", pins[1]: "end"}
 
 

@@ -565,3 +565,55 @@ def test_worst():
         with pytest.raises(MeasureError):
             measure.worst(bad)
     report("worst rejects empty and non-finite figures")
+
+
+def trim_capacitances(unit_counts, unit=300.0, parasitic=0.0):
+    """Capacitance at every code of an array with the given units in the fixed part and bits 0 to 3."""
+    fixed, *bits = unit_counts
+    return {code: parasitic + unit * (fixed + sum(bits[j] for j in range(4) if (code >> j) & 1))
+            for code in range(16)}
+
+
+def test_trim_step_error_binary():
+    print("an array of 21 units and binary bits has no step error, with or without a fixed parasitic")
+    assert measure.trim_step_error_lsb(trim_capacitances((21, 1, 2, 4, 8))) == pytest.approx(0, abs=1e-12)
+    values = trim_capacitances((21, 1, 2, 4, 8), parasitic=250.0)
+    assert measure.trim_step_error_lsb(values) == pytest.approx(0, abs=1e-12)
+    assert measure.trim_lsb(values) == pytest.approx(300.0)
+
+
+def test_trim_step_error_one_unit_slip():
+    print("bit 1 with three units: the mean step is 16/15 unit, code 0010 reads 2.8125 LSB")
+    error = measure.trim_step_error_lsb(trim_capacitances((21, 1, 3, 4, 8)))
+    assert error == pytest.approx(3 * 15 / 16 - 2)
+    print("bit 3 with seven units: code 0111 reads 7.5 LSB")
+    assert measure.trim_step_error_lsb(trim_capacitances((21, 1, 2, 4, 7))) == pytest.approx(7 * 15 / 14 - 7)
+    print("bit 0 with two units: code 0001 reads 30/16 LSB")
+    assert measure.trim_step_error_lsb(trim_capacitances((21, 2, 2, 4, 8))) == pytest.approx(2 * 15 / 16 - 1)
+
+
+def test_trim_step_error_off_capacitance():
+    print("a switch's off capacitance, in parallel with its idle bit, shortens that bit's step")
+    off = {0: 5.0, 1: 10.0, 2: 40.0, 3: 160.0}
+    values = {code: 21 * 300.0 + sum(300.0 * (1 << j) if (code >> j) & 1 else off[j] for j in range(4))
+              for code in range(16)}
+    steps = [300.0 * (1 << j) - off[j] for j in range(4)]
+    lsb = sum(steps) / 15
+    expected = max(abs(sum(steps[j] for j in range(4) if (code >> j) & 1) / lsb - code) for code in range(16))
+    assert measure.trim_step_error_lsb(values) == pytest.approx(expected)
+    assert 0.15 < expected < 0.17
+
+
+def test_trim_step_error_rejects():
+    values = trim_capacitances((21, 1, 2, 4, 8))
+    del values[7]
+    with pytest.raises(MeasureError):
+        measure.trim_step_error_lsb(values)
+    values = trim_capacitances((21, 1, 2, 4, 8))
+    values[3] = float("nan")
+    with pytest.raises(MeasureError):
+        measure.trim_step_error_lsb(values)
+    values = trim_capacitances((21, 1, 2, 4, 8))
+    values[15], values[0] = values[0], values[15]
+    with pytest.raises(MeasureError):
+        measure.trim_step_error_lsb(values)

@@ -18,6 +18,15 @@ PASSIVES = {"rppd": {2000: (20.0, 260.0), 1000: (20.0, 260.0)}, "cmim_area": 1.5
             "tgate_ohm_m": 270.0 * 10e-6}
 OPAMP = {"a0": 3000.0, "p1": 2 * math.pi * 36e3, "w0": 2 * math.pi * 300e6, "q": 0.6}
 
+# each trim cell's unit in pF, as its header gives it
+TRIM_UNIT_PF = {"cap_trim_real_pole": 0.5915, "cap_trim_low_q_c1": 0.3265, "cap_trim_low_q_c2": 0.4667,
+                "cap_trim_high_q_c1": 1.3745, "cap_trim_high_q_c2": 0.2922}
+# The model's arrays, each with its cell and how many of that cell it counts. The X
+# capacitor is two anti-parallel half arrays between the X nodes, which the half circuit counts twice.
+SECTION_ARRAYS = {"c1_fb": ("cap_trim_real_pole", 1), "c2_x": ("cap_trim_low_q_c1", 4),
+                  "c2_fb": ("cap_trim_low_q_c2", 1), "c3_x": ("cap_trim_high_q_c1", 4),
+                  "c3_fb": ("cap_trim_high_q_c2", 1)}
+
 
 def values(folder=None, opamp=OPAMP):
     return network.model_values(PASSIVES, opamp, 500.0, folder)
@@ -63,11 +72,6 @@ def built():
 
 def test_circuits_read_as_built():
     v = values()
-    side = 1e-6 * (math.sqrt(0.0256 + 6e15 * 0.5915e-12) - 0.16) / 3
-    unit = 1.5e-3 * side * side + 40e-12 * 4 * side
-    print(f"first-section unit {unit * 1e15:.1f} fF")
-    assert v["c1_fb_fixed"] == pytest.approx(21 * unit, rel=1e-9)
-    assert [v[f"c1_fb_bit{j}"] / unit for j in range(4)] == pytest.approx([1, 2, 4, 8], rel=1e-9)
 
     # 2.09 kOhm input and the 19 Ohm WCDMA short, or the 20.3 kOhm GSM segment and its
     # 45 Ohm switch, then the source behind the sense and its closed 2 um switch
@@ -81,17 +85,55 @@ def test_circuits_read_as_built():
     assert 1 / v["g1_in_wcdma"] == pytest.approx(rin + short + 500 * gain, rel=1e-6)
     assert 1 / v["g1_in_gsm"] == pytest.approx(rin + segment + gsm_switch + 500 * gain, rel=1e-6)
 
-    # the X capacitor is between the X nodes, so it counts twice in the half circuit,
-    # and it is two anti-parallel half arrays of half units
-    side = 1e-6 * (math.sqrt(0.0256 + 6e15 * 0.6529e-12 / 2) - 0.16) / 3
-    unit = 1.5e-3 * side * side + 40e-12 * 4 * side
-    assert v["c2_x_fixed"] == pytest.approx(2 * 2 * 21 * unit, rel=1e-9)
-    assert [v[f"c2_x_bit{j}"] / unit for j in range(4)] == pytest.approx([4, 8, 16, 32], rel=1e-9)
-
     # open switches: the idle input paths carry nothing
     assert v["g2_in_gsm"] < 1e-12
     assert v["g3_in_gsm_wcdma"] < 1e-12
     assert v["g3_in_gsm"] < 1e-12
+
+
+@pytest.mark.parametrize("cell", sorted(TRIM_UNIT_PF))
+def test_trim_cell_bits_are_read(cell):
+    library = network.read_library()
+    elements = network.flatten(library, cell, {port: port for port in library[cell].ports})
+    fixed, bits = network.trim_array(elements, "B", "A", PASSIVES)
+    unit = fixed / 21
+    print(f"{cell}: unit {unit * 1e12:.4f} pF, bits of {', '.join(f'{bit / unit:.6g}' for bit in bits)} units")
+    assert unit == pytest.approx(TRIM_UNIT_PF[cell] * 1e-12, rel=1e-3)
+    assert [bit / unit for bit in bits] == pytest.approx([1, 2, 4, 8], rel=1e-9)
+
+
+@pytest.mark.parametrize("name", sorted(SECTION_ARRAYS))
+def test_section_arrays_are_read(name):
+    cell, count = SECTION_ARRAYS[name]
+    v = values()
+    unit = v[f"{name}_fixed"] / 21
+    print(f"{name}: {count} x {cell}, unit {unit * 1e12:.4f} pF")
+    assert unit == pytest.approx(count * TRIM_UNIT_PF[cell] * 1e-12, rel=1e-3)
+    assert [v[f"{name}_bit{j}"] / unit for j in range(4)] == pytest.approx([1, 2, 4, 8], rel=1e-9)
+
+
+def test_dummy_capacitors_read_as_nothing(tmp_path):
+    print("dummies with both plates on VSS in every trim cell leave every model value as it was")
+    shutil.copytree(os.path.join(ROOT, "circuits"), tmp_path / "circuits")
+    for cell in TRIM_UNIT_PF:
+        path = tmp_path / "circuits" / f"{cell}.spice"
+        text = path.read_text()
+        assert text.count(f".ends {cell}") == 1
+        dummies = "XDTEST1 VSS VSS cap_cmim w=20u l=20u\nXDTEST2 VSS VSS cap_cmim w=30u l=30u\n"
+        path.write_text(text.replace(f".ends {cell}", dummies + f".ends {cell}"))
+    assert values(str(tmp_path / "circuits")) == values()
+
+
+def test_lost_bit_switch_fails(tmp_path):
+    print("bit 2 of the low-Q C2 cell without its switch adds nothing, which must fail")
+    shutil.copytree(os.path.join(ROOT, "circuits"), tmp_path / "circuits")
+    path = tmp_path / "circuits" / "cap_trim_low_q_c2.spice"
+    lines = path.read_text().splitlines(keepends=True)
+    kept = [line for line in lines if not line.startswith(("XS2N ", "XS2P "))]
+    assert len(lines) - len(kept) == 2
+    path.write_text("".join(kept))
+    with pytest.raises(network.NetworkError, match="bit 2 .* adds no capacitance"):
+        values(str(tmp_path / "circuits"))
 
 
 def test_one_sided_x_array_fails(tmp_path):
@@ -99,21 +141,26 @@ def test_one_sided_x_array_fails(tmp_path):
     shutil.copytree(os.path.join(ROOT, "circuits"), tmp_path / "circuits")
     path = tmp_path / "circuits" / "biquad_high_q_net.spice"
     text = path.read_text()
-    halves = ("XC1A XA XB T3 T2 T1 T0 TB3 TB2 TB1 TB0 VDD VSS cap_trim cu={cu1/2} wsw=80u\n"
-              "XC1B XB XA T3 T2 T1 T0 TB3 TB2 TB1 TB0 VDD VSS cap_trim cu={cu1/2} wsw=80u\n")
+    halves = ("XC1A XA XB T3 T2 T1 T0 TB3 TB2 TB1 TB0 VDD VSS cap_trim_high_q_c1\n"
+              "XC1B XB XA T3 T2 T1 T0 TB3 TB2 TB1 TB0 VDD VSS cap_trim_high_q_c1\n")
     assert halves in text
-    path.write_text(text.replace(halves, "XC1 XA XB T3 T2 T1 T0 TB3 TB2 TB1 TB0 VDD VSS cap_trim cu={cu1} wsw=160u\n"))
-    with pytest.raises(network.NetworkError, match="unequal devices"):
+    path.write_text(text.replace(halves, "XC1 XA XB T3 T2 T1 T0 TB3 TB2 TB1 TB0 VDD VSS cap_trim_high_q_c1\n"))
+    with pytest.raises(network.NetworkError, match="XA and .*XB carry unequal devices"):
         values(str(tmp_path / "circuits"))
 
 
 def test_reversed_trim_bits_are_read(tmp_path):
+    print("the planted fault hands every array its bits in reverse order")
     shutil.copytree(os.path.join(ROOT, "circuits"), tmp_path / "circuits")
     patch = os.path.join(ROOT, "tests", "faults", "cap_trim_bits_reversed.patch")
     subprocess.run(["patch", "-p1", "-s", "-i", patch], cwd=tmp_path, check=True)
     v = values(str(tmp_path / "circuits"))
     w = values()
-    assert [v[f"c3_fb_bit{j}"] for j in range(4)] == pytest.approx([w[f"c3_fb_bit{j}"] for j in (3, 2, 1, 0)])
+    for name in SECTION_ARRAYS:
+        bits = [v[f"{name}_bit{j}"] for j in range(4)]
+        print(f"  {name}: bits of {', '.join(f'{bit * 1e12:.3f}' for bit in bits)} pF")
+        assert v[f"{name}_fixed"] == pytest.approx(w[f"{name}_fixed"], rel=1e-9)
+        assert bits == pytest.approx([w[f"{name}_bit{j}"] for j in (3, 2, 1, 0)], rel=1e-9)
 
 
 def test_unknown_element_fails(tmp_path):
@@ -121,7 +168,7 @@ def test_unknown_element_fails(tmp_path):
     path = tmp_path / "circuits" / "real_pole_net.spice"
     text = path.read_text().replace("XRFP OP MFP VSS rppd w=2u l=20.63u b=0", "XRFP OP MFP res_metal1 w=2u l=20.63u")
     path.write_text(text)
-    with pytest.raises(network.NetworkError):
+    with pytest.raises(network.NetworkError, match="res_metal1, which the model does not know"):
         values(str(tmp_path / "circuits"))
 
 
@@ -144,7 +191,7 @@ def test_conducting_bare_device_fails(tmp_path, gate):
     text = path.read_text()
     assert "XMPD VCM PD VSS VSS sg13_hv_nmos" in text
     path.write_text(text.replace("XMPD VCM PD VSS VSS sg13_hv_nmos", f"XMPD VCM {gate} VSS VSS sg13_hv_nmos"))
-    with pytest.raises(network.NetworkError):
+    with pytest.raises(network.NetworkError, match="sg13_hv_nmos, which the model does not know"):
         values(str(tmp_path / "circuits"))
 
 
