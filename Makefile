@@ -91,9 +91,10 @@ extract: layout
 		$(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
 
-# picture of the op-amp layout for the documents
+# pictures of the op-amp and one trim array for the documents
 layout-plot: layout
 	$(PYTHON_KLAYOUT) layout/plot_layout.py build/layout/opamp.gds doc/opamp_layout.png
+	$(PYTHON_KLAYOUT) layout/plot_layout.py build/layout/cap_trim_real_pole.gds doc/cap_trim_layout.png
 
 clean:
 	rm -rf build

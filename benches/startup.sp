@@ -18,7 +18,10 @@ Power-down input current, start-up and mode changes, code 1000
 * KLU factors the extracted op-amp's coupled wiring several times faster than the
 * default solver. Its operating point with the op-amps held off failed in power-down,
 * but this run starts with the filter enabled.
-.option method=gear reltol=1e-4 klu
+* With the drawn arrays, KLU's operating point with the op-amps held off by the
+* power-down fault failed at tt too. 1 TOhm from every node to ground carries it
+* through, and adds 1.4 pA to each input pin's current in power-down.
+.option method=gear reltol=1e-4 klu rshunt=1e12
 
 Vsup vdd 0 {vdd}
 Iref vdd iref 10u

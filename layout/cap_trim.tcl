@@ -2,11 +2,11 @@
 
 # Unit side, squares a unit (side by side), switch width a unit
 array set cell_size {
-    cap_trim_real_pole  {19.65  1 20}
-    cap_trim_low_q_c1   {14.52  1 20}
-    cap_trim_low_q_c2   {17.45  1 10}
-    cap_trim_high_q_c1  {21.12  2 80}
-    cap_trim_high_q_c2  {13.74  1 10}
+    cap_trim_real_pole  {19.92  1 20}
+    cap_trim_low_q_c1   {14.72  1 20}
+    cap_trim_low_q_c2   {17.69  1 10}
+    cap_trim_high_q_c1  {21.41  2 80}
+    cap_trim_high_q_c2  {13.93  1 10}
 }
 set cells {cap_trim_real_pole cap_trim_low_q_c1 cap_trim_low_q_c2 cap_trim_high_q_c1 cap_trim_high_q_c2}
 
@@ -239,7 +239,7 @@ proc build {cell} {
     set hp [expr {$h5 - 0.8}]
 
     # Widen the TopMetal1 plates where a column's outer tracks would put their
-    # TopVia2 past the generated plate (13.74 um units); TopMetal1 then reaches
+    # TopVia2 past the generated plate (13.93 um units); TopMetal1 then reaches
     # a few tens of nm past the MIM
     set plate [expr {max(2 * $hp, $track_pitch * ($most - 1) + 2.0)}]
 

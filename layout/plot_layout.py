@@ -1,4 +1,4 @@
-# Op-amp layout plot from the GDS
+# Layout plot from the GDS
 
 import sys
 
@@ -16,6 +16,8 @@ LAYERS = [
     ("50/0", "#fdd835", "Metal4"),
     ("67/0", "#6d4c41", "Metal5"),
     ("36/0", "#f06292", "MIM"),
+    ("126/0", "#90a4ae", "TopMetal1"),
+    ("134/0", "#37474f", "TopMetal2"),
 ]
 
 
