@@ -74,6 +74,24 @@ The input pair is one 42-finger device of 27.15 um fingers, wired as ten two-fin
 
 ![Op-amp layout](doc/opamp_layout.png)
 
+## Trim array layout
+
+Each integrating capacitor's trim array is one of five drawn cells, one for each unit size and switch width that the networks use: `cap_trim_real_pole` (the first section's feedback capacitors), `cap_trim_low_q_c1` and `cap_trim_high_q_c1` (the half arrays of each biquad's differential C1), and `cap_trim_low_q_c2` and `cap_trim_high_q_c2`. The networks instantiate them, two of each. `layout/cap_trim.tcl` draws all five with the kit's generators, and `make layout` writes them beside the op-amp. The script stops when the cap_cmim generator clamps a unit at its 30 um limit, so the high-Q half C1's unit is drawn as two squares.
+
+The 36 units of an array (21 fixed, then 8, 4, 2 and 1 for the bits) sit on a 6 by 6 grid, common-centroid, with a ring of dummy units tied to VSS around it. Bit 0 sits next to the centre, bit 1 on the two diagonal places beside it, and bits 2 and 3 symmetrically about the centre. The bottom plates (Metal5) are joined as A, the driven side. Each column carries one TopMetal2 track per net used in it, with a TopVia2 on every top plate of that net, and the tracks run down to one TopMetal1 trunk for B and for each bit. The switches sit in one row along the bottom edge. Every port is labelled in the top cell.
+
+| Cell | Unit | Switch a unit (NMOS) | Area, um2 |
+|---|---|---|---|
+| cap_trim_real_pole | 19.92 um square, 0.598 pF | 20 um | 38,561 |
+| cap_trim_low_q_c1 | 14.72 um square, 0.327 pF | 20 um | 29,451 |
+| cap_trim_low_q_c2 | 17.69 um square, 0.472 pF | 10 um | 31,817 |
+| cap_trim_high_q_c1 | two 21.41 um squares, 1.382 pF | 80 um | 87,807 |
+| cap_trim_high_q_c2 | 13.93 um square, 0.293 pF | 10 um | 23,050 |
+
+The ten arrays take 421,372 um2 and the three op-amps 82,440 um2, so the core drawn so far is 0.504 mm2 (areas from `signoff run signoff/cap_trim.toml` and `signoff run signoff/opamp.toml`, CI run). `signoff/cap_trim.toml` signs off the five cells on their own: zero DRC errors, an LVS match, and one row of the project's own, the largest step error of any array at any code against its mean step, from the extracted arrays at the three corners. The whole-filter benches simulate Magic's netlist of each array with each switch's parallel fingers merged into one device (`make extract`, `layout/merge_fingers.py`), which matches the schematic and keeps all of Magic's capacitance.
+
+![Trim array layout, cap_trim_real_pole](doc/cap_trim_layout.png)
+
 ## Real-number model
 
 `model/txfilter_model.sv` models the whole filter in SystemVerilog with real numbers, built by Verilator (`make model`). Each op-amp is its DC gain, dominant pole and non-dominant pair, fitted to the drawn op-amp's open-loop response at the corner, and each section is its network as built, read from `circuits/` by `model/network.py` with the rppd, cap_cmim and switch values that ngspice gives at the corner. The model bench runs its 16-code sweep in both modes and the WCDMA attenuation from 5.4 to 20 MHz, and compares it with the transistor filter at the same code.

@@ -306,3 +306,34 @@ The next CI run, with those benches, took 18 min 16 s (122 CPU-minutes, spec che
 That run took 20 min 31 s (139 CPU-minutes, spec check 1004 s), and the trim bench was then 57% of the spec check's CPU time (136 s a run on average over 33 runs). Timed at tt on its own, its 16-code search took 75 of its 102 s, 4.6 s a code, of which an operating point for each code, run only to print and check the supply and temperature, took about a third. The search now checks them at the first and last code, which set them as every other code does. The search fell to 48 s and the whole run to 76 s, with every printed cutoff, the code and the dynamic range unchanged (`signoff sim signoff/txfilter.toml trim --corner tt --samples 0`, before and after).
 
 The CI run with the shorter search took 15 min 42 s (102 CPU-minutes, spec check 733 s, faults 46 s) on a clean clone with nothing else running, and its figures are those of the README and the datasheet.
+
+## Drawing the trim arrays
+
+The trim arrays are drawn by layout/cap_trim.tcl, one run of Magic for the five cells (`make layout`, about 5 s), and `signoff run signoff/cap_trim.toml` judges their DRC, LVS and step error. The first cut drew every cell with zero DRC errors and an LVS match (`signoff run signoff/cap_trim.toml --only drawn`). Three things were met on the way.
+
+The cap_cmim generator rounds each side to 10 nm, so a unit asked for at 13.905 um came back 13.91 um, and the script's read-back of the generated cell's parameters still saw the request. The schematics and the script now give every side on the 10 nm grid, so the two views agree exactly. A request above 30 um is clamped by the generator with only a line on stderr, and the script stops on it (tried with a 35 um unit, which exits with "has w = 30.0, asked for 35").
+
+The smallest unit (high-Q C2, 13.9 um) is too narrow for the TopVia2 landings of a column with four tracks under the generator's TopMetal1 plate, so the script widens that plate to 14.0 um. TopMetal1 then reaches a few tens of nm past the MIM, which the kit's rules allow.
+
+LVS did not drop the dummy units with both plates on VSS, and matched them one for one with the layout's. The schematics therefore show the ring too (28 dummies in a 6 by 6 cell, 40 single squares in the high-Q half C1 cell, whose units are two squares wide). The extraction is capacitance only, so the resistance of the switches' Metal3 straps, up to about 100 um long on the high-Q half C1's 128-finger PMOS, is not in the netlist.
+
+## Off capacitance of the trim switches
+
+The step row was first written against a unit of C(0000)/21. The first extracted run (`signoff sim signoff/cap_trim.toml cap_step --corner tt,ss_cold,ff_hot`) read 0.76 to 1.49 LSB, far above the 0.25 LSB limit. In units of the drawn MIM square, C(0000) was 21.65 to 22.03 units and bits 2 and 3 added 3.84 to 3.91 and 7.70 to 7.87 units. Magic's netlist of the high-Q half C1 holds 470, 257, 111 and 57 fF from B to the plates of bits 3 to 0, in proportion to each bit's switch. It is the coupling between the interleaved drain and source strips and their Metal3 straps. An open bit's plate is held at A by its hold switch, so this capacitance adds to C(0000) and is lost from the bit's step when the bit closes. The wiring adds 60 to 150 fF from A to B as well.
+
+The array then behaves as one of 22.0 to 23.3 mean steps at code 0000 instead of 21, with binary steps about 3% short, and the unit of C(0000)/21 counts that as a step error that grows with the code. The row now takes the LSB as the mean step, (C(1111) - C(0000))/15, which a bit drawn one unit long or short still moves by 0.44 LSB or more, and reads 0.07 to 0.13 LSB. Each array prints C(0000) in mean steps beside it. The shorter range of the trim is what the re-centring below answers.
+
+## Operating point at code 1000 with Magic's fingers
+
+With Magic's netlist of the arrays, every switch finger by finger (1,340 MOS fingers in the ten arrays), the trim bench stopped at tt at code 1000 ("Transient op failed, timestep too small", 142 s into the run). Alone, the operating point at code 0111 converged in 16 s, and at code 1000 it failed on KLU, converged on the default solver in 43 s, and converged on KLU with gmin at 1e-10 in 15 s. With each switch's parallel fingers merged into one device (`make extract`, 16 devices a cell), KLU converged at every code and the trim bench ran at tt in 91 s, against 101 s with schematic arrays. The merged netlist matches the schematic, which shows each switch as one device with its fingers, and keeps every capacitor of Magic's netlist, so the whole-filter benches simulate it (`extracted` in signoff/txfilter.toml).
+
+## Capacitors re-centred on the drawn arrays
+
+With the landed units and the drawn arrays, code 1000 fell from 3.4535 to 3.3825 MHz at tt (`signoff sim signoff/txfilter.toml trim --corner tt --samples 0`), since the arrays grew by 1.6 to 2.6% at code 1000 (cap_step bench, B to A, with the bottom plates' capacitance at the X nodes). Every unit was first scaled to restore 3.4478 MHz at code 1000. The whole sign-off run then picked 1111 at ff_hot, nominal and in 5 of 10 samples, and 0111 in every tt sample, where the nominal kept 1000 by 7 kHz.
+
+The switches' off capacitance shortens the code range: at 27 C and 3.3 V, 3.5 MHz now falls at code 2.27 at ss_cold, 7.52 at tt and 14.63 at ff_hot (interpolated in 1/fc). That is a span of 12.4 codes, and a part keeps a spare code at each end only while its point lies between codes 0.5 and 14.5. Every unit is now 2.8% larger than in that first step (19.92, 14.72, 17.69, 21.41 and 13.93 um squares), which puts 3.5 MHz at codes 1.65, 6.75 and 13.60. The codes picked are 0010, 0111 and 1110 nominally, and 0010, 0111 and 1101 to 1110 in the samples, so tt now trims to 0111.
+
+## Power-down fault with the drawn arrays
+
+With the drawn arrays, the planted power-down fault was no longer caught: with the op-amps held off, KLU's operating point at tt failed ("Transient op failed, timestep too small", trouble with node iref), and a run with no value does not count as a fail. On the fault's own deck, the default solver and KLU with rshunt at 1e12 converged, and KLU with gmin at 1e-10 did not. The startup bench now sets rshunt to 1e12, 1 TOhm from every node to ground, which adds 1.4 pA to the input pin current in power-down.
+
