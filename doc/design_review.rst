@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the filter was reviewed before any circuit was designed, by reviewers who worked concrete cases through it by hand. Each finding below was fixed in the plan and is now covered by a bench, a test or a run. A second reading of the plan later added case 10, and a review of the first transistor-level filter added cases 11 to 17. The figures of cases 1 to 10 are schematic figures from the CI run of the first transistor-level filter, before the op-amp was revised and drawn. The figures of cases 11 to 17 are from the CI run of ``signoff run`` on both configurations on 2026-12-23 with the drawn op-amp's extracted netlist in every op-amp, unless the entry names another run. A review of the drawn op-amp and the real-number model added cases 18 to 23, whose figures are from the CI run of the symmetric trim arrays, also on 2026-12-23 and with the extracted op-amp, unless the entry names another run.
+The plan of the filter was reviewed before any circuit was designed, by reviewers who worked concrete cases through it by hand. Each finding below was fixed in the plan and is now covered by a bench, a test or a run. A second reading of the plan later added case 10, and a review of the first transistor-level filter added cases 11 to 17. The figures of cases 1 to 10 are schematic figures from the CI run of the first transistor-level filter, before the op-amp was revised and drawn. The figures of cases 11 to 17 are from the CI run of ``signoff run`` on both configurations on 2026-12-23 with the drawn op-amp's extracted netlist in every op-amp, unless the entry names another run. A review of the drawn op-amp and the real-number model added cases 18 to 23, whose figures are from the CI run of the symmetric trim arrays, also on 2026-12-23 and with the extracted op-amp, unless the entry names another run. A reading of the plan for the drawn trim arrays added cases 24 to 27, whose figures are from the CI run of the drawn arrays on 2026-12-24, unless the entry names another run.
 
 .. list-table::
    :header-rows: 1
@@ -127,4 +127,24 @@ The plan of the filter was reviewed before any circuit was designed, by reviewer
      - CI took 20 min 12 s, and the startup bench was about 40% of the spec check's CPU time. The next work adds extracted arrays to every bench.
      - The startup bench's windows are 12 us, longer than the 10 us limit and the 1 us over which the final value is taken, and the bench starts enabled and runs on KLU. The thd benches settle for four periods (two in GSM). ``tests/test_startup.py`` feeds a dead output at the new timing and expects more than 10 us. The power-down fault still fails the startup row.
      - CI run on a clean clone: 15 min 42 s (102 CPU-minutes), against 20 min 12 s before. The startup bench takes 26 s a run on average (33 runs), against about 150 s at ss_cold before. The power-down fault reads 12 us at every corner. The design notes record the runs on the way (CI time with the symmetric arrays).
+   * - 24
+     - serious
+     - Magic's cap_cmim generator stops at 30 um a side and clamps a larger request with only a line on stderr. The high-Q half C1 unit of 1.3745 pF is 30.2 um a side, so it would be drawn about 1.5% small in capacitance and still pass LVS within its 1%.
+     - Every generated square is at most 30 um. The high-Q half C1 unit is two squares, each its own schematic instance, and every side is on the generator's 10 nm grid. ``layout/cap_trim.tcl`` reads back the w and l of each generated capacitor and stops when they differ from the request.
+     - ``make layout``: a 35 um unit tried on the script stops it with "has w = 30.0, asked for 35". ``signoff run signoff/cap_trim.toml``: LVS matches on all five cells, the high-Q half C1 with 112 squares of 21.41 um.
+   * - 25
+     - serious
+     - A layout slip that LVS catches leaves no extracted netlist to simulate, so a layout fault can only be caught by the match, and a unit-count slip made in the layout and the schematic alike passes LVS and every whole-filter row.
+     - Two layout faults in the arrays' own configuration: one unit of bit 0 wired to bit 1's track in the script alone, which LVS catches, and bit 1 with three units in the script and every schematic, which the step row catches. The step row compares each code's capacitance with the code times the array's mean step, not with the schematic.
+     - faults check of ``signoff/cap_trim.toml``: the first caught by lvs:cap_trim_high_q_c2 (one cap_cmim group short on A), the second by the step row at 0.95 to 0.99 LSB against 0.25. Without the faults the row reads 0.11 to 0.13 LSB at worst over the arrays and corners.
+   * - 26
+     - serious
+     - The model's network reader, the command benches' cell lists and the trim-order fault found the arrays by the name cap_trim. With new cells every bit would read 0 pF, every model cutoff would be equal and model_cutoff_falls would read 0, and the fault would patch a file that no bench uses.
+     - The reader takes each MOS device inside a cell named cap_trim_* as a trim switch, and fails when a bit adds no capacitance. The trim, model and thd_codes benches list the five cells. The fault reverses the trim drives where the networks instantiate their arrays.
+     - ``tests/test_model.py`` reads 21 fixed units and bits of 1, 2, 4 and 8 units in each cell and each section, and the faults check of ``signoff/txfilter.toml`` catches the reversed drives by model_cutoff_falls, which reads -58.87 to -58.75% against at least 1%. Each bench's cells.spice holds the arrays "extracted by the project" from Magic's netlist.
+   * - 27
+     - serious
+     - Magic extracts every switch finger by finger, about 1,340 MOS fingers in the ten arrays, where the schematic has one device a switch. That grows CI's CPU time, and with it the trim bench's operating point at code 1000 failed on KLU at tt.
+     - The whole-filter benches simulate Magic's netlist of each array with each switch's parallel fingers merged into one device (``layout/merge_fingers.py``, ``extracted`` in ``signoff/txfilter.toml``), which matches the schematic and keeps all of Magic's capacitance. CI's CPU time is compared before and after on the same machine.
+     - ``.ci/run`` on a clean clone on the same machine: 20 min 22 s and 120.9 CPU-minutes (user plus system) with the drawn arrays, against 18 min 12 s and 111.2 CPU-minutes for the commit before them, 1.09 times. The whole filter's spec check took 825 s against 880 s, and the arrays' own configuration (DRC, LVS, step bench and both faults) 2.6 min. The trim bench at tt took 91 s with the merged arrays against 101 s with the schematic arrays, and failed at code 1000 after 142 s with Magic's fingers.
 

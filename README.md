@@ -117,19 +117,19 @@ Two commands do all the set-up.
 
 ```
 make sim     # whole filter at typical: the 16-code search, WCDMA and GSM cutoffs, noise
-make test    # the project's tests, the op-amp layout, then signoff run on every configuration and the pending list
+make test    # the project's tests, the layouts and the arrays' extraction, then signoff run on every configuration and the pending list
 ```
 
-`.ci/run` installs what it needs and calls `make test`. The whole run takes about 16 minutes on 8 cores (15 min 42 s in the CI run of the figures above). `make layout` draws the op-amp, `make layout-plot` redraws its picture, `make model` builds the real-number model, `make compensation` prints the op-amp derivation (`python3 model/bench_compare.py --bench FOLDER`, with an output folder of the loop, opamp and opamp_roots benches, prints it beside them loop by loop and root by root), `make gsm-thd` runs the GSM distortion bench at ss_cold, `make thd-codes` runs the distortion at all 16 codes at tt and ff_hot and redraws its plot, `make plots` runs the benches behind the datasheet's plots and per-block power at the three corners and redraws the plots, and `make crossings` runs every bench at the corner crossings. `python3 benches/datasheet_tables.py build/signoff/txfilter build/plots` prints the datasheet's tables from a CI run and a `make plots` run.
+`.ci/run` installs what it needs and calls `make test`. The whole run takes about 16 minutes on 8 cores (15 min 42 s in the CI run of the figures above). `make layout` draws the op-amp and the trim arrays, `make extract` extracts the arrays and merges each switch's fingers for the whole-filter benches, `make layout-plot` redraws the pictures, `make model` builds the real-number model, `make compensation` prints the op-amp derivation (`python3 model/bench_compare.py --bench FOLDER`, with an output folder of the loop, opamp and opamp_roots benches, prints it beside them loop by loop and root by root), `make gsm-thd` runs the GSM distortion bench at ss_cold, `make thd-codes` runs the distortion at all 16 codes at tt and ff_hot and redraws its plot, `make plots` runs the benches behind the datasheet's plots and per-block power at the three corners and redraws the plots, and `make crossings` runs every bench at the corner crossings. `python3 benches/datasheet_tables.py build/signoff/txfilter build/plots` prints the datasheet's tables from a CI run and a `make plots` run.
 
 ## Contents
 
 | Folder | Contents |
 |---|---|
-| circuits | one SPICE subcircuit a file: opamp, tgate, cap_trim, bias, vcm_sense, ctrl, the three section networks and txfilter |
-| benches | ngspice decks (loop, thd, thd_gsm, startup, opamp, power), the trim, thd_codes and model command benches, the measurement and rational-fit code they share, and the datasheet's plot and table scripts |
-| layout | the op-amp's Magic script, the EXTBlock step and the layout picture's script |
+| circuits | one SPICE subcircuit a file: opamp, tgate, the five trim arrays (cap_trim_*), bias, vcm_sense, ctrl, the three section networks and txfilter |
+| benches | ngspice decks (loop, thd, thd_gsm, startup, opamp, power, and cap_step for the drawn arrays), the trim, thd_codes and model command benches, the measurement and rational-fit code they share, and the datasheet's plot and table scripts |
+| layout | the Magic scripts of the op-amp and the trim arrays, the EXTBlock step, the finger merge of the arrays' extracted netlists and the layout picture's script |
 | model | the real-number model (SystemVerilog, its Verilator tone driver, the network reader and the sweep), and the compensation derivation with its loop model and its comparison with the benches |
-| tests | tests of the measurement code, the rational fit, the real-number model and its network reader, the startup settling, the derivation and the op-amp sizes it gives, the loop bench's copy of the top-level wiring, and the planted faults (the op-amps' power-down drives swapped, the Miller capacitors drawn around their nulling resistors, and the trim bits wired in reverse order) |
-| signoff | the sign-off configurations (the whole filter, and the drawn op-amp alone), the copies of the locked limits, and the pending list |
+| tests | tests of the measurement code, the rational fit, the real-number model and its network reader, the startup settling, the derivation and the op-amp sizes it gives, the loop bench's copy of the top-level wiring, the trim step measurement, the finger merge, and the planted faults (the op-amps' power-down drives swapped, the Miller capacitors drawn around their nulling resistors, the trim drives wired in reverse order, one array unit on another bit's track, and a bit drawn a unit long in both views) |
+| signoff | the sign-off configurations (the whole filter, the drawn op-amp alone and the drawn trim arrays alone), the copies of the locked limits, and the pending list |
 | doc | the datasheet, the design review, the design notes, the corner crossings and the plots |

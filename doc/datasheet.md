@@ -267,6 +267,24 @@ The op-amp is drawn in Magic by `layout/opamp.tcl`, 27,480 um2, with a common-ce
 
 ![Op-amp layout](opamp_layout.png)
 
+## Trim arrays
+
+Each integrating capacitor is a drawn array of 36 cap_cmim units, 21 fixed and 8, 4, 2 and 1 for TRIM3 to TRIM0, placed common-centroid on a 6 by 6 grid inside a ring of dummy units tied to VSS. Each bit's units connect to B through one T-gate whose width scales with the bit, and an idle bit's plates are held at A by a minimum T-gate. The five cells below are drawn by `layout/cap_trim.tcl`, and the networks use two of each. The whole-filter figures of this datasheet simulate their extracted netlists.
+
+**Drawn arrays (`signoff run signoff/cap_trim.toml`, extracted, CI run)**
+
+| Cell | Use | Unit | C(0000) at tt, pF | Mean step at tt, fF | C(0000) in mean steps, tt | Step error at tt, ss_cold, ff_hot, LSB | Area, um2 |
+|---|---|---|---|---|---|---|---|
+| cap_trim_real_pole | first section, Cf | 0.598 pF | 12.951 | 582.1 | 22.25 | 0.075, 0.068, 0.083 | 38,561 |
+| cap_trim_low_q_c1 | low-Q C1, half | 0.327 pF | 7.212 | 312.7 | 23.06 | 0.121, 0.109, 0.135 | 29,451 |
+| cap_trim_low_q_c2 | low-Q C2 | 0.472 pF | 10.207 | 461.5 | 22.12 | 0.080, 0.073, 0.090 | 31,817 |
+| cap_trim_high_q_c1 | high-Q C1, half | 1.382 pF (two squares) | 30.070 | 1330.7 | 22.60 | 0.074, 0.067, 0.082 | 87,807 |
+| cap_trim_high_q_c2 | high-Q C2 | 0.293 pF | 6.434 | 283.2 | 22.72 | 0.118, 0.107, 0.131 | 23,050 |
+
+The capacitance is taken from B to A at 1 MHz with both plates at 1.4 V, at every code. The step error is the largest deviation of C(code) - C(0000) from the code times the mean step, (C(1111) - C(0000))/15, and the project's own row holds it at 0.25 LSB. The switches' off capacitance and the wiring add 0.6 to 1.0 unit to C(0000) and shorten each bit's step by the same part, so an array spans 22.0 to 23.3 mean steps at code 0000 where the schematic has 21. The units are sized with that included, so that the codes that the three corners pick keep a spare code at each end. The ten arrays take 0.421 mm2, and with the three op-amps the core drawn so far is 0.504 mm2.
+
+![Trim array layout, cap_trim_real_pole](cap_trim_layout.png)
+
 ## Real-number model
 
 `model/txfilter_model.sv` is a SystemVerilog real-number model of the whole filter with the IP's MODE, TRIM[3:0] and PD. Each op-amp is its DC gain, dominant pole and non-dominant pair, and each section is its network as built, reduced to conductances between its nodes by `model/network.py` from the circuits and the sheet resistance, capacitance density and switch resistance that ngspice gives at the corner. The trim arrays keep their bit weights as wired. The model advances by fourth-order Runge-Kutta steps of 50 ps. `make model` builds it with Verilator, and the model bench fits the op-amp and measures the passives at each corner, runs the 16-code sweep in both modes, and runs the transistor filter at the model's code.
@@ -309,4 +327,4 @@ To run the model yourself, build it with `make model` and run `signoff sim signo
 
 ## Verification
 
-`make test` runs the project's tests and `signoff run` on both configurations. The tests cover the measurement code (THD and single harmonics among it), the rational fit, the model against a nodal solution of its own network, the network reader with its check that both halves of each section carry the same devices, the startup settling and the power-down pin current, the derivation and the op-amp sizes. Three planted faults are caught: the op-amps' power-down drives swapped (startup bench), the Miller capacitors drawn around their nulling resistors (LVS of the drawn op-amp), and the trim bits wired in reverse order in the capacitor arrays (the model's cutoff no longer falls with every code). The corner crossings that CI does not run are recorded in the document Corner crossings, beside this datasheet.
+`make test` runs the project's tests and `signoff run` on the three configurations: the whole filter, the drawn op-amp and the drawn trim arrays. The tests cover the measurement code (THD and single harmonics among it), the rational fit, the model against a nodal solution of its own network, the network reader with its check that both halves of each section carry the same devices, the startup settling and the power-down pin current, the derivation and the op-amp sizes. Five planted faults are caught: the op-amps' power-down drives swapped (startup bench), the Miller capacitors drawn around their nulling resistors (LVS of the drawn op-amp), the trim drives wired in reverse order where the networks instantiate their arrays (the model's cutoff no longer falls with every code), one unit of bit 0 wired to bit 1's track in the array layout (LVS of the arrays), and bit 1 drawn with three units in the layout and the schematic alike (the arrays' step row). The corner crossings that CI does not run are recorded in the document Corner crossings, beside this datasheet.

@@ -337,3 +337,46 @@ The switches' off capacitance shortens the code range: at 27 C and 3.3 V, 3.5 MH
 
 With the drawn arrays, the planted power-down fault was no longer caught: with the op-amps held off, KLU's operating point at tt failed ("Transient op failed, timestep too small", trouble with node iref), and a run with no value does not count as a fail. On the fault's own deck, the default solver and KLU with rshunt at 1e12 converged, and KLU with gmin at 1e-10 did not. The startup bench now sets rshunt to 1e12, 1 TOhm from every node to ground, which adds 1.4 pA to the input pin current in power-down.
 
+## Schematic arrays against drawn arrays
+
+The table compares the filter with the arrays' schematics and with their extracted netlists, at the present units, with no mismatch samples. The schematic figures are from `signoff sim signoff/txfilter.toml trim thd --corner tt,ss_cold,ff_hot --samples 0` on a copy whose configuration leaves out the arrays' layout keys, and the drawn figures from `signoff run signoff/txfilter.toml` on the same circuits. Both simulate the extracted op-amp. Cutoffs are in MHz at 27 C and 3.3 V, the search's conditions.
+
+| TRIM | tt schematic | tt drawn | ss_cold schematic | ss_cold drawn | ff_hot schematic | ff_hot drawn |
+|---|---|---|---|---|---|---|
+| 0000 | 4.680 | 4.524 | 3.879 | 3.761 | 5.759 | 5.542 |
+| 0001 | 4.476 | 4.330 | 3.709 | 3.599 | 5.509 | 5.304 |
+| 0010 | 4.288 | 4.152 | 3.552 | 3.450 | 5.277 | 5.085 |
+| 0011 | 4.116 | 3.998 | 3.409 | 3.321 | 5.064 | 4.897 |
+| 0100 | 3.958 | 3.860 | 3.277 | 3.204 | 4.866 | 4.735 |
+| 0101 | 3.812 | 3.716 | 3.156 | 3.084 | 4.684 | 4.564 |
+| 0110 | 3.671 | 3.585 | 3.041 | 2.974 | 4.516 | 4.402 |
+| 0111 | 3.542 | 3.472 | 2.933 | 2.880 | 4.363 | 4.258 |
+| 1000 | 3.423 | 3.358 | 2.833 | 2.785 | 4.214 | 4.124 |
+| 1001 | 3.315 | 3.249 | 2.743 | 2.694 | 4.075 | 3.995 |
+| 1010 | 3.207 | 3.155 | 2.655 | 2.614 | 3.948 | 3.873 |
+| 1011 | 3.107 | 3.063 | 2.572 | 2.539 | 3.828 | 3.765 |
+| 1100 | 3.018 | 2.976 | 2.497 | 2.465 | 3.711 | 3.661 |
+| 1101 | 2.928 | 2.893 | 2.424 | 2.397 | 3.606 | 3.554 |
+| 1110 | 2.845 | 2.814 | 2.354 | 2.331 | 3.505 | 3.465 |
+| 1111 | 2.769 | 2.744 | 2.292 | 2.272 | 3.407 | 3.374 |
+
+| Figure | tt schematic | tt drawn | ss_cold schematic | ss_cold drawn | ff_hot schematic | ff_hot drawn |
+|---|---|---|---|---|---|---|
+| Code picked | 0111 | 0111 | 0010 | 0010 | 1110 | 1110 |
+| WCDMA cutoff after trim, MHz | 3.546 | 3.465 | 3.597 | 3.490 | 3.454 | 3.414 |
+| GSM cutoff after trim, kHz | 413.9 | 404.3 | 421.7 | 407.1 | 403.7 | 398.7 |
+| THD at code 0000, dBc | -82.86 | -82.70 | -81.12 | -81.10 | -83.60 | -83.68 |
+| THD at code 1111, dBc | -81.28 | -81.49 | -80.47 | -80.59 | -81.73 | -82.09 |
+| Dynamic range at the output, dB | 72.24 | 72.22 | 73.57 | 73.49 | 71.19 | 71.22 |
+| WCDMA passband flatness, dB | 0.019 | 0.012 | 0.088 | 0.057 | 0.060 | 0.043 |
+
+The drawn arrays lower the cutoff by 3.0 to 3.8% at code 0000 and by 0.9 to 1.0% at code 1111, because the switches' off capacitance and the wiring are a larger part of a small array. Every corner picks the same code both ways. The cutoff after trim falls 1 to 3%, and the GSM cutoff with it, all well inside their rows. THD at both extreme codes moves by at most 0.36 dB and the dynamic range by at most 0.08 dB.
+
+## Model agreement with the drawn arrays
+
+The real-number model reads the networks and the arrays from their schematics, so it does not see the switches' off capacitance and the wiring of the drawn arrays. Its WCDMA cutoff against the transistors at its own code moved from -1.15, -0.96 and -0.98% (previous CI run, schematic arrays) to +0.94, +1.97 and -0.08% at tt, ss_cold and ff_hot (CI run of the drawn arrays), inside the specification's 3%. The model now picks the same code as the transistors at every corner. Reading the arrays' capacitance from the extracted netlists would take the rest out, and is left for the drawn networks, whose extracted netlists the model will need in the same way.
+
+## CI time with the drawn arrays
+
+`.ci/run` on a clean clone of the commit before the drawn arrays took 18 min 12 s, 108.9 CPU-minutes of user time and 2.3 of system time (`time bash .ci/run`, empty HOME, CI=true). With the drawn arrays, on the same machine, it took 20 min 22 s, 118.4 and 2.5 CPU-minutes, 1.09 times the CPU time. The whole filter's spec check took 825 s against 880 s, and the trim bench at tt alone took 91 s with the merged arrays against 101 s with the schematic arrays (`signoff sim signoff/txfilter.toml trim --corner tt --samples 0`). The growth is the arrays' own configuration (2.6 min of wall time for DRC, LVS, the step bench at three corners and the two faults, each fault drawing the layout again) and the extraction and finger merge of `make extract`, which take seconds.
+
