@@ -26,7 +26,7 @@ MASKS = {
     "wcdma": [(5.4e6, 10), (7.2e6, 22), (10e6, 36), (13.5e6, 49), (20e6, 66)],
     "gsm": [(680e3, 10), (1.1e6, 22), (1.8e6, 35), (3.2e6, 50)],
 }
-NOTE = "extracted op-amp in the whole filter, signoff sim at tt, ss_cold and ff_hot (make plots); plotted by benches/plot_datasheet.py"
+NOTE = "extracted op-amp and trim arrays in the whole filter, signoff sim at tt, ss_cold and ff_hot (make plots); plotted by benches/plot_datasheet.py"
 
 
 def run_folder(root, bench, corner):

@@ -20,7 +20,8 @@ Power-down input current, start-up and mode changes, code 1000
 * but this run starts with the filter enabled.
 * With the drawn arrays, KLU's operating point with the op-amps held off by the
 * power-down fault failed at tt too. 1 TOhm from every node to ground carries it
-* through, and adds 1.4 pA to each input pin's current in power-down.
+* through. It adds about 16 pA to each input pin's current in power-down, 1.4 pA
+* for every node on the pin's side of the open switches.
 .option method=gear reltol=1e-4 klu rshunt=1e12
 
 Vsup vdd 0 {vdd}

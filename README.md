@@ -18,51 +18,51 @@ Each section is a network cell (resistor banks, T-gate mode switches and trim ar
 
 ## Results
 
-The datasheet (`doc/datasheet.md`) is the user guide: pins, operation, the trim table and the untrimmed spread, noise, offset and power of each block, every loop's margins, the derivation against the drawn op-amp, and the real-number model against transistors. The figures below are from the CI run of `signoff run` on `signoff/txfilter.toml` and `signoff/opamp.toml` on 2026-12-23. Every whole-filter bench simulates the drawn op-amp's extracted netlist (Magic, capacitance only) in all three op-amps, and the rest of the filter (networks, switches, trim arrays, bias, control) on its schematic with estimated wire loads. The specification's extracted rows are the phase margins and the op-amp DC gain. The other rows are transistor rows of the whole filter with the extracted op-amp inside. Note that signoff's tables label every figure of the models configuration "on the schematic", although each bench's cell netlist (cells.spice in its run folder) holds the op-amp "extracted by Magic".
+The datasheet (`doc/datasheet.md`) is the user guide: pins, operation, the trim table and the untrimmed spread, noise, offset and power of each block, every loop's margins, the derivation against the drawn op-amp, and the real-number model against transistors. The figures below are from the CI run of `signoff run` on `signoff/txfilter.toml`, `signoff/opamp.toml` and `signoff/cap_trim.toml` on 2026-12-24 (`.ci/run` on a clean clone). Every whole-filter bench simulates the drawn op-amp's extracted netlist (Magic, capacitance only) in all three op-amps and the ten drawn trim arrays' extracted netlists (Magic's, capacitance only, with each switch's parallel fingers merged), and the rest of the filter (resistor banks, mode switches, bias, control) on its schematic with estimated wire loads between the blocks. The specification's extracted rows are the phase margins and the op-amp DC gain. The other rows are transistor rows of the whole filter with the extracted op-amp and arrays inside. Note that signoff's tables label every figure of the models configuration "on the schematic", although each bench's cell netlist (cells.spice in its run folder) holds the op-amp "extracted by Magic" and the arrays "extracted by the project".
 
 The trim code is chosen at 27 C and 3.3 V for each corner and mismatch sample, then held at the corner's own supply and temperature. The corners are tt (3.3 V, 27 C), ss_cold (ss MOS, wcs passives, 3.0 V, -40 C) and ff_hot (ff MOS, bcs passives, 3.6 V, 85 C). Where a row has mismatch samples, the nominal figure is followed by the range over 10 samples.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| WCDMA cutoff after trim, MHz (bench trim) | 3.15 to 3.85 | 3.448; 3.437 to 3.452 | 3.479; 3.470 to 3.616 | 3.483; 3.471 to 3.488 |
-| Trim code chosen, nominal and samples | 0001 to 1110 (own row) | 1000; 1000 | 0011; 0010 to 0011 | 1110; 1110 |
-| WCDMA cutoff at code 1000, MHz | 3.15 to 3.85 (tt) | 3.454 | 2.859 | 4.246 |
-| WCDMA attenuation at 7.2 MHz, dB | at least 22 | 32.05 | 31.54 | 31.77 |
-| WCDMA passband flatness to 1.92 MHz, dB | at most 0.3 (own row) | 0.013 | 0.066 | 0.108 |
-| GSM cutoff after trim, kHz | 345 to 465 | 402.4 | 406.2 | 406.2 |
-| GSM passband flatness to 140 kHz, dB | at most 0.2 (own row) | 0.007 | 0.003 | 0.018 |
-| GSM attenuation at 3.2 MHz after trim, dB (transistors, bench trim) | | 54.00 | 53.71 | 53.80 |
+| WCDMA cutoff after trim, MHz (bench trim) | 3.15 to 3.85 | 3.465; 3.451 to 3.461 | 3.490; 3.475 to 3.485 | 3.414; 3.406 to 3.496 |
+| Trim code chosen, nominal and samples | 0001 to 1110 (own row) | 0111; 0111 | 0010; 0010 | 1110; 1101 to 1110 |
+| WCDMA cutoff at code 1000, MHz | 3.15 to 3.85 (tt) | 3.358 | 2.785 | 4.124 |
+| WCDMA attenuation at 7.2 MHz, dB | at least 22 | 31.75 | 31.37 | 32.45 |
+| WCDMA passband flatness to 1.92 MHz, dB | at most 0.3 (own row) | 0.012 | 0.057 | 0.043 |
+| GSM cutoff after trim, kHz | 345 to 465 | 404.3 | 407.1 | 398.7 |
+| GSM passband flatness to 140 kHz, dB | at most 0.2 (own row) | 0.002 | 0.007 | 0.008 |
+| GSM attenuation at 3.2 MHz after trim, dB (transistors, bench trim) | | 53.79 | 53.58 | 54.22 |
 | Passband gain at 10 kHz, dB (bench trim) | | +0.002 | +0.191 | -0.244 |
 | Output swing for the 1.2 Vppd drive at 400 kHz, Vppd | | 1.200 | 1.226 | 1.167 |
-| Output noise, 10 kHz to 3.84 MHz, uV rms | | 104.7 | 92.1 | 113.8 |
-| Dynamic range at the output, 10 kHz to 3.84 MHz, dB | at least 70 | 72.15; 72.07 to 72.21 | 73.45; 73.36 to 73.62 | 71.19; 71.10 to 71.25 |
-| Output offset, DAC at its common mode, mV | | -5.47 to 3.60 (sigma 2.9) | -5.34 to 3.53 (sigma 2.8) | -5.58 to 3.62 (sigma 3.0) |
-| THD, 1.2 Vppd at 400 kHz, code 0000, dBc (bench thd) | | -82.86; -82.47 to -77.15 | -81.09; -81.02 to -77.69 | -83.57; -83.41 to -76.04 |
-| THD, 1.2 Vppd at 400 kHz, code 1111, dBc | | -81.29; -80.98 to -77.15 | -80.48; -80.81 to -77.97 | -81.74; -81.21 to -75.98 |
-| THD, worse of codes 0000 and 1111, dBc | at most -55 | -81.29; -80.98 to -77.15 | -80.48; -80.81 to -77.69 | -81.74; -81.21 to -75.98 |
-| Output common mode under the tone, lowest to highest, V | 1.35 to 1.45 (own rows) | 1.3742 to 1.4005 | 1.3741 to 1.3973 | 1.3735 to 1.4036 |
-| Passband gain at 400 kHz, dB | -1 to 1 | +0.007 | +0.192 | -0.240 |
-| Supply power, WCDMA, mW | at most 12 (tt, own row on every tt sample) | 11.41; 11.32 to 11.70 | 10.20 | 12.65 |
-| Differential phase margin, worst of ten loops, deg (bench loop), extracted | at least 55 | 71.18 | 76.65 | 63.88 |
-| Common-mode phase margin, worst of ten loops, deg, extracted | at least 55 | 65.40 | 67.58 | 63.63 |
-| Output common mode, WCDMA, V (bench startup) | 1.35 to 1.45 | 1.397; 1.394 to 1.400 | 1.393; 1.390 to 1.397 | 1.400; 1.397 to 1.403 |
-| Output common mode, GSM, V | 1.35 to 1.45 | 1.397; 1.394 to 1.401 | 1.394; 1.391 to 1.398 | 1.400; 1.397 to 1.404 |
-| Settled output for a 100 mV static input, mV | 60 to 140 (own row) | 100.0; 94.5 to 102.7 | 102.2; 96.8 to 104.8 | 97.2; 91.6 to 99.9 |
-| Settling after PD falls, us | at most 10 | 1.041 | 1.260 | 0.851 |
-| Settling after MODE returns to WCDMA, us | at most 10 (own row) | 0.477 | 0.549 | 0.409 |
-| Input pin current in power-down, both modes, nA | at most 100 (own row) | 0.006; 0.006 to 0.007 | below 0.001 | 1.20; 1.14 to 1.37 |
-| GSM THD, 1.2 Vppd at 100 kHz, worse of codes 0000 and 1111, dBc (bench thd_gsm) | at most -55 (own row) | -106.02 | -95.83 | -106.43 |
+| Output noise, 10 kHz to 3.84 MHz, uV rms | | 104.0 | 91.7 | 113.4 |
+| Dynamic range at the output, 10 kHz to 3.84 MHz, dB | at least 70 | 72.22; 72.16 to 72.31 | 73.49; 73.44 to 73.58 | 71.22; 71.17 to 71.37 |
+| Output offset, DAC at its common mode, mV | | -3.40 to 6.76 (sigma 2.9) | -3.34 to 6.41 (sigma 2.8) | -3.41 to 7.03 (sigma 3.0) |
+| THD, 1.2 Vppd at 400 kHz, code 0000, dBc (bench thd) | | -82.70; -81.81 to -76.03 | -81.10; -80.71 to -76.77 | -83.68; -82.40 to -74.79 |
+| THD, 1.2 Vppd at 400 kHz, code 1111, dBc | | -81.49; -80.76 to -75.72 | -80.59; -80.39 to -76.55 | -82.09; -80.82 to -74.58 |
+| THD, worse of codes 0000 and 1111, dBc | at most -55 | -81.49; -80.76 to -75.72 | -80.59; -80.39 to -76.55 | -82.09; -80.82 to -74.58 |
+| Output common mode under the tone, lowest to highest, V | 1.35 to 1.45 (own rows) | 1.3708 to 1.4033 | 1.3707 to 1.4004 | 1.3699 to 1.4061 |
+| Passband gain at 400 kHz, dB | -1 to 1 | -0.008 | +0.193 | -0.243 |
+| Supply power, WCDMA, mW | at most 12 (tt, own row on every tt sample) | 11.41; 11.30 to 11.63 | 10.20 | 12.65 |
+| Differential phase margin, worst of ten loops, deg (bench loop), extracted | at least 55 | 70.44 | 75.96 | 63.16 |
+| Common-mode phase margin, worst of ten loops, deg, extracted | at least 55 | 65.39 | 67.52 | 63.57 |
+| Output common mode, WCDMA, V (bench startup) | 1.35 to 1.45 | 1.397; 1.391 to 1.403 | 1.393; 1.387 to 1.400 | 1.400; 1.394 to 1.405 |
+| Output common mode, GSM, V | 1.35 to 1.45 | 1.397; 1.391 to 1.405 | 1.394; 1.387 to 1.403 | 1.400; 1.393 to 1.408 |
+| Settled output for a 100 mV static input, mV | 60 to 140 (own row) | 100.0; 96.2 to 108.1 | 102.2; 98.5 to 110.0 | 97.2; 93.5 to 105.5 |
+| Settling after PD falls, us | at most 10 | 1.040 | 1.257 | 0.851 |
+| Settling after MODE returns to WCDMA, us | at most 10 (own row) | 0.490 | 0.564 | 0.422 |
+| Input pin current in power-down, both modes, nA | at most 100 (own row) | 0.022; 0.022 to 0.023 | 0.016; 0.016 | 1.22; 1.16 to 1.39 |
+| GSM THD, 1.2 Vppd at 100 kHz, worse of codes 0000 and 1111, dBc (bench thd_gsm) | at most -55 (own row) | -107.30 | -97.63 | -106.91 |
 | Op-amp unity-gain frequency with the first section's load, MHz (bench opamp) | at least 60 (own row) | 121.0 | 179.5 | 98.2 |
 | Op-amp DC gain, 2 pF and own sense, dB, extracted | at least 78 (stretch, ss_cold) | 69.64 | 71.25 | 67.84 |
 | Op-amp non-dominant pair, MHz and Q, extracted (bench opamp_roots) | Q 0.4 to 0.7 (own row) | 247.9, 0.521 | 247.5, 0.567 | 239.5, 0.469 |
 | Op-amp nulling zero, MHz, extracted | | 112.5 | 85.7 | 143.9 |
-| Model's WCDMA cutoff against transistors at the model's code, % (bench model) | -3 to 3 | -1.15 | -0.96 | -0.98 |
+| Model's WCDMA cutoff against transistors at the model's code, % (bench model) | -3 to 3 | +0.94 | +1.97 | -0.08 |
 | Model's code (27 C, 3.3 V) | | 0111 | 0010 | 1110 |
-| Model's GSM cutoff against transistors, % | | -0.050 | -0.125 | -0.066 |
-| GSM attenuation at 3.2 MHz, dB, model (transistors at the same code) | at least 50 (stretch) | 52.84 (53.09) | 52.41 (52.60) | 53.48 (53.80) |
-| Model's smallest fall of the cutoff a code step, both modes, % | at least 1 (own row) | 2.737 | 2.740 | 2.722 |
+| Model's GSM cutoff against transistors, % | | +2.284 | +3.282 | +1.333 |
+| GSM attenuation at 3.2 MHz, dB, model (transistors at the same code) | at least 50 (stretch) | 53.02 (53.79) | 52.58 (53.58) | 53.66 (54.22) |
+| Model's smallest fall of the cutoff a code step, both modes, % | at least 1 (own row) | 2.740 | 2.745 | 2.726 |
 
-The op-amp DC gain misses its stretch row, which gates nothing, and stands in `signoff/pending` with its three attempts. Rows marked as own rows are the project's, added in `signoff/txfilter.toml` beside the specification's. The THD row holds the worse of codes 0000 and 1111, which bound every code, and `make thd-codes` sweeps all 16 codes at tt and ff_hot (worst -81.74 dBc at 1111 at ff_hot, nominal). Each biquad's differential capacitor is two half arrays wired anti-parallel, so both of its nodes carry the same switches and bottom plates. The dynamic range is taken at the output, from the swing that the 1.2 Vppd drive gives at the corner and code. The model picks its code at 27 C and 3.3 V as the trim bench does, and its cutoffs lie about 1% low, so at tt and ss_cold it picks the code one step below the transistors'. The crossings that CI does not run (slow and hot, fast and cold, fast and hot at low supply, transistors against passives, and the skewed sf and fs corners) are recorded in `doc/crossings.md`, run with the extracted op-amp. At the ss_hot and sf crossings the fit of the op-amp's response finds no non-dominant pair, so the opamp_roots and model benches fail there, and the crossings record lists it. The op-amp's compensation derivation models every filter loop as built, and agrees with the extracted loop bench within 1.22 degrees on all 30 loops (see the design notes).
+The op-amp DC gain misses its stretch row, which gates nothing, and stands in `signoff/pending` with its three attempts. Rows marked as own rows are the project's, added in `signoff/txfilter.toml` beside the specification's. The THD row holds the worse of codes 0000 and 1111, which bound every code, and `make thd-codes` sweeps all 16 codes at tt and ff_hot (worst -81.74 dBc at 1111 at ff_hot, nominal, in its run with the arrays on their schematics). Each biquad's differential capacitor is two half arrays wired anti-parallel, so both of its nodes carry the same switches and bottom plates. The dynamic range is taken at the output, from the swing that the 1.2 Vppd drive gives at the corner and code. The model picks its code at 27 C and 3.3 V as the trim bench does, and picks the transistors' code at every corner. It reads the trim arrays from their schematics and misses the drawn arrays' off capacitance, so its cutoff lies up to 1.97% above the transistors'. The crossings that CI does not run (slow and hot, fast and cold, fast and hot at low supply, transistors against passives, and the skewed sf and fs corners) are recorded in `doc/crossings.md`, run with the extracted op-amp and arrays. At the ss_hot and sf crossings the fit of the op-amp's response finds no non-dominant pair, so the opamp_roots and model benches fail there, and the crossings record lists it. The op-amp's compensation derivation models every filter loop as built, with the trim arrays on their schematics, and agrees with the loop bench of the extracted op-amp and arrays within 1.86 degrees on all 30 loops (`python3 model/bench_compare.py --bench` on the CI run, see the datasheet).
 
 ![Response in both modes after trim](doc/response_modes.png)
 
@@ -78,7 +78,7 @@ The input pair is one 42-finger device of 27.15 um fingers, wired as ten two-fin
 
 Each integrating capacitor's trim array is one of five drawn cells, one for each unit size and switch width that the networks use: `cap_trim_real_pole` (the first section's feedback capacitors), `cap_trim_low_q_c1` and `cap_trim_high_q_c1` (the half arrays of each biquad's differential C1), and `cap_trim_low_q_c2` and `cap_trim_high_q_c2`. The networks instantiate them, two of each. `layout/cap_trim.tcl` draws all five with the kit's generators, and `make layout` writes them beside the op-amp. The script stops when the cap_cmim generator clamps a unit at its 30 um limit, so the high-Q half C1's unit is drawn as two squares.
 
-The 36 units of an array (21 fixed, then 8, 4, 2 and 1 for the bits) sit on a 6 by 6 grid, common-centroid, with a ring of dummy units tied to VSS around it. Bit 0 sits next to the centre, bit 1 on the two diagonal places beside it, and bits 2 and 3 symmetrically about the centre. The bottom plates (Metal5) are joined as A, the driven side. Each column carries one TopMetal2 track per net used in it, with a TopVia2 on every top plate of that net, and the tracks run down to one TopMetal1 trunk for B and for each bit. The switches sit in one row along the bottom edge. Every port is labelled in the top cell.
+The 36 units of an array (21 fixed, then 8, 4, 2 and 1 for the bits) sit on a 6 by 6 grid, common-centroid, with a ring of dummy units tied to VSS around it. Bit 0 sits next to the centre, bit 1 on the two diagonal places beside it, and bits 2 and 3 symmetrically about the centre. The bottom plates (Metal5) are joined as A, the driven side. Each column carries one TopMetal2 track per net used in it, with a TopVia2 on every top plate of that net, and the tracks run down to one TopMetal1 trunk for B and for each bit. The switches sit in one row along the bottom edge. Every port is labelled in the top cell. The two half arrays of each biquad's C1 are two instances of one cell, so XA and XB see the same extracted wiring, and they are to be placed as mirror images when the networks are drawn.
 
 | Cell | Unit | Switch a unit (NMOS) | Area, um2 |
 |---|---|---|---|
@@ -120,7 +120,7 @@ make sim     # whole filter at typical: the 16-code search, WCDMA and GSM cutoff
 make test    # the project's tests, the layouts and the arrays' extraction, then signoff run on every configuration and the pending list
 ```
 
-`.ci/run` installs what it needs and calls `make test`. The whole run takes about 16 minutes on 8 cores (15 min 42 s in the CI run of the figures above). `make layout` draws the op-amp and the trim arrays, `make extract` extracts the arrays and merges each switch's fingers for the whole-filter benches, `make layout-plot` redraws the pictures, `make model` builds the real-number model, `make compensation` prints the op-amp derivation (`python3 model/bench_compare.py --bench FOLDER`, with an output folder of the loop, opamp and opamp_roots benches, prints it beside them loop by loop and root by root), `make gsm-thd` runs the GSM distortion bench at ss_cold, `make thd-codes` runs the distortion at all 16 codes at tt and ff_hot and redraws its plot, `make plots` runs the benches behind the datasheet's plots and per-block power at the three corners and redraws the plots, and `make crossings` runs every bench at the corner crossings. `python3 benches/datasheet_tables.py build/signoff/txfilter build/plots` prints the datasheet's tables from a CI run and a `make plots` run.
+`.ci/run` installs what it needs and calls `make test`. The whole run takes about 20 minutes on 8 cores: 20 min 22 s and 121 CPU-minutes (user plus system) in the CI run of the figures above, against 18 min 12 s and 111 CPU-minutes for the commit before the drawn arrays on the same machine. The wall time depends on the machine, so compare CPU time on one machine. `make layout` draws the op-amp and the trim arrays, `make extract` extracts the arrays and merges each switch's fingers for the whole-filter benches, `make layout-plot` redraws the pictures, `make model` builds the real-number model, `make compensation` prints the op-amp derivation (`python3 model/bench_compare.py --bench FOLDER`, with an output folder of the loop, opamp and opamp_roots benches, prints it beside them loop by loop and root by root), `make gsm-thd` runs the GSM distortion bench at ss_cold, `make thd-codes` runs the distortion at all 16 codes at tt and ff_hot and redraws its plot, `make plots` runs the benches behind the datasheet's plots and per-block power at the three corners and redraws the plots, and `make crossings` runs every bench at the corner crossings. `python3 benches/datasheet_tables.py build/signoff/txfilter build/plots` prints the datasheet's tables from a CI run and a `make plots` run.
 
 ## Contents
 

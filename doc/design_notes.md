@@ -64,7 +64,7 @@ The loop model (`model/loop_model.py`) now works on the filter as built. At each
 
 Run `python3 model/bench_compare.py --bench FOLDER` with the output folder of `signoff sim signoff/txfilter.toml loop --corner tt,ss_cold,ff_hot --samples 0` to print the model beside the bench, loop by loop. The script fails if any margin is more than 3 degrees from the bench. On the op-amp of the next section the largest difference was 0.68 degrees (gsm_0000 op1 at ss_cold), and the crossovers agree within 3%.
 
-The table below is the model beside the loop bench with the drawn op-amp's extracted netlist in all three op-amps, from the CI run of `signoff run signoff/txfilter.toml` on 2026-12-23 before the trim arrays were split (the CI run of the split arrays agrees within 1.22 degrees, see the datasheet) (`python3 model/bench_compare.py --bench build/signoff/txfilter`). The model takes no layout parasitics, and every margin is still within 1.25 degrees of the bench (0.68 degrees against the schematic).
+The table below is the model beside the loop bench with the drawn op-amp's extracted netlist in all three op-amps, from the CI run of `signoff run signoff/txfilter.toml` on 2026-12-23 before the trim arrays were split (the CI run of the split arrays agreed within 1.22 degrees, and the CI run of the drawn arrays within 1.86 degrees, see the datasheet) (`python3 model/bench_compare.py --bench build/signoff/txfilter`). The model takes no layout parasitics, and every margin is still within 1.25 degrees of the bench (0.68 degrees against the schematic).
 
 | Corner | Loop | Model margin, deg | Bench margin, deg | Error, deg | Model crossover, MHz | Bench crossover, MHz |
 |---|---|---|---|---|---|---|
@@ -335,7 +335,7 @@ The switches' off capacitance shortens the code range: at 27 C and 3.3 V, 3.5 MH
 
 ## Power-down fault with the drawn arrays
 
-With the drawn arrays, the planted power-down fault was no longer caught: with the op-amps held off, KLU's operating point at tt failed ("Transient op failed, timestep too small", trouble with node iref), and a run with no value does not count as a fail. On the fault's own deck, the default solver and KLU with rshunt at 1e12 converged, and KLU with gmin at 1e-10 did not. The startup bench now sets rshunt to 1e12, 1 TOhm from every node to ground, which adds 1.4 pA to the input pin current in power-down.
+With the drawn arrays, the planted power-down fault was no longer caught: with the op-amps held off, KLU's operating point at tt failed ("Transient op failed, timestep too small", trouble with node iref), and a run with no value does not count as a fail. On the fault's own deck, the default solver and KLU with rshunt at 1e12 converged, and KLU with gmin at 1e-10 did not. The startup bench now sets rshunt to 1e12, 1 TOhm from every node to ground. The fault is caught again (12 us at every corner, CI run), and the shunts add about 16 pA to the input pin current in power-down, 1.4 pA for every node on the pin's side of the open switches (0.022 nA at tt against 0.006 nA before).
 
 ## Schematic arrays against drawn arrays
 
