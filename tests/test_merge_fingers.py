@@ -41,12 +41,12 @@ def test_fingers_merge_in_either_orientation():
     _, nets, model, params = merged["X0"]
     assert model == "sg13_hv_nmos"
     assert params["ng"] == "3"
-    assert merge_fingers.number(params["w"]) == pytest.approx(30e-6)
-    assert merge_fingers.number(params["ad"]) + merge_fingers.number(params["as"]) == pytest.approx(14.4e-12)
-    assert merge_fingers.number(params["pd"]) + merge_fingers.number(params["ps"]) == pytest.approx(82.88e-6)
+    assert merge_fingers.number(params["w"]) == pytest.approx(30e-6, abs=0)
+    assert merge_fingers.number(params["ad"]) + merge_fingers.number(params["as"]) == pytest.approx(14.4e-12, abs=0)
+    assert merge_fingers.number(params["pd"]) + merge_fingers.number(params["ps"]) == pytest.approx(82.88e-6, abs=0)
     print("the drain holds the swapped fingers' sources: 3.4p + 1.9p + 1.9p on n1's side")
     drain_area = merge_fingers.number(params["ad"] if nets[0] == "n1" else params["as"])
-    assert drain_area == pytest.approx(1.9e-12 + 1.9e-12 + 3.4e-12)
+    assert drain_area == pytest.approx(1.9e-12 + 1.9e-12 + 3.4e-12, abs=0)
 
 
 def test_other_gate_length_or_model_stay_apart():
@@ -54,7 +54,7 @@ def test_other_gate_length_or_model_stay_apart():
     merged = devices(merge_fingers.merge(NETLIST.splitlines()))
     assert merged["X3"][2] == "sg13_hv_pmos"
     assert merged["X4"][1][1] == "TB"
-    assert merge_fingers.number(merged["X5"][3]["l"]) == pytest.approx(1e-6)
+    assert merge_fingers.number(merged["X5"][3]["l"]) == pytest.approx(1e-6, abs=0)
 
 
 def test_passives_are_kept():

@@ -19,8 +19,8 @@ PASSIVES = {"rppd": {2000: (20.0, 260.0), 1000: (20.0, 260.0)}, "cmim_area": 1.5
 OPAMP = {"a0": 3000.0, "p1": 2 * math.pi * 36e3, "w0": 2 * math.pi * 300e6, "q": 0.6}
 
 # each trim cell's unit in pF, as its header gives it
-TRIM_UNIT_PF = {"cap_trim_real_pole": 0.5915, "cap_trim_low_q_c1": 0.3265, "cap_trim_low_q_c2": 0.4667,
-                "cap_trim_high_q_c1": 1.3745, "cap_trim_high_q_c2": 0.2922}
+TRIM_UNIT_PF = {"cap_trim_real_pole": 0.5984, "cap_trim_low_q_c1": 0.3274, "cap_trim_low_q_c2": 0.4722,
+                "cap_trim_high_q_c1": 1.382, "cap_trim_high_q_c2": 0.2933}
 # The model's arrays, each with its cell and how many of that cell it counts. The X
 # capacitor is two anti-parallel half arrays between the X nodes, which the half circuit counts twice.
 SECTION_ARRAYS = {"c1_fb": ("cap_trim_real_pole", 1), "c2_x": ("cap_trim_low_q_c1", 4),
@@ -98,7 +98,7 @@ def test_trim_cell_bits_are_read(cell):
     fixed, bits = network.trim_array(elements, "B", "A", PASSIVES)
     unit = fixed / 21
     print(f"{cell}: unit {unit * 1e12:.4f} pF, bits of {', '.join(f'{bit / unit:.6g}' for bit in bits)} units")
-    assert unit == pytest.approx(TRIM_UNIT_PF[cell] * 1e-12, rel=1e-3)
+    assert unit == pytest.approx(TRIM_UNIT_PF[cell] * 1e-12, rel=1e-3, abs=0)
     assert [bit / unit for bit in bits] == pytest.approx([1, 2, 4, 8], rel=1e-9)
 
 
@@ -108,7 +108,7 @@ def test_section_arrays_are_read(name):
     v = values()
     unit = v[f"{name}_fixed"] / 21
     print(f"{name}: {count} x {cell}, unit {unit * 1e12:.4f} pF")
-    assert unit == pytest.approx(count * TRIM_UNIT_PF[cell] * 1e-12, rel=1e-3)
+    assert unit == pytest.approx(count * TRIM_UNIT_PF[cell] * 1e-12, rel=1e-3, abs=0)
     assert [v[f"{name}_bit{j}"] / unit for j in range(4)] == pytest.approx([1, 2, 4, 8], rel=1e-9)
 
 
@@ -159,8 +159,8 @@ def test_reversed_trim_bits_are_read(tmp_path):
     for name in SECTION_ARRAYS:
         bits = [v[f"{name}_bit{j}"] for j in range(4)]
         print(f"  {name}: bits of {', '.join(f'{bit * 1e12:.3f}' for bit in bits)} pF")
-        assert v[f"{name}_fixed"] == pytest.approx(w[f"{name}_fixed"], rel=1e-9)
-        assert bits == pytest.approx([w[f"{name}_bit{j}"] for j in (3, 2, 1, 0)], rel=1e-9)
+        assert v[f"{name}_fixed"] == pytest.approx(w[f"{name}_fixed"], rel=1e-9, abs=0)
+        assert bits == pytest.approx([w[f"{name}_bit{j}"] for j in (3, 2, 1, 0)], rel=1e-9, abs=0)
 
 
 def test_unknown_element_fails(tmp_path):
