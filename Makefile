@@ -13,7 +13,7 @@ CAP_TRIM_CELLS := cap_trim_real_pole cap_trim_low_q_c1 cap_trim_low_q_c2 cap_tri
 sim: extract
 	signoff sim signoff/txfilter.toml trim --corner tt --samples 0
 
-# project tests, then the op-amp layout and sign-off of every configuration
+# project tests, then the layouts, the arrays' extraction and sign-off of every configuration
 test: unit signoff
 
 unit: model

@@ -38,7 +38,7 @@ def main():
         values = capacitance[name]
         errors[name] = measure.trim_step_error_lsb(values)
         lsb = measure.trim_lsb(values)
-        # 21 units with no parasitic; the switches' off capacitance and the wiring add to it
+        # C(0000) is 21 mean steps with no parasitic, and the switches' off capacitance adds to it
         print(f"{name}_c0000_pf = {values[0] / 1e3:.4f}")
         print(f"{name}_lsb_ff = {lsb:.2f}")
         print(f"{name}_c0000_lsb = {values[0] / lsb:.3f}")

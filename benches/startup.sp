@@ -1,4 +1,4 @@
-Power-down input current, start-up and mode changes, code 1000
+Power-down input current, start-up and mode changes, code 1111
 
 .include ../circuits/opamp.spice
 .include ../circuits/tgate.spice
@@ -51,13 +51,16 @@ Cln outn 0 2p
 * KLU's transient also stopped there at tt as PD fell (timestep too small at IREF).
 Vmode vmode 0 pwl(0 {vdd} 2u {vdd} 2.005u 0 16u 0 16.005u {vdd} 28u {vdd} 28.005u 0)
 Rmode vmode mode 1k
+* Code 1111 bounds the codes that parts pick. Only the settling back to WCDMA moves
+* with the code, and it grows with the capacitance (0.38, 0.48 and 0.58 us at codes
+* 0000, 0111 and 1111 at tt), while every other figure stays within 2 ns, 0.1 mV or 0.5%.
 Vt3 vt3 0 {vdd}
 Rt3 vt3 trim3 1k
-Vt2 vt2 0 0
+Vt2 vt2 0 {vdd}
 Rt2 vt2 trim2 1k
-Vt1 vt1 0 0
+Vt1 vt1 0 {vdd}
 Rt1 vt1 trim1 1k
-Vt0 vt0 0 0
+Vt0 vt0 0 {vdd}
 Rt0 vt0 trim0 1k
 Vpd vpd 0 pwl(0 0 0.5u 0 0.52u {vdd} 4u {vdd} 4.02u 0)
 Rpd vpd pd 1k

@@ -72,7 +72,8 @@ XC3_7a N3 A cap_cmim w=21.41u l=21.41u
 XC3_7b N3 A cap_cmim w=21.41u l=21.41u
 XC3_8a N3 A cap_cmim w=21.41u l=21.41u
 XC3_8b N3 A cap_cmim w=21.41u l=21.41u
-* 80 um of NMOS a unit keeps each bit's zero near 3 GHz; the switch scales with the bit, so every bit has the same RC
+* 80 um of NMOS a unit puts each bit's zero near 3.7 GHz at tt and 2.6 GHz at ss_cold
+* (the 10 um T-gate is 251 and 319 Ohm), and every bit's switch scales with its units.
 XS3N N3 T3 B VSS sg13_hv_nmos w=640u l=0.45u ng=64
 * twice the NMOS width for the lower hole mobility, fingers of 10 um
 XS3P N3 TB3 B VDD sg13_hv_pmos w=1280u l=0.4u ng=128

@@ -42,7 +42,8 @@ XC3_5 N3 A cap_cmim w=14.72u l=14.72u
 XC3_6 N3 A cap_cmim w=14.72u l=14.72u
 XC3_7 N3 A cap_cmim w=14.72u l=14.72u
 XC3_8 N3 A cap_cmim w=14.72u l=14.72u
-* 20 um of NMOS a unit keeps each bit's zero above 1 GHz; the switch scales with the bit, so every bit has the same RC
+* 20 um of NMOS a unit puts each bit's zero near 3.9 GHz at tt and 2.8 GHz at ss_cold
+* (the 10 um T-gate is 251 and 319 Ohm), and every bit's switch scales with its units.
 XS3N N3 T3 B VSS sg13_hv_nmos w=160u l=0.45u ng=16
 * twice the NMOS width for the lower hole mobility, fingers of 10 um
 XS3P N3 TB3 B VDD sg13_hv_pmos w=320u l=0.4u ng=32

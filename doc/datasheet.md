@@ -83,7 +83,7 @@ The figures are from the CI run of `signoff run signoff/txfilter.toml` on 2026-1
 | Op-amp non-dominant pair, MHz and Q | Q 0.4 to 0.7 | 247.9, 0.521 | 247.5, 0.567 | 239.5, 0.469 | extracted, opamp_roots |
 | Model's WCDMA cutoff against transistors, % | -3 to 3 | +0.94 | +1.97 | -0.08 | model, model |
 
-The limits are the specification's, except the passband flatness, the common mode under the tone, the GSM THD, the settling after a mode change, the input pin current in power-down, the loaded unity-gain frequency and the pair's Q, which are the project's own rows. The GSM attenuation at 3.2 MHz is the specification's stretch row on the model, and the transistor figure beside it is at the code that the transistor search picks.
+The startup bench runs at code 1111, where the settling after a mode change is the slowest of all codes, and the thd, thd_gsm and loop benches at codes 0000 and 1111. The limits are the specification's, except the passband flatness, the common mode under the tone, the GSM THD, the settling after a mode change, the input pin current in power-down, the loaded unity-gain frequency and the pair's Q, which are the project's own rows. The GSM attenuation at 3.2 MHz is the specification's stretch row on the model, and the transistor figure beside it is at the code that the transistor search picks.
 
 ## Trim
 

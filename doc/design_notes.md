@@ -380,3 +380,7 @@ The real-number model reads the networks and the arrays from their schematics, s
 
 `.ci/run` on a clean clone of the commit before the drawn arrays took 18 min 12 s, 108.9 CPU-minutes of user time and 2.3 of system time (`time bash .ci/run`, empty HOME, CI=true). With the drawn arrays, on the same machine, it took 20 min 22 s, 118.4 and 2.5 CPU-minutes, 1.09 times the CPU time. The whole filter's spec check took 825 s against 880 s, and the trim bench at tt alone took 91 s with the merged arrays against 101 s with the schematic arrays (`signoff sim signoff/txfilter.toml trim --corner tt --samples 0`). The growth is the arrays' own configuration (2.6 min of wall time for DRC, LVS, the step bench at three corners and the two faults, each fault drawing the layout again) and the extraction and finger merge of `make extract`, which take seconds.
 
+## Startup bench at a code that no part picks
+
+The startup bench ran at code 1000, the code that typical parts picked before the arrays were drawn. After the re-centring the three corners pick 0010, 0111 and 1101 to 1110, so its rows were judged at a code that no part uses. On a scratch copy the bench was run at codes 0000, 0111 and 1111 (`signoff sim signoff/txfilter.toml startup --corner tt,ss_cold,ff_hot --samples 0`, once for each code with the deck's TRIM sources changed). Only the settling after MODE returns to WCDMA moves with the code, and it grows with the capacitance: 0.382, 0.477 and 0.584 us at tt, 0.437, 0.549 and 0.672 us at ss_cold, and 0.331, 0.410 and 0.499 us at ff_hot. The settling after PD falls moved by at most 2 ns, the output common mode and the settled output not at all in the printed digits, and the input pin current in power-down by at most 0.4%. The bench now runs at code 1111, which bounds every code that a part picks.
+
