@@ -23,6 +23,12 @@ Power-down input current, start-up and mode changes, code 1111
 * through. It adds about 16 pA to each input pin's current in power-down, 1.4 pA
 * for every node on the pin's side of the open switches.
 .option method=gear reltol=1e-4 klu rshunt=1e12
+* At code 1111 that operating point failed again at tt under the fault. A start at
+* the common mode on the section outputs, virtual grounds and VCM carries it through.
+* The nodeset moves only the first guess, so every converged figure stays the same.
+.nodeset v(outp)=1.4 v(outn)=1.4 v(xdut.o1p)=1.4 v(xdut.o1n)=1.4 v(xdut.o2p)=1.4 v(xdut.o2n)=1.4
++ v(xdut.v1p)=1.4 v(xdut.v1n)=1.4 v(xdut.v2p)=1.4 v(xdut.v2n)=1.4 v(xdut.v3p)=1.4 v(xdut.v3n)=1.4
++ v(xdut.vcm)=1.4
 
 Vsup vdd 0 {vdd}
 Iref vdd iref 10u

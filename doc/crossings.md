@@ -14,7 +14,7 @@ CI judges every row at tt, ss_cold and ff_hot. The specification's ranges also a
 
 ## Results
 
-The figures below are from one run of the crossings on 2026-12-24 (`signoff sim benches/crossings.toml opamp opamp_roots loop thd thd_gsm startup trim model --corner ss_hot,ff_cold,ss_bcs,ff_wcs,ff_hot_low,sf,fs --samples 0`, the command of `make crossings`, run on its own after the target's first call stopped on a second extraction started beside it), on the filter with the drawn trim arrays, whose extracted netlists (Magic's, with each switch's fingers merged) and the drawn op-amp's extracted netlist are in every bench, and the rest of the filter on its schematic. Every block worked at every crossing, and every row whose limit applies there was met, except the two misses of the op-amp fit below. `signoff sim` also judges the rows that apply only at tt (the cutoff at code 1000 and the power) and the stretch DC gain row at these corners, so `make crossings` ends with an error on those misses. They are shown for information. The rows with mismatch samples (THD, the common mode under the tone and the power-down pin current among them) are not judged by `signoff sim` without samples, and their nominal figures are given here.
+The figures below are from one run of the crossings on 2026-12-24 (`signoff sim benches/crossings.toml opamp opamp_roots loop thd thd_gsm startup trim model --corner ss_hot,ff_cold,ss_bcs,ff_wcs,ff_hot_low,sf,fs --samples 0`, the command of `make crossings`, run on its own after the target's first call stopped on a second extraction started beside it), on the filter with the drawn trim arrays, whose extracted netlists (Magic's, with each switch's fingers merged) and the drawn op-amp's extracted netlist are in every bench, and the rest of the filter on its schematic. Every block worked at every crossing, and every row whose limit applies there was met, except the two misses of the op-amp fit below. `signoff sim` also judges the rows that apply only at tt (the cutoff at code 1000 and the power) and the stretch DC gain row at these corners, so `make crossings` ends with an error on those misses. They are shown for information. The rows with mismatch samples (THD, the common mode under the tone and the power-down pin current among them) are not judged by `signoff sim` without samples, and their nominal figures are given here. The startup bench ran at code 1000 in this run. It now runs at code 1111, which adds about 0.1 us to the settling after MODE returns to WCDMA and leaves its other figures within 2 ns, 0.1 mV or 0.5% (design notes, startup bench at a code that no part picks).
 
 | Figure | Limit | ss_hot | ff_cold | ss_bcs | ff_wcs | ff_hot_low | sf | fs |
 |---|---|---|---|---|---|---|---|---|

@@ -45,7 +45,7 @@ The passband gain is 0 dB from the DAC's open-circuit voltage with 500 Ohm of DA
 
 ## Operation
 
-With PD low the filter settles within 1.3 us. MODE selects the filter order and cutoff, and the output settles within 0.6 us of a change. With PD high every path from INP and INN is open (both sets of mode switches, the first section's GSM input switches and the input common-mode sense), so the pins draw only leakage, below 2 nA at 85 C, and VCM is held at VSS. The filter holds no state, so you can change MODE and TRIM at any time.
+With PD low the filter settles within 1.3 us. MODE selects the filter order and cutoff, and the output settles within 0.7 us of a change. With PD high every path from INP and INN is open (both sets of mode switches, the first section's GSM input switches and the input common-mode sense), so the pins draw only leakage, below 2 nA at 85 C, and VCM is held at VSS. The filter holds no state, so you can change MODE and TRIM at any time.
 
 You trim the cutoff once for each part, at 27 C and 3.3 V in WCDMA mode. Step TRIM through its 16 codes, measure the -3 dB frequency at each, and keep the code whose cutoff lies nearest 3.5 MHz. Then hold that code over supply, temperature and both modes. Each step of TRIM moves the cutoff by 2.5 to 4.5%, and GSM mode needs no trim of its own, because its resistor segments are sized for 405 kHz at the code that WCDMA picks.
 

@@ -335,7 +335,7 @@ The switches' off capacitance shortens the code range: at 27 C and 3.3 V, 3.5 MH
 
 ## Power-down fault with the drawn arrays
 
-With the drawn arrays, the planted power-down fault was no longer caught: with the op-amps held off, KLU's operating point at tt failed ("Transient op failed, timestep too small", trouble with node iref), and a run with no value does not count as a fail. On the fault's own deck, the default solver and KLU with rshunt at 1e12 converged, and KLU with gmin at 1e-10 did not. The startup bench now sets rshunt to 1e12, 1 TOhm from every node to ground. The fault is caught again (12 us at every corner, CI run), and the shunts add about 16 pA to the input pin current in power-down, 1.4 pA for every node on the pin's side of the open switches (0.022 nA at tt against 0.006 nA before).
+With the drawn arrays, the planted power-down fault was no longer caught: with the op-amps held off, KLU's operating point at tt failed ("Transient op failed, timestep too small", trouble with node iref), and a run with no value does not count as a fail. On the fault's own deck, the default solver and KLU with rshunt at 1e12 converged, and KLU with gmin at 1e-10 did not. The startup bench now sets rshunt to 1e12, 1 TOhm from every node to ground. The fault is caught again (12 us at every corner, CI run), and the shunts add about 16 pA to the input pin current in power-down, 1.4 pA for every node on the pin's side of the open switches (0.022 nA at tt against 0.006 nA before). When the startup bench moved to code 1111, the CI run lost the fault again at tt, the same way. The bench now also sets the first guess of the operating point at 1.4 V on the section outputs, the virtual grounds and VCM (.nodeset). With it the fault reads 12 us at tt, ss_cold and ff_hot, and without the fault every printed figure equals that of the run without the nodeset (`signoff sim signoff/txfilter.toml startup --corner tt,ss_cold,ff_hot --samples 0`, with and without the fault's patch).
 
 ## Schematic arrays against drawn arrays
 
