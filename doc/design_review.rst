@@ -146,5 +146,5 @@ The plan of the filter was reviewed before any circuit was designed, by reviewer
      - serious
      - Magic extracts every switch finger by finger, about 1,340 MOS fingers in the ten arrays, where the schematic has one device a switch. That grows CI's CPU time, and with it the trim bench's operating point at code 1000 failed on KLU at tt.
      - The whole-filter benches simulate Magic's netlist of each array with each switch's parallel fingers merged into one device (``layout/merge_fingers.py``, ``extracted`` in ``signoff/txfilter.toml``), which matches the schematic and keeps all of Magic's capacitance. CI's CPU time is compared before and after on the same machine.
-     - ``.ci/run`` on a clean clone on the same machine: 20 min 22 s and 120.9 CPU-minutes (user plus system) with the drawn arrays, against 18 min 12 s and 111.2 CPU-minutes for the commit before them, 1.09 times. The whole filter's spec check took 825 s against 880 s, and the arrays' own configuration (DRC, LVS, step bench and both faults) 2.6 min. The trim bench at tt took 91 s with the merged arrays against 101 s with the schematic arrays, and failed at code 1000 after 142 s with Magic's fingers.
+     - ``.ci/run`` on a clean clone on the same machine: 20 min 22 s and 120.9 CPU-minutes (user plus system) with the drawn arrays, against 18 min 12 s and 111.2 CPU-minutes for the commit before them, 1.09 times. The whole filter's spec check took 825 s against 880 s, and the arrays' own configuration (DRC, LVS, step bench and both faults) 2.6 min. The trim bench at tt took 91 s with the merged arrays against 101 s with the schematic arrays, and failed at code 1000 after 142 s with Magic's fingers. The CI run of the final commit, with the startup bench at code 1111, took 18 min 52 s and 114.0 CPU-minutes, 1.03 times the before.
 

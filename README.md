@@ -48,9 +48,9 @@ The trim code is chosen at 27 C and 3.3 V for each corner and mismatch sample, t
 | Output common mode, WCDMA, V (bench startup) | 1.35 to 1.45 | 1.397; 1.391 to 1.403 | 1.393; 1.387 to 1.400 | 1.400; 1.394 to 1.405 |
 | Output common mode, GSM, V | 1.35 to 1.45 | 1.397; 1.391 to 1.405 | 1.394; 1.387 to 1.403 | 1.400; 1.393 to 1.408 |
 | Settled output for a 100 mV static input, mV | 60 to 140 (own row) | 100.0; 96.2 to 108.1 | 102.2; 98.5 to 110.0 | 97.2; 93.5 to 105.5 |
-| Settling after PD falls, us | at most 10 | 1.040 | 1.257 | 0.851 |
-| Settling after MODE returns to WCDMA, us | at most 10 (own row) | 0.490 | 0.564 | 0.422 |
-| Input pin current in power-down, both modes, nA | at most 100 (own row) | 0.022; 0.022 to 0.023 | 0.016; 0.016 | 1.22; 1.16 to 1.39 |
+| Settling after PD falls, us | at most 10 | 1.039 | 1.255 | 0.850 |
+| Settling after MODE returns to WCDMA, us, code 1111 | at most 10 (own row) | 0.584 | 0.672 | 0.499 |
+| Input pin current in power-down, both modes, nA | at most 100 (own row) | 0.022; 0.022 to 0.023 | 0.016; 0.016 | 1.21; 1.16 to 1.39 |
 | GSM THD, 1.2 Vppd at 100 kHz, worse of codes 0000 and 1111, dBc (bench thd_gsm) | at most -55 (own row) | -107.30 | -97.63 | -106.91 |
 | Op-amp unity-gain frequency with the first section's load, MHz (bench opamp) | at least 60 (own row) | 121.0 | 179.5 | 98.2 |
 | Op-amp DC gain, 2 pF and own sense, dB, extracted | at least 78 (stretch, ss_cold) | 69.64 | 71.25 | 67.84 |
@@ -120,7 +120,7 @@ make sim     # whole filter at typical: the 16-code search, WCDMA and GSM cutoff
 make test    # the project's tests, the layouts and the arrays' extraction, then signoff run on every configuration and the pending list
 ```
 
-`.ci/run` installs what it needs and calls `make test`. The whole run takes about 20 minutes on 8 cores: 20 min 22 s and 121 CPU-minutes (user plus system) in the CI run of the figures above, against 18 min 12 s and 111 CPU-minutes for the commit before the drawn arrays on the same machine. The wall time depends on the machine, so compare CPU time on one machine. `make layout` draws the op-amp and the trim arrays, `make extract` extracts the arrays and merges each switch's fingers for the whole-filter benches, `make layout-plot` redraws the pictures, `make model` builds the real-number model, `make compensation` prints the op-amp derivation (`python3 model/bench_compare.py --bench FOLDER`, with an output folder of the loop, opamp and opamp_roots benches, prints it beside them loop by loop and root by root), `make gsm-thd` runs the GSM distortion bench at ss_cold, `make thd-codes` runs the distortion at all 16 codes at tt and ff_hot and redraws its plot, `make plots` runs the benches behind the datasheet's plots and per-block power at the three corners and redraws the plots, and `make crossings` runs every bench at the corner crossings. `python3 benches/datasheet_tables.py build/signoff/txfilter build/plots` prints the datasheet's tables from a CI run and a `make plots` run.
+`.ci/run` installs what it needs and calls `make test`. The whole run takes about 20 minutes on 8 cores: 18 min 52 s and 114 CPU-minutes (user plus system) in the CI run of the figures above, against 18 min 12 s and 111 CPU-minutes for the commit before the drawn arrays on the same machine. The wall time depends on the machine, so compare CPU time on one machine. `make layout` draws the op-amp and the trim arrays, `make extract` extracts the arrays and merges each switch's fingers for the whole-filter benches, `make layout-plot` redraws the pictures, `make model` builds the real-number model, `make compensation` prints the op-amp derivation (`python3 model/bench_compare.py --bench FOLDER`, with an output folder of the loop, opamp and opamp_roots benches, prints it beside them loop by loop and root by root), `make gsm-thd` runs the GSM distortion bench at ss_cold, `make thd-codes` runs the distortion at all 16 codes at tt and ff_hot and redraws its plot, `make plots` runs the benches behind the datasheet's plots and per-block power at the three corners and redraws the plots, and `make crossings` runs every bench at the corner crossings. `python3 benches/datasheet_tables.py build/signoff/txfilter build/plots` prints the datasheet's tables from a CI run and a `make plots` run.
 
 ## Contents
 

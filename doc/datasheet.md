@@ -73,9 +73,9 @@ The figures are from the CI run of `signoff run signoff/txfilter.toml` on 2026-1
 | Supply power, WCDMA, 1.2 Vppd at 400 kHz, mW | at most 12 at tt | 11.41; 11.30 to 11.63 | 10.20 | 12.65 | transistors, thd |
 | Output common mode, WCDMA, V | 1.35 to 1.45 | 1.397; 1.391 to 1.403 | 1.393; 1.387 to 1.400 | 1.400; 1.394 to 1.405 | transistors, startup |
 | Output common mode, GSM, V | 1.35 to 1.45 | 1.397; 1.391 to 1.405 | 1.394; 1.387 to 1.403 | 1.400; 1.393 to 1.408 | transistors, startup |
-| Settling after PD falls, us | at most 10 | 1.040 | 1.257 | 0.851 | transistors, startup |
-| Settling after MODE returns to WCDMA, us | at most 10 | 0.490 | 0.564 | 0.422 | transistors, startup |
-| Input pin current in power-down, both modes, nA | at most 100 | 0.022; 0.022 to 0.023 | 0.016; 0.016 | 1.22; 1.16 to 1.39 | transistors, startup |
+| Settling after PD falls, us | at most 10 | 1.039 | 1.255 | 0.850 | transistors, startup |
+| Settling after MODE returns to WCDMA, us | at most 10 | 0.584 | 0.672 | 0.499 | transistors, startup |
+| Input pin current in power-down, both modes, nA | at most 100 | 0.022; 0.022 to 0.023 | 0.016; 0.016 | 1.21; 1.16 to 1.39 | transistors, startup |
 | Op-amp differential margin in its filter, worst of ten loops, deg | at least 55 | 70.44 | 75.96 | 63.16 | extracted, loop |
 | Op-amp common-mode margin in its filter, worst of ten loops, deg | at least 55 | 65.39 | 67.52 | 63.57 | extracted, loop |
 | Op-amp DC gain, 2 pF and own sense, dB | at least 78 at ss_cold (stretch, missed) | 69.64 | 71.25 | 67.84 | extracted, opamp |

@@ -378,7 +378,7 @@ The real-number model reads the networks and the arrays from their schematics, s
 
 ## CI time with the drawn arrays
 
-`.ci/run` on a clean clone of the commit before the drawn arrays took 18 min 12 s, 108.9 CPU-minutes of user time and 2.3 of system time (`time bash .ci/run`, empty HOME, CI=true). With the drawn arrays, on the same machine, it took 20 min 22 s, 118.4 and 2.5 CPU-minutes, 1.09 times the CPU time. The whole filter's spec check took 825 s against 880 s, and the trim bench at tt alone took 91 s with the merged arrays against 101 s with the schematic arrays (`signoff sim signoff/txfilter.toml trim --corner tt --samples 0`). The growth is the arrays' own configuration (2.6 min of wall time for DRC, LVS, the step bench at three corners and the two faults, each fault drawing the layout again) and the extraction and finger merge of `make extract`, which take seconds.
+`.ci/run` on a clean clone of the commit before the drawn arrays took 18 min 12 s, 108.9 CPU-minutes of user time and 2.3 of system time (`time bash .ci/run`, empty HOME, CI=true). With the drawn arrays, on the same machine, it took 20 min 22 s, 118.4 and 2.5 CPU-minutes, 1.09 times the CPU time. The CI run of the final commit, after the read-through moved the startup bench to code 1111, took 18 min 52 s, 111.1 and 2.9 CPU-minutes, 1.03 times. The whole filter's spec check took 825 s against 880 s, and the trim bench at tt alone took 91 s with the merged arrays against 101 s with the schematic arrays (`signoff sim signoff/txfilter.toml trim --corner tt --samples 0`). The growth is the arrays' own configuration (2.6 min of wall time for DRC, LVS, the step bench at three corners and the two faults, each fault drawing the layout again) and the extraction and finger merge of `make extract`, which take seconds.
 
 ## Startup bench at a code that no part picks
 
