@@ -52,7 +52,7 @@ thd-codes: extract
 
 # every bench once at the crossings that CI does not run
 crossings: extract
-	signoff sim benches/crossings.toml opamp opamp_roots loop thd thd_gsm startup trim model \
+	signoff sim benches/crossings.toml opamp opamp_roots loop thd thd_gsm startup dc_points trim model \
 		--corner ss_hot,ff_cold,ss_bcs,ff_wcs,ff_hot_low,sf,fs --samples 0 --out build/crossings
 
 # datasheet plots: both modes' responses, cutoff against code, the worst loop and the noise,

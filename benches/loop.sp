@@ -57,21 +57,21 @@ XBIAS vdd 0 iref ib1 ib2 ib3 pdo pdob pd2 pd2b bias
 XVCM inp inn vcm vdd 0 pdo pdob vcm_sense
 
 XNET1 inp inn o1p o1n v1p v1n t3 t2 t1 t0 tb3 tb2 tb1 tb0 wc wcb gs gsb vdd 0 real_pole_net
-XOP1 vdd 0 v1p v1n y1a y1b o1p o1n vcm ib1 pdo pdob opamp
+XOP1 vdd 0 v1p v1n y1a y1b o1p o1n vcm ib1 pdo pdob wc pdo opamp
 Vl1a o1p y1a dc 0 ac 0
 Vl1b o1n y1b dc 0 ac 0
 Ii1a 0 y1a dc 0 ac 0
 Ii1b 0 y1b dc 0 ac 0
 
 XNET2 o1p o1n o2p o2n v2p v2n t3 t2 t1 t0 tb3 tb2 tb1 tb0 wc wcb vdd 0 biquad_low_q_net
-XOP2 vdd2 0 v2p v2n y2a y2b o2p o2n vcm ib2 pd2 pd2b opamp
+XOP2 vdd2 0 v2p v2n y2a y2b o2p o2n vcm ib2 pd2 pd2b vdd2 pd2 opamp
 Vl2a o2p y2a dc 0 ac 0
 Vl2b o2n y2b dc 0 ac 0
 Ii2a 0 y2a dc 0 ac 0
 Ii2b 0 y2b dc 0 ac 0
 
 XNET3 o2p o2n o1n o1p outn outp v3p v3n t3 t2 t1 t0 tb3 tb2 tb1 tb0 wc wcb gs gsb vdd 0 biquad_high_q_net
-XOP3 vdd 0 v3p v3n y3a y3b outn outp vcm ib3 pdo pdob opamp
+XOP3 vdd 0 v3p v3n y3a y3b outn outp vcm ib3 pdo pdob wc 0 opamp
 Vl3a outn y3a dc 0 ac 0
 Vl3b outp y3b dc 0 ac 0
 Ii3a 0 y3a dc 0 ac 0

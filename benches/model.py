@@ -30,17 +30,25 @@ CMIM_SIDES = (20e-6, 40e-6)
 TGATE_WN = 10e-6
 PROBE_HZ = 100e6
 
+# each operating point's op-amp in the deck, its fit order and its printed prefix
+OPAMPS = {"wcdma": ("a", opamp_post.WCDMA, "opamp_"), "gsm": ("g", opamp_post.GSM, "gsm_opamp_")}
+
 
 def opamp_deck(header, cells):
-    """Op-amp A of the opamp bench: open loop with 2 pF and its own CMFB sense."""
+    """Op-amps A and G of the opamp bench: open loop with 2 pF and their own CMFB sense, at both operating points."""
     return ["model bench, op-amp open loop", f".include {header}", f".include {cells}",
             ".option method=gear reltol=1e-4 klu",
             "Vsup vdd 0 {vdd}", "Iref vdd iref 10u", "Vcm vcm 0 1.4", "Vpd pd 0 0", "Vpdb pdb 0 {vdd}",
             "XBIAS vdd 0 iref iba ibb ibc pd pdb pd pdb bias", "Vparkb ibb vdd 0", "Vparkc ibc vdd 0",
+            "Irefg vdd irefg 10u", "XBIASG vdd 0 irefg ibg ibg2 ibg3 pd pdb vdd 0 bias",
+            "Vparkg2 ibg2 vdd 0", "Vparkg3 ibg3 vdd 0",
             "Vin ina 0 dc 0 ac 0.5", "Einv inb 0 ina 0 -1",
-            "XA vdd 0 ap an aop aon aop aon vcm iba pd pdb opamp",
+            "XA vdd 0 ap an aop aon aop aon vcm iba pd pdb vdd 0 opamp",
             "RAP aop an 1e9", "RAN aon ap 1e9", "CAP ina ap 1", "CAN inb an 1",
             "CLAP aop 0 2p", "CLAN aon 0 2p",
+            "XG vdd 0 gp gn gop gon gop gon vcm ibg pd pdb 0 0 opamp",
+            "RGP gop gn 1e9", "RGN gon gp 1e9", "CGP ina gp 1", "CGN inb gn 1",
+            "CLGP gop 0 2p", "CLGN gon 0 2p",
             "Btemp tsense 0 V=temper", "Rtemp tsense 0 1k", ".end"]
 
 
@@ -109,25 +117,32 @@ def measure_passives(spice, header, cells, vdd, temp, prefix):
 
 
 def fit_opamp(spice, header, cells, vdd, temp, prefix):
-    """DC gain, dominant pole and non-dominant pair of the op-amp, fitted to its open-loop response."""
+    """DC gain, dominant pole and non-dominant pair of each operating point's op-amp, from its open-loop response."""
     spice.circuit(opamp_deck(header, cells))
-    at_conditions(spice, vdd, temp, "op-amp")
-    spice.command("ac dec 20 1 1e10")
+    at_conditions(spice, vdd, temp, "op-amps")
+    spice.command("ac dec 20 1 2e10")
     freq = np.real(spice.vector("frequency"))
-    gain = (spice.vector("aop") - spice.vector("aon")) / (spice.vector("ap") - spice.vector("an"))
-    fit = rational_fit.fit_rational(freq, gain, opamp_post.ZEROS, opamp_post.POLES, f_max_hz=opamp_post.TOP_HZ)
-    roots = rational_fit.opamp_roots(fit, opamp_post.PARASITIC_ZEROS, opamp_post.PARASITIC_POLES)
-
-    # the model keeps the DC gain, the dominant pole and the pair
-    opamp = {"a0": abs(fit.dc_gain), "p1": -roots.dominant, "w0": roots.pair_w0, "q": roots.pair_q}
     megahertz = 2e6 * math.pi
-    print(f"op-amp fit: A0 {20 * math.log10(opamp['a0']):.2f} dB, p1 {opamp['p1'] / megahertz * 1e3:.2f} kHz, "
-          f"pair {opamp['w0'] / megahertz:.1f} MHz Q {opamp['q']:.3f}, zero {-roots.zero / megahertz:.1f} MHz "
-          f"(not in the model), worst error {fit.error_db:.3f} dB and {fit.error_deg:.2f} deg", flush=True)
-    for name, value in (("a0_db", 20 * math.log10(opamp["a0"])), ("p1_khz", opamp["p1"] / megahertz * 1e3),
-                        ("pair_mhz", opamp["w0"] / megahertz), ("pair_q", opamp["q"])):
-        print(f"{prefix}opamp_{name} = {value:.4g}")
-    return opamp
+    found = {}
+    for mode, (name, order, label) in OPAMPS.items():
+        output = spice.vector(f"{name}op") - spice.vector(f"{name}on")
+        gain = output / (spice.vector(f"{name}p") - spice.vector(f"{name}n"))
+        try:
+            fit, roots = opamp_post.fit_response(freq, gain, order)
+        except rational_fit.FitError as error:
+            raise rational_fit.FitError(f"{mode} op-amp: {error}") from None
+
+        # the model keeps the DC gain, the dominant pole and the pair
+        opamp = {"a0": abs(fit.dc_gain), "p1": -roots.dominant, "w0": roots.pair_w0, "q": roots.pair_q}
+        print(f"{mode} op-amp fit: A0 {20 * math.log10(opamp['a0']):.2f} dB, "
+              f"p1 {opamp['p1'] / megahertz * 1e3:.2f} kHz, "
+              f"pair {opamp['w0'] / megahertz:.1f} MHz Q {opamp['q']:.3f}, zero {-roots.zero / megahertz:.1f} MHz "
+              f"(not in the model), worst error {fit.error_db:.3f} dB and {fit.error_deg:.2f} deg", flush=True)
+        for key, value in (("a0_db", 20 * math.log10(opamp["a0"])), ("p1_khz", opamp["p1"] / megahertz * 1e3),
+                           ("pair_mhz", opamp["w0"] / megahertz), ("pair_q", opamp["q"])):
+            print(f"{prefix}{label}{key} = {value:.4g}")
+        found[mode] = opamp
+    return found
 
 
 def transistor_response(spice, header, cells, code, vdd, temp):
@@ -156,12 +171,13 @@ def transistor_response(spice, header, cells, code, vdd, temp):
 
 
 def model_at(spice, header, cells, vdd, temp, folder, name):
-    opamp = fit_opamp(spice, header, cells, vdd, temp, f"{name}_")
+    """Write the model's values at one supply and temperature; returns their path and the fastest op-amp pair."""
+    opamps = fit_opamp(spice, header, cells, vdd, temp, f"{name}_")
     passives = measure_passives(spice, header, cells, vdd, temp, f"{name}_")
-    values = network.model_values(passives, opamp, SOURCE_OHM)
+    values = network.model_values(passives, opamps, SOURCE_OHM)
     path = os.path.join(folder, f"{name}_values.txt")
     network.write_values(values, path)
-    return path, opamp
+    return path, max(opamp["w0"] for opamp in opamps.values())
 
 
 def main():
@@ -170,8 +186,8 @@ def main():
     spice = Ngspice(os.path.join(folder, "ngspice.log"))
 
     # search at 27 C and 3.3 V
-    path, opamp = model_at(spice, header, cells, SEARCH_VDD, SEARCH_TEMP, folder, "search")
-    with sweep.Model(path, w0=opamp["w0"]) as model:
+    path, w0 = model_at(spice, header, cells, SEARCH_VDD, SEARCH_TEMP, folder, "search")
+    with sweep.Model(path, w0=w0) as model:
         search = sweep.trim_sweep(model, modes=(0,))[0]
     for code, fc in search.items():
         print(f"search_code_{code:04b}_fc_mhz = {fc / 1e6:.4f}")
@@ -180,8 +196,8 @@ def main():
     print(f"chosen code {code:04b}")
 
     # sweep at the corner's own supply and temperature
-    path, opamp = model_at(spice, header, cells, corner_vdd, corner_temp, folder, "corner")
-    with sweep.Model(path, w0=opamp["w0"]) as model:
+    path, w0 = model_at(spice, header, cells, corner_vdd, corner_temp, folder, "corner")
+    with sweep.Model(path, w0=w0) as model:
         cutoffs = sweep.trim_sweep(model)
         attenuation = {name: sweep.attenuation_db(model, 0, code, hz) for name, hz in ATTENUATION_HZ.items()}
         gsm_attenuation = sweep.attenuation_db(model, 1, code, 3.2e6)

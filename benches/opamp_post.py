@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Non-dominant pair and left-half-plane zero of op-amp A, from a rational fit of its open-loop response"""
+"""Non-dominant pair and left-half-plane zero of op-amps A and G, from rational fits of their open-loop responses"""
 
 import os
 import sys
+from typing import NamedTuple
 
 import numpy as np
 
@@ -10,12 +11,19 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 import rational_fit  # noqa: E402
 
-TABLE = "opamp_a_open_loop"
-VECTOR = "open_loop_a"
-# The fit spans the bench's whole sweep, 1 Hz to 10 GHz. Besides the dominant
+
+class Order(NamedTuple):
+    """Counts of zeros and poles fitted from 1 Hz up to top_hz."""
+    zeros: int
+    poles: int
+    top_hz: float
+
+
+# op-amp A, WCDMA
+# The fit spans 1 Hz to 10 GHz of the sweep. Besides the dominant
 # pole, the pair near 250 MHz and the nulling resistor's zero near 100 MHz, the
 # extracted op-amp shows two right-half-plane zeros at 1.3 to 2.3 GHz and a
-# pole near 26 GHz that stands for all above the sweep. The two zeros turn the
+# pole near 26 GHz that stands for all above the band. The two zeros turn the
 # phase at the pair by 13 to 18 degrees, so 1 zero and 3 poles up to 300 or
 # 500 MHz miss the data by 0.1 to 2.2 dB and put the zero up to 4 times too
 # high, or in the right half-plane at ff_hot. 3 zeros and 4 poles over the
@@ -24,42 +32,73 @@ VECTOR = "open_loop_a"
 # ff_hot, next to a real pole, moves most), but leave the far pole more than
 # 10 times beyond the band. The schematic op-amp, without the wiring, has other
 # roots above 10 GHz, and this order does not fit it.
-TOP_HZ = 10e9
-ZEROS, POLES = 3, 4
-PARASITIC_ZEROS, PARASITIC_POLES = 2, 1
+WCDMA = Order(3, 4, 10e9)
+
+# op-amp G, GSM
+# At the GSM bias with the segment in and Rc raised, the extracted op-amp has the
+# nulling zero at 32 to 110 MHz, the pair near 120 to 145 MHz, two right-half-plane
+# zeros at 0.4 to 1.2 GHz and a pole near 35 to 40 GHz for all above. With a sweep
+# to 10 GHz that pole lies beyond four times the band's top at ff_hot, so the bench
+# sweeps to 20 GHz and G is fitted over the whole sweep at A's order. 4 zeros and
+# 5 poles name a pole-zero doublet near 620 MHz that the data can't place.
+GSM = Order(3, 4, 20e9)
+
+# table, vector, order and figure prefix of each op-amp
+OPAMPS = (("opamp_a_open_loop", "open_loop_a", WCDMA, ""),
+          ("opamp_g_open_loop", "open_loop_g", GSM, "gsm_"))
+MEGAHERTZ = 2e6 * np.pi
 
 
 def _megahertz(root):
     """A root in MHz as a signed real or complex number."""
-    root = root / (2e6 * np.pi)
+    root = root / MEGAHERTZ
     return f"{root.real:+.0f}" if root.imag == 0 else f"{root.real:+.0f}{root.imag:+.0f}j"
 
 
-def fit_table(path):
-    """Fit op-amp A's open-loop response in a wrdata table and name its roots."""
+def fit_response(frequency, response, order):
+    """Fit an open-loop response at its order and name the roots of a two-stage op-amp."""
+    fit = rational_fit.fit_rational(frequency, response, order.zeros, order.poles, f_max_hz=order.top_hz)
+    return fit, rational_fit.opamp_roots(fit, order.zeros - 1, order.poles - 3)
+
+
+def fit_table(path, vector, order):
+    """Fit one op-amp's open-loop response in a wrdata table."""
     table = measure.read_table(path)
-    if VECTOR not in table:
-        raise measure.MeasureError(f"{path}: no column {VECTOR!r}")
+    if vector not in table:
+        raise measure.MeasureError(f"{path}: no column {vector!r}")
     frequency = table["frequency"]
     if np.iscomplexobj(frequency):
         frequency = frequency.real
     try:
-        fit = rational_fit.fit_rational(frequency, table[VECTOR], ZEROS, POLES, f_max_hz=TOP_HZ)
-        return fit, rational_fit.opamp_roots(fit, PARASITIC_ZEROS, PARASITIC_POLES)
+        return fit_response(frequency, table[vector], order)
     except rational_fit.FitError as error:
         raise measure.MeasureError(f"{path}: {error}") from None
 
 
-def main():
-    fit, roots = fit_table(os.path.join(os.environ["SIGNOFF_DIR"], TABLE))
-    megahertz = 2e6 * np.pi
-    print(f"pole2_mhz = {roots.pair_w0 / megahertz:.2f}")
-    print(f"pole2_q = {roots.pair_q:.3f}")
-    print(f"zero_mhz = {-roots.zero / megahertz:.2f}")
-    print(f"fit_error_db = {fit.error_db:.4f}")
-    print(f"fit_error_deg = {fit.error_deg:.3f}")
-    print("parasitic roots (MHz): zeros " + ", ".join(_megahertz(root) for root in roots.parasitic_zeros)
+def report(fit, roots, prefix):
+    print(f"{prefix}pole2_mhz = {roots.pair_w0 / MEGAHERTZ:.2f}")
+    print(f"{prefix}pole2_q = {roots.pair_q:.3f}")
+    print(f"{prefix}zero_mhz = {-roots.zero / MEGAHERTZ:.2f}")
+    print(f"{prefix}fit_error_db = {fit.error_db:.4f}")
+    print(f"{prefix}fit_error_deg = {fit.error_deg:.3f}")
+    print(f"{prefix.replace('_', ' ')}parasitic roots (MHz): zeros "
+          + ", ".join(_megahertz(root) for root in roots.parasitic_zeros)
           + "; poles " + ", ".join(_megahertz(root) for root in roots.parasitic_poles))
+
+
+def main():
+    # One op-amp's failure still lets the other's figures print, and then fails the bench.
+    failures = []
+    for table, vector, order, prefix in OPAMPS:
+        try:
+            fit, roots = fit_table(os.path.join(os.environ["SIGNOFF_DIR"], table), vector, order)
+        except measure.MeasureError as error:
+            failures.append(str(error))
+            continue
+        report(fit, roots, prefix)
+    if failures:
+        raise measure.MeasureError("; ".join(failures))
+
 
 if __name__ == "__main__":
     measure.run_bench(main, "opamp")

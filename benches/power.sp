@@ -57,11 +57,11 @@ XBIAS vddb 0 iref ib1 ib2 ib3 pdo pdob pd2 pd2b bias
 * the sense switches on the networks' supply, as they too carry no current
 XVCM inp inn vcm vdd 0 pdo pdob vcm_sense
 XNET1 inp inn o1p o1n v1p v1n t3 t2 t1 t0 tb3 tb2 tb1 tb0 wc wcb gs gsb vdd 0 real_pole_net
-XOP1 vdd1 0 v1p v1n o1p o1n o1p o1n vcm ib1 pdo pdob opamp
+XOP1 vdd1 0 v1p v1n o1p o1n o1p o1n vcm ib1 pdo pdob wc pdo opamp
 XNET2 o1p o1n o2p o2n v2p v2n t3 t2 t1 t0 tb3 tb2 tb1 tb0 wc wcb vdd 0 biquad_low_q_net
-XOP2 vdd2 0 v2p v2n o2p o2n o2p o2n vcm ib2 pd2 pd2b opamp
+XOP2 vdd2 0 v2p v2n o2p o2n o2p o2n vcm ib2 pd2 pd2b vdd2 pd2 opamp
 XNET3 o2p o2n o1n o1p outn outp v3p v3n t3 t2 t1 t0 tb3 tb2 tb1 tb0 wc wcb gs gsb vdd 0 biquad_high_q_net
-XOP3 vdd3 0 v3p v3n outn outp outn outp vcm ib3 pdo pdob opamp
+XOP3 vdd3 0 v3p v3n outn outp outn outp vcm ib3 pdo pdob wc 0 opamp
 
 .control
 * the reference current is the bench's, and counts in the bias block's share

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Power-down input current, start-up, mode-change settling and output common mode"""
+"""Power-down input current, start-up, mode-change settling, output common mode and GSM power"""
 
 import os
 import sys
@@ -112,7 +112,10 @@ def main():
         end = WINDOW_END[start]
         print(f"vcm_{name}_v = {mean_over(time, common, end - SETTLED_SPAN, end):.4f}")
         print(f"vout_{name}_mv = {mean_over(time, differential, end - SETTLED_SPAN, end) * 1e3:.2f}")
-        print(f"supply_{name}_ma = {-mean_over(time, table['i(vsup)'], end - SETTLED_SPAN, end) * 1e3:.4f}")
+        supply = -mean_over(time, table['i(vsup)'], end - SETTLED_SPAN, end)
+        print(f"supply_{name}_ma = {supply * 1e3:.4f}")
+        if name == "gsm":
+            print(f"gsm_power_mw = {supply * vdd * 1e3:.4f}")
 
 
 if __name__ == "__main__":

@@ -18,6 +18,9 @@ SWING_VPPD = 1.2
 # the thd bench's tone, at which the output swing is taken
 TONE_HZ = 400e3
 NOISE_BAND = (10e3, 3.84e6)
+# GSM's tone (the thd_gsm bench) and noise band
+GSM_TONE_HZ = 100e3
+GSM_NOISE_BAND = (10e3, 400e3)
 NEGLIGIBLE = 1e-6
 SECTIONS = {"real_pole": "xdut.xnet1", "low_q": "xdut.xnet2", "high_q": "xdut.xnet3",
             "opamp1": "xdut.xop1", "opamp2": "xdut.xop2", "opamp3": "xdut.xop3"}
@@ -111,12 +114,7 @@ def main():
                               "so it holds another mismatch draw")
 
     # integrate the output noise over the band
-    spice.command(f"noise v(outp,outn) vdp dec 25 {NOISE_BAND[0] * 0.9:g} {NOISE_BAND[1] * 1.1:g} 1")
-    spectrum = [plot for plot in spice.plots() if plot.startswith("noise")]
-    print(f"noise plots {spectrum}")
-    spice.command(f"setplot {spectrum[-1]}")
-    noise_frequency = np.real(spice.vector("frequency"))
-    density = np.real(spice.vector("onoise_spectrum"))
+    noise_frequency, density = noise_spectrum(spice, NOISE_BAND)
     np.savetxt(os.path.join(folder, "noise_density.csv"), np.column_stack([noise_frequency, density]),
                delimiter=",", header="frequency_hz,density_v_rthz", comments="")
     noise = measure.integrate_noise(noise_frequency, density, *NOISE_BAND)
@@ -140,6 +138,31 @@ def main():
     print(f"gsm_passband_db = {measure.passband_deviation_db(frequency, gain, 10e3, 140e3):.3f}")
     print(f"gsm_att_3m2_db = {measure.gain_db_at(frequency, gain, 10e3) - measure.gain_db_at(frequency, gain, 3.2e6):.2f}")
     print(f"reference gain {reference:.4f}")
+
+    # GSM noise over its band, against the output swing at the GSM tone
+    gsm_tone_db = measure.gain_db_at(frequency, gain, GSM_TONE_HZ)
+    noise_frequency, density = noise_spectrum(spice, GSM_NOISE_BAND)
+    np.savetxt(os.path.join(folder, "gsm_noise_density.csv"), np.column_stack([noise_frequency, density]),
+               delimiter=",", header="frequency_hz,density_v_rthz", comments="")
+    noise = measure.integrate_noise(noise_frequency, density, *GSM_NOISE_BAND)
+    swing = SWING_VPPD * 10 ** (gsm_tone_db / 20)
+    print(f"gsm_gain_100k_db = {gsm_tone_db:.3f}")
+    print(f"gsm_output_noise_uv = {noise * 1e6:.2f}")
+    print(f"gsm_output_swing_vppd = {swing:.4f}")
+    print(f"gsm_dr_db = {measure.dynamic_range_db(swing, noise):.2f}")
+
+
+def noise_spectrum(spice, band):
+    """The output noise density over a band, from the spectrum plot of a fresh .noise run."""
+    before = {plot for plot in spice.plots() if plot.startswith("noise")}
+    spice.command(f"noise v(outp,outn) vdp dec 25 {band[0] * 0.9:g} {band[1] * 1.1:g} 1")
+    fresh = sorted((plot for plot in spice.plots() if plot.startswith("noise") and plot not in before),
+                   key=lambda plot: int(plot[len("noise"):]))
+    if len(fresh) != 2:
+        raise SimulationError(f"the noise run left the plots {fresh}, not a spectrum and its integral")
+    print(f"noise plots {fresh}")
+    spice.command(f"setplot {fresh[0]}")
+    return np.real(spice.vector("frequency")), np.real(spice.vector("onoise_spectrum"))
 
 
 def save_response(folder, mode, frequency, gain):

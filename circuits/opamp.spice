@@ -1,6 +1,9 @@
 * Two-stage fully differential op-amp
 
-.subckt opamp VDD VSS INP INN OUTP OUTN SP SN VCM IBIAS PD PDB
+.subckt opamp VDD VSS INP INN OUTP OUTN SP SN VCM IBIAS PD PDB RCW CLAMP
+
+* RCW high selects the nulling resistance of the WCDMA operating point, low that of
+* the slower GSM one. CLAMP pulls the outputs low in its own right, apart from PD.
 
 * bias reference, 10 uA drawn out of IBIAS by the bias block
 * Vsg near 1.0 V at 10 uA keeps every mirror in strong inversion
@@ -70,15 +73,24 @@ XM14 OUTN O1P VSS VSS sg13_hv_nmos w=103.4u l=1u ng=4
 XM11 OUTP CMFBO VDD VDD sg13_hv_pmos w=75u l=0.5u ng=4
 XM12 OUTN CMFBO VDD VDD sg13_hv_pmos w=75u l=0.5u ng=4
 
-* Miller compensation, Cc 2.97 pF and Rc 820 Ohm with its 35 Ohm of heads
-* from model/compensation.py
+* Miller compensation, Cc 2.97 pF, and Rc 820 Ohm in WCDMA and 2.0 kOhm in GSM, from
+* model/compensation.py. Rc is XRC in parallel with XRW, whose switch opens in GSM.
+* At the GSM bias 1/gm2 rises above 820 Ohm, and 2.0 kOhm puts the zero back at the
+* unity-gain frequency, which holds the GSM margin with no added Cc.
 * Cc is 44.5 um square, drawn as four 22.25 um units, since a unit stops at 30 um
-XRC1 O1N CZN VSS rppd w=2u l=6.07u b=0
+* 2.0 kOhm with its 35 Ohm of heads
+XRC1 O1N CZN VSS rppd w=2u l=15.19u b=0
+* 1.30 kOhm, which with its switch in series brings the pair to 820 Ohm
+XRW1 O1N RW1 VSS rppd w=2u l=9.76u b=0
+* CZN sits near 0.8 V, so 20 um at Vgs 2.2 V gives about 94 Ohm, 7% of its branch
+XMW1 RW1 RCW CZN VSS sg13_hv_nmos w=20u l=0.45u ng=2
 XCC1_1 CZN OUTP cap_cmim w=22.25u l=22.25u
 XCC1_2 CZN OUTP cap_cmim w=22.25u l=22.25u
 XCC1_3 CZN OUTP cap_cmim w=22.25u l=22.25u
 XCC1_4 CZN OUTP cap_cmim w=22.25u l=22.25u
-XRC2 O1P CZP VSS rppd w=2u l=6.07u b=0
+XRC2 O1P CZP VSS rppd w=2u l=15.19u b=0
+XRW2 O1P RW2 VSS rppd w=2u l=9.76u b=0
+XMW2 RW2 RCW CZP VSS sg13_hv_nmos w=20u l=0.45u ng=2
 XCC2_1 CZP OUTN cap_cmim w=22.25u l=22.25u
 XCC2_2 CZP OUTN cap_cmim w=22.25u l=22.25u
 XCC2_3 CZP OUTN cap_cmim w=22.25u l=22.25u
@@ -117,9 +129,11 @@ XMN1 NBIAS PD VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XMN2 CMG PD VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 * Pull the tail low when idle, since with M5 and the pair off it has no DC path.
 XMN5 TAIL PD VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
-* Pull the outputs low when idle. In GSM the idle section's network would
-* otherwise float as an island with no DC path.
-XMN3 OUTP PD VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
-XMN4 OUTN PD VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+* Output pull-downs on their own port. The filter drives CLAMP on the first two
+* op-amps, whose outputs and networks have no other DC path once their mode switches
+* open, and ties it low on the last, whose outputs then go high-impedance in
+* power-down so that the PGA's input keeps its level and carries no current.
+XMN3 OUTP CLAMP VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XMN4 OUTN CLAMP VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 
 .ends opamp

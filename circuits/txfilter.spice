@@ -10,17 +10,21 @@ XVCM INP INN VCM VDD VSS PDO PDOB vcm_sense
 
 * first-order section
 XNET1 INP INN O1P O1N V1P V1N T3 T2 T1 T0 TB3 TB2 TB1 TB0 WC WCB GS GSB VDD VSS real_pole_net
-XOP1 VDD VSS V1P V1N O1P O1N O1P O1N VCM IB1 PDO PDOB opamp
+* The first op-amp runs in both modes, and its outputs are clamped in power-down,
+* when every mode switch of its section is open.
+XOP1 VDD VSS V1P V1N O1P O1N O1P O1N VCM IB1 PDO PDOB WC PDO opamp
 
 * low-Q biquad, powered down in GSM
 XNET2 O1P O1N O2P O2N V2P V2N T3 T2 T1 T0 TB3 TB2 TB1 TB0 WC WCB VDD VSS biquad_low_q_net
-XOP2 VDD VSS V2P V2N O2P O2N O2P O2N VCM IB2 PD2 PD2B opamp
+* The middle op-amp runs in WCDMA only, and its outputs are clamped whenever it is off.
+XOP2 VDD VSS V2P V2N O2P O2N O2P O2N VCM IB2 PD2 PD2B VDD PD2 opamp
 
 * high-Q biquad
 * The GSM input is crossed and so is the filter output, so that both modes are non-inverting.
 XNET3 O2P O2N O1N O1P OUTN OUTP V3P V3N T3 T2 T1 T0 TB3 TB2 TB1 TB0 WC WCB GS GSB VDD VSS
 + biquad_high_q_net
-XOP3 VDD VSS V3P V3N OUTN OUTP OUTN OUTP VCM IB3 PDO PDOB opamp
+* The last op-amp's outputs are the filter's, never clamped.
+XOP3 VDD VSS V3P V3N OUTN OUTP OUTN OUTP VCM IB3 PDO PDOB WC VSS opamp
 
 * wire estimates, about 50 fF a virtual ground and 100 fF an output
 CW1P V1P VSS 50f

@@ -19,8 +19,10 @@ array set size {
     M19   {4     0.5  1}
     MP    {2     0.4  1}
     MN    {2     0.45 1}
+    MW    {10    0.45 2}
     RCM   {1     48   8}
-    RC    {2     6.07 1}
+    RC    {2     15.19 1}
+    RW    {2     9.76 1}
     RS    {1     28.75 4}
     CC    {22.25 2    2}
     CS    {10    1    1}
@@ -30,11 +32,11 @@ array set size {
 set pair_units {A B B A A B B A A B B A A B B A A B B A}
 
 # Channel trunks, top to bottom
-set trunks {VDD IBIAS NBIAS TAIL INP INN O1N O1P CMG CZN CZP OUTP OUTN
-            CMFBO DA CTAIL SENSE SP SN VCM PD PDB VSS}
+set trunks {VDD IBIAS NBIAS TAIL INP INN O1N O1P CMG CZN CZP RW1 RW2 OUTP OUTN
+            CMFBO DA CTAIL SENSE SP SN VCM PD PDB RCW CLAMP VSS}
 
 # Pins that stay in the top cell as ports
-set ports {VDD VSS INP INN OUTP OUTN SP SN VCM IBIAS PD PDB}
+set ports {VDD VSS INP INN OUTP OUTN SP SN VCM IBIAS PD PDB RCW CLAMP}
 
 # Nulling resistor to Miller capacitor, the capacitor's top plate net
 set miller_node(1) CZN
@@ -240,9 +242,11 @@ mos M16  nmos M16  {CMFBO VCM CTAIL VSS}
 mos M17  nmos M17  {CTAIL NBIAS VSS VSS}
 mos MN1  nmos MN   {NBIAS PD VSS VSS}
 mos MN2  nmos MN   {CMG PD VSS VSS}
-mos MN3  nmos MN   {OUTP PD VSS VSS}
-mos MN4  nmos MN   {OUTN PD VSS VSS}
+mos MN3  nmos MN   {OUTP CLAMP VSS VSS}
+mos MN4  nmos MN   {OUTN CLAMP VSS VSS}
 mos MN5  nmos MN   {TAIL PD VSS VSS}
+mos MW1  nmos MW   {RW1 RCW CZN VSS}
+mos MW2  nmos MW   {RW2 RCW CZP VSS}
 
 # Generate the input pair as one device, two dummy fingers outside the units
 lassign $size(pair) w l nf
@@ -280,6 +284,8 @@ proc passive {inst gen unit nets} {
 # end nets: resistor first and last unit, capacitor top and bottom plate
 passive RC1  rppd     RC  {O1N CZN}
 passive RC2  rppd     RC  {O1P CZP}
+passive RW1  rppd     RW  {O1N RW1}
+passive RW2  rppd     RW  {O1P RW2}
 passive RCM1 rppd     RCM {O1N CMG}
 passive RCM2 rppd     RCM {O1P CMG}
 passive RS1  rppd     RS  {SP SENSE}
@@ -301,9 +307,13 @@ set channel_bottom [expr {-0.5 - ($index - 1) * $trunk_pitch - 0.5}]
 # Place the rows
 place_row {PAIR} {{{M5} {MB MB2 MNB}} {{M11} {M12}} {{MP1 MP2 MP3} {M18 M19}}} bottom $top_row_y
 set nmos_top [expr {$channel_bottom - 2.0}]
-place_row {M17} {{{M15} {M16}} {{MN1 MN2} {MN5}} {{M3} {M4}} {{M13} {M14}} {{MN3} {MN4}}} top $nmos_top
+# The switched Rc branches sit in the NMOS row beside their switches, where the
+# row has room, so that the passive row keeps its width.
+place_row {M17} {{{M15} {M16}} {{MN1 MN2} {MN5}} {{M3} {M4}} {{M13} {M14}} {{MN3} {MN4}}
+    {{RW1 MW1} {RW2 MW2}}} top $nmos_top
+set nmos_row {M17 M15 M16 MN1 MN2 MN5 M3 M4 M13 M14 MN3 MN4 MW1 MW2}
 set nmos_bottom $nmos_top
-foreach inst {M17 M15 M16 MN1 MN2 MN5 M3 M4 M13 M14 MN3 MN4} {
+foreach inst [list RW1 RW2 {*}$nmos_row] {
     set nmos_bottom [expr {min($nmos_bottom, [lindex $bbox($inst) 1])}]
 }
 set passive_top [expr {$nmos_bottom - 7.0}]
@@ -575,7 +585,8 @@ proc hook_cap {inst class} {
 # Wire the rows
 hook_pair
 foreach inst {M5 M11 M12 MB MB2 MNB M18 M19 MP1 MP2 MP3} {hook_mos $inst s 0}
-foreach inst {M3 M4 M13 M14 M15 M16 M17 MN1 MN2 MN3 MN4 MN5} {hook_mos $inst n 1}
+foreach inst $nmos_row {hook_mos $inst n 1}
+foreach inst {RW1 RW2} {hook_res $inst 1}
 foreach inst {RC1 RC2 RCM1 RCM2 RS1 RS2} {hook_res $inst 2}
 foreach inst {CC1 CC2 CS1 CS2} {hook_cap $inst 2}
 

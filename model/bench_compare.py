@@ -15,7 +15,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 import compensation  # noqa: E402
 from compensation import FREQ, poles_zeros, small_signal, transfer_13  # noqa: E402
 from kit import CORNERS, LOOP_CORNERS, TWO_PI, corner_libs, run_ngspice, write_spiceinit  # noqa: E402
-from loop_model import crossing, opamp_devices, printed_values  # noqa: E402
+from loop_model import (crossing, mode_of, nulling_lengths, opamp_devices, operating_point,  # noqa: E402
+                        printed_values)
 
 
 # ---------------------------------------------------------------------------
@@ -131,7 +132,7 @@ def stage_currents(corner):
              f".include {os.path.join(ROOT, 'circuits', 'bias.spice')}",
              f"Vsup vdd 0 {vdd}", "Iref vdd iref 10u", "Vcm vcm 0 1.4", "Vpd pd 0 0", f"Vpdb pdb 0 {vdd}",
              "XBIAS vdd 0 iref iba ibb ibc pd pdb pd pdb bias", "Vparkb ibb vdd 0", "Vparkc ibc vdd 0",
-             "XA vdd 0 ap an aop aon aop aon vcm iba pd pdb opamp",
+             "XA vdd 0 ap an aop aon aop aon vcm iba pd pdb vdd 0 opamp",
              "RAP aop an 1e9", "RAN aon ap 1e9", "CLAP aop 0 2p", "CLAN aon 0 2p",
              ".control", "op", f"print {tail} {second}", ".endc", ".end", ""]
     with tempfile.TemporaryDirectory(prefix="compensation_") as folder:
@@ -147,7 +148,7 @@ def stage_currents(corner):
 
 def derivation_at(design, data):
     """Equation (13) at a corner's devices, passives and second-stage current, with 2 pF."""
-    devices = opamp_devices(design, data["tables"], data["temp"], data["passives"])
+    devices = opamp_devices(design, data["tables"], data["temp"], data["passives"], data["switches"])
     at_corner = dict(design, ID12=devices["ID12"])
     m = small_signal(at_corner, data["tables"], data["temp"], res=devices["Rc"] / design["Rc"],
                      cap=devices["Cc"] / design["Cc"])
@@ -215,19 +216,38 @@ def derivation_table(design, corners, folder):
 # report
 # ---------------------------------------------------------------------------
 
-def bench_table(rows, folder):
+def point_label(design, tag):
+    mode = mode_of(tag)
+    point = operating_point(design, mode)
+    label = f"IBIAS {point['bias'] * compensation.IREF * 1e6:.2f} uA"
+    lengths = design.get("nulling")
+    if lengths:
+        rc = f"XRC {lengths['fixed'] * 1e6:.2f}u"
+        label += f", {rc} with XRW {lengths['switched'] * 1e6:.2f}u" if mode == "wcdma" else f", {rc} alone"
+    return label
+
+
+def bench_table(rows, folder, design):
     """Print the model beside the loop bench, loop by loop; non-zero if any margin is off by more than allowed."""
     print(f"  against the loop bench in {folder}")
-    print("  | Corner | Loop | Model margin, deg | Bench margin, deg | Error, deg | Model crossover, MHz "
-          "| Bench crossover, MHz |")
-    print("  |---|---|---|---|---|---|---|")
+    print("  | Corner | Loop | Op-amp point | Model margin, deg | Bench margin, deg | Error, deg "
+          "| Model crossover, MHz | Bench crossover, MHz |")
+    print("  |---|---|---|---|---|---|---|---|")
     compared = []
     for corner in LOOP_CORNERS:
         bench = read_loop_figures(bench_printout(folder, corner))
         for row in compare_loops([r for r in rows if r["corner"] == corner], bench):
             compared.append(dict(row, corner=corner))
-            print(f"  | {corner} | {row['tag']} op{row['opamp']} | {row['pm']:.2f} | {row['bench_pm']:.2f} | "
-                  f"{row['error']:+.2f} | {row['fu'] / 1e6:.2f} | {row['bench_fu'] / 1e6:.2f} |")
+            print(f"  | {corner} | {row['tag']} op{row['opamp']} | {point_label(design, row['tag'])} | "
+                  f"{row['pm']:.2f} | {row['bench_pm']:.2f} | {row['error']:+.2f} | {row['fu'] / 1e6:.2f} | "
+                  f"{row['bench_fu'] / 1e6:.2f} |")
+    for mode in ("wcdma", "gsm"):
+        own = [r for r in compared if mode_of(r["tag"]) == mode]
+        if own:
+            worst = worst_disagreement(own)
+            print(f"  {mode.upper()} loops: largest disagreement {worst['error']:+.2f} deg, {worst['tag']} "
+                  f"op{worst['opamp']} at {worst['corner']}; worst margin {min(r['pm'] for r in own):.2f} deg "
+                  f"in the model, {min(r['bench_pm'] for r in own):.2f} deg on the bench")
     worst = worst_disagreement(compared)
     print(f"  largest disagreement {worst['error']:+.2f} deg, {worst['tag']} op{worst['opamp']} at {worst['corner']}")
     if abs(worst["error"]) > LOOP_AGREEMENT:
@@ -236,9 +256,23 @@ def bench_table(rows, folder):
     return 0
 
 
-def compare(folder, design, corners, rows):
+def compare(folder, design, corners, rows, loops_only=False):
     """Print the loop model and the derivation beside the benches; non-zero if a loop is off by more than allowed."""
-    status = bench_table(rows, folder)
+    # The bench simulates the circuits, so every row is taken at the GSM point and the nulling resistor they hold.
+    drawn = dict(compensation.gsm_point(0), bias=compensation.gsm_leg_as_drawn() / compensation.IREF)
+    lengths = nulling_lengths()
+    same = compensation.on_grid_lengths(lengths) == compensation.on_grid_lengths(design["nulling"])
+    if drawn != design["points"]["gsm"] or not same:
+        held = dict(design, nulling=lengths, points=dict(design["points"], gsm=drawn))
+        for mode in ("wcdma", "gsm"):
+            print(f"  {mode.upper()} rows at the point that circuits/ hold ({point_label(held, mode)}), "
+                  f"not the derivation's ({point_label(design, mode)})")
+        design = held
+        rows, _ = compensation.evaluate(design, corners, modes=("wcdma", "gsm"))
+    status = bench_table(rows, folder, design)
+    if loops_only:
+        print("(f) derivation against the opamp bench: not run (--loops)")
+        return status
     print(f"(f) derivation against the opamp bench at {', '.join(LOOP_CORNERS)}")
     derivation_table(design, corners, folder)
     return status
@@ -250,8 +284,10 @@ def main():
                         help="corner of the design point")
     parser.add_argument("--bench", metavar="FOLDER", required=True,
                         help="signoff sim output folder of the loop bench at tt, ss_cold and ff_hot")
+    parser.add_argument("--loops", action="store_true",
+                        help="compare the loops only, for a folder without the opamp and opamp_roots benches")
     args = parser.parse_args()
-    return compensation.derivation(args.corner, functools.partial(compare, args.bench))
+    return compensation.derivation(args.corner, functools.partial(compare, args.bench, loops_only=args.loops))
 
 
 if __name__ == "__main__":

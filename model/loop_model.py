@@ -143,7 +143,7 @@ def top_level_body():
     return ports, body, opamps
 
 
-OPAMP_PORTS = ("VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "SP", "SN", "VCM", "IBIAS", "PD", "PDB")
+OPAMP_PORTS = ("VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "SP", "SN", "VCM", "IBIAS", "PD", "PDB", "RCW", "CLAMP")
 
 
 def network_deck(corner, mode, active, folder):
@@ -240,16 +240,140 @@ def measure_networks(corner):
 
 
 # ---------------------------------------------------------------------------
+# nulling resistor and its switch
+# ---------------------------------------------------------------------------
+
+# plus side in circuits/opamp.spice: XRC always in, XRW through XMW while RCW is high (WCDMA)
+NULLING_DEVICES = {"fixed": "XRC1", "switched": "XRW1", "rc_switch": "XMW1"}
+SWITCH_GATE = "RCW"
+SWITCH_SWEEP = (0.2, 2.0, 0.01)
+SWITCH_FIELDS = ("gds", "cdd", "css", "cgdol", "cgsol", "cjd", "cjs")
+
+
+def size_of(words, key):
+    found = [w for w in words if w.lower().startswith(key + "=")]
+    if len(found) != 1:
+        raise RuntimeError(f"{words[0]} has no single {key}= in circuits/opamp.spice")
+    value = found[0].split("=", 1)[1].lower()
+    return float(value[:-1]) * 1e-6 if value.endswith("u") else float(value)
+
+
+def nulling_as_drawn():
+    """Widths and lengths of XRC and XRW, and the size of XMW, in the op-amp netlist."""
+    with open(os.path.join(ROOT, "circuits", "opamp.spice")) as source:
+        cards = {card.split()[0].upper(): card.split() for card in network.spice_cards(source.read())}
+    found = {}
+    for role, device in NULLING_DEVICES.items():
+        if device not in cards:
+            raise RuntimeError(f"circuits/opamp.spice has no {device} in its nulling resistor")
+        words = cards[device]
+        if role == "rc_switch":
+            if words[2].upper() != SWITCH_GATE:
+                raise RuntimeError(f"{device} has its gate on {words[2]}, not {SWITCH_GATE}")
+            found[role] = (size_of(words, "w"), size_of(words, "l"), int(size_of(words, "ng")))
+        elif "rppd" not in words:
+            raise RuntimeError(f"{device} is not an rppd resistor")
+        else:
+            found[role] = (size_of(words, "w"), size_of(words, "l"))
+    return found
+
+
+def nulling_lengths(drawn=None):
+    """Lengths of XRC and XRW as drawn, which must have the width the derivation uses."""
+    drawn = drawn or nulling_as_drawn()
+    for role in ("fixed", "switched"):
+        if abs(drawn[role][0] - RC_WIDTH) > 1e-12:
+            raise RuntimeError(f"{NULLING_DEVICES[role]} is {drawn[role][0] * 1e6:g} um wide, not {RC_WIDTH * 1e6:g} um")
+    return {"fixed": drawn["fixed"][1], "switched": drawn["switched"][1]}
+
+
+def switch_size():
+    return nulling_as_drawn()["rc_switch"]
+
+
+def switch_deck(corner, folder, size):
+    """XMW on and off, with drain and source tied to one swept node."""
+    vdd, temp = CORNERS[corner][3], CORNERS[corner][4]
+    lines = ["* op-amp switches for model/compensation.py", *corner_libs(corner), f".temp {temp}",
+             "vx x 0 1", f"von on 0 {vdd}", "voff off 0 0"]
+    names = []
+    w, l, ng = size
+    for state in ("on", "off"):
+        names.append(f"rc_switch_{state}")
+        lines.append(f"xrc_switch_{state} x {state} x 0 sg13_hv_nmos w={w} l={l} ng={ng}")
+    vectors = " ".join(f"@n.x{n}.nsg13_hv_nmos[{f}]" for n in names for f in SWITCH_FIELDS)
+    start, stop, step = SWITCH_SWEEP
+    lines += [".control", "set wr_singlescale", f"save {vectors}", f"dc vx {start} {stop} {step}",
+              f"wrdata switches.dat {vectors}", ".endc", ".end", ""]
+    with open(os.path.join(folder, "switches.sp"), "w") as deck:
+        deck.write("\n".join(lines))
+    return names
+
+
+def measure_switches(corner, size):
+    """Conductance and node capacitances of XMW, on and off, against its terminal voltage."""
+    with tempfile.TemporaryDirectory(prefix="compensation_") as folder:
+        write_spiceinit(folder)
+        names = switch_deck(corner, folder, size)
+        run_ngspice(folder, "switches.sp")
+        path = os.path.join(folder, "switches.dat")
+        if not os.path.exists(path):
+            raise RuntimeError(f"ngspice wrote no switch data at {corner}")
+        data = np.loadtxt(path, ndmin=2)
+    count = len(names) * len(SWITCH_FIELDS)
+    if data.shape[1] != count + 1 or data.shape[0] < 10 or not np.all(np.isfinite(data)):
+        raise RuntimeError(f"switch data at {corner} is incomplete")
+    tables = {"volts": data[:, 0]}
+    for i, name in enumerate(names):
+        for j, field in enumerate(SWITCH_FIELDS):
+            tables[(name, field)] = np.abs(data[:, 1 + i * len(SWITCH_FIELDS) + j])
+    return tables
+
+
+def switch_at(switches, name, volts):
+    """Conductance and drain and source capacitance to AC ground of one device."""
+    grid = switches["volts"]
+    if not grid[0] <= volts <= grid[-1]:
+        raise ValueError(f"switch node at {volts:.3g} V outside the switch sweep")
+    value = {f: float(np.interp(volts, grid, switches[(name, f)])) for f in SWITCH_FIELDS}
+    return {"g": value["gds"], "cd": value["cdd"] + value["cgdol"] + value["cjd"],
+            "cs": value["css"] + value["cgsol"] + value["cjs"]}
+
+
+def rppd_value(passives, length):
+    """Resistance of one rppd of the nulling resistor's width, heads included."""
+    return passives["rc_per_m"] * length + passives["rc_heads"]
+
+
+def nulling_devices(passives, switches, lengths, volts, on):
+    """XRC, and XRW in series with XMW, whose drain and source sit at the first-stage output's DC."""
+    switch = switch_at(switches, f"rc_switch_{'on' if on else 'off'}", volts)
+    fixed, switched = rppd_value(passives, lengths["fixed"]), rppd_value(passives, lengths["switched"])
+    branch = switched + 1.0 / switch["g"]
+    return {"on": on, "fixed": fixed, "switched": switched, "g_switch": switch["g"],
+            "c_middle": switch["cd"], "c_zero": switch["cs"], "Rc": fixed * branch / (fixed + branch)}
+
+
+# ---------------------------------------------------------------------------
 # op-amps stamped into the networks
 # ---------------------------------------------------------------------------
 
-def opamp_devices(design, tables, temp, passives):
-    """Half-circuit devices of a sized op-amp at one corner.
+WCDMA_POINT = {"bias": 1.0}
 
-    The second stage's current follows from M3 as a mirror, with the drain
-    voltages of the tables, so that its channel-length modulation is kept.
+
+def operating_point(design, mode):
+    return design.get("points", {}).get(mode, WCDMA_POINT)
+
+
+def opamp_devices(design, tables, temp, passives, switches=None, mode="wcdma"):
+    """Half-circuit devices of a sized op-amp at one corner and one operating point.
+
+    Every current scales with IBIAS, by the point's bias fraction. The second
+    stage's current follows from M3 as a mirror, with the drain voltages of
+    the tables, so that its channel-length modulation is kept.
     """
-    id1 = design["ID5"] / 2.0
+    point = operating_point(design, mode)
+    id1 = point["bias"] * design["ID5"] / 2.0
     t1, t3 = tables[("m1", temp)], tables[("m3", temp)]
     t14, t11 = tables[("m14", temp)], tables[("m11", temp)]
     vgs = t3.sweep_at(id1 / design["W3"])
@@ -258,8 +382,15 @@ def opamp_devices(design, tables, temp, passives):
     for name, table, width, current in (("m1", t1, design["W1"], id1), ("m3", t3, design["W3"], id1),
                                         ("m14", t14, design["W14"], id12), ("m11", t11, design["W11"], id12)):
         devices[name] = {key: value * width for key, value in table.at(current / width).items()}
-    devices["ID12"] = id12
-    devices["Rc"] = passives["rc_per_m"] * design["Rc_length"] + passives["rc_heads"]
+    devices["ID1"], devices["ID12"], devices["V1"] = id1, id12, vgs
+    devices["nulling"] = None
+    if design.get("nulling"):
+        if switches is None:
+            raise ValueError("the nulling resistor's switch needs the switch data of the corner")
+        devices["nulling"] = nulling_devices(passives, switches, design["nulling"], vgs, mode != "gsm")
+        devices["Rc"] = devices["nulling"]["Rc"]
+    else:
+        devices["Rc"] = rppd_value(passives, design["Rc_length"])
     devices["Cc"] = cmim_value(passives, design["Cc"])
     devices["Rcm"], devices["Ccm"] = passives["R_rcm"], passives["C_rcm"]
     devices["Rfb"], devices["Cfb_end"] = passives["R_rfb"], passives["C_rfb"]
@@ -285,14 +416,28 @@ def stamp_mos(matrix, s, gate, drain, p):
             matrix[:, row, column] += y
 
 
-def stamp_opamp(matrix, s, devices, gate, first, zero, out, load):
+def stamp_nulling(matrix, s, devices, first, zero, middle):
+    """Rc from the first-stage output to CZN: XRC, and XRW through XMW, or one resistor where the design has no pair."""
+    nulling = devices["nulling"]
+    if nulling is None:
+        stamp(matrix, first, zero, 1.0 / devices["Rc"])
+        stamp(matrix, middle, None, 1.0)
+        return
+    stamp(matrix, first, zero, 1.0 / nulling["fixed"])
+    stamp(matrix, first, middle, 1.0 / nulling["switched"])
+    stamp(matrix, middle, zero, nulling["g_switch"])
+    stamp(matrix, middle, None, s * nulling["c_middle"])
+    stamp(matrix, zero, None, s * nulling["c_zero"])
+
+
+def stamp_opamp(matrix, s, devices, gate, first, zero, out, load, middle):
     """One half of an op-amp: M1, M3, M13, M11, RCM, Rc, Cc, and the CMFB sense at load."""
     stamp_mos(matrix, s, gate, first, devices["m1"])
     stamp_mos(matrix, s, None, first, devices["m3"])
     stamp_mos(matrix, s, first, out, devices["m14"])
     stamp_mos(matrix, s, None, out, devices["m11"])
     stamp(matrix, first, None, 1.0 / devices["Rcm"] + s * devices["Ccm"])
-    stamp(matrix, first, zero, 1.0 / devices["Rc"])
+    stamp_nulling(matrix, s, devices, first, zero, middle)
     stamp(matrix, zero, out, s * devices["Cc"])
     stamp(matrix, load, None, 1.0 / devices["Rfb"] + s * (devices["Cfb"] + devices["Cfb_end"]))
 
@@ -316,22 +461,34 @@ def crossing(freq, gain):
     return fu, 180.0 + math.degrees(phase_u)
 
 
-def loop_gain(network, devices, opamp):
-    """Return ratio of one op-amp in its filter, cut at its outputs as the loop bench cuts it."""
+def filter_matrix(network, devices, extra=0, cut=None):
+    """Network admittance with every active op-amp stamped, and the index of every node."""
     freq, ports = network["freq"], network["ports"]
     s = 1j * TWO_PI * freq
     active = [int(name[1:]) for name in ports if name.startswith("g")]
     index = {name: i for i, name in enumerate(ports)}
     for k in active:
-        index[f"n{k}"], index[f"z{k}"] = len(index), len(index) + 1
-    drive, probe = len(index), len(index) + 1
-    size = probe + 1
+        for node in "nzw":
+            index[f"{node}{k}"] = len(index)
+    index["drive"] = len(index)
+    size = len(index) + extra
     matrix = np.zeros((freq.size, size, size), dtype=complex)
     count = len(ports)
     matrix[:, :count, :count] += network["Y"]
     for k in active:
-        out = drive if k == opamp else index[f"o{k}"]
-        stamp_opamp(matrix, s, devices, index[f"g{k}"], index[f"n{k}"], index[f"z{k}"], out, index[f"o{k}"])
+        out = index["drive"] if k == cut else index[f"o{k}"]
+        stamp_opamp(matrix, s, devices, index[f"g{k}"], index[f"n{k}"], index[f"z{k}"], out, index[f"o{k}"],
+                    index[f"w{k}"])
+    if cut is None:
+        stamp(matrix, index["drive"], None, 1.0)
+    return matrix, index, active
+
+
+def loop_gain(network, devices, opamp):
+    """Return ratio of one op-amp in its filter, cut at its outputs as the loop bench cuts it."""
+    freq = network["freq"]
+    matrix, index, _ = filter_matrix(network, devices, extra=1, cut=opamp)
+    drive, probe = index["drive"], matrix.shape[1] - 1
 
     # Tian probe from the load side (the network) to the op-amp side
     load = index[f"o{opamp}"]
@@ -339,11 +496,19 @@ def loop_gain(network, devices, opamp):
     matrix[:, drive, probe] -= 1.0
     matrix[:, probe, load] += 1.0
     matrix[:, probe, drive] -= 1.0
-    rhs = np.zeros((freq.size, size, 2), dtype=complex)
+    rhs = np.zeros((freq.size, matrix.shape[1], 2), dtype=complex)
     rhs[:, probe, 0] = 1.0
     rhs[:, drive, 1] = 1.0
     solved = np.linalg.solve(matrix, rhs)
     return freq, measure.tian_loop_gain(solved[:, drive, 0], solved[:, probe, 1])
+
+
+def transimpedance(network, devices, node, opamp, probe):
+    """Voltage at op-amp probe's output for 1 A into one internal node of op-amp opamp, every loop closed."""
+    matrix, index, _ = filter_matrix(network, devices)
+    rhs = np.zeros((network["freq"].size, matrix.shape[1]), dtype=complex)
+    rhs[:, index[f"{node}{opamp}"]] = 1.0
+    return np.linalg.solve(matrix, rhs[..., None])[:, index[f"o{probe}"], 0]
 
 
 def open_loop_gain(network, devices, opamp):
@@ -351,28 +516,33 @@ def open_loop_gain(network, devices, opamp):
     freq = network["freq"]
     s = 1j * TWO_PI * freq
     o = network["ports"].index(f"o{opamp}")
-    matrix = np.zeros((freq.size, 4, 4), dtype=complex)
-    stamp_opamp(matrix, s, devices, 0, 1, 2, 3, 3)
+    matrix = np.zeros((freq.size, 5, 5), dtype=complex)
+    stamp_opamp(matrix, s, devices, 0, 1, 2, 3, 3, 4)
     matrix[:, 3, 3] += network["Y"][:, o, o]
     matrix[:, 0, :] = 0.0
     matrix[:, 0, 0] = 1.0
-    rhs = np.zeros((freq.size, 4), dtype=complex)
+    rhs = np.zeros((freq.size, 5), dtype=complex)
     rhs[:, 0] = 1.0
     return freq, np.linalg.solve(matrix, rhs[..., None])[:, 3, 0]
 
 
-def corner_loops(design, data):
-    """Differential margin and crossover of every loop of the loop bench at one corner."""
-    devices = opamp_devices(design, data["tables"], data["temp"], data["passives"])
+def mode_of(tag):
+    return tag.split("_")[0]
+
+
+def corner_loops(design, data, modes=("wcdma", "gsm")):
+    """Differential margin and crossover of every loop of the loop bench at one corner, each at its mode's point."""
     rows = []
-    for tag, network in data["networks"].items():
-        for k in network["loops"]:
-            freq, gain = loop_gain(network, devices, k)
-            margin, crossover = measure.phase_margin(freq, gain)
-            freq, open_gain = open_loop_gain(network, devices, k)
-            fu_open, _ = crossing(freq, open_gain)
-            rows.append({"tag": tag, "opamp": k, "pm": margin, "fu": crossover, "fu_open": fu_open,
-                         "corner": data["corner"]})
+    for mode in modes:
+        devices = opamp_devices(design, data["tables"], data["temp"], data["passives"], data.get("switches"), mode)
+        for tag, network in data["networks"].items():
+            if mode_of(tag) != mode:
+                continue
+            for k in network["loops"]:
+                freq, gain = loop_gain(network, devices, k)
+                margin, crossover = measure.phase_margin(freq, gain)
+                freq, open_gain = open_loop_gain(network, devices, k)
+                fu_open, _ = crossing(freq, open_gain)
+                rows.append({"tag": tag, "opamp": k, "pm": margin, "fu": crossover, "fu_open": fu_open,
+                             "corner": data["corner"], "mode": mode})
     return rows
-
-

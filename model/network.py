@@ -19,6 +19,8 @@ OPEN_S = 1e-15
 MODES = {"wcdma": 0, "gsm": 1}
 MODE_NETS = {0: {"WC": 1, "WCB": 0, "GS": 0, "GSB": 1}, 1: {"WC": 0, "WCB": 1, "GS": 1, "GSB": 0}}
 TRIM_NETS = {f"T{j}": j for j in range(4)}
+# the op-amp's DC gain, dominant pole and non-dominant pair, one set for each mode's operating point
+OPAMP_VALUES = ("a0", "p1", "w0", "q")
 # The model's filter is powered up.
 POWER_NETS = {"PDO": 0, "PDOB": 1}
 # gate level that holds each device off
@@ -428,10 +430,18 @@ def input_values(library, passives, source_ohm):
     return gain, source_ohm * gain
 
 
-def model_values(passives, opamp, source_ohm, folder=None):
-    """Every value that the SystemVerilog model reads, at one corner."""
+def model_values(passives, opamps, source_ohm, folder=None):
+    """Every value that the SystemVerilog model reads, at one corner.
+
+    opamps holds the op-amp's a0, p1, w0 and q at each mode's operating point, by mode name.
+    """
     library = read_library(folder)
-    values = {"a0": opamp["a0"], "p1": opamp["p1"], "w0": opamp["w0"], "q": opamp["q"]}
+    values = {}
+    for mode_name in MODES:
+        if mode_name not in opamps:
+            raise NetworkError(f"no op-amp values for {mode_name}")
+        for key in OPAMP_VALUES:
+            values[f"{key}_{mode_name}"] = opamps[mode_name][key]
     gain, thevenin = input_values(library, passives, source_ohm)
     values["input_gain"] = gain
     for number, instance in ((1, "XNET1"), (2, "XNET2"), (3, "XNET3")):

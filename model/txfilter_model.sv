@@ -3,7 +3,9 @@
 // Every voltage is differential. Each op-amp is
 //   A(s) = A0 / ((1 + s/p1) (1 + s/(Q w0) + s^2/w0^2)),
 // driving its output as a voltage with its inverting input at the virtual
-// ground vg, so that vo = -A(s) vg in the half circuit. Each section is its
+// ground vg, so that vo = -A(s) vg in the half circuit. A0, p1, w0 and Q are
+// those of the mode's operating point, as op-amps 1 and 3 run at about a quarter
+// of the bias with a larger nulling resistance in GSM. Each section is its
 // network as built, reduced to conductances between the section's nodes.
 // States advance by one fourth-order Runge-Kutta step of dt on each rising
 // clock edge, with the input held over the step.
@@ -18,8 +20,8 @@ module txfilter_model (
     output real        vout
 );
 
-  // op-amp: DC gain, dominant pole, non-dominant pair
-  real a0, p1, w0, q;
+  // op-amp: DC gain, dominant pole, non-dominant pair in WCDMA [0] and GSM [1]
+  real a0[2], p1[2], w0[2], q[2];
 
   // input: the source's Thevenin voltage gain, folded into section 1's input conductance
   real input_gain;
@@ -58,10 +60,14 @@ module txfilter_model (
     while ($fscanf(file, "%s %f", name, value) == 2) begin
       found++;
       case (name)
-        "a0": a0 = value;
-        "p1": p1 = value;
-        "w0": w0 = value;
-        "q": q = value;
+        "a0_wcdma": a0[0] = value;
+        "a0_gsm": a0[1] = value;
+        "p1_wcdma": p1[0] = value;
+        "p1_gsm": p1[1] = value;
+        "w0_wcdma": w0[0] = value;
+        "w0_gsm": w0[1] = value;
+        "q_wcdma": q[0] = value;
+        "q_gsm": q[1] = value;
         "input_gain": input_gain = value;
         "g1_in_wcdma": g1_in[0] = value;
         "g1_in_gsm": g1_in[1] = value;
@@ -110,7 +116,7 @@ module txfilter_model (
       endcase
     end
     $fclose(file);
-    if (found != 48) $fatal(1, "txfilter_model: %s holds %0d values, expected 48", path, found);
+    if (found != 52) $fatal(1, "txfilter_model: %s holds %0d values, expected 52", path, found);
   end
 
   // trimmed capacitance
@@ -119,12 +125,12 @@ module txfilter_model (
     for (int j = 0; j < 4; j++) if (code[j]) trimmed += bits[j];
   endfunction
 
-  // op-amp: first-order pole, then the second-order pair
-  function automatic void opamp(input real vg, input real a, input real y, input real d,
+  // op-amp at operating point k: first-order pole, then the second-order pair
+  function automatic void opamp(input real vg, input real a, input real y, input real d, input bit k,
                                 output real da, output real dy, output real dd);
-    da = p1 * (-a0 * vg - a);
+    da = p1[k] * (-a0[k] * vg - a);
     dy = d;
-    dd = w0 * w0 * (a - y) - (w0 / q) * d;
+    dd = w0[k] * w0[k] * (a - y) - (w0[k] / q[k]) * d;
   endfunction
 
   // state derivatives
@@ -162,9 +168,9 @@ module txfilter_model (
     ds[Q3] = -(s[X3] - vg3) * g3_x_vg[k] / c3_fb;
 
     // op-amps
-    opamp(vg1, s[A1], s[Y1], s[D1], ds[A1], ds[Y1], ds[D1]);
-    opamp(vg2, s[A2], s[Y2], s[D2], ds[A2], ds[Y2], ds[D2]);
-    opamp(vg3, s[A3], s[Y3], s[D3], ds[A3], ds[Y3], ds[D3]);
+    opamp(vg1, s[A1], s[Y1], s[D1], k, ds[A1], ds[Y1], ds[D1]);
+    opamp(vg2, s[A2], s[Y2], s[D2], k, ds[A2], ds[Y2], ds[D2]);
+    opamp(vg3, s[A3], s[Y3], s[D3], k, ds[A3], ds[Y3], ds[D3]);
 
     // section 2 is powered down in GSM
     if (m) begin

@@ -71,3 +71,37 @@ def test_a_swapped_node_is_seen():
     print("a loop deck with two nodes swapped must differ")
     text = read("benches", "loop.sp").replace("XNET2 o1p o1n", "XNET2 o1n o1p")
     assert loop_wiring(text)["XNET2"] != top_level(read("circuits", "txfilter.spice"))["XNET2"]
+
+
+def opamp_ports():
+    for line in cards(read("circuits", "opamp.spice")):
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1] == "opamp":
+            return words[2:]
+    raise AssertionError("no opamp subcircuit in circuits/opamp.spice")
+
+
+def test_the_loop_model_knows_the_opamp_ports():
+    import sys
+    sys.path.insert(0, os.path.join(ROOT, "model"))
+    import loop_model
+    print(f"op-amp ports: {' '.join(opamp_ports())}")
+    assert tuple(opamp_ports()) == loop_model.OPAMP_PORTS
+
+
+def test_every_opamp_instance_fills_every_port():
+    count = len(opamp_ports())
+    for name, text in (("txfilter.spice", read("circuits", "txfilter.spice")), ("loop.sp", read("benches", "loop.sp"))):
+        found = top_level(text) if name == "txfilter.spice" else loop_wiring(text)
+        for instance in ("XOP1", "XOP2", "XOP3"):
+            print(f"  {name} {instance}: {len(found[instance]) - 1} nodes")
+            assert len(found[instance]) - 1 == count, (name, instance)
+
+
+def test_the_nulling_switch_follows_the_mode():
+    print("op-amps 1 and 3 take RCW from WC, op-amp 2 runs in WCDMA only and ties it to VDD")
+    ports = opamp_ports()
+    top = top_level(read("circuits", "txfilter.spice"))
+    rcw = {name: dict(zip(ports, top[name]))["RCW"] for name in ("XOP1", "XOP2", "XOP3")}
+    print(f"  RCW: {rcw}")
+    assert rcw == {"XOP1": "wc", "XOP2": "vdd", "XOP3": "wc"}

@@ -16,7 +16,11 @@ import sweep  # noqa: E402
 
 PASSIVES = {"rppd": {2000: (20.0, 260.0), 1000: (20.0, 260.0)}, "cmim_area": 1.5e-3, "cmim_edge": 40e-12,
             "tgate_ohm_m": 270.0 * 10e-6}
-OPAMP = {"a0": 3000.0, "p1": 2 * math.pi * 36e3, "w0": 2 * math.pi * 300e6, "q": 0.6}
+# the op-amp at each mode's operating point, GSM at a quarter of the bias with twice the Miller capacitance
+OPAMPS = {"wcdma": {"a0": 3000.0, "p1": 2 * math.pi * 36e3, "w0": 2 * math.pi * 300e6, "q": 0.6},
+          "gsm": {"a0": 1100.0, "p1": 2 * math.pi * 17e3, "w0": 2 * math.pi * 155e6, "q": 0.4}}
+# an op-amp far slower than either, 3 MHz of gain-bandwidth
+SLOW_OPAMP = {"a0": 300.0, "p1": 2 * math.pi * 10e3, "w0": 2 * math.pi * 30e6, "q": 0.5}
 
 # each trim cell's unit in pF, as its header gives it
 TRIM_UNIT_PF = {"cap_trim_real_pole": 0.5984, "cap_trim_low_q_c1": 0.3274, "cap_trim_low_q_c2": 0.4722,
@@ -28,8 +32,12 @@ SECTION_ARRAYS = {"c1_fb": ("cap_trim_real_pole", 1), "c2_x": ("cap_trim_low_q_c
                   "c3_fb": ("cap_trim_high_q_c2", 1)}
 
 
-def values(folder=None, opamp=OPAMP):
-    return network.model_values(PASSIVES, opamp, 500.0, folder)
+def values(folder=None, opamps=OPAMPS):
+    return network.model_values(PASSIVES, opamps, 500.0, folder)
+
+
+def fastest_pair(v):
+    return max(v[f"w0_{mode_name}"] for mode_name in network.MODES)
 
 
 def trimmed(v, name, code):
@@ -39,8 +47,9 @@ def trimmed(v, name, code):
 def reference(v, mode, code, freq_hz):
     """The model's network solved by nodes in the frequency domain."""
     s = 2j * math.pi * freq_hz
-    gain = v["a0"] / ((1 + s / v["p1"]) * (1 + s / (v["q"] * v["w0"]) + (s / v["w0"]) ** 2))
     tag = "gsm" if mode else "wcdma"
+    a0, p1, w0, q = (v[f"{key}_{tag}"] for key in network.OPAMP_VALUES)
+    gain = a0 / ((1 + s / p1) * (1 + s / (q * w0) + (s / w0) ** 2))
 
     # section 1
     g_in, g_fb, c_fb = v[f"g1_in_{tag}"], v[f"g1_fb_{tag}"], trimmed(v, "c1_fb", code)
@@ -227,7 +236,7 @@ def test_model_matches_its_network(built, tmp_path, mode, code):
     path = tmp_path / "values.txt"
     network.write_values(v, str(path))
     frequencies = (1e5, 1e6, 3.5e6, 7.2e6, 20e6) if mode == 0 else (1e4, 2e5, 4e5, 1e6, 3.2e6)
-    with sweep.Model(str(path), w0=v["w0"]) as model:
+    with sweep.Model(str(path), w0=fastest_pair(v)) as model:
         dc = model.gain(mode, code, 0.0)
         print(f"mode {mode} code {code:04b}: DC {dc.real:.6f} against {reference(v, mode, code, 0.0).real:.6f}")
         assert dc.real == pytest.approx(reference(v, mode, code, 0.0).real, rel=1e-4)
@@ -242,11 +251,43 @@ def test_model_matches_its_network(built, tmp_path, mode, code):
             assert abs(math.degrees(np.angle(found / expected)) + lag) < 0.05
 
 
+@pytest.mark.parametrize("slowed", sorted(network.MODES))
+def test_each_mode_uses_its_own_opamp(built, tmp_path, slowed):
+    print(f"a slow op-amp in the {slowed} set must change {slowed} alone")
+    other = "wcdma" if slowed == "gsm" else "gsm"
+    good = values()
+    slow = values(opamps={slowed: SLOW_OPAMP, other: OPAMPS[other]})
+    for key in network.OPAMP_VALUES:
+        assert slow[f"{key}_{slowed}"] == SLOW_OPAMP[key]
+        assert slow[f"{key}_{other}"] == OPAMPS[other][key]
+    answers = {}
+    for name, v in (("good", good), ("slow", slow)):
+        path = tmp_path / f"{name}_values.txt"
+        network.write_values(v, str(path))
+        with sweep.Model(str(path), w0=fastest_pair(v)) as model:
+            answers[name] = {mode: model.gain(mode, 8, 1e6) for mode in (0, 1)}
+
+    # the slowed mode follows the slow op-amp, the other mode is untouched
+    changed, kept = network.MODES[slowed], network.MODES[other]
+    shift_db = 20 * math.log10(abs(answers["slow"][changed] / answers["good"][changed]))
+    error_db = 20 * math.log10(abs(answers["slow"][changed] / reference(slow, changed, 8, 1e6)))
+    print(f"  {slowed} at 1 MHz moves {shift_db:+.3f} dB, {error_db:+.4f} dB from its network; "
+          f"{other} moves {abs(answers['slow'][kept] - answers['good'][kept]):.3g}")
+    assert abs(shift_db) > 0.5
+    assert abs(error_db) < 0.01
+    assert answers["slow"][kept] == answers["good"][kept]
+
+
+def test_missing_gsm_opamp_fails():
+    with pytest.raises(network.NetworkError, match="no op-amp values for gsm"):
+        values(opamps={"wcdma": OPAMPS["wcdma"]})
+
+
 def test_cutoff_of_known_network(built, tmp_path):
     v = values()
     path = tmp_path / "values.txt"
     network.write_values(v, str(path))
-    with sweep.Model(str(path), w0=v["w0"]) as model:
+    with sweep.Model(str(path), w0=fastest_pair(v)) as model:
         found = sweep.cutoff_hz(model, 0, 8)
     frequency = np.logspace(6, 7, 20001)
     response = np.abs([reference(v, 0, 8, f) for f in frequency])

@@ -17,8 +17,11 @@ DEVICES = {
     "M3/M4": ["XM3", "XM4"],
     "M11/M12": ["XM11", "XM12"],
     "Cc cap_cmim": ["XCC1", "XCC2"],
-    "Rc rppd": ["XRC1", "XRC2"],
+    "XRC rppd": ["XRC1", "XRC2"],
+    "XRW rppd": ["XRW1", "XRW2"],
 }
+# GSM mirror legs of circuits/bias.spice, which the derivation's GSM bias leg sizes
+GSM_LEGS = ["XM1G", "XMC1G", "XM3G", "XMC3G"]
 
 
 def microns(text, key):
@@ -29,9 +32,9 @@ def microns(text, key):
 
 
 def derived_sizes(output):
-    """Width and length of each device group from section (e) of the derivation."""
+    """Width and length of each device group from section (g) of the derivation."""
     sizes = {}
-    for label in DEVICES:
+    for label in (*DEVICES, "GSM bias leg"):
         line = next((line for line in output.splitlines() if line.strip().startswith(label)), None)
         if line is None:
             raise ValueError(f"the derivation printed no line for {label}")
@@ -74,9 +77,9 @@ def device_size(units):
     return sum(w for _, w, _ in units), lengths.pop()
 
 
-def mismatches(derived, devices):
+def mismatches(derived, devices, groups=DEVICES):
     found = []
-    for label, names in DEVICES.items():
+    for label, names in groups.items():
         for name in names:
             used = device_size(devices[name])
             print(f"  {name}: {len(devices[name])} unit(s), netlist {used}, derivation {derived[label]}")
@@ -87,7 +90,8 @@ def mismatches(derived, devices):
 
 def test_parsers_read_a_known_line():
     print("reading a derivation line and a netlist line")
-    assert derived_sizes("\n".join(f"  {label} w=10.5u l=2u ng=1" for label in DEVICES))["M1/M2"] == (10.5, 2.0)
+    text = "\n".join(f"  {label} w=10.5u l=2u ng=1" for label in (*DEVICES, "GSM bias leg"))
+    assert derived_sizes(text)["M1/M2"] == (10.5, 2.0)
     with pytest.raises(ValueError):
         derived_sizes("  M5 tail w=150u l=1u ng=15")
     with pytest.raises(ValueError):
@@ -122,12 +126,40 @@ def test_units_add_up():
     assert mismatches(derived, short) == ["XM1"]
 
 
-def test_opamp_sizes_come_from_the_derivation():
+@pytest.fixture(scope="module")
+def derivation():
     print("running model/compensation.py")
     done = subprocess.run([sys.executable, os.path.join(ROOT, "model", "compensation.py")],
                           capture_output=True, text=True, cwd=ROOT, timeout=300)
     assert done.returncode == 0, done.stdout + done.stderr
-    derived = derived_sizes(done.stdout)
+    return done.stdout
+
+
+def test_opamp_sizes_come_from_the_derivation(derivation):
+    derived = derived_sizes(derivation)
     with open(os.path.join(ROOT, "circuits", "opamp.spice")) as netlist:
         devices = netlist_units(netlist.read())
     assert mismatches(derived, devices) == []
+
+
+GSM_LOOP = re.compile(r"^\s*(gsm_\d{4})\s+op(\d): phase margin ([\d.]+) deg at ([\d.]+) MHz$")
+
+
+def test_gsm_point_meets_its_target(derivation):
+    print("reading section (d) and the GSM loops of section (e)")
+    lines = derivation.splitlines()
+    assert any(line.strip().startswith("chosen: IBIAS") for line in lines), "no chosen GSM point"
+    assert any("binding:" in line and "GSM power" in line for line in lines), "no binding floor for GSM"
+    assert any(line.strip() == "circuits/ hold the chosen point" for line in lines), "circuits/ differ from the pick"
+    target = float(re.search(r"design target ([\d.]+) deg", derivation)[1])
+    margins = [float(m[3]) for m in (GSM_LOOP.match(line) for line in lines) if m]
+    print(f"  {len(margins)} GSM loops, least margin {min(margins):.2f} deg against {target:g} deg")
+    assert len(margins) == 12
+    assert min(margins) >= target
+
+
+def test_gsm_legs_come_from_the_derivation(derivation):
+    derived = derived_sizes(derivation)
+    with open(os.path.join(ROOT, "circuits", "bias.spice")) as netlist:
+        devices = netlist_units(netlist.read())
+    assert mismatches(derived, devices, {"GSM bias leg": GSM_LEGS}) == []

@@ -100,3 +100,4 @@ def test_pin_current_without_samples_fails():
     keep = time < 1.2e-6
     with pytest.raises(measure.MeasureError):
         startup_post.pin_current(time[keep], plus[keep], minus[keep], 1.5e-6, 2e-6)
+

@@ -384,3 +384,27 @@ The real-number model reads the networks and the arrays from their schematics, s
 
 The startup bench ran at code 1000, the code that typical parts picked before the arrays were drawn. After the re-centring the three corners pick 0010, 0111 and 1101 to 1110, so its rows were judged at a code that no part uses. On a scratch copy the bench was run at codes 0000, 0111 and 1111 (`signoff sim signoff/txfilter.toml startup --corner tt,ss_cold,ff_hot --samples 0`, once for each code with the deck's TRIM sources changed). Only the settling after MODE returns to WCDMA moves with the code, and it grows with the capacitance: 0.382, 0.477 and 0.584 us at tt, 0.437, 0.549 and 0.672 us at ss_cold, and 0.331, 0.410 and 0.499 us at ff_hot. The settling after PD falls moved by at most 2 ns, the output common mode and the settled output not at all in the printed digits, and the input pin current in power-down by at most 0.4%. The bench now runs at code 1111, which bounds every code that a part picks.
 
+
+## GSM operating point
+
+In GSM the first and last op-amps run from their GSM bias legs alone, 2.75 uA each, and their nulling resistance rises from 820 Ohm to 2.0 kOhm as XMW opens the parallel branch XRW. The middle op-amp is off, as before. The derivation (`python3 model/compensation.py`, section (d)) searches the bias in 0.25 uA steps of the 10 uA reference, a switched Miller segment of 0 to 8 units of 22.25 um, and the GSM nulling resistance placed with its zero at a ratio of the GSM unity-gain frequency, for the least power that meets three floors: every GSM loop at least 63 degrees at every corner and both extreme codes, gm1 for a GSM dynamic range of 75 dB, and each second stage at 1.2 times its GSM peak load. The second stage binds. At 2.5 uA it carries 97 uA a side against 1.2 times the 88.6 uA that op-amp 3 delivers at code 1111 at ff_hot, and at 2.75 uA it carries 107 uA. The margin needs no segment once Rc is raised (77.7 degrees at worst in the derivation), and the op-amps' noise, 16.4 uV against the 49.5 uV that 75 dB allows, is far from binding.
+
+## A switched Miller segment, drawn and dropped
+
+The first cut gave the GSM point a second Cc of four 22.25 um units a side, switched in on both plates after a shared Rc, with its plates held near their operating voltages while off. It was drawn and signed off (`signoff run signoff/opamp.toml`, SIGNOFF PASS, the cell 295.4 by 149.2 um against 194.4 by 141.2 um before). Three things were met on the way.
+
+The far plates followed their outputs through 75 kOhm holds, and the near plates were first held on NBIAS, the CMFB tail's gate. The outputs' common mode then reached the CMFB tail through the segment, and every WCDMA common-mode loop showed a resonance near 1 MHz, which the loop bench read as margins of 414 to 425 degrees (`signoff sim` of the loop bench at tt on the schematic, and on the drawn op-amp). A hold diode of the near plates' own removed it, and the common-mode margins came back to within 0.3 degrees of the filter's before the segment (71.48 against 71.27 degrees at tt, schematic).
+
+With the segment sharing the 820 Ohm Rc, 1/gm2 at a quarter of the bias rose above Rc at ff_hot, and the nulling zero crossed into the right half-plane near 120 MHz. The loops kept their margin (65.6 degrees at ff_hot in the opamp bench), but the fit of the GSM op-amp's response then found a pole-zero doublet that no pair names, so the model could not take a GSM op-amp. Rc is now a parallel pair whose switched branch opens in GSM. With 1.3 kOhm in GSM and the segment in, the GSM margins of the drawn op-amp were above 81 degrees at every corner (`signoff run signoff/opamp.toml`).
+
+The derivation, given the GSM Rc as a variable, then placed the zero at the GSM unity-gain frequency with 2.0 kOhm and found the margin met with no segment at all. The segment, its four switches, its holds and the hold diode were removed, so WCDMA sees no off segment at all. The drawn op-amp is back to its width, 194.4 by 145.2 um, 4 um taller than before this work for the trunks of the parallel branches, RCW and CLAMP (28,258 um2, `signoff run signoff/opamp.toml`). The GSM margins without the segment are given in the datasheet.
+
+## Fit of the GSM op-amp
+
+The opamp bench runs op-amp G, the twin of op-amp A at the GSM operating point. Its extracted response has the nulling zero at 32 to 110 MHz, the pair at 119 to 143 MHz with Q 0.45 to 0.50, two right-half-plane zeros at 0.4 to 1.2 GHz and a far pole at 35 to 40 GHz. Fitted at A's order up to 10 GHz, the far pole lay just beyond four times the band's top at ff_hot and the fit was refused. The bench now sweeps to 20 GHz, A is still fitted up to 10 GHz, and G over the whole sweep, which names its roots at all three corners within 0.08 dB and 0.6 degrees (`signoff sim signoff/txfilter.toml opamp_roots --corner tt,ss_cold,ff_hot --samples 0`). A fit with 4 zeros and 5 poles names a pole-zero doublet near 620 MHz that the data can't place.
+
+## Output clamps and operating points in power-down
+
+The 2 um output pull-downs of every op-amp shared PD, so in power-down the last op-amp held the filter's outputs at 43 to 53 mV and the bench's PGA model at 1.4 V sent 68 uA into each output pin. The pull-downs now have their own port, CLAMP. The first op-amp's are driven by its power-down, since its section's nodes have no other DC path once every mode switch opens, and the middle op-amp's whenever it is off, in GSM and in power-down. The last op-amp's are never driven, so its outputs go high-impedance in power-down and the PGA input keeps its level.
+
+With every node given a DC path, the startup bench takes operating points in GSM and in power-down in both modes before its transient, without the 1 TOhm shunts and the first guess that it needed before. Each converged with dynamic gmin stepping alone at tt (`signoff sim signoff/txfilter.toml startup --corner tt --samples 0`). ngspice falls back to a transient when Newton, gmin and source stepping fail, and marks that only with a note in the log, so `benches/startup_post.py` counts those notes, and a row of the project's own fails on any. The pin currents in power-down are now taken from those operating points for the outputs and from both for the inputs. They read a few pA at tt.
