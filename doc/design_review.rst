@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the filter was reviewed before any circuit was designed, by reviewers who worked concrete cases through it by hand. Each finding below was fixed in the plan and is now covered by a bench, a test or a run. A second reading of the plan later added case 10, and a review of the first transistor-level filter added cases 11 to 17. The figures of cases 1 to 10 are schematic figures from the CI run of the first transistor-level filter, before the op-amp was revised and drawn. The figures of cases 11 to 17 are from the CI run of ``signoff run`` on both configurations on 2026-12-23 with the drawn op-amp's extracted netlist in every op-amp, unless the entry names another run. A review of the drawn op-amp and the real-number model added cases 18 to 23, whose figures are from the CI run of the symmetric trim arrays, also on 2026-12-23 and with the extracted op-amp, unless the entry names another run. A reading of the plan for the drawn trim arrays added cases 24 to 27, whose figures are from the CI run of the drawn arrays on 2026-12-24, unless the entry names another run.
+The plan of the filter was reviewed before any circuit was designed, by reviewers who worked concrete cases through it by hand. Each finding below was fixed in the plan and is now covered by a bench, a test or a run. A second reading of the plan later added case 10, and a review of the first transistor-level filter added cases 11 to 17. The figures of cases 1 to 10 are schematic figures from the CI run of the first transistor-level filter, before the op-amp was revised and drawn. The figures of cases 11 to 17 are from the CI run of ``signoff run`` on both configurations on 2026-12-23 with the drawn op-amp's extracted netlist in every op-amp, unless the entry names another run. A review of the drawn op-amp and the real-number model added cases 18 to 23, whose figures are from the CI run of the symmetric trim arrays, also on 2026-12-23 and with the extracted op-amp, unless the entry names another run. A reading of the plan for the drawn trim arrays added cases 24 to 27, whose figures are from the CI run of the drawn arrays on 2026-12-24, unless the entry names another run. A review of the plan for power by mode added cases 28 to 30, whose figures are from the CI run of the GSM operating point on 2026-12-24, unless the entry names another run.
 
 .. list-table::
    :header-rows: 1
@@ -147,4 +147,18 @@ The plan of the filter was reviewed before any circuit was designed, by reviewer
      - Magic extracts every switch finger by finger, about 1,340 MOS fingers in the ten arrays, where the schematic has one device a switch. That grows CI's CPU time, and with it the trim bench's operating point at code 1000 failed on KLU at tt.
      - The whole-filter benches simulate Magic's netlist of each array with each switch's parallel fingers merged into one device (``layout/merge_fingers.py``, ``extracted`` in ``signoff/txfilter.toml``), which matches the schematic and keeps all of Magic's capacitance. CI's CPU time is compared before and after on the same machine.
      - ``.ci/run`` on a clean clone on the same machine: 20 min 22 s and 120.9 CPU-minutes (user plus system) with the drawn arrays, against 18 min 12 s and 111.2 CPU-minutes for the commit before them, 1.09 times. The whole filter's spec check took 825 s against 880 s, and the arrays' own configuration (DRC, LVS, step bench and both faults) 2.6 min. The trim bench at tt took 91 s with the merged arrays against 101 s with the schematic arrays, and failed at code 1000 after 142 s with Magic's fingers. The CI run of the final commit, with the startup bench at code 1111, took 18 min 52 s and 114.0 CPU-minutes, 1.03 times the before.
-
+   * - 28
+     - moderate
+     - In power-down the op-amps' 2 um output pull-downs held the filter's outputs at 43 to 53 mV, so a PGA input held at 1.4 V through 20 kOhm sent 68 uA into each output pin. The input pins were clean.
+     - The pull-downs have their own port, CLAMP. The last op-amp's are never driven, so its outputs go high-impedance in power-down. The power-down pin-current row covers inputs and outputs in both modes, from operating points with the bench's PGA model at 1.4 V.
+     - dc_points bench, every corner and sample: the largest pin current is 0.006 to 0.007 nA at tt, 0.001 to 0.002 nA at ss_cold and 1.59 to 1.90 nA at ff_hot, against 100 nA. ``tests/test_dc_points.py`` reads an output clamped at 50 mV as 67.5 uA.
+   * - 29
+     - serious
+     - A Miller segment switched only on the first-stage side, with its far plate on the output, would hang about 3 pF from each output to AC ground in WCDMA and cost 12 to 20 degrees at the crossover.
+     - A segment switched on both plates, with its plates held near their operating voltages, was drawn and signed off first. The derivation, given the GSM nulling resistance as a variable, then met every GSM margin with no segment, so the op-amp has none. WCDMA sees only the switched branch of its nulling resistance, whose switch is on.
+     - loop bench in WCDMA against the CI run before the GSM point: every WCDMA loop within 0.84 degrees at every corner (worst differential 69.77 against 69.47 degrees at ff_hot). With the segment drawn (four units a side, 1.3 kOhm in GSM), ``signoff run signoff/opamp.toml`` gave GSM margins above 81 degrees; without it the GSM loops read 77.48 degrees at worst. The design notes record the segment's holds on NBIAS, which turned every WCDMA common-mode loop into a resonance near 1 MHz.
+   * - 30
+     - serious
+     - The output pull-downs shared PD, so they went from all three op-amps or none. In GSM the middle op-amp's outputs and network have no other DC path, and in power-down the first op-amp's outputs and section float once every mode switch is open. The startup bench started enabled because an operating point in power-down failed.
+     - CLAMP is driven by the first op-amp's power-down and by the middle op-amp's (GSM or power-down), and tied low on the last. A bench of its own takes operating points in GSM and in power-down in both modes, without shunts or a first guess, and a row fails on any that ngspice reaches only by its transient fallback.
+     - dc_points bench, every corner and sample: no fallback in any of 90 operating points. ``tests/test_dc_points.py`` counts a fallback in a log. The startup bench keeps its shunts, so that the planted power-down fault, which leaves the op-amps' tails without a DC path, still runs to its 12 us and is caught.

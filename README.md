@@ -5,8 +5,9 @@ kasdual-txfilter is a dual-mode, fully differential active-RC Butterworth low-pa
 ```
              MODE TRIM[3:0] PD                      IREF (10 uA in)
                     |                                   |
-                 [ctrl] ---- switch and trim drives   [bias] --- 10 uA to each op-amp
-                                                            (middle one off in GSM)
+                 [ctrl] ---- switch and trim drives   [bias] --- 10 uA to each op-amp in WCDMA,
+                                                            2.75 uA to the first and last in GSM
+                                                            (middle one off)
 INP/INN --+--> [real_pole] --> [biquad_low_q] --> [biquad_high_q] --> OUTP/OUTN
           |     first order       Q 0.618            Q 1.618 (1.0 in GSM)
           |          |                                  ^
@@ -14,63 +15,71 @@ INP/INN --+--> [real_pole] --> [biquad_low_q] --> [biquad_high_q] --> OUTP/OUTN
           +--> [vcm_sense] --> VCM, the CMFB reference of the three op-amps
 ```
 
-Each section is a network cell (resistor banks, T-gate mode switches and trim arrays) and one op-amp. The op-amp is a two-stage amplifier with a PMOS input pair, Miller compensation with a nulling resistor, and a resistive CMFB sense that drives the second-stage loads. Its compensation and currents are derived by `model/compensation.py`, which follows the power-minimising method of R. Tang, Y.-B. Kim and B. McDaniel, "A Power Optimization Method to Design Butterworth Filter on SiGe Process", Section III.B. The script reads the kit's device parameters from ngspice, places the dominant pole, the left-half-plane zero and a non-dominant pair of Q 0.5, minimises power against Cc under a noise floor on gm1 and a load-current floor on the second stage, and sweeps the result over the passive corners, temperature, trim codes and section feedback factors.
+Each section is a network cell (resistor banks, T-gate mode switches and trim arrays) and one op-amp. The op-amp is a two-stage amplifier with a PMOS input pair, Miller compensation with a nulling resistor, and a resistive CMFB sense that drives the second-stage loads. Its compensation and currents are derived by `model/compensation.py`, which follows the power-minimising method of R. Tang, Y.-B. Kim and B. McDaniel, "A Power Optimization Method to Design Butterworth Filter on SiGe Process", Section III.B. The script reads the kit's device parameters from ngspice, places the dominant pole, the left-half-plane zero and a non-dominant pair of Q 0.5, minimises power against Cc under a noise floor on gm1 and a load-current floor on the second stage, and sweeps the result over the passive corners, temperature, trim codes and section feedback factors. In GSM the first and last op-amps run at a GSM operating point of their own, 2.75 uA of bias with the nulling resistance raised from 820 Ohm to 2.0 kOhm, which the same script derives for the GSM loops, and the filter draws 2.05 mW instead of 7.2 mW.
 
 ## Results
 
-The datasheet (`doc/datasheet.md`) is the user guide: pins, operation, the trim table and the untrimmed spread, noise, offset and power of each block, every loop's margins, the derivation against the drawn op-amp, and the real-number model against transistors. The figures below are from the CI run of `signoff run` on `signoff/txfilter.toml`, `signoff/opamp.toml` and `signoff/cap_trim.toml` on 2026-12-24 (`.ci/run` on a clean clone). Every whole-filter bench simulates the drawn op-amp's extracted netlist (Magic, capacitance only) in all three op-amps and the ten drawn trim arrays' extracted netlists (Magic's, capacitance only, with each switch's parallel fingers merged), and the rest of the filter (resistor banks, mode switches, bias, control) on its schematic with estimated wire loads between the blocks. The specification's extracted rows are the phase margins and the op-amp DC gain. The other rows are transistor rows of the whole filter with the extracted op-amp and arrays inside. Note that signoff's tables label every figure of the models configuration "on the schematic", although each bench's cell netlist (cells.spice in its run folder) holds the op-amp "extracted by Magic" and the arrays "extracted by the project".
+The datasheet (`doc/datasheet.md`) is the user guide: pins, operation, the trim table and the untrimmed spread, noise, offset and power of each block, every loop's margins, the derivation against the drawn op-amp, and the real-number model against transistors. The figures below are from the CI run of `signoff run` on `signoff/txfilter.toml`, `signoff/opamp.toml` and `signoff/cap_trim.toml` with the GSM operating point on 2026-12-24 (`.ci/run` on a clean clone). Every whole-filter bench simulates the drawn op-amp's extracted netlist (Magic, capacitance only) in all three op-amps and the ten drawn trim arrays' extracted netlists (Magic's, capacitance only, with each switch's parallel fingers merged), and the rest of the filter (resistor banks, mode switches, bias, control) on its schematic with estimated wire loads between the blocks. The specification's extracted rows are the phase margins and the op-amp DC gain. The other rows are transistor rows of the whole filter with the extracted op-amp and arrays inside. Note that signoff's tables label every figure of the models configuration "on the schematic", although each bench's cell netlist (cells.spice in its run folder) holds the op-amp "extracted by Magic" and the arrays "extracted by the project".
 
 The trim code is chosen at 27 C and 3.3 V for each corner and mismatch sample, then held at the corner's own supply and temperature. The corners are tt (3.3 V, 27 C), ss_cold (ss MOS, wcs passives, 3.0 V, -40 C) and ff_hot (ff MOS, bcs passives, 3.6 V, 85 C). Where a row has mismatch samples, the nominal figure is followed by the range over 10 samples.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| WCDMA cutoff after trim, MHz (bench trim) | 3.15 to 3.85 | 3.465; 3.451 to 3.461 | 3.490; 3.475 to 3.485 | 3.414; 3.406 to 3.496 |
+| WCDMA cutoff after trim, MHz (bench trim) | 3.15 to 3.85 | 3.466; 3.449 to 3.464 | 3.490; 3.473 to 3.489 | 3.414; 3.406 to 3.496 |
 | Trim code chosen, nominal and samples | 0001 to 1110 (own row) | 0111; 0111 | 0010; 0010 | 1110; 1101 to 1110 |
 | WCDMA cutoff at code 1000, MHz | 3.15 to 3.85 (tt) | 3.358 | 2.785 | 4.124 |
-| WCDMA attenuation at 7.2 MHz, dB | at least 22 | 31.75 | 31.37 | 32.45 |
-| WCDMA passband flatness to 1.92 MHz, dB | at most 0.3 (own row) | 0.012 | 0.057 | 0.043 |
-| GSM cutoff after trim, kHz | 345 to 465 | 404.3 | 407.1 | 398.7 |
-| GSM passband flatness to 140 kHz, dB | at most 0.2 (own row) | 0.002 | 0.007 | 0.008 |
-| GSM attenuation at 3.2 MHz after trim, dB (transistors, bench trim) | | 53.79 | 53.58 | 54.22 |
-| Passband gain at 10 kHz, dB (bench trim) | | +0.002 | +0.191 | -0.244 |
-| Output swing for the 1.2 Vppd drive at 400 kHz, Vppd | | 1.200 | 1.226 | 1.167 |
-| Output noise, 10 kHz to 3.84 MHz, uV rms | | 104.0 | 91.7 | 113.4 |
-| Dynamic range at the output, 10 kHz to 3.84 MHz, dB | at least 70 | 72.22; 72.16 to 72.31 | 73.49; 73.44 to 73.58 | 71.22; 71.17 to 71.37 |
-| Output offset, DAC at its common mode, mV | | -3.40 to 6.76 (sigma 2.9) | -3.34 to 6.41 (sigma 2.8) | -3.41 to 7.03 (sigma 3.0) |
-| THD, 1.2 Vppd at 400 kHz, code 0000, dBc (bench thd) | | -82.70; -81.81 to -76.03 | -81.10; -80.71 to -76.77 | -83.68; -82.40 to -74.79 |
-| THD, 1.2 Vppd at 400 kHz, code 1111, dBc | | -81.49; -80.76 to -75.72 | -80.59; -80.39 to -76.55 | -82.09; -80.82 to -74.58 |
-| THD, worse of codes 0000 and 1111, dBc | at most -55 | -81.49; -80.76 to -75.72 | -80.59; -80.39 to -76.55 | -82.09; -80.82 to -74.58 |
-| Output common mode under the tone, lowest to highest, V | 1.35 to 1.45 (own rows) | 1.3708 to 1.4033 | 1.3707 to 1.4004 | 1.3699 to 1.4061 |
-| Passband gain at 400 kHz, dB | -1 to 1 | -0.008 | +0.193 | -0.243 |
-| Supply power, WCDMA, mW | at most 12 (tt, own row on every tt sample) | 11.41; 11.30 to 11.63 | 10.20 | 12.65 |
-| Differential phase margin, worst of ten loops, deg (bench loop), extracted | at least 55 | 70.44 | 75.96 | 63.16 |
-| Common-mode phase margin, worst of ten loops, deg, extracted | at least 55 | 65.39 | 67.52 | 63.57 |
-| Output common mode, WCDMA, V (bench startup) | 1.35 to 1.45 | 1.397; 1.391 to 1.403 | 1.393; 1.387 to 1.400 | 1.400; 1.394 to 1.405 |
-| Output common mode, GSM, V | 1.35 to 1.45 | 1.397; 1.391 to 1.405 | 1.394; 1.387 to 1.403 | 1.400; 1.393 to 1.408 |
-| Settled output for a 100 mV static input, mV | 60 to 140 (own row) | 100.0; 96.2 to 108.1 | 102.2; 98.5 to 110.0 | 97.2; 93.5 to 105.5 |
-| Settling after PD falls, us | at most 10 | 1.039 | 1.255 | 0.850 |
-| Settling after MODE returns to WCDMA, us, code 1111 | at most 10 (own row) | 0.584 | 0.672 | 0.499 |
-| Input pin current in power-down, both modes, nA | at most 100 (own row) | 0.022; 0.022 to 0.023 | 0.016; 0.016 | 1.21; 1.16 to 1.39 |
-| GSM THD, 1.2 Vppd at 100 kHz, worse of codes 0000 and 1111, dBc (bench thd_gsm) | at most -55 (own row) | -107.30 | -97.63 | -106.91 |
-| Op-amp unity-gain frequency with the first section's load, MHz (bench opamp) | at least 60 (own row) | 121.0 | 179.5 | 98.2 |
-| Op-amp DC gain, 2 pF and own sense, dB, extracted | at least 78 (stretch, ss_cold) | 69.64 | 71.25 | 67.84 |
-| Op-amp non-dominant pair, MHz and Q, extracted (bench opamp_roots) | Q 0.4 to 0.7 (own row) | 247.9, 0.521 | 247.5, 0.567 | 239.5, 0.469 |
-| Op-amp nulling zero, MHz, extracted | | 112.5 | 85.7 | 143.9 |
-| Model's WCDMA cutoff against transistors at the model's code, % (bench model) | -3 to 3 | +0.94 | +1.97 | -0.08 |
+| WCDMA attenuation at 7.2 MHz, dB | at least 22 | 31.76 | 31.38 | 32.47 |
+| WCDMA passband flatness to 1.92 MHz, dB | at most 0.3 (own row) | 0.006 | 0.055 | 0.052 |
+| GSM cutoff after trim, kHz | 345 to 465 | 401.6 | 404.7 | 395.3 |
+| GSM passband flatness to 140 kHz, dB | at most 0.2 (own row) | 0.004 | 0.004 | 0.012 |
+| GSM attenuation at 3.2 MHz after trim, dB (transistors, bench trim) | | 53.42 | 53.38 | 53.62 |
+| Passband gain at 10 kHz, dB (bench trim) | | +0.002 | +0.191 | -0.245 |
+| Output swing for the 1.2 Vppd drive at 400 kHz, Vppd | | 1.200 | 1.227 | 1.167 |
+| Output noise, 10 kHz to 3.84 MHz, uV rms | | 104.0 | 91.7 | 113.5 |
+| Dynamic range at the output, 10 kHz to 3.84 MHz, dB | at least 70 | 72.21; 72.14 to 72.25 | 73.49; 73.42 to 73.52 | 71.21; 71.14 to 71.31 |
+| GSM output noise, 10 kHz to 400 kHz, uV rms | | 54.05 | 48.83 | 57.33 |
+| GSM dynamic range at the output, 1.2 Vppd at 100 kHz, dB | at least 75 (own row) | 77.66; 77.63 to 77.67 | 78.60; 78.57 to 78.60 | 77.07; 77.05 to 77.09 |
+| Output offset, DAC at its common mode, mV | | -3.41 to 3.74 (sigma 2.1) | -3.41 to 3.61 (sigma 2.1) | -3.31 to 3.85 (sigma 2.1) |
+| THD, 1.2 Vppd at 400 kHz, code 0000, dBc (bench thd) | | -82.60; -82.65 to -79.30 | -81.08; -81.31 to -78.98 | -83.46; -83.43 to -78.54 |
+| THD, 1.2 Vppd at 400 kHz, code 1111, dBc | | -81.35; -81.47 to -78.86 | -80.55; -80.71 to -78.83 | -81.88; -81.96 to -78.11 |
+| THD, worse of codes 0000 and 1111, dBc | at most -55 | -81.35; -81.47 to -78.86 | -80.55; -80.71 to -78.83 | -81.88; -81.96 to -78.11 |
+| Output common mode under the tone, lowest to highest, V | 1.35 to 1.45 (own rows) | 1.3714 to 1.4008 | 1.3711 to 1.3975 | 1.3708 to 1.4040 |
+| Passband gain at 400 kHz, dB | -1 to 1 | -0.008 | +0.193 | -0.244 |
+| Supply power, WCDMA, mW | at most 12 (tt, own row on every tt sample) | 11.39; 11.18 to 11.57 | 10.21 | 12.61 |
+| Supply power, GSM, static 100 mV input, mW (bench startup) | at most 2.5 (tt, own row on every tt sample) | 2.05; 1.99 to 2.09 | 1.87 | 2.24 |
+| Differential phase margin, worst of ten loops, deg (bench loop), extracted | at least 55 | 75.79 | 80.94 | 69.77 |
+| Worst GSM loop, differential, deg | | 83.50 | 87.06 | 77.48 |
+| Common-mode phase margin, worst of ten loops, deg, extracted | at least 55 | 70.02 | 70.95 | 69.32 |
+| Output common mode, WCDMA, V (bench startup) | 1.35 to 1.45 | 1.397; 1.390 to 1.400 | 1.393; 1.387 to 1.397 | 1.400; 1.393 to 1.403 |
+| Output common mode, GSM, V | 1.35 to 1.45 | 1.398; 1.389 to 1.402 | 1.395; 1.387 to 1.400 | 1.400; 1.392 to 1.405 |
+| Settled output for a 100 mV static input, mV | 60 to 140 (own row) | 100.0; 97.2 to 103.2 | 102.2; 99.5 to 105.2 | 97.2; 94.5 to 100.5 |
+| Settling after PD falls, us | at most 10 | 1.040 | 1.256 | 0.849 |
+| Settling after MODE returns to WCDMA, us, code 1111 | at most 10 (own row) | 0.587 | 0.674 | 0.501 |
+| Signal pin current in power-down, inputs and outputs, both modes, nA, samples (bench dc_points) | at most 100 (own row) | 0.006 to 0.007 | 0.001 to 0.002 | 1.59 to 1.90 |
+| Operating points in GSM and power-down that needed ngspice's transient fallback, samples | none (own row) | none | none | none |
+| GSM THD, 1.2 Vppd at 100 kHz, worse of codes 0000 and 1111, dBc (bench thd_gsm) | at most -55 (own row) | -84.81 | -86.25 | -81.08 |
+| Op-amp unity-gain frequency with the first section's load, MHz (bench opamp) | at least 60 (own row) | 121.6 | 179.2 | 98.2 |
+| Op-amp DC gain, 2 pF and own sense, dB, extracted | at least 78 (stretch, ss_cold) | 69.63 | 71.26 | 67.81 |
+| Op-amp non-dominant pair, MHz and Q, extracted (bench opamp_roots) | Q 0.4 to 0.7 (own row) | 239.8, 0.516 | 240.4, 0.562 | 230.1, 0.464 |
+| Op-amp nulling zero, MHz, extracted | | 108.3 | 83.2 | 135.8 |
+| GSM op-amp G: unity gain, MHz, and pair, MHz and Q, extracted | | 56.2; 107.8, 0.539 | 92.2; 107.5, 0.589 | 41.6; 106.8, 0.488 |
+| Model's WCDMA cutoff against transistors at the model's code, % (bench model) | -3 to 3 | +0.95 | +1.98 | -0.06 |
 | Model's code (27 C, 3.3 V) | | 0111 | 0010 | 1110 |
-| Model's GSM cutoff against transistors, % | | +2.284 | +3.282 | +1.333 |
-| GSM attenuation at 3.2 MHz, dB, model (transistors at the same code) | at least 50 (stretch) | 53.02 (53.79) | 52.58 (53.58) | 53.66 (54.22) |
-| Model's smallest fall of the cutoff a code step, both modes, % | at least 1 (own row) | 2.740 | 2.745 | 2.726 |
+| Model's GSM cutoff against transistors, % | | +2.365 | +3.348 | +1.421 |
+| GSM attenuation at 3.2 MHz, dB, model (transistors at the same code) | at least 50 (stretch) | 53.17 (53.42) | 52.73 (53.38) | 53.81 (53.62) |
+| Model's smallest fall of the cutoff a code step, both modes, % | at least 1 (own row) | 2.74 | 2.75 | 2.73 |
 
-The op-amp DC gain misses its stretch row, which gates nothing, and stands in `signoff/pending` with its three attempts. Rows marked as own rows are the project's, added in `signoff/txfilter.toml` beside the specification's. The THD row holds the worse of codes 0000 and 1111, which bound every code, and `make thd-codes` sweeps all 16 codes at tt and ff_hot (worst -81.74 dBc at 1111 at ff_hot, nominal, in its run with the arrays on their schematics). Each biquad's differential capacitor is two half arrays wired anti-parallel, so both of its nodes carry the same switches and bottom plates. The dynamic range is taken at the output, from the swing that the 1.2 Vppd drive gives at the corner and code. The model picks its code at 27 C and 3.3 V as the trim bench does, and picks the transistors' code at every corner. It reads the trim arrays from their schematics and misses the drawn arrays' off capacitance, so its cutoff lies up to 1.97% above the transistors'. The crossings that CI does not run (slow and hot, fast and cold, fast and hot at low supply, transistors against passives, and the skewed sf and fs corners) are recorded in `doc/crossings.md`, run with the extracted op-amp and arrays. At the ss_hot and sf crossings the fit of the op-amp's response finds no non-dominant pair, so the opamp_roots and model benches fail there, and the crossings record lists it. The op-amp's compensation derivation models every filter loop as built, with the trim arrays on their schematics, and agrees with the loop bench of the extracted op-amp and arrays within 1.86 degrees on all 30 loops (`python3 model/bench_compare.py --bench` on the CI run, see the datasheet).
+The op-amp DC gain misses its stretch row, which gates nothing, and stands in `signoff/pending` with its three attempts. Rows marked as own rows are the project's, added in `signoff/txfilter.toml` beside the specification's. The THD row holds the worse of codes 0000 and 1111, which bound every code, and `make thd-codes` sweeps all 16 codes at tt and ff_hot (worst -81.74 dBc at 1111 at ff_hot, nominal, in its run with the arrays on their schematics). Each biquad's differential capacitor is two half arrays wired anti-parallel, so both of its nodes carry the same switches and bottom plates. The dynamic range is taken at the output, from the swing that the 1.2 Vppd drive gives at the corner and code. The model picks its code at 27 C and 3.3 V as the trim bench does, and picks the transistors' code at every corner. It reads the trim arrays from their schematics and misses the drawn arrays' off capacitance, so its cutoff lies up to 1.98% above the transistors'. In GSM it takes the op-amp fitted at the GSM operating point. The crossings that CI does not run (slow and hot, fast and cold, fast and hot at low supply, transistors against passives, and the skewed sf and fs corners) are recorded in `doc/crossings.md`, run with the extracted op-amp and arrays. At the ss_hot crossing the fit of the op-amp's WCDMA response finds no non-dominant pair, so the opamp_roots and model benches fail there, and the crossings record lists it. The GSM op-amp's pair is named at every crossing. The op-amp's compensation derivation models every filter loop as built, with the trim arrays on their schematics, and agrees with the loop bench of the extracted op-amp and arrays within 1.78 degrees on the 18 WCDMA loops and 2.31 degrees on the 12 GSM loops (`python3 model/bench_compare.py --bench` on the CI run, see the datasheet).
+
+In GSM the first and last op-amps run from 2.75 uA bias legs of the bias block, and the nulling resistance of each rises from 820 Ohm to 2.0 kOhm as a switch opens its parallel branch. The derivation finds the second stage's floor of 1.2 times its GSM peak load binding at that bias, and the GSM loops' margin met with the Miller capacitor alone, so the op-amp carries no switched Miller segment. The filter then draws 2.05 mW in GSM at tt, against 7.19 mW when every op-amp ran its WCDMA bias in GSM. In power-down the last op-amp's outputs go high-impedance, so the PGA input keeps its level, and the first and middle op-amps' outputs are pulled to VSS on a port of their own, so no node of the filter floats and every operating point converges without shunts (bench dc_points).
 
 ![Response in both modes after trim](doc/response_modes.png)
 
 ## Op-amp layout
 
-The op-amp is drawn in Magic by `layout/opamp.tcl` with the kit's device generators, and `make layout` writes `build/layout/opamp.gds`. It is 27,480 um2 (CI run, `opamp.area_um2`), with zero DRC errors in the kit's KLayout deck and an LVS match in `signoff run signoff/opamp.toml`.
+The op-amp is drawn in Magic by `layout/opamp.tcl` with the kit's device generators, and `make layout` writes `build/layout/opamp.gds`. It is 194.4 by 145.2 um, 28,258 um2 (CI run, `opamp.area_um2`), with zero DRC errors in the kit's KLayout deck and an LVS match in `signoff run signoff/opamp.toml`.
 
-The input pair is one 42-finger device of 27.15 um fingers, wired as ten two-finger units a side in an interdigitated ABBA pattern with a dummy finger at each end, so it is common-centroid along the row. The tail and the bias mirror sit beside it. The first-stage loads, the second-stage devices, the Miller capacitors (four 22.25 um cap_cmim units a side) with their nulling resistors, the first-stage common-mode resistors and the CMFB sense resistors and capacitors are placed as pairs at mirrored positions about the centre line. Long rppd resistors are rows of straight units in series, and the schematic shows every drawn unit as its own instance. Nets run on horizontal Metal3 trunks in a channel between the PMOS and NMOS rows, reached from the devices by vertical Metal4 drops, and every port is labelled on its trunk in the top cell.
+The input pair is one 42-finger device of 27.15 um fingers, wired as ten two-finger units a side in an interdigitated ABBA pattern with a dummy finger at each end, so it is common-centroid along the row. The tail and the bias mirror sit beside it. The first-stage loads, the second-stage devices, the Miller capacitors (four 22.25 um cap_cmim units a side) with their nulling resistors, the first-stage common-mode resistors and the CMFB sense resistors and capacitors are placed as pairs at mirrored positions about the centre line. The switched branch of each nulling resistor and its switch sit at the ends of the NMOS row. Long rppd resistors are rows of straight units in series, and the schematic shows every drawn unit as its own instance. Nets run on horizontal Metal3 trunks in a channel between the PMOS and NMOS rows, reached from the devices by vertical Metal4 drops, and every port is labelled on its trunk in the top cell.
 
 ![Op-amp layout](doc/opamp_layout.png)
 
@@ -88,13 +97,13 @@ The 36 units of an array (21 fixed, then 8, 4, 2 and 1 for the bits) sit on a 6 
 | cap_trim_high_q_c1 | two 21.41 um squares, 1.382 pF | 80 um | 87,807 |
 | cap_trim_high_q_c2 | 13.93 um square, 0.293 pF | 10 um | 23,050 |
 
-The ten arrays take 421,372 um2 and the three op-amps 82,440 um2, so the core drawn so far is 0.504 mm2 (areas from `signoff run signoff/cap_trim.toml` and `signoff run signoff/opamp.toml`, CI run). `signoff/cap_trim.toml` signs off the five cells on their own: zero DRC errors, an LVS match, and one row of the project's own, the largest step error of any array at any code against its mean step, from the extracted arrays at the three corners. The whole-filter benches simulate Magic's netlist of each array with each switch's parallel fingers merged into one device (`make extract`, `layout/merge_fingers.py`), which matches the schematic and keeps all of Magic's capacitance.
+The ten arrays take 421,372 um2 and the three op-amps 84,774 um2, so the core drawn so far is 0.506 mm2 (areas from `signoff run signoff/cap_trim.toml` and `signoff run signoff/opamp.toml`, CI run). `signoff/cap_trim.toml` signs off the five cells on their own: zero DRC errors, an LVS match, and one row of the project's own, the largest step error of any array at any code against its mean step, from the extracted arrays at the three corners. The whole-filter benches simulate Magic's netlist of each array with each switch's parallel fingers merged into one device (`make extract`, `layout/merge_fingers.py`), which matches the schematic and keeps all of Magic's capacitance.
 
 ![Trim array layout, cap_trim_real_pole](doc/cap_trim_layout.png)
 
 ## Real-number model
 
-`model/txfilter_model.sv` models the whole filter in SystemVerilog with real numbers, built by Verilator (`make model`). Each op-amp is its DC gain, dominant pole and non-dominant pair, fitted to the drawn op-amp's open-loop response at the corner, and each section is its network as built, read from `circuits/` by `model/network.py` with the rppd, cap_cmim and switch values that ngspice gives at the corner. The model bench runs its 16-code sweep in both modes and the WCDMA attenuation from 5.4 to 20 MHz, and compares it with the transistor filter at the same code.
+`model/txfilter_model.sv` models the whole filter in SystemVerilog with real numbers, built by Verilator (`make model`). Each op-amp is its DC gain, dominant pole and non-dominant pair, fitted to the drawn op-amp's open-loop response at the corner at the operating point of each mode, and each section is its network as built, read from `circuits/` by `model/network.py` with the rppd, cap_cmim and switch values that ngspice gives at the corner. The model bench runs its 16-code sweep in both modes and the WCDMA attenuation from 5.4 to 20 MHz, and compares it with the transistor filter at the same code.
 
 ## Pins
 
@@ -127,9 +136,9 @@ make test    # the project's tests, the layouts and the arrays' extraction, then
 | Folder | Contents |
 |---|---|
 | circuits | one SPICE subcircuit a file: opamp, tgate, the five trim arrays (cap_trim_*), bias, vcm_sense, ctrl, the three section networks and txfilter |
-| benches | ngspice decks (loop, thd, thd_gsm, startup, opamp, power, and cap_step for the drawn arrays), the trim, thd_codes and model command benches, the measurement and rational-fit code they share, and the datasheet's plot and table scripts |
+| benches | ngspice decks (loop, thd, thd_gsm, startup, dc_points, opamp, power, and cap_step for the drawn arrays), the trim, thd_codes and model command benches, the measurement and rational-fit code they share, and the datasheet's plot and table scripts |
 | layout | the Magic scripts of the op-amp and the trim arrays, the EXTBlock step, the finger merge of the arrays' extracted netlists and the layout picture's script |
 | model | the real-number model (SystemVerilog, its Verilator tone driver, the network reader and the sweep), and the compensation derivation with its loop model and its comparison with the benches |
-| tests | tests of the measurement code, the rational fit, the real-number model and its network reader, the startup settling, the derivation and the op-amp sizes it gives, the loop bench's copy of the top-level wiring, the trim step measurement, the finger merge, and the planted faults (the op-amps' power-down drives swapped, the Miller capacitors drawn around their nulling resistors, the trim drives wired in reverse order, one array unit on another bit's track, and a bit drawn a unit long in both views) |
+| tests | tests of the measurement code, the rational fit, the real-number model and its network reader, the startup settling, the operating points' post script, the derivation with its GSM operating point and the op-amp and bias sizes it gives, the loop bench's copy of the top-level wiring, the trim step measurement, the finger merge, and the planted faults (the op-amps' power-down drives swapped, the Miller capacitors drawn around their nulling resistors, the trim drives wired in reverse order, one array unit on another bit's track, and a bit drawn a unit long in both views) |
 | signoff | the sign-off configurations (the whole filter, the drawn op-amp alone and the drawn trim arrays alone), the copies of the locked limits, and the pending list |
 | doc | the datasheet, the design review, the design notes, the corner crossings and the plots |

@@ -387,7 +387,7 @@ The startup bench ran at code 1000, the code that typical parts picked before th
 
 ## GSM operating point
 
-In GSM the first and last op-amps run from their GSM bias legs alone, 2.75 uA each, and their nulling resistance rises from 820 Ohm to 2.0 kOhm as XMW opens the parallel branch XRW. The middle op-amp is off, as before. The derivation (`python3 model/compensation.py`, section (d)) searches the bias in 0.25 uA steps of the 10 uA reference, a switched Miller segment of 0 to 8 units of 22.25 um, and the GSM nulling resistance placed with its zero at a ratio of the GSM unity-gain frequency, for the least power that meets three floors: every GSM loop at least 63 degrees at every corner and both extreme codes, gm1 for a GSM dynamic range of 75 dB, and each second stage at 1.2 times its GSM peak load. The second stage binds. At 2.5 uA it carries 97 uA a side against 1.2 times the 88.6 uA that op-amp 3 delivers at code 1111 at ff_hot, and at 2.75 uA it carries 107 uA. The margin needs no segment once Rc is raised (77.7 degrees at worst in the derivation), and the op-amps' noise, 16.4 uV against the 49.5 uV that 75 dB allows, is far from binding.
+In GSM the first and last op-amps run from their GSM bias legs alone, 2.75 uA each, and their nulling resistance rises from 820 Ohm to 2.0 kOhm as XMW opens the parallel branch XRW. The middle op-amp is off, as before. The derivation (`python3 model/compensation.py`, section (d)) searches the bias in 0.25 uA steps of the 10 uA reference, a switched Miller segment of 0 to 8 units of 22.25 um, and the GSM nulling resistance placed with its zero at a ratio of the GSM unity-gain frequency, for the least power that meets three floors: every GSM loop at least 63 degrees at every corner and both extreme codes, gm1 for a GSM dynamic range of 75 dB, and each second stage at 1.2 times its GSM peak load. The second stage binds. At 2.5 uA it carries 97 uA a side against 1.2 times the 88.6 uA that op-amp 3 delivers at code 1111 at ff_hot, and at 2.75 uA it carries 107 uA. The margin needs no segment once Rc is raised (77.7 degrees at worst in the derivation), and the op-amps' noise, 16.4 uV against the 49.5 uV that 75 dB allows, is far from binding. In the CI run of this point the filter draws 2.05 mW in GSM at tt (1.99 to 2.09 mW over the samples, startup bench) against 7.19 mW before, the GSM dynamic range is 77.07 dB at worst (ff_hot), GSM THD -81.08 dBc at worst, the worst GSM loop 77.48 degrees (op-amp 1, code 1111, ff_hot), and the GSM passband gain at 100 kHz -0.19 to -0.32 dB.
 
 ## A switched Miller segment, drawn and dropped
 
@@ -407,4 +407,4 @@ The opamp bench runs op-amp G, the twin of op-amp A at the GSM operating point. 
 
 The 2 um output pull-downs of every op-amp shared PD, so in power-down the last op-amp held the filter's outputs at 43 to 53 mV and the bench's PGA model at 1.4 V sent 68 uA into each output pin. The pull-downs now have their own port, CLAMP. The first op-amp's are driven by its power-down, since its section's nodes have no other DC path once every mode switch opens, and the middle op-amp's whenever it is off, in GSM and in power-down. The last op-amp's are never driven, so its outputs go high-impedance in power-down and the PGA input keeps its level.
 
-With every node given a DC path, the startup bench takes operating points in GSM and in power-down in both modes before its transient, without the 1 TOhm shunts and the first guess that it needed before. Each converged with dynamic gmin stepping alone at tt (`signoff sim signoff/txfilter.toml startup --corner tt --samples 0`). ngspice falls back to a transient when Newton, gmin and source stepping fail, and marks that only with a note in the log, so `benches/startup_post.py` counts those notes, and a row of the project's own fails on any. The pin currents in power-down are now taken from those operating points for the outputs and from both for the inputs. They read a few pA at tt.
+With every node given a DC path, operating points in GSM and in power-down in both modes converge without the 1 TOhm shunts and the first guess that the startup bench needed, each with dynamic gmin stepping alone at tt. They were first taken in the startup bench, before its transient. Under the planted power-down fault, which swaps each op-amp's PD and PDB, the op-amps' tails have no DC path, and at ss_cold the operating point then failed outright ("Transient op failed, timestep too small", `signoff sim` of the startup bench on a patched copy with the op-amp on its schematic), so the run was void and the fault would not have been caught. With the shunts back, the same run reads 12 us. The operating points now have a bench of their own, dc_points, with no shunts and no first guess, and the startup bench keeps both for its transient. ngspice falls back to a transient when Newton, gmin and source stepping fail, and marks that only with a note in the log, so `benches/dc_points_post.py` counts those notes, and a row of the project's own fails on any. The pin currents in power-down are taken from the same operating points for the inputs and the outputs, and read 0.001 to 1.9 nA over the corners and samples (CI run).
