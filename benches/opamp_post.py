@@ -35,12 +35,12 @@ class Order(NamedTuple):
 WCDMA = Order(3, 4, 10e9)
 
 # op-amp G, GSM
-# At the GSM bias with the segment in and Rc raised, the extracted op-amp has the
-# nulling zero at 32 to 110 MHz, the pair near 120 to 145 MHz, two right-half-plane
-# zeros at 0.4 to 1.2 GHz and a pole near 35 to 40 GHz for all above. With a sweep
-# to 10 GHz that pole lies beyond four times the band's top at ff_hot, so the bench
-# sweeps to 20 GHz and G is fitted over the whole sweep at A's order. 4 zeros and
-# 5 poles name a pole-zero doublet near 620 MHz that the data can't place.
+# At the GSM bias with Rc raised, the extracted op-amp has the nulling zero at 32
+# to 56 MHz, the pair near 108 MHz, two right-half-plane zeros at 0.8 to 1.3 GHz
+# and a pole near 32 to 37 GHz for all above. With a sweep to 10 GHz that pole lies
+# beyond four times the band's top at tt and ff_hot, so the bench sweeps to 20 GHz
+# and G is fitted over the whole sweep at A's order. 4 zeros and 5 poles name a
+# pole-zero doublet near 0.6 to 0.9 GHz that the data can't place.
 GSM = Order(3, 4, 20e9)
 
 # table, vector, order and figure prefix of each op-amp

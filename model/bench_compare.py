@@ -262,7 +262,7 @@ def compare(folder, design, corners, rows, loops_only=False):
     drawn = dict(compensation.gsm_point(0), bias=compensation.gsm_leg_as_drawn() / compensation.IREF)
     lengths = nulling_lengths()
     same = compensation.on_grid_lengths(lengths) == compensation.on_grid_lengths(design["nulling"])
-    if drawn != design["points"]["gsm"] or not same:
+    if not math.isclose(drawn["bias"], design["points"]["gsm"]["bias"], rel_tol=1e-9) or not same:
         held = dict(design, nulling=lengths, points=dict(design["points"], gsm=drawn))
         for mode in ("wcdma", "gsm"):
             print(f"  {mode.upper()} rows at the point that circuits/ hold ({point_label(held, mode)}), "

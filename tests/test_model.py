@@ -16,7 +16,7 @@ import sweep  # noqa: E402
 
 PASSIVES = {"rppd": {2000: (20.0, 260.0), 1000: (20.0, 260.0)}, "cmim_area": 1.5e-3, "cmim_edge": 40e-12,
             "tgate_ohm_m": 270.0 * 10e-6}
-# the op-amp at each mode's operating point, GSM at a quarter of the bias with twice the Miller capacitance
+# the op-amp at each mode's operating point, GSM slower at about a quarter of the bias
 OPAMPS = {"wcdma": {"a0": 3000.0, "p1": 2 * math.pi * 36e3, "w0": 2 * math.pi * 300e6, "q": 0.6},
           "gsm": {"a0": 1100.0, "p1": 2 * math.pi * 17e3, "w0": 2 * math.pi * 155e6, "q": 0.4}}
 # an op-amp far slower than either, 3 MHz of gain-bandwidth

@@ -393,15 +393,15 @@ In GSM the first and last op-amps run from their GSM bias legs alone, 2.75 uA ea
 
 The first cut gave the GSM point a second Cc of four 22.25 um units a side, switched in on both plates after a shared Rc, with its plates held near their operating voltages while off. It was drawn and signed off (`signoff run signoff/opamp.toml`, SIGNOFF PASS, the cell 295.4 by 149.2 um against 194.4 by 141.2 um before). Three things were met on the way.
 
-The far plates followed their outputs through 75 kOhm holds, and the near plates were first held on NBIAS, the CMFB tail's gate. The outputs' common mode then reached the CMFB tail through the segment, and every WCDMA common-mode loop showed a resonance near 1 MHz, which the loop bench read as margins of 414 to 425 degrees (`signoff sim` of the loop bench at tt on the schematic, and on the drawn op-amp). A hold diode of the near plates' own removed it, and the common-mode margins came back to within 0.3 degrees of the filter's before the segment (71.48 against 71.27 degrees at tt, schematic).
+The far plates followed their outputs through 75 kOhm holds, and the near plates were first held on NBIAS, the CMFB tail's gate. The outputs' common mode then reached the CMFB tail through the segment, and every WCDMA common-mode loop showed a resonance near 1 MHz, which the loop bench read as margins of 414 to 425 degrees (`signoff sim` of the loop bench at tt on the schematic, and on the drawn op-amp). A hold diode of the near plates' own removed it, and the common-mode margins came back to within 0.3 degrees of the filter's before the segment (71.48 against 71.27 degrees for op-amp 3 in WCDMA at code 0000 at tt, schematic).
 
-With the segment sharing the 820 Ohm Rc, 1/gm2 at a quarter of the bias rose above Rc at ff_hot, and the nulling zero crossed into the right half-plane near 120 MHz. The loops kept their margin (65.6 degrees at ff_hot in the opamp bench), but the fit of the GSM op-amp's response then found a pole-zero doublet that no pair names, so the model could not take a GSM op-amp. Rc is now a parallel pair whose switched branch opens in GSM. With 1.3 kOhm in GSM and the segment in, the GSM margins of the drawn op-amp were above 81 degrees at every corner (`signoff run signoff/opamp.toml`).
+With the segment sharing the 820 Ohm Rc, 1/gm2 at a quarter of the bias rose above Rc at ff_hot, and the nulling zero crossed into the right half-plane near 120 MHz. The loops kept their margin (65.6 degrees for op-amp G at ff_hot in the opamp bench, schematic), but the fit of the GSM op-amp's response then found a pole-zero doublet that no pair names, so the model could not take a GSM op-amp. Rc is now a parallel pair whose switched branch opens in GSM. With 1.3 kOhm in GSM and the segment in, the GSM margins of the drawn op-amp were above 81 degrees at every corner (`signoff run signoff/opamp.toml`).
 
 The derivation, given the GSM Rc as a variable, then placed the zero at the GSM unity-gain frequency with 2.0 kOhm and found the margin met with no segment at all. The segment, its four switches, its holds and the hold diode were removed, so WCDMA sees no off segment at all. The drawn op-amp is back to its width, 194.4 by 145.2 um, 4 um taller than before this work for the trunks of the parallel branches, RCW and CLAMP (28,258 um2, `signoff run signoff/opamp.toml`). The GSM margins without the segment are given in the datasheet.
 
 ## Fit of the GSM op-amp
 
-The opamp bench runs op-amp G, the twin of op-amp A at the GSM operating point. Its extracted response has the nulling zero at 32 to 110 MHz, the pair at 119 to 143 MHz with Q 0.45 to 0.50, two right-half-plane zeros at 0.4 to 1.2 GHz and a far pole at 35 to 40 GHz. Fitted at A's order up to 10 GHz, the far pole lay just beyond four times the band's top at ff_hot and the fit was refused. The bench now sweeps to 20 GHz, A is still fitted up to 10 GHz, and G over the whole sweep, which names its roots at all three corners within 0.08 dB and 0.6 degrees (`signoff sim signoff/txfilter.toml opamp_roots --corner tt,ss_cold,ff_hot --samples 0`). A fit with 4 zeros and 5 poles names a pole-zero doublet near 620 MHz that the data can't place.
+The opamp bench runs op-amp G, the twin of op-amp A at the GSM operating point. Its extracted response has the nulling zero at 32 to 56 MHz, the pair near 108 MHz with Q 0.49 to 0.59, two right-half-plane zeros at 0.8 to 1.3 GHz and a far pole at 32 to 37 GHz (CI run). Fitted at A's order up to 10 GHz, the far pole lies beyond four times the band's top at tt and ff_hot and the fit is refused. The bench now sweeps to 20 GHz, A is still fitted up to 10 GHz, and G over the whole sweep, which names its roots at all three corners within 0.07 dB and 0.5 degrees, and at all seven crossings. A fit with 4 zeros and 5 poles names a pole-zero doublet near 0.6 to 0.9 GHz that the data can't place (the CI run's tables, fitted again at both orders and both tops).
 
 ## Output clamps and operating points in power-down
 
