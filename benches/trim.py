@@ -61,7 +61,8 @@ def main():
     spice = Ngspice(os.path.join(folder, "ngspice.log"))
 
     # KLU for the AC runs, which it factors several times faster with the extracted
-    # op-amp. .noise needs the default solver, so a second copy is loaded for it.
+    # op-amp. .noise needs the default solver, so a second copy is loaded for it,
+    # after both modes' responses.
     spice.circuit(fixture.netlist("trim bench", header, cells, solver="klu"))
 
     # search every code at 27 C and 3.3 V
@@ -103,6 +104,19 @@ def main():
         attenuation = measure.gain_db_at(frequency, gain, 10e3) - measure.gain_db_at(frequency, gain, at_hz)
         print(f"wcdma_att_{name}_db = {attenuation:.2f}")
 
+    # GSM with the same code
+    setting(spice, code, 1, corner_vdd)
+    _, _, gsm_offset = conditions(spice, "GSM measurement")
+    print(f"gsm_output_offset_mv = {gsm_offset * 1e3:.3f}")
+    frequency, gain = response(spice, 1e3, 1e7, 40)
+    save_response(folder, "gsm", frequency, gain)
+    gsm_tone_db = measure.gain_db_at(frequency, gain, GSM_TONE_HZ)
+    print(f"gsm_gain_40k_db = {measure.gain_db_at(frequency, gain, 40e3):.3f}")
+    print(f"gsm_fc_khz = {measure.cutoff_hz(frequency, gain) / 1e3:.3f}")
+    print(f"gsm_passband_db = {measure.passband_deviation_db(frequency, gain, 10e3, 140e3):.3f}")
+    print(f"gsm_att_3m2_db = {measure.gain_db_at(frequency, gain, 10e3) - measure.gain_db_at(frequency, gain, 3.2e6):.2f}")
+    print(f"reference gain {reference:.4f}")
+
     # load the copy for noise, which must hold the same mismatch draw
     spice.circuit(fixture.netlist("trim bench, noise", header, cells))
     setting(spice, code, 0, corner_vdd)
@@ -127,20 +141,12 @@ def main():
     print(f"dr_db = {measure.dynamic_range_db(swing, noise):.2f}")
     shares(spice, noise_frequency, noise)
 
-    # GSM with the same code
-    setting(spice, code, 1, corner_vdd)
-    _, _, offset = conditions(spice, "GSM measurement")
-    print(f"gsm_output_offset_mv = {offset * 1e3:.3f}")
-    frequency, gain = response(spice, 1e3, 1e7, 40)
-    save_response(folder, "gsm", frequency, gain)
-    print(f"gsm_gain_40k_db = {measure.gain_db_at(frequency, gain, 40e3):.3f}")
-    print(f"gsm_fc_khz = {measure.cutoff_hz(frequency, gain) / 1e3:.3f}")
-    print(f"gsm_passband_db = {measure.passband_deviation_db(frequency, gain, 10e3, 140e3):.3f}")
-    print(f"gsm_att_3m2_db = {measure.gain_db_at(frequency, gain, 10e3) - measure.gain_db_at(frequency, gain, 3.2e6):.2f}")
-    print(f"reference gain {reference:.4f}")
-
     # GSM noise over its band, against the output swing at the GSM tone
-    gsm_tone_db = measure.gain_db_at(frequency, gain, GSM_TONE_HZ)
+    setting(spice, code, 1, corner_vdd)
+    _, _, again = conditions(spice, "GSM noise")
+    if abs(again - gsm_offset) > 1e-6:
+        raise SimulationError(f"the noise copy's GSM output offset is {again * 1e3:.4f} mV against "
+                              f"{gsm_offset * 1e3:.4f} mV, so it holds another mismatch draw")
     noise_frequency, density = noise_spectrum(spice, GSM_NOISE_BAND)
     np.savetxt(os.path.join(folder, "gsm_noise_density.csv"), np.column_stack([noise_frequency, density]),
                delimiter=",", header="frequency_hz,density_v_rthz", comments="")
