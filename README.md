@@ -55,8 +55,9 @@ The trim code is chosen at 27 C and 3.3 V for each corner and mismatch sample, t
 | Settled output for a 100 mV static input, mV | 60 to 140 (own row) | 100.0; 97.2 to 103.2 | 102.2; 99.5 to 105.2 | 97.2; 94.5 to 100.5 |
 | Settling after PD falls, us | at most 10 | 1.040 | 1.256 | 0.849 |
 | Settling after MODE returns to WCDMA, us, code 1111 | at most 10 (own row) | 0.587 | 0.674 | 0.501 |
-| Signal pin current in power-down, inputs and outputs, both modes, nA, samples (bench dc_points) | at most 100 (own row) | 0.006 to 0.007 | 0.001 to 0.002 | 1.59 to 1.90 |
-| Operating points in GSM and power-down that needed ngspice's transient fallback, samples | none (own row) | none | none | none |
+| Input pin current in power-down, both modes, nA | at most 100 (own row) | 0.022; 0.021 to 0.023 | 0.017; 0.017 | 1.21; 1.08 to 1.35 |
+| Signal pin current in power-down, inputs and outputs, both modes, nA (bench dc_points) | at most 100 (own row) | 0.006 | 0.001 | 1.76 |
+| Operating points in GSM and power-down that needed ngspice's transient fallback | none (own row) | none | none | none |
 | GSM THD, 1.2 Vppd at 100 kHz, worse of codes 0000 and 1111, dBc (bench thd_gsm) | at most -55 (own row) | -84.81 | -86.25 | -81.08 |
 | Op-amp unity-gain frequency with the first section's load, MHz (bench opamp) | at least 60 (own row) | 121.6 | 179.2 | 98.2 |
 | Op-amp DC gain, 2 pF and own sense, dB, extracted | at least 78 (stretch, ss_cold) | 69.63 | 71.26 | 67.81 |
@@ -129,7 +130,7 @@ make sim     # whole filter at typical: the 16-code search, WCDMA and GSM cutoff
 make test    # the project's tests, the layouts and the arrays' extraction, then signoff run on every configuration and the pending list
 ```
 
-`.ci/run` installs what it needs and calls `make test`. The whole run takes about 20 minutes on 8 cores: 18 min 52 s and 114 CPU-minutes (user plus system) in the CI run of the figures above, against 18 min 12 s and 111 CPU-minutes for the commit before the drawn arrays on the same machine. The wall time depends on the machine, so compare CPU time on one machine. `make layout` draws the op-amp and the trim arrays, `make extract` extracts the arrays and merges each switch's fingers for the whole-filter benches, `make layout-plot` redraws the pictures, `make model` builds the real-number model, `make compensation` prints the op-amp derivation (`python3 model/bench_compare.py --bench FOLDER`, with an output folder of the loop, opamp and opamp_roots benches, prints it beside them loop by loop and root by root), `make gsm-thd` runs the GSM distortion bench at ss_cold, `make thd-codes` runs the distortion at all 16 codes at tt and ff_hot and redraws its plot, `make plots` runs the benches behind the datasheet's plots and per-block power at the three corners and redraws the plots, and `make crossings` runs every bench at the corner crossings. `python3 benches/datasheet_tables.py build/signoff/txfilter build/plots` prints the datasheet's tables from a CI run and a `make plots` run.
+`.ci/run` installs what it needs and calls `make test`. The whole run takes about 25 minutes on 8 cores: 23 min 38 s and 142 CPU-minutes (user plus system) in the CI run of the figures above, against 22 min 6 s and 132 CPU-minutes for the commit before the GSM operating point on the same machine. The wall time depends on the machine, so compare CPU time on one machine. `make layout` draws the op-amp and the trim arrays, `make extract` extracts the arrays and merges each switch's fingers for the whole-filter benches, `make layout-plot` redraws the pictures, `make model` builds the real-number model, `make compensation` prints the op-amp derivation (`python3 model/bench_compare.py --bench FOLDER`, with an output folder of the loop, opamp and opamp_roots benches, prints it beside them loop by loop and root by root), `make gsm-thd` runs the GSM distortion bench at ss_cold, `make thd-codes` runs the distortion at all 16 codes at tt and ff_hot and redraws its plot, `make plots` runs the benches behind the datasheet's plots and per-block power at the three corners and redraws the plots, and `make crossings` runs every bench at the corner crossings. `python3 benches/datasheet_tables.py build/signoff/txfilter build/plots` prints the datasheet's tables from a CI run and a `make plots` run.
 
 ## Contents
 

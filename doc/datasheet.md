@@ -79,7 +79,8 @@ The figures are from the CI run of `signoff run signoff/txfilter.toml` with the 
 | Output common mode, GSM, V | 1.35 to 1.45 | 1.398; 1.389 to 1.402 | 1.395; 1.387 to 1.400 | 1.400; 1.392 to 1.405 | transistors, startup |
 | Settling after PD falls, us | at most 10 | 1.040 | 1.256 | 0.849 | transistors, startup |
 | Settling after MODE returns to WCDMA, us | at most 10 | 0.587 | 0.674 | 0.501 | transistors, startup |
-| Signal pin current in power-down, inputs and outputs, both modes, nA | at most 100 | 0.006 to 0.007 | 0.001 to 0.002 | 1.59 to 1.90 | transistors, dc_points |
+| Input pin current in power-down, both modes, nA | at most 100 | 0.022; 0.021 to 0.023 | 0.017; 0.017 | 1.21; 1.08 to 1.35 | transistors, startup |
+| Signal pin current in power-down, inputs and outputs, both modes, nA | at most 100 | 0.006 | 0.001 | 1.76 | transistors, dc_points |
 | Operating points in GSM and power-down reached only by ngspice's transient fallback | none | none | none | none | transistors, dc_points |
 | Op-amp differential margin in its filter, worst of ten loops, deg | at least 55 | 75.79 | 80.94 | 69.77 | extracted, loop |
 | Op-amp common-mode margin in its filter, worst of ten loops, deg | at least 55 | 70.02 | 70.95 | 69.32 | extracted, loop |
@@ -88,7 +89,7 @@ The figures are from the CI run of `signoff run signoff/txfilter.toml` with the 
 | Op-amp non-dominant pair, MHz and Q | Q 0.4 to 0.7 | 239.8, 0.516 | 240.4, 0.562 | 230.1, 0.464 | extracted, opamp_roots |
 | Model's WCDMA cutoff against transistors, % | -3 to 3 | +0.95 | +1.98 | -0.06 | model, model |
 
-The startup and dc_points benches run at code 1111, where the settling after a mode change is the slowest of all codes, and the thd, thd_gsm and loop benches at codes 0000 and 1111. The dc_points bench takes the operating points in GSM and in power-down in both modes with no shunts and no first guess, and its figures are over the 10 mismatch samples of each corner. The limits are the specification's, except the passband flatness, the common mode under the tone, the GSM THD, the GSM dynamic range, the GSM power, the settling after a mode change, the pin current in power-down, the operating points, the loaded unity-gain frequency and the pair's Q, which are the project's own rows. The GSM attenuation at 3.2 MHz is the specification's stretch row on the model, and the transistor figure beside it is at the code that the transistor search picks.
+The startup and dc_points benches run at code 1111, where the settling after a mode change is the slowest of all codes, and the thd, thd_gsm and loop benches at codes 0000 and 1111. The dc_points bench takes the operating points in GSM and in power-down in both modes with no shunts and no first guess, at each corner without mismatch samples, which move neither a node's DC path nor the leakage of the off op-amp that sets the output pins' current. The limits are the specification's, except the passband flatness, the common mode under the tone, the GSM THD, the GSM dynamic range, the GSM power, the settling after a mode change, the pin current in power-down, the operating points, the loaded unity-gain frequency and the pair's Q, which are the project's own rows. The GSM attenuation at 3.2 MHz is the specification's stretch row on the model, and the transistor figure beside it is at the code that the transistor search picks.
 
 ## Trim
 

@@ -407,4 +407,12 @@ The opamp bench runs op-amp G, the twin of op-amp A at the GSM operating point. 
 
 The 2 um output pull-downs of every op-amp shared PD, so in power-down the last op-amp held the filter's outputs at 43 to 53 mV and the bench's PGA model at 1.4 V sent 68 uA into each output pin. The pull-downs now have their own port, CLAMP. The first op-amp's are driven by its power-down, since its section's nodes have no other DC path once every mode switch opens, and the middle op-amp's whenever it is off, in GSM and in power-down. The last op-amp's are never driven, so its outputs go high-impedance in power-down and the PGA input keeps its level.
 
-With every node given a DC path, operating points in GSM and in power-down in both modes converge without the 1 TOhm shunts and the first guess that the startup bench needed, each with dynamic gmin stepping alone at tt. They were first taken in the startup bench, before its transient. Under the planted power-down fault, which swaps each op-amp's PD and PDB, the op-amps' tails have no DC path, and at ss_cold the operating point then failed outright ("Transient op failed, timestep too small", `signoff sim` of the startup bench on a patched copy with the op-amp on its schematic), so the run was void and the fault would not have been caught. With the shunts back, the same run reads 12 us. The operating points now have a bench of their own, dc_points, with no shunts and no first guess, and the startup bench keeps both for its transient. ngspice falls back to a transient when Newton, gmin and source stepping fail, and marks that only with a note in the log, so `benches/dc_points_post.py` counts those notes, and a row of the project's own fails on any. The pin currents in power-down are taken from the same operating points for the inputs and the outputs, and read 0.001 to 1.9 nA over the corners and samples (CI run).
+With every node given a DC path, operating points in GSM and in power-down in both modes converge without the 1 TOhm shunts and the first guess that the startup bench needed, each with dynamic gmin stepping alone at tt. They were first taken in the startup bench, before its transient. Under the planted power-down fault, which swaps each op-amp's PD and PDB, the op-amps' tails have no DC path, and at ss_cold the operating point then failed outright ("Transient op failed, timestep too small", `signoff sim` of the startup bench on a patched copy with the op-amp on its schematic), so the run was void and the fault would not have been caught. With the shunts back, the same run reads 12 us. The operating points now have a bench of their own, dc_points, with no shunts and no first guess, and the startup bench keeps both for its transient. ngspice falls back to a transient when Newton, gmin and source stepping fail, and marks that only with a note in the log, so `benches/dc_points_post.py` counts those notes, and a row of the project's own fails on any. The pin currents in power-down are taken from the same operating points for the inputs and the outputs, and read 0.001 to 1.8 nA over the corners (CI run). The startup bench still holds the input pins in every mismatch sample, as before.
+
+## CI time with the GSM operating point
+
+`.ci/run` on a clean clone of the commit before this work took 22 min 6 s, 129.1 CPU-minutes of user time and 2.5 of system time (`time bash .ci/run`, empty HOME, CI=true, nothing else running). The first green run of the GSM operating point, on the same machine, took 25 min 54 s, 156.6 and 3.0 CPU-minutes, 1.21 times the CPU time. Its whole filter's spec check took 1086 s against 902 s. The operating-point bench ran in every mismatch sample (30 runs of 11 s), the trim bench grew from 108 to 126 s a run with its GSM noise, and the startup and thd benches by 9 and 6 s a run (means over each bench's runs, from its run folders' file times).
+
+The operating-point rows now run at the three corners alone, since mismatch moves neither a node's DC path nor the output leakage of an op-amp that is off, and the input pins keep their sampled row on the startup bench. The trim bench takes the GSM response on its KLU copy before it loads the copy for noise. The figures are unchanged (every other row of the spec table equal to the last digit). The CI run of that commit took 23 min 38 s, 139.3 and 3.1 CPU-minutes, 1.08 times the before.
+
+Two CI runs started side by side on one clone each, to share the machine's state fairly, were both killed: the trim bench takes about 2 GB a run, and sixteen at once exceeded the machine's 23 GB, so the kernel ended some runs and both spec checks failed on "exited with -9". The runs above were made one after the other.
