@@ -288,7 +288,7 @@ The op-amp's compensation follows the power-minimising method of "A Power Optimi
 | loop gsm 1111 op-amp 1, deg at MHz | 84.6 at 31.6 | 84.1 at 31.3 | 88.2 at 45.2 | 87.1 at 45.1 | 77.7 at 25.9 | 77.5 at 25.6 |
 | loop gsm 1111 op-amp 3, deg at MHz | 84.3 at 28.4 | 83.5 at 28.2 | 88.5 at 39.3 | 87.2 at 39.3 | 78.2 at 23.6 | 77.7 at 23.4 |
 
-Cc and Rc are the built values at each corner's passives, Rc being XRC in parallel with XRW and its switch. The currents, DC gain, dominant pole and the pair's Q agree within 10%. The drawn op-amp's pair lies 15 to 20% lower and its margin 7 to 13 degrees lower than the derivation's, and its nulling zero at ff_hot 20% lower. In the drawn op-amp the right-half-plane zeros lie at 1.4 to 2.1 GHz, against 4.0 and 8.3 GHz in the derivation at tt, and at tt the fitted roots account for the whole 9.3 degrees of margin. The schematic op-amp gives margins within 2.2 degrees of the drawn one, so the difference lies in equation (13)'s two-node small-signal model, not in the layout. The derivation's loop model, which holds each device's whole capacitance matrix and reads the trim arrays from their schematics, agrees with the loop bench within 1.78 degrees on the 18 WCDMA loops and within 2.31 degrees on the 12 GSM loops, which it takes at the GSM operating point.
+Cc and Rc are the built values at each corner's passives, Rc being XRC in parallel with XRW and its switch. The currents, DC gain, dominant pole and the pair's Q agree within 10%. The drawn op-amp's pair lies 15 to 20% lower and its margin 7 to 13 degrees lower than the derivation's, and its nulling zero at ff_hot 20% lower. In the drawn op-amp the right-half-plane zeros lie at 1.4 to 2.2 GHz, against 4.0 and 8.3 GHz in the derivation at tt, where the margins differ by 9.9 degrees. Earlier runs of the schematic op-amp gave margins within 2.2 degrees of the drawn one, so the difference lies in equation (13)'s two-node small-signal model, not in the layout. The derivation's loop model, which holds each device's whole capacitance matrix and reads the trim arrays from their schematics, agrees with the loop bench within 1.78 degrees on the 18 WCDMA loops and within 2.31 degrees on the 12 GSM loops, which it takes at the GSM operating point.
 
 **GSM operating point**
 
@@ -310,7 +310,7 @@ At 2.75 uA the derivation gives gm1 0.842 mS, gm2 1.235 mS, a zero at 45 MHz in 
 | nulling zero (MHz) | 42.2 | 32.4 | 55.9 |
 | pair (MHz), Q | 107.8, 0.539 | 107.5, 0.589 | 106.8, 0.488 |
 
-G's poles and zeros are named from a fit of three zeros and four poles over the bench's whole sweep, 1 Hz to 20 GHz, because its far pole lies at 35 to 40 GHz.
+G's poles and zeros are named from a fit of three zeros and four poles over the bench's whole sweep, 1 Hz to 20 GHz, because its far pole lies at 32 to 37 GHz.
 
 The op-amp is drawn in Magic by `layout/opamp.tcl`, 28,258 um2, with a common-centroid input pair of ten two-finger units a side in an interdigitated ABBA pattern.
 
