@@ -1,4 +1,4 @@
-Operating points in GSM and in power-down, code 1111
+Operating points in GSM and in power-down, codes 0000 and 1111
 
 .include ../circuits/opamp.spice
 .include ../circuits/tgate.spice
@@ -18,7 +18,7 @@ Operating points in GSM and in power-down, code 1111
 * KLU, as in the other whole-filter benches. No shunts and no first guess: every node
 * must have a DC path of its own in each mode.
 .option method=gear reltol=1e-4 klu
-.param pdop=0 modeop=1
+.param pdop=0 modeop=1 code=0
 
 Vsup vdd 0 {vdd}
 Iref vdd iref 10u
@@ -36,16 +36,18 @@ Rln outn vload 20k
 Clp outp 0 2p
 Cln outn 0 2p
 
-* MODE and PD from the run's settings, TRIM at 1111 as in the startup bench
+* MODE, PD and TRIM from the run's settings
+* Codes 0000 and 1111 leave every trim switch open or closed, which bounds the DC
+* paths that any code gives the arrays' plates.
 Vmode vmode 0 {modeop*vdd}
 Rmode vmode mode 1k
-Vt3 vt3 0 {vdd}
+Vt3 vt3 0 {code*vdd}
 Rt3 vt3 trim3 1k
-Vt2 vt2 0 {vdd}
+Vt2 vt2 0 {code*vdd}
 Rt2 vt2 trim2 1k
-Vt1 vt1 0 {vdd}
+Vt1 vt1 0 {code*vdd}
 Rt1 vt1 trim1 1k
-Vt0 vt0 0 {vdd}
+Vt0 vt0 0 {code*vdd}
 Rt0 vt0 trim0 1k
 Vpd vpd 0 {pdop*vdd}
 Rpd vpd pd 1k
@@ -56,34 +58,37 @@ XDUT vdd 0 inp inn outp outn iref mode trim3 trim2 trim1 trim0 pd txfilter
 set wr_singlescale
 set wr_vecnames
 
-* GSM, then power-down in each mode
+* GSM, then power-down in each mode, at each extreme code
 * ngspice falls back to a transient where Newton, gmin and source stepping fail, and
 * dc_points_post.py fails the run on that note.
-foreach setting 0 1 2
-  if $setting = 0
-    alterparam pdop=0
-    alterparam modeop=1
-    set tag = gsm
+foreach code 0 1
+  alterparam code=$code
+  foreach setting 0 1 2
+    if $setting = 0
+      alterparam pdop=0
+      alterparam modeop=1
+      set tag = gsm
+    end
+    if $setting = 1
+      alterparam pdop=1
+      alterparam modeop=1
+      set tag = pd_gsm
+    end
+    if $setting = 2
+      alterparam pdop=1
+      alterparam modeop=0
+      set tag = pd_wcdma
+    end
+    reset
+    op
+    let op_outp = v(outp)
+    let op_outn = v(outn)
+    let op_input_p = i(vdp)
+    let op_input_n = i(vdn)
+    let op_supply = i(vsup)
+    echo op_point {$tag}_$code
+    print op_outp op_outn op_input_p op_input_n op_supply
   end
-  if $setting = 1
-    alterparam pdop=1
-    alterparam modeop=1
-    set tag = pd_gsm
-  end
-  if $setting = 2
-    alterparam pdop=1
-    alterparam modeop=0
-    set tag = pd_wcdma
-  end
-  reset
-  op
-  let op_outp = v(outp)
-  let op_outn = v(outn)
-  let op_input_p = i(vdp)
-  let op_input_n = i(vdn)
-  let op_supply = i(vsup)
-  echo op_point $tag
-  print op_outp op_outn op_input_p op_input_n op_supply
 end
 .endc
 .end

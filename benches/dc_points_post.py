@@ -7,8 +7,8 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
-# operating points, and what each prints
-OP_POINTS = ("gsm", "pd_gsm", "pd_wcdma")
+# operating points, each at codes 0000 and 1111, and what each prints
+OP_POINTS = tuple(f"{tag}_{code}" for code in (0, 1) for tag in ("gsm", "pd_gsm", "pd_wcdma"))
 OP_VALUES = ("op_outp", "op_outn", "op_input_p", "op_input_n", "op_supply")
 # ngspice's last resort when Newton, gmin and source stepping fail
 FALLBACK = "Transient op started"
@@ -55,14 +55,14 @@ def main():
 
     # pin currents in power-down, outputs into the PGA model and inputs from the DAC
     pins = []
-    for tag in ("pd_gsm", "pd_wcdma"):
+    for tag in (name for name in OP_POINTS if name.startswith("pd_")):
         outputs, inputs = op_pin_currents(points[tag])
         print(f"{tag}_output_ua = {outputs * 1e6:.4g}")
         print(f"{tag}_input_ua = {inputs * 1e6:.4g}")
         pins += [outputs, inputs]
     print(f"pd_pin_ua = {max(pins) * 1e6:.4g}")
-    print(f"pd_supply_ua = {-points['pd_gsm']['op_supply'] * 1e6:.3f}")
-    print(f"gsm_op_power_mw = {-points['gsm']['op_supply'] * vdd * 1e3:.4f}")
+    print(f"pd_supply_ua = {-points['pd_gsm_1']['op_supply'] * 1e6:.3f}")
+    print(f"gsm_op_power_mw = {max(-points[f'gsm_{code}']['op_supply'] for code in (0, 1)) * vdd * 1e3:.4f}")
 
 
 if __name__ == "__main__":

@@ -68,8 +68,7 @@ def main():
     print(f"{prefix}gain_db = {figures[farthest]['gain_db']:.3f}")
     print(f"{prefix}vcm_low_v = {min(figures[code]['vcm_low_v'] for code in CODES):.4f}")
     print(f"{prefix}vcm_high_v = {max(figures[code]['vcm_high_v'] for code in CODES):.4f}")
-    if mode == "wcdma":
-        print(f"power_mw = {max(figures[code]['power_mw'] for code in CODES):.3f}")
+    print(f"{prefix}power_mw = {max(figures[code]['power_mw'] for code in CODES):.3f}")
 
 
 if __name__ == "__main__":

@@ -151,7 +151,7 @@ The plan of the filter was reviewed before any circuit was designed, by reviewer
      - moderate
      - In power-down the op-amps' 2 um output pull-downs held the filter's outputs at 43 to 53 mV, so a PGA input held at 1.4 V through 20 kOhm sent 68 uA into each output pin. The input pins were clean.
      - The pull-downs have their own port, CLAMP. The last op-amp's are never driven, so its outputs go high-impedance in power-down. The power-down pin-current row covers inputs and outputs in both modes, from operating points with the bench's PGA model at 1.4 V.
-     - dc_points bench at every corner: the largest pin current, inputs and outputs, is 0.006 nA at tt, 0.001 nA at ss_cold and 1.76 nA at ff_hot, against 100 nA. The input pins alone read 0.017 to 1.35 nA over every corner and sample (startup bench). ``tests/test_dc_points.py`` reads an output clamped at 50 mV as 67.5 uA.
+     - dc_points bench at every corner, codes 0000 and 1111: the largest pin current, inputs and outputs, is 0.006 nA at tt, 0.001 nA at ss_cold and 2.84 nA at ff_hot (code 0000), against 100 nA. The input pins alone read 0.017 to 1.35 nA over every corner and sample (startup bench). ``tests/test_dc_points.py`` reads an output clamped at 50 mV as 67.5 uA.
    * - 29
      - serious
      - A Miller segment switched only on the first-stage side, with its far plate on the output, would hang about 3 pF from each output to AC ground in WCDMA and cost 12 to 20 degrees at the crossover.
@@ -161,4 +161,4 @@ The plan of the filter was reviewed before any circuit was designed, by reviewer
      - serious
      - The output pull-downs shared PD, so they went from all three op-amps or none. In GSM the middle op-amp's outputs and network have no other DC path, and in power-down the first op-amp's outputs and section float once every mode switch is open. The startup bench started enabled because an operating point in power-down failed.
      - CLAMP is driven by the first op-amp's power-down and by the middle op-amp's (GSM or power-down), and tied low on the last. A bench of its own takes operating points in GSM and in power-down in both modes, without shunts or a first guess, and a row fails on any that ngspice reaches only by its transient fallback.
-     - dc_points bench at every corner: no fallback in any of its 9 operating points, nor in the 90 of the 10 mismatch samples a corner that an earlier CI run of the same circuits took. ``tests/test_dc_points.py`` counts a fallback in a log. The startup bench keeps its shunts, so that the planted power-down fault, which leaves the op-amps' tails without a DC path, still runs to its 12 us and is caught.
+     - dc_points bench at every corner: no fallback in any of its 18 operating points (GSM and power-down in both modes, codes 0000 and 1111), nor in the 90 of the 10 mismatch samples a corner that an earlier CI run of the same circuits took. ``tests/test_dc_points.py`` counts a fallback in a log. The startup bench keeps its shunts, so that the planted power-down fault, which leaves the op-amps' tails without a DC path, still runs to its 12 us and is caught.

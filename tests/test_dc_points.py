@@ -1,7 +1,6 @@
 """Tests of the operating-points bench's post script"""
 
 import os
-import subprocess
 import sys
 
 import pytest
@@ -10,8 +9,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 
 import dc_points_post  # noqa: E402
 import measure  # noqa: E402
+from post_script import run_post  # noqa: E402
 
-SCRIPT = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "dc_points_post.py")
 
 
 def op_log(tags=dc_points_post.OP_POINTS, outp=1.4, fallback=False):
@@ -29,41 +28,34 @@ def test_operating_points_are_read_by_tag():
     print("three operating points, each with its five values")
     points = dc_points_post.operating_points(op_log())
     assert set(points) == set(dc_points_post.OP_POINTS)
-    assert points["pd_wcdma"]["op_supply"] == pytest.approx(-5.68e-4, rel=1e-9)
+    assert points["pd_wcdma_0"]["op_supply"] == pytest.approx(-5.68e-4, rel=1e-9)
     assert op_log().count(dc_points_post.FALLBACK) == 0
     assert op_log(fallback=True).count(dc_points_post.FALLBACK) == 1
 
 
 def test_missing_operating_point_fails():
-    print("a run that printed no power-down point in WCDMA fails")
-    with pytest.raises(measure.MeasureError, match="pd_wcdma"):
-        dc_points_post.operating_points(op_log(tags=("gsm", "pd_gsm")))
+    print("a run that printed no power-down point in WCDMA at code 1111 fails")
+    with pytest.raises(measure.MeasureError, match="pd_wcdma_1"):
+        dc_points_post.operating_points(op_log(tags=dc_points_post.OP_POINTS[:-1]))
 
 
 def test_output_held_low_draws_from_the_pga():
     print("an output clamped at 50 mV draws 67.5 uA from the PGA model at 1.4 V through 20 kOhm")
     points = dc_points_post.operating_points(op_log(outp=0.05))
-    outputs, inputs = dc_points_post.op_pin_currents(points["pd_gsm"])
+    outputs, inputs = dc_points_post.op_pin_currents(points["pd_gsm_1"])
     assert outputs == pytest.approx(67.5e-6, rel=1e-6)
     assert inputs == pytest.approx(2.0e-11, rel=1e-6)
 
 
-def run_post(tmp_path, log):
-    """Run the post script on a run log, and return its figures."""
+def run_log(tmp_path, log):
+    """Run the post script on a run log."""
     tmp_path.joinpath("run.log").write_text(log)
-    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="3.3")
-    result = subprocess.run([sys.executable, SCRIPT], env=env, capture_output=True, text=True, timeout=60)
-    figures = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name] = float(value)
-    return result, figures
+    return run_post("dc_points_post.py", tmp_path, SIGNOFF_VDD="3.3")
 
 
 def test_fallback_is_counted_and_clamped_output_is_seen(tmp_path):
     print("a transient fallback reads 1, and an output at 50 mV reads 67.5 uA")
-    result, figures = run_post(tmp_path, op_log(outp=0.05, fallback=True))
+    result, figures = run_log(tmp_path, op_log(outp=0.05, fallback=True))
     assert result.returncode == 0, result.stderr
     assert figures["op_fallbacks"] == 1
     assert figures["pd_pin_ua"] == pytest.approx(67.5, rel=1e-6)
@@ -72,7 +64,7 @@ def test_fallback_is_counted_and_clamped_output_is_seen(tmp_path):
 
 def test_clean_log_reads_leakage(tmp_path):
     print("no fallback, outputs at 1.4 V: the pin current is the inputs' 20 pA")
-    result, figures = run_post(tmp_path, op_log(outp=1.4))
+    result, figures = run_log(tmp_path, op_log(outp=1.4))
     assert result.returncode == 0, result.stderr
     assert figures["op_fallbacks"] == 0
     assert figures["pd_pin_ua"] == pytest.approx(2.0e-5, rel=0.01)
@@ -80,7 +72,6 @@ def test_clean_log_reads_leakage(tmp_path):
 
 def test_missing_log_fails(tmp_path):
     print("no run log: exit 1")
-    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="3.3")
-    result = subprocess.run([sys.executable, SCRIPT], env=env, capture_output=True, text=True, timeout=60)
+    result, _ = run_post("dc_points_post.py", tmp_path, SIGNOFF_VDD="3.3")
     assert result.returncode == 1
     assert "dc_points bench failed" in result.stderr

@@ -2,17 +2,16 @@
 
 import math
 import os
-import subprocess
 import sys
 
 import numpy as np
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SCRIPT = os.path.join(ROOT, "benches", "opamp_post.py")
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import opamp_post  # noqa: E402
+from post_script import run_post  # noqa: E402
 import rational_fit  # noqa: E402
 
 TWO_PI = 2.0 * math.pi
@@ -58,14 +57,7 @@ def write_gsm_table(folder, values=None, name="open_loop_g"):
 
 
 def run(folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run([sys.executable, SCRIPT], cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
-    figures = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name] = float(value)
-    return result, figures
+    return run_post("opamp_post.py", folder)
 
 
 def test_prints_the_named_roots(tmp_path):

@@ -15,7 +15,7 @@ INP/INN --+--> [real_pole] --> [biquad_low_q] --> [biquad_high_q] --> OUTP/OUTN
           +--> [vcm_sense] --> VCM, the CMFB reference of the three op-amps
 ```
 
-Each section is a network cell (resistor banks, T-gate mode switches and trim arrays) and one op-amp. The op-amp is a two-stage amplifier with a PMOS input pair, Miller compensation with a nulling resistor, and a resistive CMFB sense that drives the second-stage loads. Its compensation and currents are derived by `model/compensation.py`, which follows the power-minimising method of R. Tang, Y.-B. Kim and B. McDaniel, "A Power Optimization Method to Design Butterworth Filter on SiGe Process", Section III.B. The script reads the kit's device parameters from ngspice, places the dominant pole, the left-half-plane zero and a non-dominant pair of Q 0.5, minimises power against Cc under a noise floor on gm1 and a load-current floor on the second stage, and sweeps the result over the passive corners, temperature, trim codes and section feedback factors. In GSM the first and last op-amps run at a GSM operating point of their own, 2.75 uA of bias with the nulling resistance raised from 820 Ohm to 2.0 kOhm, which the same script derives for the GSM loops, and the filter draws 2.05 mW instead of 7.2 mW.
+Each section is a network cell (resistor banks, T-gate mode switches and trim arrays) and one op-amp. The op-amp is a two-stage amplifier with a PMOS input pair, Miller compensation with a nulling resistor, and a resistive CMFB sense that drives the second-stage loads. Its compensation and currents are derived by `model/compensation.py`, which follows the power-minimising method of R. Tang, Y.-B. Kim and B. McDaniel, "A Power Optimization Method to Design Butterworth Filter on SiGe Process", Section III.B. The script reads the kit's device parameters from ngspice, places the dominant pole, the left-half-plane zero and a non-dominant pair of Q 0.5, minimises power against Cc under a noise floor on gm1 and a load-current floor on the second stage, and sweeps the result over the passive corners, temperature, trim codes and section feedback factors. In GSM the first and last op-amps run at a GSM operating point of their own, 2.75 uA of bias with the nulling resistance raised from 820 Ohm to 2.0 kOhm, which the same script derives for the GSM loops, and the filter draws 2.05 mW in GSM instead of 7.19 mW (power bench, DAC at its common mode, tt, in the `make plots` runs after and before this change).
 
 ## Results
 
@@ -47,6 +47,7 @@ The trim code is chosen at 27 C and 3.3 V for each corner and mismatch sample, t
 | Passband gain at 400 kHz, dB | -1 to 1 | -0.008 | +0.193 | -0.244 |
 | Supply power, WCDMA, mW | at most 12 (tt, own row on every tt sample) | 11.39; 11.18 to 11.57 | 10.21 | 12.61 |
 | Supply power, GSM, static 100 mV input, mW (bench startup) | at most 2.5 (tt, own row on every tt sample) | 2.05; 1.99 to 2.09 | 1.87 | 2.24 |
+| Supply power, GSM, 1.2 Vppd at 100 kHz, mW (bench thd_gsm) | at most 2.5 (tt, own row) | 2.16 | 1.95 | 2.39 |
 | Differential phase margin, worst of ten loops, deg (bench loop), extracted | at least 55 | 75.79 | 80.94 | 69.77 |
 | Worst GSM loop, differential, deg | | 83.50 | 87.06 | 77.48 |
 | Common-mode phase margin, worst of ten loops, deg, extracted | at least 55 | 70.02 | 70.95 | 69.32 |
@@ -56,7 +57,7 @@ The trim code is chosen at 27 C and 3.3 V for each corner and mismatch sample, t
 | Settling after PD falls, us | at most 10 | 1.040 | 1.256 | 0.849 |
 | Settling after MODE returns to WCDMA, us, code 1111 | at most 10 (own row) | 0.587 | 0.674 | 0.501 |
 | Input pin current in power-down, both modes, nA | at most 100 (own row) | 0.022; 0.021 to 0.023 | 0.017; 0.017 | 1.21; 1.08 to 1.35 |
-| Signal pin current in power-down, inputs and outputs, both modes, nA (bench dc_points) | at most 100 (own row) | 0.006 | 0.001 | 1.76 |
+| Signal pin current in power-down, inputs and outputs, both modes, codes 0000 and 1111, nA (bench dc_points) | at most 100 (own row) | 0.006 | 0.001 | 2.84 |
 | Operating points in GSM and power-down that needed ngspice's transient fallback | none (own row) | none | none | none |
 | GSM THD, 1.2 Vppd at 100 kHz, worse of codes 0000 and 1111, dBc (bench thd_gsm) | at most -55 (own row) | -84.81 | -86.25 | -81.08 |
 | Op-amp unity-gain frequency with the first section's load, MHz (bench opamp) | at least 60 (own row) | 121.6 | 179.2 | 98.2 |
@@ -72,7 +73,7 @@ The trim code is chosen at 27 C and 3.3 V for each corner and mismatch sample, t
 
 The op-amp DC gain misses its stretch row, which gates nothing, and stands in `signoff/pending` with its three attempts. Rows marked as own rows are the project's, added in `signoff/txfilter.toml` beside the specification's. The THD row holds the worse of codes 0000 and 1111, which bound every code, and `make thd-codes` sweeps all 16 codes at tt and ff_hot (worst -81.74 dBc at 1111 at ff_hot, nominal, in its run with the arrays on their schematics). Each biquad's differential capacitor is two half arrays wired anti-parallel, so both of its nodes carry the same switches and bottom plates. The dynamic range is taken at the output, from the swing that the 1.2 Vppd drive gives at the corner and code. The model picks its code at 27 C and 3.3 V as the trim bench does, and picks the transistors' code at every corner. It reads the trim arrays from their schematics and misses the drawn arrays' off capacitance, so its cutoff lies up to 1.98% above the transistors'. In GSM it takes the op-amp fitted at the GSM operating point. The crossings that CI does not run (slow and hot, fast and cold, fast and hot at low supply, transistors against passives, and the skewed sf and fs corners) are recorded in `doc/crossings.md`, run with the extracted op-amp and arrays. At the ss_hot crossing the fit of the op-amp's WCDMA response finds no non-dominant pair, so the opamp_roots and model benches fail there, and the crossings record lists it. The GSM op-amp's pair is named at every crossing. The op-amp's compensation derivation models every filter loop as built, with the trim arrays on their schematics, and agrees with the loop bench of the extracted op-amp and arrays within 1.78 degrees on the 18 WCDMA loops and 2.31 degrees on the 12 GSM loops (`python3 model/bench_compare.py --bench` on the CI run, see the datasheet).
 
-In GSM the first and last op-amps run from 2.75 uA bias legs of the bias block, and the nulling resistance of each rises from 820 Ohm to 2.0 kOhm as a switch opens its parallel branch. The derivation finds the second stage's floor of 1.2 times its GSM peak load binding at that bias, and the GSM loops' margin met with the Miller capacitor alone, so the op-amp carries no switched Miller segment. The filter then draws 2.05 mW in GSM at tt, against 7.19 mW when every op-amp ran its WCDMA bias in GSM. In power-down the last op-amp's outputs go high-impedance, so the PGA input keeps its level, and the first and middle op-amps' outputs are pulled to VSS on a port of their own, so no node of the filter floats and every operating point converges without shunts (bench dc_points).
+In GSM the first and last op-amps run from 2.75 uA bias legs of the bias block, and the nulling resistance of each rises from 820 Ohm to 2.0 kOhm as a switch opens its parallel branch. The derivation finds the second stage's floor of 1.2 times its GSM peak load binding at that bias, and the GSM loops' margin met with the Miller capacitor alone, so the op-amp carries no switched Miller segment. The filter then draws 2.05 mW in GSM at tt with a static input and 2.16 mW with the 1.2 Vppd tone (startup and thd_gsm benches, CI run), against 7.19 mW when every op-amp ran its WCDMA bias in GSM (power bench, `make plots` run before this change). In power-down the last op-amp's outputs go high-impedance, so the PGA input keeps its level, and the first and middle op-amps' outputs are pulled to VSS on a port of their own, so no node of the filter floats and every operating point converges without shunts (bench dc_points).
 
 ![Response in both modes after trim](doc/response_modes.png)
 

@@ -14,7 +14,7 @@ CI judges every row at tt, ss_cold and ff_hot. The specification's ranges also a
 
 ## Results
 
-The figures below are from one run of the crossings on 2026-12-24 (`make crossings`, that is `signoff sim benches/crossings.toml opamp opamp_roots loop thd thd_gsm startup dc_points trim model --corner ss_hot,ff_cold,ss_bcs,ff_wcs,ff_hot_low,sf,fs --samples 0`), on the filter with the GSM operating point, in which the first and last op-amps run from 2.75 uA with a 2.0 kOhm nulling resistance in GSM. The drawn op-amp's and the drawn trim arrays' extracted netlists are in every bench, and the rest of the filter is on its schematic. Every block worked at every crossing, and every row whose limit applies there was met, except the op-amp fit at ss_hot below. `signoff sim` also judges the rows that apply only at tt (the cutoff at code 1000 and the power) and the stretch DC gain row at these corners, so `make crossings` ends with an error on those misses. They are shown for information. The rows with mismatch samples (THD, the common mode under the tone, the GSM power and the power-down pin current among them) are not judged by `signoff sim` without samples, and their nominal figures are given here.
+The figures below are from one run of the crossings on 2026-12-24 (`make crossings`, that is `signoff sim benches/crossings.toml opamp opamp_roots loop thd thd_gsm startup dc_points trim model --corner ss_hot,ff_cold,ss_bcs,ff_wcs,ff_hot_low,sf,fs --samples 0`), on the filter with the GSM operating point, in which the first and last op-amps run from 2.75 uA with a 2.0 kOhm nulling resistance in GSM. The drawn op-amp's and the drawn trim arrays' extracted netlists are in every bench, and the rest of the filter is on its schematic. Every block worked at every crossing, and every row whose limit applies there was met, except the op-amp fit at ss_hot below. `signoff sim` also judges the rows that apply only at tt (the cutoff at code 1000 and the power) and the stretch DC gain row at these corners, so `make crossings` ends with an error on those misses. They are shown for information. The rows with mismatch samples (THD, the common mode under the tone, the GSM power and the power-down pin current among them) are not judged by `signoff sim` without samples, and their nominal figures are given here. The dc_points bench ran at code 1111 alone in this run; it now takes code 0000 too, which at ff_hot reads 2.84 nA against 1.76 nA at code 1111 (CI run).
 
 | Figure | Limit | ss_hot | ff_cold | ss_bcs | ff_wcs | ff_hot_low | sf | fs |
 |---|---|---|---|---|---|---|---|---|
@@ -41,7 +41,7 @@ The figures below are from one run of the crossings on 2026-12-24 (`make crossin
 | Settling after PD falls, us | at most 10 | 0.872 | 1.242 | 0.865 | 1.229 | 0.863 | 0.870 | 1.227 |
 | Settling after MODE goes to GSM, us | at most 10 | 0.009 | 0.008 | 0.008 | 0.009 | 0.009 | 0.008 | 0.009 |
 | Settling after MODE returns to WCDMA, us | at most 10 | 0.511 | 0.669 | 0.493 | 0.686 | 0.503 | 0.503 | 0.668 |
-| Signal pin current in power-down, inputs and outputs, nA | at most 100 | 1.147 | 0.006 | 0.001 | 0.106 | 1.430 | 1.413 | 0.001 |
+| Signal pin current in power-down, inputs and outputs, code 1111, nA | at most 100 | 1.147 | 0.006 | 0.001 | 0.106 | 1.430 | 1.413 | 0.001 |
 | Operating points reached only by the transient fallback | none | none | none | none | none | none | none | none |
 | Op-amp loaded unity-gain frequency, MHz | at least 60 | 91.9 | 203.0 | 111.5 | 143.1 | 98.1 | 95.0 | 192.2 |
 | Op-amp DC gain, dB | at least 78 (stretch) | 67.44 | 71.43 | 68.72 | 70.38 | 67.62 | 67.57 | 71.47 |

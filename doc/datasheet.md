@@ -46,7 +46,7 @@ The passband gain is 0 dB from the DAC's open-circuit voltage with 500 Ohm of DA
 
 ## Operation
 
-With PD low the filter settles within 1.3 us. MODE selects the filter order and cutoff, and the output settles within 0.7 us of a change. With PD high every path from INP and INN is open (both sets of mode switches, the first section's GSM input switches and the input common-mode sense), OUTP and OUTN go high-impedance, so that the PGA input keeps its level, and VCM is held at VSS. Every signal pin then draws only leakage, below 2 nA at 85 C. Inside, the first op-amp's outputs, and the middle op-amp's whenever it is off, are pulled to VSS, so no node floats. The filter holds no state, so you can change MODE and TRIM at any time.
+With PD low the filter settles within 1.3 us. MODE selects the filter order and cutoff, and the output settles within 0.7 us of a change. With PD high every path from INP and INN is open (both sets of mode switches, the first section's GSM input switches and the input common-mode sense), OUTP and OUTN go high-impedance, so that the PGA input keeps its level, and VCM is held at VSS. Every signal pin then draws only leakage, below 3 nA at 85 C. Inside, the first op-amp's outputs, and the middle op-amp's whenever it is off, are pulled to VSS, so no node floats. The filter holds no state, so you can change MODE and TRIM at any time.
 
 You trim the cutoff once for each part, at 27 C and 3.3 V in WCDMA mode. Step TRIM through its 16 codes, measure the -3 dB frequency at each, and keep the code whose cutoff lies nearest 3.5 MHz. Then hold that code over supply, temperature and both modes. Each step of TRIM moves the cutoff by 2.5 to 4.5%, and GSM mode needs no trim of its own, because its resistor segments are sized for 405 kHz at the code that WCDMA picks.
 
@@ -75,12 +75,13 @@ The figures are from the CI run of `signoff run signoff/txfilter.toml` with the 
 | GSM dynamic range at the output, dB | at least 75 | 77.66; 77.63 to 77.67 | 78.60; 78.57 to 78.60 | 77.07; 77.05 to 77.09 | transistors, trim |
 | Supply power, WCDMA, 1.2 Vppd at 400 kHz, mW | at most 12 at tt | 11.39; 11.18 to 11.57 | 10.21 | 12.61 | transistors, thd |
 | Supply power, GSM, static 100 mV input, mW | at most 2.5 at tt | 2.05; 1.99 to 2.09 | 1.87 | 2.24 | transistors, startup |
+| Supply power, GSM, 1.2 Vppd at 100 kHz, mW | at most 2.5 at tt | 2.16 | 1.95 | 2.39 | transistors, thd_gsm |
 | Output common mode, WCDMA, V | 1.35 to 1.45 | 1.397; 1.390 to 1.400 | 1.393; 1.387 to 1.397 | 1.400; 1.393 to 1.403 | transistors, startup |
 | Output common mode, GSM, V | 1.35 to 1.45 | 1.398; 1.389 to 1.402 | 1.395; 1.387 to 1.400 | 1.400; 1.392 to 1.405 | transistors, startup |
 | Settling after PD falls, us | at most 10 | 1.040 | 1.256 | 0.849 | transistors, startup |
 | Settling after MODE returns to WCDMA, us | at most 10 | 0.587 | 0.674 | 0.501 | transistors, startup |
 | Input pin current in power-down, both modes, nA | at most 100 | 0.022; 0.021 to 0.023 | 0.017; 0.017 | 1.21; 1.08 to 1.35 | transistors, startup |
-| Signal pin current in power-down, inputs and outputs, both modes, nA | at most 100 | 0.006 | 0.001 | 1.76 | transistors, dc_points |
+| Signal pin current in power-down, inputs and outputs, both modes, codes 0000 and 1111, nA | at most 100 | 0.006 | 0.001 | 2.84 | transistors, dc_points |
 | Operating points in GSM and power-down reached only by ngspice's transient fallback | none | none | none | none | transistors, dc_points |
 | Op-amp differential margin in its filter, worst of ten loops, deg | at least 55 | 75.79 | 80.94 | 69.77 | extracted, loop |
 | Op-amp common-mode margin in its filter, worst of ten loops, deg | at least 55 | 70.02 | 70.95 | 69.32 | extracted, loop |
@@ -89,7 +90,7 @@ The figures are from the CI run of `signoff run signoff/txfilter.toml` with the 
 | Op-amp non-dominant pair, MHz and Q | Q 0.4 to 0.7 | 239.8, 0.516 | 240.4, 0.562 | 230.1, 0.464 | extracted, opamp_roots |
 | Model's WCDMA cutoff against transistors, % | -3 to 3 | +0.95 | +1.98 | -0.06 | model, model |
 
-The startup and dc_points benches run at code 1111, where the settling after a mode change is the slowest of all codes, and the thd, thd_gsm and loop benches at codes 0000 and 1111. The dc_points bench takes the operating points in GSM and in power-down in both modes with no shunts and no first guess, at each corner without mismatch samples, which move neither a node's DC path nor the leakage of the off op-amp that sets the output pins' current. The limits are the specification's, except the passband flatness, the common mode under the tone, the GSM THD, the GSM dynamic range, the GSM power, the settling after a mode change, the pin current in power-down, the operating points, the loaded unity-gain frequency and the pair's Q, which are the project's own rows. The GSM attenuation at 3.2 MHz is the specification's stretch row on the model, and the transistor figure beside it is at the code that the transistor search picks.
+The startup and dc_points benches run at code 1111, where the settling after a mode change is the slowest of all codes, and the thd, thd_gsm and loop benches at codes 0000 and 1111. The dc_points bench takes the operating points in GSM and in power-down in both modes, at codes 0000 and 1111, with no shunts and no first guess, at each corner without mismatch samples, which move neither a node's DC path nor the leakage of the off op-amp that sets the output pins' current. The limits are the specification's, except the passband flatness, the common mode under the tone, the GSM THD, the GSM dynamic range, both GSM power rows, the settling after a mode change, the pin current in power-down, the operating points, the loaded unity-gain frequency and the pair's Q, which are the project's own rows. The GSM attenuation at 3.2 MHz is the specification's stretch row on the model, and the transistor figure beside it is at the code that the transistor search picks.
 
 ## Trim
 

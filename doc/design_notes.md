@@ -407,7 +407,7 @@ The opamp bench runs op-amp G, the twin of op-amp A at the GSM operating point. 
 
 The 2 um output pull-downs of every op-amp shared PD, so in power-down the last op-amp held the filter's outputs at 43 to 53 mV and the bench's PGA model at 1.4 V sent 68 uA into each output pin. The pull-downs now have their own port, CLAMP. The first op-amp's are driven by its power-down, since its section's nodes have no other DC path once every mode switch opens, and the middle op-amp's whenever it is off, in GSM and in power-down. The last op-amp's are never driven, so its outputs go high-impedance in power-down and the PGA input keeps its level.
 
-With every node given a DC path, operating points in GSM and in power-down in both modes converge without the 1 TOhm shunts and the first guess that the startup bench needed, each with dynamic gmin stepping alone at tt. They were first taken in the startup bench, before its transient. Under the planted power-down fault, which swaps each op-amp's PD and PDB, the op-amps' tails have no DC path, and at ss_cold the operating point then failed outright ("Transient op failed, timestep too small", `signoff sim` of the startup bench on a patched copy with the op-amp on its schematic), so the run was void and the fault would not have been caught. With the shunts back, the same run reads 12 us. The operating points now have a bench of their own, dc_points, with no shunts and no first guess, and the startup bench keeps both for its transient. ngspice falls back to a transient when Newton, gmin and source stepping fail, and marks that only with a note in the log, so `benches/dc_points_post.py` counts those notes, and a row of the project's own fails on any. The pin currents in power-down are taken from the same operating points for the inputs and the outputs, and read 0.001 to 1.8 nA over the corners (CI run). The startup bench still holds the input pins in every mismatch sample, as before.
+With every node given a DC path, operating points in GSM and in power-down in both modes, at codes 0000 and 1111, converge without the 1 TOhm shunts and the first guess that the startup bench needed, and without ngspice's transient fallback, at every corner. They were first taken in the startup bench, before its transient. Under the planted power-down fault, which swaps each op-amp's PD and PDB, the op-amps' tails have no DC path, and at ss_cold the operating point then failed outright ("Transient op failed, timestep too small", `signoff sim` of the startup bench on a patched copy with the op-amp on its schematic), so the run was void and the fault would not have been caught. With the shunts back, the same run reads 12 us. The operating points now have a bench of their own, dc_points, with no shunts and no first guess, and the startup bench keeps both for its transient. ngspice falls back to a transient when Newton, gmin and source stepping fail, and marks that only with a note in the log, so `benches/dc_points_post.py` counts those notes, and a row of the project's own fails on any. The pin currents in power-down are taken from the same operating points for the inputs and the outputs, and read 0.001 to 2.8 nA over the corners and both codes (CI run). The startup bench still holds the input pins in every mismatch sample, as before.
 
 ## CI time with the GSM operating point
 
