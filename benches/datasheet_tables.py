@@ -182,16 +182,19 @@ def model_table(root):
     table(["Corner", "WCDMA cutoff error (%)", "GSM cutoff error (%)", "Smallest fall a code step (%)"], rows)
 
     print("### The model's op-amp and passives, from ngspice at the corner\n")
-    keys = [("corner_opamp_a0_db", "DC gain, WCDMA (dB)", "{:.2f}"),
-            ("corner_opamp_p1_khz", "dominant pole, WCDMA (kHz)", "{:.2f}"),
-            ("corner_opamp_pair_mhz", "pair frequency, WCDMA (MHz)", "{:.1f}"),
-            ("corner_opamp_pair_q", "pair Q, WCDMA", "{:.3f}"),
-            ("corner_gsm_opamp_a0_db", "DC gain, GSM (dB)", "{:.2f}"),
-            ("corner_gsm_opamp_p1_khz", "dominant pole, GSM (kHz)", "{:.2f}"),
-            ("corner_gsm_opamp_pair_mhz", "pair frequency, GSM (MHz)", "{:.1f}"),
-            ("corner_gsm_opamp_pair_q", "pair Q, GSM", "{:.3f}"),
-            ("corner_rppd_2u_ohm_sq", "rppd, 2 um (Ohm/sq)", "{:.2f}"), ("corner_cmim_ff_um2", "cap_cmim (fF/um2)", "{:.4f}"),
-            ("corner_tgate_10u_ohm", "10 um tgate at 1.4 V (Ohm)", "{:.1f}")]
+    keys = []
+    for number, label in ((1, "opamp"), (2, "opamp2"), (3, "opamp3")):
+        keys += [(f"corner_{label}_a0_db", f"op-amp {number} DC gain, WCDMA (dB)", "{:.2f}"),
+                 (f"corner_{label}_p1_khz", f"op-amp {number} dominant pole, WCDMA (kHz)", "{:.2f}"),
+                 (f"corner_{label}_pair_mhz", f"op-amp {number} pair frequency, WCDMA (MHz)", "{:.1f}"),
+                 (f"corner_{label}_pair_q", f"op-amp {number} pair Q, WCDMA", "{:.3f}")]
+    keys += [("corner_gsm_opamp_a0_db", "op-amps 1 and 3 DC gain, GSM (dB)", "{:.2f}"),
+             ("corner_gsm_opamp_p1_khz", "op-amps 1 and 3 dominant pole, GSM (kHz)", "{:.2f}"),
+             ("corner_gsm_opamp_pair_mhz", "op-amps 1 and 3 pair frequency, GSM (MHz)", "{:.1f}"),
+             ("corner_gsm_opamp_pair_q", "op-amps 1 and 3 pair Q, GSM", "{:.3f}"),
+             ("corner_rppd_2u_ohm_sq", "rppd, 2 um (Ohm/sq)", "{:.2f}"),
+             ("corner_cmim_ff_um2", "cap_cmim (fF/um2)", "{:.4f}"),
+             ("corner_tgate_10u_ohm", "10 um tgate at 1.4 V (Ohm)", "{:.1f}")]
     table(["Figure"] + list(CORNERS), [[label] + [form.format(data[c][key]) for c in CORNERS] for key, label, form in keys])
 
 

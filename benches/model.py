@@ -30,25 +30,32 @@ CMIM_SIDES = (20e-6, 40e-6)
 TGATE_WN = 10e-6
 PROBE_HZ = 100e6
 
-# each operating point's op-amp in the deck, its fit order and its printed prefix
-OPAMPS = {"wcdma": ("a", opamp_post.WCDMA, "opamp_"), "gsm": ("g", opamp_post.GSM, "gsm_opamp_")}
+# each operating point's op-amp in the deck, its fit order and its printed prefix: op-amps 1 to 3
+# at their own WCDMA bias, and op-amps 1 and 3 at their shared GSM point
+OPAMPS = {"wcdma1": ("a", opamp_post.WCDMA, "opamp_"), "wcdma2": ("a2", opamp_post.WCDMA, "opamp2_"),
+          "wcdma3": ("a3", opamp_post.WCDMA, "opamp3_"), "gsm": ("g", opamp_post.GSM, "gsm_opamp_")}
+
+
+def open_loop(name, bias, rcw):
+    """One op-amp open loop with 2 pF and its own CMFB sense, its DC set through 1 GOhm."""
+    upper = name.upper()
+    return [f"X{upper} vdd 0 {name}p {name}n {name}op {name}on {name}op {name}on vcm {bias} pd pdb {rcw} 0 opamp",
+            f"R{upper}P {name}op {name}n 1e9", f"R{upper}N {name}on {name}p 1e9",
+            f"C{upper}P ina {name}p 1", f"C{upper}N inb {name}n 1",
+            f"CL{upper}P {name}op 0 2p", f"CL{upper}N {name}on 0 2p"]
 
 
 def opamp_deck(header, cells):
-    """Op-amps A and G of the opamp bench: open loop with 2 pF and their own CMFB sense, at both operating points."""
+    """Op-amps A, A2, A3 and G of the opamp bench, each at its operating point."""
     return ["model bench, op-amp open loop", f".include {header}", f".include {cells}",
             ".option method=gear reltol=1e-4 klu",
             "Vsup vdd 0 {vdd}", "Iref vdd iref 10u", "Vcm vcm 0 1.4", "Vpd pd 0 0", "Vpdb pdb 0 {vdd}",
-            "XBIAS vdd 0 iref iba ibb ibc pd pdb pd pdb bias", "Vparkb ibb vdd 0", "Vparkc ibc vdd 0",
+            "XBIAS vdd 0 iref iba iba2 iba3 pd pdb pd pdb bias",
             "Irefg vdd irefg 10u", "XBIASG vdd 0 irefg ibg ibg2 ibg3 pd pdb vdd 0 bias",
             "Vparkg2 ibg2 vdd 0", "Vparkg3 ibg3 vdd 0",
             "Vin ina 0 dc 0 ac 0.5", "Einv inb 0 ina 0 -1",
-            "XA vdd 0 ap an aop aon aop aon vcm iba pd pdb vdd 0 opamp",
-            "RAP aop an 1e9", "RAN aon ap 1e9", "CAP ina ap 1", "CAN inb an 1",
-            "CLAP aop 0 2p", "CLAN aon 0 2p",
-            "XG vdd 0 gp gn gop gon gop gon vcm ibg pd pdb 0 0 opamp",
-            "RGP gop gn 1e9", "RGN gon gp 1e9", "CGP ina gp 1", "CGN inb gn 1",
-            "CLGP gop 0 2p", "CLGN gon 0 2p",
+            *open_loop("a", "iba", "vdd"), *open_loop("a2", "iba2", "vdd"), *open_loop("a3", "iba3", "vdd"),
+            *open_loop("g", "ibg", "0"),
             "Btemp tsense 0 V=temper", "Rtemp tsense 0 1k", ".end"]
 
 
@@ -117,31 +124,34 @@ def measure_passives(spice, header, cells, vdd, temp, prefix):
 
 
 def fit_opamp(spice, header, cells, vdd, temp, prefix):
-    """DC gain, dominant pole and non-dominant pair of each operating point's op-amp, from its open-loop response."""
+    """DC gain, dominant pole and non-dominant pair of the op-amp at each operating point, from its open-loop response."""
     spice.circuit(opamp_deck(header, cells))
     at_conditions(spice, vdd, temp, "op-amps")
     spice.command("ac dec 20 1 2e10")
     freq = np.real(spice.vector("frequency"))
     megahertz = 2e6 * math.pi
     found = {}
-    for mode, (name, order, label) in OPAMPS.items():
+    for point, (name, order, label) in OPAMPS.items():
         output = spice.vector(f"{name}op") - spice.vector(f"{name}on")
         gain = output / (spice.vector(f"{name}p") - spice.vector(f"{name}n"))
         try:
             fit, roots = opamp_post.fit_response(freq, gain, order)
         except rational_fit.FitError as error:
-            raise rational_fit.FitError(f"{mode} op-amp: {error}") from None
+            raise rational_fit.FitError(f"{point} op-amp: {error}") from None
 
         # the model keeps the DC gain, the dominant pole and the pair
         opamp = {"a0": abs(fit.dc_gain), "p1": -roots.dominant, "w0": roots.pair_w0, "q": roots.pair_q}
-        print(f"{mode} op-amp fit: A0 {20 * math.log10(opamp['a0']):.2f} dB, "
+        print(f"{point} op-amp fit: A0 {20 * math.log10(opamp['a0']):.2f} dB, "
               f"p1 {opamp['p1'] / megahertz * 1e3:.2f} kHz, "
               f"pair {opamp['w0'] / megahertz:.1f} MHz Q {opamp['q']:.3f}, zero {-roots.zero / megahertz:.1f} MHz "
               f"(not in the model), worst error {fit.error_db:.3f} dB and {fit.error_deg:.2f} deg", flush=True)
+        note = opamp_post.doublet_note(roots)
+        if note is not None:
+            print(f"{point} op-amp {note}", flush=True)
         for key, value in (("a0_db", 20 * math.log10(opamp["a0"])), ("p1_khz", opamp["p1"] / megahertz * 1e3),
                            ("pair_mhz", opamp["w0"] / megahertz), ("pair_q", opamp["q"])):
             print(f"{prefix}{label}{key} = {value:.4g}")
-        found[mode] = opamp
+        found[point] = opamp
     return found
 
 

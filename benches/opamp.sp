@@ -11,9 +11,14 @@ Iref vdd iref 10u
 Vcm vcm 0 1.4
 Vpd pd 0 0
 Vpdb pdb 0 {vdd}
-XBIAS vdd 0 iref iba ibb ibc pd pdb pd pdb bias
-* the third sink has no op-amp here, so it is parked on the supply
-Vpark ibc vdd 0
+* A, A2 and A3 each take their own op-amp's WCDMA bias
+XBIAS vdd 0 iref iba iba2 iba3 pd pdb pd pdb bias
+
+* B takes op-amp 1's from a bias block of its own
+Irefb vdd irefb 10u
+XBIASB vdd 0 irefb ibb ibb2 ibb3 pd pdb pd pdb bias
+Vparkb2 ibb2 vdd 0
+Vparkb3 ibb3 vdd 0
 
 * GSM bias block with PD2 high, whose IB1 is the GSM leg alone
 Irefg vdd irefg 10u
@@ -26,7 +31,7 @@ Vparkg3 ibg3 vdd 0
 Vin ina 0 dc 0 ac 0.5
 Einv inb 0 ina 0 -1
 
-* op-amp A: 2 pF and its own CMFB sense only
+* op-amp A: op-amp 1 in WCDMA, 2 pF and its own CMFB sense only
 XA vdd 0 ap an aop aon aop aon vcm iba pd pdb vdd 0 opamp
 RAP aop an 1e9
 RAN aon ap 1e9
@@ -35,7 +40,23 @@ CAN inb an 1
 CLAP aop 0 2p
 CLAN aon 0 2p
 
-* op-amp B: the first section's load, 2.7 kOhm to 1.4 V and 2 pF a side
+* op-amps A2 and A3: A at op-amp 2's and op-amp 3's WCDMA bias
+XA2 vdd 0 a2p a2n a2op a2on a2op a2on vcm iba2 pd pdb vdd 0 opamp
+RA2P a2op a2n 1e9
+RA2N a2on a2p 1e9
+CA2P ina a2p 1
+CA2N inb a2n 1
+CLA2P a2op 0 2p
+CLA2N a2on 0 2p
+XA3 vdd 0 a3p a3n a3op a3on a3op a3on vcm iba3 pd pdb vdd 0 opamp
+RA3P a3op a3n 1e9
+RA3N a3on a3p 1e9
+CA3P ina a3p 1
+CA3N inb a3n 1
+CLA3P a3op 0 2p
+CLA3N a3on 0 2p
+
+* op-amp B: op-amp 1 with the first section's load, 2.7 kOhm to 1.4 V and 2 pF a side
 XB vdd 0 bp bn bop bon bop bon vcm ibb pd pdb vdd 0 opamp
 RBP bop bn 1e9
 RBN bon bp 1e9
@@ -68,9 +89,13 @@ let gb = db((v(bop) - v(bon)) / (v(bp) - v(bn)))
 let pb = 180 / pi * cph((v(bop) - v(bon)) / (v(bp) - v(bn)))
 let gg = db((v(gop) - v(gon)) / (v(gp) - v(gn)))
 let pg = 180 / pi * cph((v(gop) - v(gon)) / (v(gp) - v(gn)))
-* open-loop responses of A and G for opamp_post.py, which fits their poles and zeros
+* open-loop responses of A, A2, A3 and G for opamp_post.py, which fits their poles and zeros
 let open_loop_a = (v(aop) - v(aon)) / (v(ap) - v(an))
 wrdata opamp_a_open_loop open_loop_a
+let open_loop_a2 = (v(a2op) - v(a2on)) / (v(a2p) - v(a2n))
+wrdata opamp_a2_open_loop open_loop_a2
+let open_loop_a3 = (v(a3op) - v(a3on)) / (v(a3p) - v(a3n))
+wrdata opamp_a3_open_loop open_loop_a3
 let open_loop_g = (v(gop) - v(gon)) / (v(gp) - v(gn))
 wrdata opamp_g_open_loop open_loop_g
 meas ac dc_gain_db find ga at=10

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Non-dominant pair and left-half-plane zero of op-amps A and G, from rational fits of their open-loop responses"""
+"""Non-dominant pair and left-half-plane zero of op-amps A, A2, A3 and G, from rational fits of their open-loop responses"""
 
 import os
 import sys
@@ -31,7 +31,9 @@ class Order(NamedTuple):
 # Over 1 Hz to 2 or 3 GHz they name the same roots within 4% (the zero at
 # ff_hot, next to a real pole, moves most), but leave the far pole more than
 # 10 times beyond the band. The schematic op-amp, without the wiring, has other
-# roots above 10 GHz, and this order does not fit it.
+# roots above 10 GHz, and this order does not fit it. At ss_hot the nulling
+# zero (127 MHz) lies 4.4% below the pair's lower real pole (133 MHz); the data
+# place both within 7.1% (three standard errors), so the doublet is kept.
 WCDMA = Order(3, 4, 10e9)
 
 # op-amp G, GSM
@@ -43,8 +45,11 @@ WCDMA = Order(3, 4, 10e9)
 # pole-zero doublet near 0.6 to 0.9 GHz that the data can't place.
 GSM = Order(3, 4, 20e9)
 
-# table, vector, order and figure prefix of each op-amp
+# table, vector, order and figure prefix of each op-amp: A, A2 and A3 at op-amps 1, 2
+# and 3's WCDMA bias, and G at the GSM point of op-amps 1 and 3
 OPAMPS = (("opamp_a_open_loop", "open_loop_a", WCDMA, ""),
+          ("opamp_a2_open_loop", "open_loop_a2", WCDMA, "a2_"),
+          ("opamp_a3_open_loop", "open_loop_a3", WCDMA, "a3_"),
           ("opamp_g_open_loop", "open_loop_g", GSM, "gsm_"))
 MEGAHERTZ = 2e6 * np.pi
 
@@ -57,8 +62,20 @@ def _megahertz(root):
 
 def fit_response(frequency, response, order):
     """Fit an open-loop response at its order and name the roots of a two-stage op-amp."""
-    fit = rational_fit.fit_rational(frequency, response, order.zeros, order.poles, f_max_hz=order.top_hz)
+    fit = rational_fit.fit_rational(frequency, response, order.zeros, order.poles, f_max_hz=order.top_hz,
+                                    keep_doublets=True)
     return fit, rational_fit.opamp_roots(fit, order.zeros - 1, order.poles - 3)
+
+
+def doublet_note(roots):
+    """How a doublet of the nulling zero and the pair was treated, or None without one."""
+    if roots.doublet is None:
+        return None
+    zero, pole = abs(roots.doublet.zero) / MEGAHERTZ, abs(roots.doublet.pole) / MEGAHERTZ
+    return (f"doublet: nulling zero at {zero:.1f} MHz and the pair's real pole at {pole:.1f} MHz, "
+            f"{abs(pole - zero) / pole:.1%} apart, each placed within {roots.doublet.spread:.1%} "
+            "(three standard errors); both kept, so the pair's w0 and Q include that pole "
+            "and the zero is the nulling zero")
 
 
 def fit_table(path, vector, order):
@@ -84,6 +101,9 @@ def report(fit, roots, prefix):
     print(f"{prefix.replace('_', ' ')}parasitic roots (MHz): zeros "
           + ", ".join(_megahertz(root) for root in roots.parasitic_zeros)
           + "; poles " + ", ".join(_megahertz(root) for root in roots.parasitic_poles))
+    note = doublet_note(roots)
+    if note is not None:
+        print(f"{prefix.replace('_', ' ')}{note}")
 
 
 def main():

@@ -12,6 +12,7 @@ monomial basis usable over ten decades at the orders used here.
 
 import math
 from dataclasses import dataclass
+from typing import NamedTuple, Optional
 
 import numpy as np
 
@@ -23,9 +24,17 @@ MAX_ERROR_DEG = 1.0
 # the data place it. One further out is a guess.
 BEYOND_BAND = 4.0
 # A pole and a zero closer than this (relative) nearly cancel, and the data
-# can't place either of them.
+# may not place either of them.
 DOUBLET = 0.05
-MAX_ITERATIONS = 40
+# A doublet is kept only where three standard errors of each of its roots lie
+# within this. The errors are linearised, with the fit's residual taken as
+# independent errors, so they run optimistic: on noisy synthetic doublets that
+# passed, 94% of the roots lay within three of them of the truth, none beyond 12%.
+DOUBLET_PLACED = 0.10
+# A doublet slows the iteration to a linear convergence: op-amp A at ss_hot,
+# fitted up to 20 GHz, takes 33 iterations, each moving the poles about half
+# as far as the one before. Allow well beyond that.
+MAX_ITERATIONS = 100
 # Converged when no pole moves by more than this (relative) in one iteration
 CONVERGED = 1e-9
 
@@ -34,9 +43,16 @@ class FitError(ValueError):
     """The response can't be fitted, or the fit can't be trusted."""
 
 
+class Doublet(NamedTuple):
+    """A near-cancelling zero and pole in rad/s, and three standard errors of the worse-placed one (relative)."""
+    zero: complex
+    pole: complex
+    spread: float
+
+
 @dataclass
 class Fit:
-    """A fitted response. Roots are in rad/s, sorted by magnitude."""
+    """A fitted response. Roots are in rad/s, sorted by magnitude; doublets holds the doublets kept."""
     dc_gain: float
     zeros: np.ndarray
     poles: np.ndarray
@@ -44,6 +60,7 @@ class Fit:
     error_deg: float
     band_hz: tuple
     iterations: int
+    doublets: tuple = ()
 
     def response(self, freq_hz):
         """Return the fitted response at freq_hz."""
@@ -61,7 +78,8 @@ class OpampRoots:
     """Named roots of a two-stage op-amp, in rad/s.
 
     dominant and zero are the (negative) roots themselves; pair_w0 is the
-    non-dominant pair's natural frequency and pair_q its Q.
+    non-dominant pair's natural frequency and pair_q its Q. doublet is the
+    nulling zero and the pair's pole where they nearly cancel, else None.
     """
     dominant: float
     pair_w0: float
@@ -69,6 +87,7 @@ class OpampRoots:
     zero: float
     parasitic_zeros: np.ndarray
     parasitic_poles: np.ndarray
+    doublet: Optional[Doublet] = None
 
 
 # Input checks
@@ -157,15 +176,17 @@ def _solve(s, data, zeros, poles):
                    f"{np.max(np.abs(20.0 * np.log10(np.abs(ratio)))):.3g} dB; noisy data or the wrong order?)")
 
 
-def fit_rational(freq_hz, response, zeros, poles, f_max_hz=None):
+def fit_rational(freq_hz, response, zeros, poles, f_max_hz=None, keep_doublets=False):
     """Fit K * prod(1 - s/z_i) / prod(1 - s/p_j) to complex response samples.
 
     zeros and poles are the counts. The band runs from the lowest frequency
     to f_max_hz (default: the highest). Raises FitError on garbled data,
     on a fit worse than MAX_ERROR_DB or MAX_ERROR_DEG anywhere in the band,
     on a pole in the right half-plane, on a root more than BEYOND_BAND
-    beyond either edge of the band, on a pole-zero pair closer than DOUBLET,
-    and when the iteration does not converge.
+    beyond either edge of the band, and when the iteration does not
+    converge. A pole-zero pair closer than DOUBLET fails too, unless
+    keep_doublets is set and the data place both roots within
+    DOUBLET_PLACED; such a doublet is listed in the fit's doublets.
     """
     zeros = _count("zeros", zeros, 0)
     poles = _count("poles", poles, 1)
@@ -191,7 +212,7 @@ def fit_rational(freq_hz, response, zeros, poles, f_max_hz=None):
     fit = Fit(dc_gain=float(numerator[0]), zeros=zero_roots[np.argsort(np.abs(zero_roots))],
               poles=pole_roots[np.argsort(np.abs(pole_roots))], error_db=error_db, error_deg=error_deg,
               band_hz=(float(freq[0]), float(freq[-1])), iterations=iterations)
-    _check(fit)
+    fit.doublets = _check(fit, freq, data, keep_doublets)
     return fit
 
 
@@ -199,8 +220,49 @@ def _hz(root):
     return f"{abs(root) / (2.0 * np.pi):.4g} Hz"
 
 
-def _check(fit):
-    """Raise FitError unless the fit matches its data and the data place every root."""
+def _root_errors(fit, freq, data):
+    """Standard errors of ln|root| of the fit's zeros, then its poles, with its residual taken as independent errors.
+
+    The parameters are ln K, ln r of each real root, and ln|r| and the angle
+    of each complex pair. A singular sensitivity gives infinite errors.
+    """
+    s = 2j * np.pi * freq
+    columns = [np.ones(s.shape, dtype=complex)]
+    column_of = []
+    for sign, roots in ((1.0, fit.zeros), (-1.0, fit.poles)):
+        first = len(column_of)
+        for root in roots:
+            term = sign * (s / root) / (1.0 - s / root)
+            if _is_real(root):
+                column_of.append(len(columns))
+                columns.append(term)
+            elif root.imag > 0:
+                partner = sign * (s / np.conj(root)) / (1.0 - s / np.conj(root))
+                column_of.append(len(columns))
+                columns += [term + partner, 1j * (term - partner)]
+            else:
+                column_of.append(None)
+
+        # The lower root of a complex pair shares the upper one's columns
+        for index, root in enumerate(roots):
+            if column_of[first + index] is None:
+                column_of[first + index] = column_of[first + int(np.argmin(np.abs(roots - np.conj(root))))]
+                if column_of[first + index] is None:
+                    raise FitError(f"the complex root at {_hz(root)} has no conjugate")
+
+    matrix = np.array(columns).T
+    matrix = np.vstack((matrix.real, matrix.imag))
+    residual = np.log(fit.response(freq) / data)
+    sigma = math.sqrt(float(np.sum(np.abs(residual) ** 2)) / (matrix.shape[0] - matrix.shape[1]))
+    _, singular, right = np.linalg.svd(matrix, full_matrices=False)
+    if not singular[-1] > 1e-14 * singular[0]:
+        return np.full(len(column_of), np.inf)
+    variance = np.sum((right / singular[:, None]) ** 2, axis=0)
+    return sigma * np.sqrt(variance)[column_of]
+
+
+def _check(fit, freq, data, keep_doublets=False):
+    """Raise FitError unless the fit matches its data and the data place every root; return the doublets kept."""
     if fit.error_db > MAX_ERROR_DB or fit.error_deg > MAX_ERROR_DEG:
         raise FitError(f"worst error {fit.error_db:.3g} dB and {fit.error_deg:.3g} deg, more than "
                        f"{MAX_ERROR_DB} dB or {MAX_ERROR_DEG} deg (noisy data or the wrong order)")
@@ -220,11 +282,23 @@ def _check(fit):
                 raise FitError(f"{kind} at {_hz(root)} lies more than {BEYOND_BAND:g} times below the band's bottom "
                                f"({fit.band_hz[0]:.4g} Hz): the data can't place it")
 
-    # No cancelling doublets
-    for zero in fit.zeros:
-        for pole in fit.poles:
-            if abs(zero - pole) < DOUBLET * abs(pole):
+    # Cancelling doublets only where the data place them
+    kept = []
+    errors = None
+    for zero_index, zero in enumerate(fit.zeros):
+        for pole_index, pole in enumerate(fit.poles):
+            if not abs(zero - pole) < DOUBLET * abs(pole):
+                continue
+            if not keep_doublets:
                 raise FitError(f"zero at {_hz(zero)} and pole at {_hz(pole)} nearly cancel: the data can't place them")
+            if errors is None:
+                errors = _root_errors(fit, freq, data)
+            spread = 3.0 * max(errors[zero_index], errors[fit.zeros.size + pole_index])
+            if not spread <= DOUBLET_PLACED:
+                raise FitError(f"zero at {_hz(zero)} and pole at {_hz(pole)} nearly cancel, and the data place them "
+                               f"only within {spread:.1%} (three standard errors), more than {DOUBLET_PLACED:.0%}")
+            kept.append(Doublet(complex(zero), complex(pole), float(spread)))
+    return tuple(kept)
 
 
 # Op-amp roots
@@ -242,7 +316,8 @@ def opamp_roots(fit, parasitic_zeros=0, parasitic_poles=0):
     Q = w0 / (2 |Re p|), two real poles give w0 = sqrt(p2 p3) and
     Q = sqrt(p2 p3) / |p2 + p3|. The lowest zero is the nulling resistor's
     and must be real and in the left half-plane. The other roots are
-    parasitic, and must all lie above the pair's w0.
+    parasitic, and must all lie above the pair's w0. The only doublet of the
+    fit that is named is the nulling zero with one real pole of the pair.
     """
     zeros = np.asarray(fit.zeros, dtype=complex)
     poles = np.asarray(fit.poles, dtype=complex)
@@ -277,6 +352,22 @@ def opamp_roots(fit, parasitic_zeros=0, parasitic_poles=0):
     if not _is_real(zero) or zero.real >= 0:
         raise FitError(f"the lowest zero ({zero:.4g} rad/s) is not real and in the left half-plane")
 
+    # Doublet of the nulling zero and one real pole of the pair
+    # The nulling zero landing on a real pole of the pair is the pole-zero
+    # cancellation that a nulling resistor is often sized for, so both roots
+    # stay named as fitted: w0 and Q from both real poles, and the zero as the
+    # nulling zero, as at the corners where the two lie further apart. The
+    # model keeps the pair and leaves the zero out at every corner; dropping
+    # the cancelled pole here would leave one non-dominant pole, which its
+    # pair can't stand for, and w0 would jump between neighbouring corners.
+    doublet = None
+    for each in fit.doublets:
+        on_pair = _is_real(second) and _is_real(third) and each.pole in (second, third)
+        if each.zero != zero or not on_pair or doublet is not None:
+            raise FitError(f"zero at {_hz(each.zero)} and pole at {_hz(each.pole)} nearly cancel, and are not "
+                           "the nulling zero and a pole of a real pair")
+        doublet = each
+
     # The rest must lie above the pair
     extra_zeros, extra_poles = zeros[1:], poles[3:]
     for kind, roots in (("zero", extra_zeros), ("pole", extra_poles)):
@@ -284,4 +375,4 @@ def opamp_roots(fit, parasitic_zeros=0, parasitic_poles=0):
             if abs(root) <= w0:
                 raise FitError(f"parasitic {kind} at {_hz(root)} lies below the pair ({w0 / (2.0 * np.pi):.4g} Hz)")
     return OpampRoots(dominant=float(dominant.real), pair_w0=float(w0), pair_q=float(q), zero=float(zero.real),
-                      parasitic_zeros=extra_zeros, parasitic_poles=extra_poles)
+                      parasitic_zeros=extra_zeros, parasitic_poles=extra_poles, doublet=doublet)

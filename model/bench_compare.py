@@ -15,7 +15,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 import compensation  # noqa: E402
 from compensation import FREQ, poles_zeros, small_signal, transfer_13  # noqa: E402
 from kit import CORNERS, LOOP_CORNERS, TWO_PI, corner_libs, run_ngspice, write_spiceinit  # noqa: E402
-from loop_model import (crossing, mode_of, nulling_lengths, opamp_devices, operating_point,  # noqa: E402
+from loop_model import (crossing, mode_of, nulling_lengths, opamp_bias, opamp_devices,  # noqa: E402
                         printed_values)
 
 
@@ -146,10 +146,10 @@ def stage_currents(corner):
         raise RuntimeError(f"ngspice printed no {missing} for the op-amp currents") from None
 
 
-def derivation_at(design, data):
-    """Equation (13) at a corner's devices, passives and second-stage current, with 2 pF."""
-    devices = opamp_devices(design, data["tables"], data["temp"], data["passives"], data["switches"])
-    at_corner = dict(design, ID12=devices["ID12"])
+def derivation_at(design, data, opamp=1):
+    """Equation (13) at a corner's devices, passives and currents of one op-amp's WCDMA bias, with 2 pF."""
+    devices = opamp_devices(design, data["tables"], data["temp"], data["passives"], data["switches"], "wcdma", opamp)
+    at_corner = dict(design, ID5=2.0 * devices["ID1"], ID12=devices["ID12"])
     m = small_signal(at_corner, data["tables"], data["temp"], res=devices["Rc"] / design["Rc"],
                      cap=devices["Cc"] / design["Cc"])
     zeros, poles = poles_zeros(m)
@@ -165,7 +165,7 @@ def derivation_at(design, data):
     if len(left) != 1:
         raise ValueError(f"equation (13) gives {len(left)} left-half-plane zeros at {data['corner']}")
     fu, pm = crossing(FREQ, transfer_13(1j * TWO_PI * FREQ, m))
-    return {"Cc": m["Cc"], "Rc": m["Rc"], "ID5": design["ID5"], "ID12": devices["ID12"],
+    return {"Cc": m["Cc"], "Rc": m["Rc"], "ID5": at_corner["ID5"], "ID12": devices["ID12"],
             "dc_gain_db": 20.0 * math.log10(abs(transfer_13(1e-3j, m))),
             "pole1_khz": abs(poles[0]) / TWO_PI / 1e3, "zero_mhz": abs(left[0]) / TWO_PI / 1e6,
             "pole2_mhz": w0 / TWO_PI / 1e6, "pole2_q": q, "ugf_mhz": fu / 1e6, "pm_deg": pm}
@@ -184,7 +184,7 @@ def derivation_table(design, corners, folder):
         derived[corner] = derivation_at(design, corners[corner])
         measured[corner] = opamp_bench_figures(folder, corner)
         measured[corner]["tail"], measured[corner]["second"] = stage_currents(corner)
-    print(f"  op-amp A of the opamp bench (2 pF and its own CMFB sense) in {folder}; "
+    print(f"  op-amp A of the opamp bench (op-amp 1's WCDMA bias, 2 pF and its own CMFB sense) in {folder}; "
           "currents from the schematic, the rest extracted")
     print("  | Figure | " + " | ".join(f"{c} derivation | {c} ngspice" for c in LOOP_CORNERS) + " |")
     print("  |---|" + "---|---|" * len(LOOP_CORNERS))
@@ -216,10 +216,9 @@ def derivation_table(design, corners, folder):
 # report
 # ---------------------------------------------------------------------------
 
-def point_label(design, tag):
+def point_label(design, tag, opamp=None):
     mode = mode_of(tag)
-    point = operating_point(design, mode)
-    label = f"IBIAS {point['bias'] * compensation.IREF * 1e6:.2f} uA"
+    label = f"IBIAS {opamp_bias(design, mode, opamp) * compensation.IREF * 1e6:.2f} uA"
     lengths = design.get("nulling")
     if lengths:
         rc = f"XRC {lengths['fixed'] * 1e6:.2f}u"
@@ -238,7 +237,7 @@ def bench_table(rows, folder, design):
         bench = read_loop_figures(bench_printout(folder, corner))
         for row in compare_loops([r for r in rows if r["corner"] == corner], bench):
             compared.append(dict(row, corner=corner))
-            print(f"  | {corner} | {row['tag']} op{row['opamp']} | {point_label(design, row['tag'])} | "
+            print(f"  | {corner} | {row['tag']} op{row['opamp']} | {point_label(design, row['tag'], row['opamp'])} | "
                   f"{row['pm']:.2f} | {row['bench_pm']:.2f} | {row['error']:+.2f} | {row['fu'] / 1e6:.2f} | "
                   f"{row['bench_fu'] / 1e6:.2f} |")
     for mode in ("wcdma", "gsm"):
@@ -271,9 +270,9 @@ def compare(folder, design, corners, rows, loops_only=False):
         rows, _ = compensation.evaluate(design, corners, modes=("wcdma", "gsm"))
     status = bench_table(rows, folder, design)
     if loops_only:
-        print("(f) derivation against the opamp bench: not run (--loops)")
+        print("(g) derivation against the opamp bench: not run (--loops)")
         return status
-    print(f"(f) derivation against the opamp bench at {', '.join(LOOP_CORNERS)}")
+    print(f"(g) derivation against the opamp bench at {', '.join(LOOP_CORNERS)}")
     derivation_table(design, corners, folder)
     return status
 

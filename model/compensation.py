@@ -15,8 +15,8 @@ import measure  # noqa: E402
 from kit import (CFB, CL, CMIM_DENSITY, CORNERS, LOOP_CORNERS, RC_WIDTH, RCM, RFB, TWO_PI, VCM,  # noqa: E402
                  corner_libs, run_ngspice, write_spiceinit)
 from loop_model import (corner_loops, crossing, measure_networks, measure_passives, measure_switches,  # noqa: E402
-                        nulling_lengths, opamp_devices, open_loop_gain, rc_length, rppd_length, rppd_value,
-                        switch_at, switch_size, transimpedance)
+                        mode_of, nulling_lengths, opamp_devices, open_loop_gain, rc_length, rppd_length, rppd_value,
+                        section_devices, switch_at, switch_size, transimpedance)
 
 # Equation numbers refer to "A Power Optimization Method to Design Butterworth
 # Filter on SiGe Process" (R. Tang, Y.-B. Kim, B. McDaniel), Section III.
@@ -75,6 +75,27 @@ GSM_LOAD_MARGIN = 1.2
 NOISE_GAMMA = 2.0 / 3.0
 BOLTZMANN = 1.380649e-23
 CMFB_TAIL = 40e-6
+
+# WCDMA bias by op-amp, in the GSM legs' 0.25 uA steps
+WCDMA_BIAS_STEPS_MAX = 48
+WCDMA_SWING_PPD = 1.2
+# a full-scale tone anywhere in the signal band sets the peak load, and the noise band is the dynamic range's
+WCDMA_SIGNAL_BAND = (10e3, 1.92e6)
+WCDMA_NOISE_BAND = (10e3, 3.84e6)
+WCDMA_TONE = 400e3
+# The first two op-amps' floor is lowered from 1.2 to 0.7, the ratio at which op-amp 2 runs,
+# because the thd bench with mismatch samples at every corner holds THD at -65 dBc or below
+# there: the CMFB raises both loads as one side nears cut-off (design notes).
+WCDMA_LOAD_MARGIN = {1: 0.7, 2: 0.7, 3: 1.2}
+DR_FALL_MAX = 0.2
+# trim bench with every op-amp at 10 uA (CI run of the GSM operating point, commit 0d0d52f):
+# each op-amp's share of the output noise power in percent, at the trimmed code
+NOISE_SHARES = {"tt": {1: 4.0, 2: 9.3, 3: 26.9}, "ss_cold": {1: 3.7, 2: 8.3, 3: 23.4},
+                "ff_hot": {1: 4.1, 2: 10.3, 3: 30.5}}
+OPAMPS = (1, 2, 3)
+GSM_OPAMPS = (1, 3)
+# mirror legs of circuits/bias.spice whose widths add up to each op-amp's WCDMA IBIAS
+BIAS_LEGS = {"XM1G": 1, "XM1W": 1, "XM2": 2, "XM3G": 3, "XM3W": 3}
 
 
 # ---------------------------------------------------------------------------
@@ -429,9 +450,9 @@ def design_point(tables, wu, ratio_z1, ratio_p0, vcc, temp=27.0):
     return design
 
 
-def bench_load_ugf(design, data):
+def bench_load_ugf(design, data, opamp=None):
     """Open-loop unity gain with 2.7 kOhm and 2 pF a side, as the opamp bench loads it."""
-    devices = opamp_devices(design, data["tables"], data["temp"], data["passives"], data["switches"])
+    devices = opamp_devices(design, data["tables"], data["temp"], data["passives"], data["switches"], "wcdma", opamp)
     s = 1j * TWO_PI * FREQ
     load = np.zeros((FREQ.size, 2, 2), dtype=complex)
     load[:, 1, 1] = 1.0 / BENCH_LOAD_R + s * CL
@@ -444,7 +465,7 @@ def evaluate(design, corners, modes=("wcdma",)):
     rows, ugf = [], {}
     for corner, data in corners.items():
         rows += corner_loops(design, data, modes)
-        ugf[corner] = bench_load_ugf(design, data)
+        ugf[corner] = bench_load_ugf(design, data, 1)
     return rows, ugf
 
 
@@ -505,17 +526,36 @@ def gsm_leg_as_drawn():
     return IREF * widths["XM1G"] / widths["XM0"]
 
 
+def bias_legs_as_drawn():
+    """Each op-amp's WCDMA IBIAS in circuits/bias.spice, in steps of the 0.25 uA leg, from its legs' widths."""
+    widths = {}
+    with open(os.path.join(ROOT, "circuits", "bias.spice")) as source:
+        for line in source:
+            words = line.split()
+            if words and words[0].upper() in BIAS_LEGS.keys() | {"XM0"}:
+                widths[words[0].upper()] = float(next(w for w in words if w.startswith("w="))[2:].rstrip("u"))
+    missing = (BIAS_LEGS.keys() | {"XM0"}) - widths.keys()
+    if missing:
+        raise RuntimeError(f"circuits/bias.spice has no {', '.join(sorted(missing))} to read the bias legs from")
+    steps = {k: 0.0 for k in OPAMPS}
+    for device, k in BIAS_LEGS.items():
+        steps[k] += widths[device] / widths["XM0"] * GSM_BIAS_STEPS
+    if any(abs(n - round(n)) > 1e-6 for n in steps.values()):
+        raise RuntimeError(f"circuits/bias.spice holds a bias off the 0.25 uA steps: {steps}")
+    return {k: round(n) for k, n in steps.items()}
+
+
 def gsm_point(steps):
     """IBIAS in steps of the 0.25 uA leg."""
     return {"bias": steps / GSM_BIAS_STEPS}
 
 
-def in_band(freq):
-    return (freq >= GSM_BAND[0] * (1 - 1e-9)) & (freq <= GSM_BAND[1] * (1 + 1e-9))
+def in_band(freq, band=GSM_BAND):
+    return (freq >= band[0] * (1 - 1e-9)) & (freq <= band[1] * (1 + 1e-9))
 
 
-def peak_load_currents(network, devices, swing_peak):
-    """Peak output current of each op-amp, a side, over the GSM band, for a fixed input that gives swing_peak a side in the passband.
+def peak_load_currents(network, devices, swing_peak, band=GSM_BAND):
+    """Peak output current of each op-amp, a side, over a band, for a fixed input that gives swing_peak a side in the passband.
 
     The virtual grounds are held at zero. The first output is the input's
     image through the first feedback branch, whose input resistor is
@@ -526,7 +566,7 @@ def peak_load_currents(network, devices, swing_peak):
     active = [int(name[1:]) for name in ports if name.startswith("g")]
     outputs = [ports.index(f"o{k}") for k in active]
     rows = [ports.index(f"g{k}") for k in active[1:]]
-    keep = in_band(freq)
+    keep = in_band(freq, band)
     y = y[keep]
     s = 1j * TWO_PI * freq[keep]
     volts = np.zeros((keep.sum(), len(active)), dtype=complex)
@@ -544,23 +584,25 @@ def peak_load_currents(network, devices, swing_peak):
     return peaks
 
 
-def opamp_noise(network, devices, temp):
-    """Op-amp output noise (V rms, differential) over the GSM band, and each op-amp's noise-gain integral.
+def opamp_noise(network, devices, temp, band=GSM_BAND):
+    """Op-amp output noise (V rms, differential) over a band, each op-amp's noise-gain integral and its own noise.
 
     Each side's M1 and M3 drain noise and RCM inject at the first-stage
     output, and the two sides add in power.
     """
     freq = network["freq"]
-    keep = in_band(freq)
+    keep = in_band(freq, band)
     active = [int(name[1:]) for name in network["ports"] if name.startswith("g")]
     kt = BOLTZMANN * (temp + 273.15)
-    current = 4.0 * kt * (NOISE_GAMMA * (devices["m1"]["gm"] + devices["m3"]["gm"]) + 1.0 / devices["Rcm"])
-    power, gains = 0.0, {}
+    power, gains, own = 0.0, {}, {}
     for k in active:
+        one = devices[k]
+        current = 4.0 * kt * (NOISE_GAMMA * (one["m1"]["gm"] + one["m3"]["gm"]) + 1.0 / one["Rcm"])
         z = transimpedance(network, devices, "n", k, active[-1])[keep]
-        gains[k] = float(np.trapezoid(np.abs(devices["m1"]["gm"] * z) ** 2, freq[keep]))
-        power += 2.0 * current * float(np.trapezoid(np.abs(z) ** 2, freq[keep]))
-    return math.sqrt(power), gains
+        gains[k] = float(np.trapezoid(np.abs(one["m1"]["gm"] * z) ** 2, freq[keep]))
+        own[k] = 2.0 * current * float(np.trapezoid(np.abs(z) ** 2, freq[keep]))
+        power += own[k]
+    return math.sqrt(power), gains, own
 
 
 def gsm_power(design, devices, vcc, opamps):
@@ -576,24 +618,25 @@ def gsm_floors(design, corners, full):
     noise_max = GSM_SWING_PPD / (2.0 * math.sqrt(2.0)) / 10 ** (GSM_DR_MIN / 20.0)
     found = []
     for corner, data in corners.items():
-        devices = opamp_devices(design, data["tables"], data["temp"], data["passives"], data["switches"], "gsm")
-        gm1, gm3 = devices["m1"]["gm"], devices["m3"]["gm"]
+        devices = section_devices(design, data, "gsm")
+        one = devices[1]
+        gm1, gm3 = one["m1"]["gm"], one["m3"]["gm"]
         for tag, network in data["networks"].items():
             if not tag.startswith("gsm"):
                 continue
-            loads = peak_load_currents(network, devices, swing_peak)
+            loads = peak_load_currents(network, one, swing_peak)
 
             # resistors' own noise from the trim bench at full bias, scaled by kT
             tt_temp = corners["tt"]["temp"]
             resistors = (GSM_NOISE_FULL ** 2 - full[tag] ** 2) * (data["temp"] + 273.15) / (tt_temp + 273.15)
             opamp_max = math.sqrt(noise_max ** 2 - resistors)
-            noise, gains = opamp_noise(network, devices, data["temp"])
+            noise, gains, _ = opamp_noise(network, devices, data["temp"])
             kt = BOLTZMANN * (data["temp"] + 273.15)
-            gm1_min = (8.0 * kt * (NOISE_GAMMA * (1.0 + gm3 / gm1) + 1.0 / (gm1 * devices["Rcm"]))
+            gm1_min = (8.0 * kt * (NOISE_GAMMA * (1.0 + gm3 / gm1) + 1.0 / (gm1 * one["Rcm"]))
                        * sum(gains.values()) / opamp_max ** 2)
             total = math.sqrt(noise ** 2 + resistors)
-            found.append({"corner": corner, "tag": tag, "ID12": devices["ID12"], "loads": loads,
-                          "load_ok": devices["ID12"] >= GSM_LOAD_MARGIN * max(loads.values()),
+            found.append({"corner": corner, "tag": tag, "ID12": one["ID12"], "loads": loads,
+                          "load_ok": one["ID12"] >= GSM_LOAD_MARGIN * max(loads.values()),
                           "gm1": gm1, "gm1_min": gm1_min, "noise": noise, "opamp_max": opamp_max,
                           "dr": 20.0 * math.log10(GSM_SWING_PPD / (2.0 * math.sqrt(2.0)) / total)})
     return found
@@ -603,7 +646,7 @@ def full_bias_noise(design, corners):
     """Op-amp output noise at tt with the op-amps at full bias, by GSM code."""
     data = corners["tt"]
     full = dict(design, points=dict(design["points"], gsm=gsm_point(GSM_BIAS_STEPS)))
-    devices = opamp_devices(full, data["tables"], data["temp"], data["passives"], data["switches"], "gsm")
+    devices = section_devices(full, data, "gsm")
     return {tag: opamp_noise(network, devices, data["temp"])[0]
             for tag, network in data["networks"].items() if tag.startswith("gsm")}
 
@@ -866,6 +909,209 @@ def print_gsm(design, chosen, steps_found, corners, design_corner, vcc):
     margin_table(held["rows"])
 
 
+# ---------------------------------------------------------------------------
+# WCDMA bias by op-amp
+# ---------------------------------------------------------------------------
+
+def with_wcdma(design, steps):
+    """The design with each op-amp's WCDMA bias in steps of the 0.25 uA leg."""
+    point = {"bias": 1.0, "opamps": {k: n / GSM_BIAS_STEPS for k, n in steps.items()}}
+    return dict(design, points=dict(design["points"], wcdma=point))
+
+
+def wcdma_noise(design, corners):
+    """Each op-amp's model output noise power over the WCDMA noise band and the gain at the tone, by corner and code.
+
+    The gain is the transimpedance from the first virtual ground to the
+    output, which the input resistor feeds, so its change is the change of
+    the swing that the dynamic range is taken at.
+    """
+    found = {}
+    for corner in LOOP_CORNERS:
+        data = corners[corner]
+        devices = section_devices(design, data, "wcdma")
+        for tag, network in data["networks"].items():
+            if mode_of(tag) != "wcdma":
+                continue
+            tone = int(np.argmin(np.abs(network["freq"] - WCDMA_TONE)))
+            gain = abs(transimpedance(network, devices, "g", 1, OPAMPS[-1])[tone])
+            found[(corner, tag)] = {"own": opamp_noise(network, devices, data["temp"], WCDMA_NOISE_BAND)[2],
+                                    "gain": gain}
+    return found
+
+
+def dr_fall(noise, full):
+    """Fall of the dynamic range in dB by corner, the worse code: the bench's op-amp noise shares at full bias
+    scaled by the model's noise of each op-amp, and the fall of the gain at the tone."""
+    falls = {}
+    for (corner, tag), found in noise.items():
+        before = full[(corner, tag)]
+        added = sum(NOISE_SHARES[corner][k] / 100.0 * (found["own"][k] / before["own"][k] - 1.0) for k in found["own"])
+        fall = 10.0 * math.log10(1.0 + added) + 20.0 * math.log10(before["gain"] / found["gain"])
+        falls[corner] = max(falls.get(corner, -math.inf), fall)
+    return falls
+
+
+def peak_loads(design, corners):
+    """Each op-amp's largest peak load over both codes, by loop corner."""
+    peaks = {}
+    for corner in LOOP_CORNERS:
+        data = corners[corner]
+        devices = section_devices(design, data, "wcdma")
+        peaks[corner] = {k: 0.0 for k in OPAMPS}
+        for tag, network in data["networks"].items():
+            if mode_of(tag) == "wcdma":
+                found = peak_load_currents(network, devices[1], WCDMA_SWING_PPD / 4.0, WCDMA_SIGNAL_BAND)
+                peaks[corner] = {k: max(peaks[corner][k], found[k]) for k in OPAMPS}
+    return peaks
+
+
+def carries_load(design, corners, peaks, k, steps):
+    """Whether op-amp k's second stage meets its load floor at every loop corner at a WCDMA bias."""
+    trial = with_wcdma(design, {k: steps})
+    return all(section_devices(trial, corners[c], "wcdma", (k,))[k]["ID12"] >= WCDMA_LOAD_MARGIN[k] * peaks[c][k]
+               for c in LOOP_CORNERS)
+
+
+def wcdma_floors(design, corners, full, steps):
+    """Load, margin, unity-gain and noise figures of one set of WCDMA biases."""
+    trial = with_wcdma(design, steps)
+    loads, rows, ugf = {k: [] for k in OPAMPS}, [], {k: {} for k in OPAMPS}
+    for corner in LOOP_CORNERS:
+        data = corners[corner]
+        devices = section_devices(trial, data, "wcdma")
+        for tag, network in data["networks"].items():
+            if mode_of(tag) != "wcdma":
+                continue
+            peaks = peak_load_currents(network, devices[1], WCDMA_SWING_PPD / 4.0, WCDMA_SIGNAL_BAND)
+            for k in OPAMPS:
+                loads[k].append({"corner": corner, "tag": tag, "peak": peaks[k], "ID12": devices[k]["ID12"],
+                                 "ratio": devices[k]["ID12"] / peaks[k]})
+        rows += corner_loops(trial, data, ("wcdma",))
+        for k in OPAMPS:
+            ugf[k][corner] = bench_load_ugf(trial, data, k)
+    found = {"steps": dict(steps), "falls": dr_fall(wcdma_noise(trial, corners), full), "opamps": {}}
+    for k in OPAMPS:
+        own = [r for r in rows if r["opamp"] == k]
+        tight = min(loads[k], key=lambda x: x["ratio"])
+        found["opamps"][k] = {"load": tight, "load_ok": tight["ratio"] >= WCDMA_LOAD_MARGIN[k],
+                              "worst": min(own, key=lambda r: r["pm"]), "ugf": ugf[k],
+                              "margin_ok": min(r["pm"] for r in own) >= PM_DESIGN, "ugf_ok": meets_targets(ugf[k])}
+    found["noise_ok"] = max(found["falls"].values()) <= DR_FALL_MAX
+    return found
+
+
+def wcdma_power(design, data, steps, vcc):
+    """(24) for each op-amp at its WCDMA bias, with its CMFB and bias legs, by op-amp."""
+    devices = section_devices(with_wcdma(design, steps), data, "wcdma")
+    return {k: vcc * (n / GSM_BIAS_STEPS * (design["ID5"] + CMFB_TAIL + 2.0 * IREF) + 2.0 * devices[k]["ID12"])
+            for k, n in steps.items()}
+
+
+def own_floors_met(found, k):
+    one = found["opamps"][k]
+    return one["load_ok"] and one["margin_ok"] and one["ugf_ok"]
+
+
+def wcdma_search(design, corners, vcc, design_corner):
+    """Least WCDMA bias of each op-amp under its own floors, the others at 10 uA, then the noise of all together.
+
+    Each op-amp's own floors (its loops' margin, its loaded unity gain and its
+    second stage against its peak load) are searched alone. The dynamic range
+    then takes every op-amp's added noise at once, and while it falls by more
+    than DR_FALL_MAX the last op-amp, whose share of the noise is the largest,
+    gets the next step.
+    """
+    full_steps = {k: GSM_BIAS_STEPS for k in OPAMPS}
+    full = wcdma_noise(with_wcdma(design, full_steps), corners)
+    peaks = peak_loads(design, corners)
+    least, tables = {}, {}
+    for k in OPAMPS:
+        # the load floor alone first, since the peak loads do not move with the bias
+        first = next((n for n in range(1, WCDMA_BIAS_STEPS_MAX + 1)
+                      if carries_load(design, corners, peaks, k, n)), None)
+        if first is None:
+            raise RuntimeError(f"no WCDMA bias of op-amp {k} carries its peak load")
+        tables[k] = [wcdma_floors(design, corners, full, {**full_steps, k: first - 1})] if first > 1 else []
+        for n in range(first, WCDMA_BIAS_STEPS_MAX + 1):
+            found = wcdma_floors(design, corners, full, {**full_steps, k: n})
+            tables[k].append(found)
+            if own_floors_met(found, k):
+                least[k] = n
+                break
+        if k not in least:
+            raise RuntimeError(f"no WCDMA bias of op-amp {k} meets its own floors")
+    chosen = wcdma_floors(design, corners, full, least)
+    raised = []
+    while not chosen["noise_ok"]:
+        if least[3] >= WCDMA_BIAS_STEPS_MAX:
+            raise RuntimeError("the dynamic range falls too far at every bias of the last op-amp")
+        least[3] += 1
+        raised.append(least[3])
+        chosen = wcdma_floors(design, corners, full, least)
+    chosen["raised"] = raised
+    chosen["power"] = wcdma_power(design, corners[design_corner], least, vcc)
+    chosen["full_power"] = wcdma_power(design, corners[design_corner], full_steps, vcc)
+    return chosen, tables
+
+
+def wcdma_binding(found, k):
+    """What stops op-amp k's next step down."""
+    one = found["opamps"][k]
+    reasons = []
+    if not one["load_ok"]:
+        reasons.append(f"second stage against {WCDMA_LOAD_MARGIN[k]:g} x its peak load")
+    if not one["margin_ok"]:
+        reasons.append(f"its loops' margin against {PM_DESIGN:g} deg")
+    if not one["ugf_ok"]:
+        reasons.append("its loaded unity gain")
+    return "; ".join(reasons) or "none"
+
+
+def print_wcdma(design, chosen, tables, corners, design_corner):
+    """Section (e): each op-amp's search, the floor that binds it, and the noise of all together."""
+    print(f"  IBIAS of each op-amp in steps of {bias_of(1) * 1e6:g} uA, the others at 10 uA; floors at "
+          f"{', '.join(LOOP_CORNERS)} and codes 0000 and 1111: its loops at least {PM_DESIGN:g} deg, its unity "
+          f"gain with 2.7 kOhm and 2 pF at least {FU_MIN / 1e6:g} MHz at tt and {FU_MIN_SS / 1e6:g} MHz at every "
+          f"corner, its second stage at least the margin below times its peak load for "
+          f"{WCDMA_SWING_PPD:g} Vppd from {WCDMA_SIGNAL_BAND[0] / 1e3:g} kHz to {WCDMA_SIGNAL_BAND[1] / 1e6:g} MHz")
+    print(f"  noise: the dynamic range may fall by at most {DR_FALL_MAX:g} dB at any corner, from the trim "
+          "bench's op-amp noise shares at 10 uA scaled by the model's noise of each op-amp over "
+          f"{WCDMA_NOISE_BAND[0] / 1e3:g} kHz to {WCDMA_NOISE_BAND[1] / 1e6:g} MHz, and the fall of the gain at "
+          f"{WCDMA_TONE / 1e3:g} kHz")
+    for k in OPAMPS:
+        print(f"  op-amp {k}, load margin {WCDMA_LOAD_MARGIN[k]:g}")
+        print("  | IBIAS, uA | ID12 at the tightest, uA | Peak load, uA | ID12 / peak | Worst PM, deg "
+              "| Unity gain tt / worst, MHz | Dynamic range fall, worst, dB |")
+        print("  |---|---|---|---|---|---|---|")
+        for found in tables[k][-4:]:
+            one = found["opamps"][k]
+            load = one["load"]
+            print(f"  | {bias_of(found['steps'][k]) * 1e6:.2f} | {load['ID12'] * 1e6:.1f} ({load['tag']} at "
+                  f"{load['corner']}) | {load['peak'] * 1e6:.1f} | {load['ratio']:.2f} | {one['worst']['pm']:.2f} "
+                  f"({one['worst']['tag']} at {one['worst']['corner']}) | {one['ugf']['tt'] / 1e6:.1f} / "
+                  f"{min(one['ugf'].values()) / 1e6:.1f} | {max(found['falls'].values()):.3f} |")
+        below = tables[k][-2] if len(tables[k]) > 1 else None
+        stop = wcdma_binding(below, k) if below else "none, the least step meets every floor"
+        print(f"  op-amp {k}: least IBIAS {bias_of(tables[k][-1]['steps'][k]) * 1e6:.2f} uA, binding: {stop}")
+    steps = chosen["steps"]
+    if chosen["raised"]:
+        print(f"  together the dynamic range fell too far, so op-amp 3 was raised to "
+              f"{bias_of(steps[3]) * 1e6:.2f} uA")
+    falls = ", ".join(f"{corner} {fall:.3f} dB" for corner, fall in chosen["falls"].items())
+    print(f"  chosen in WCDMA: IBIAS {', '.join(f'{bias_of(n) * 1e6:.2f}' for n in steps.values())} uA for op-amps 1, 2 "
+          f"and 3; dynamic range falls by {falls}")
+    for k in OPAMPS:
+        one = chosen["opamps"][k]
+        print(f"    op-amp {k}: second stage {one['load']['ratio']:.2f} x its peak {one['load']['peak'] * 1e6:.1f} uA "
+              f"({one['load']['tag']} at {one['load']['corner']}), worst loop {one['worst']['pm']:.2f} deg "
+              f"({one['worst']['tag']} at {one['worst']['corner']}), unity gain {one['ugf']['tt'] / 1e6:.1f} MHz at tt, "
+              f"{chosen['power'][k] * 1e3:.2f} mW at {design_corner} (from {chosen['full_power'][k] * 1e3:.2f})")
+    saved = sum(chosen["full_power"].values()) - sum(chosen["power"].values())
+    print(f"  (24) the op-amps draw {sum(chosen['power'].values()) * 1e3:.2f} mW at {design_corner} in WCDMA, "
+          f"{saved * 1e3:.2f} mW less than at 10 uA each")
+
+
 def derivation(design_corner, compare=None):
     """Print the derivation at the design corner; compare, if given, prints the benches beside it after the loops."""
     vcc, temp = CORNERS[design_corner][3], CORNERS[design_corner][4]
@@ -930,16 +1176,30 @@ def derivation(design_corner, compare=None):
     chosen, steps_found = gsm_search(design, corners, vcc, design_corner)
     print_gsm(design, chosen, steps_found, corners, design_corner, vcc)
 
-    # (e) loops of the filter at every corner
+    # (e) WCDMA bias by op-amp
+    print("(e) WCDMA bias of each op-amp, the sizes and the GSM point above fixed")
+    chosen, tables = wcdma_search(design, corners, vcc, design_corner)
+    print_wcdma(design, chosen, tables, corners, design_corner)
+    design["points"]["wcdma"] = with_wcdma(design, chosen["steps"])["points"]["wcdma"]
+    held = bias_legs_as_drawn()
+    if held == chosen["steps"]:
+        print("  circuits/ hold the chosen biases")
+    else:
+        print(f"  circuits/ hold IBIAS {', '.join(f'{bias_of(n) * 1e6:.2f}' for n in held.values())} uA, "
+              "and the loops below are taken there")
+        design["points"]["wcdma"] = with_wcdma(design, held)["points"]["wcdma"]
+
+    # (f) loops of the filter at every corner
     rows, ugf = evaluate(design, corners, modes=("wcdma", "gsm"))
-    print("(e) loop model: the filter networks as built, every op-amp of the half circuit live, "
+    print("(f) loop model: the filter networks as built, every op-amp of the half circuit live at its own bias, "
           "each loop cut at its op-amp's outputs, GSM loops at the GSM point")
     for corner in LOOP_CORNERS:
         data = corners[corner]
-        devices = {mode: opamp_devices(design, data["tables"], data["temp"], data["passives"], data["switches"], mode)
-                   for mode in ("wcdma", "gsm")}
-        print(f"  {corner}: second stage {devices['wcdma']['ID12'] * 1e6:.0f} uA (WCDMA) and "
-              f"{devices['gsm']['ID12'] * 1e6:.0f} uA (GSM) by the M3 mirror, "
+        wcdma = section_devices(design, data, "wcdma")
+        gsm = section_devices(design, data, "gsm", (1,))[1]
+        currents = ", ".join(f"{wcdma[k]['ID12'] * 1e6:.0f}" for k in OPAMPS)
+        print(f"  {corner}: second stage {currents} uA "
+              f"(WCDMA, op-amps 1 to 3) and {gsm['ID12'] * 1e6:.0f} uA (GSM) by the M3 mirror, op-amp 1's "
               f"open-loop unity gain with 2.7 kOhm and 2 pF {ugf[corner] / 1e6:.1f} MHz")
         for row in (r for r in rows if r["corner"] == corner):
             print(f"    {row['tag']:10s} op{row['opamp']}: phase margin {row['pm']:.2f} deg "
@@ -954,8 +1214,8 @@ def derivation(design_corner, compare=None):
     if compare:
         status = compare(design, corners, rows)
 
-    # (g) sizes, whose finger counts are the layout's
-    print("(g) sizes")
+    # (h) sizes, whose finger counts are the layout's
+    print("(h) sizes")
     w5 = BIAS_DIODE_W * design["ID5"] / IREF
     print(f"  M5 tail     w={w5 * 1e6:.0f}u l=1u  ({design['ID5'] / IREF:.0f} x 10 uA)")
     print(f"  M1/M2       w={design['W1'] * 1e6:.0f}u l={L1 * 1e6:g}u  "
@@ -978,6 +1238,10 @@ def derivation(design_corner, compare=None):
     point = design["points"]["gsm"]
     print(f"  GSM bias leg w={point['bias'] * BIAS_REF_W * 1e6:.3g}u l=2u  (IBIAS {point['bias'] * IREF * 1e6:.2f} uA "
           f"of the {BIAS_REF_W * 1e6:g} um reference's {IREF * 1e6:.0f} uA)")
+    for k, n in chosen["steps"].items():
+        leg = n / GSM_BIAS_STEPS - (point["bias"] if k in GSM_OPAMPS else 0.0)
+        print(f"  WCDMA bias leg {k} w={leg * BIAS_REF_W * 1e6:.4g}u l=2u  (IBIAS {bias_of(n) * 1e6:.2f} uA in WCDMA"
+              + (f" with the GSM leg)" if k in GSM_OPAMPS else ")"))
     return status
 
 

@@ -365,15 +365,20 @@ def operating_point(design, mode):
     return design.get("points", {}).get(mode, WCDMA_POINT)
 
 
-def opamp_devices(design, tables, temp, passives, switches=None, mode="wcdma"):
+def opamp_bias(design, mode, opamp=None):
+    """IBIAS over 10 uA of one op-amp at a mode's point, which may set each op-amp's own."""
+    point = operating_point(design, mode)
+    return point.get("opamps", {}).get(opamp, point["bias"])
+
+
+def opamp_devices(design, tables, temp, passives, switches=None, mode="wcdma", opamp=None):
     """Half-circuit devices of a sized op-amp at one corner and one operating point.
 
     Every current scales with IBIAS, by the point's bias fraction. The second
     stage's current follows from M3 as a mirror, with the drain voltages of
     the tables, so that its channel-length modulation is kept.
     """
-    point = operating_point(design, mode)
-    id1 = point["bias"] * design["ID5"] / 2.0
+    id1 = opamp_bias(design, mode, opamp) * design["ID5"] / 2.0
     t1, t3 = tables[("m1", temp)], tables[("m3", temp)]
     t14, t11 = tables[("m14", temp)], tables[("m11", temp)]
     vgs = t3.sweep_at(id1 / design["W3"])
@@ -396,6 +401,12 @@ def opamp_devices(design, tables, temp, passives, switches=None, mode="wcdma"):
     devices["Rfb"], devices["Cfb_end"] = passives["R_rfb"], passives["C_rfb"]
     devices["Cfb"] = cmim_value(passives, CFB)
     return devices
+
+
+def section_devices(design, data, mode, opamps=(1, 2, 3)):
+    """Devices of each op-amp of the filter at one corner, by op-amp."""
+    return {k: opamp_devices(design, data["tables"], data["temp"], data["passives"], data.get("switches"), mode, k)
+            for k in opamps}
 
 
 def stamp(matrix, a, b, y):
@@ -462,7 +473,7 @@ def crossing(freq, gain):
 
 
 def filter_matrix(network, devices, extra=0, cut=None):
-    """Network admittance with every active op-amp stamped, and the index of every node."""
+    """Network admittance with every active op-amp stamped by its own devices, and the index of every node."""
     freq, ports = network["freq"], network["ports"]
     s = 1j * TWO_PI * freq
     active = [int(name[1:]) for name in ports if name.startswith("g")]
@@ -477,7 +488,7 @@ def filter_matrix(network, devices, extra=0, cut=None):
     matrix[:, :count, :count] += network["Y"]
     for k in active:
         out = index["drive"] if k == cut else index[f"o{k}"]
-        stamp_opamp(matrix, s, devices, index[f"g{k}"], index[f"n{k}"], index[f"z{k}"], out, index[f"o{k}"],
+        stamp_opamp(matrix, s, devices[k], index[f"g{k}"], index[f"n{k}"], index[f"z{k}"], out, index[f"o{k}"],
                     index[f"w{k}"])
     if cut is None:
         stamp(matrix, index["drive"], None, 1.0)
@@ -534,14 +545,14 @@ def corner_loops(design, data, modes=("wcdma", "gsm")):
     """Differential margin and crossover of every loop of the loop bench at one corner, each at its mode's point."""
     rows = []
     for mode in modes:
-        devices = opamp_devices(design, data["tables"], data["temp"], data["passives"], data.get("switches"), mode)
+        devices = section_devices(design, data, mode)
         for tag, network in data["networks"].items():
             if mode_of(tag) != mode:
                 continue
             for k in network["loops"]:
                 freq, gain = loop_gain(network, devices, k)
                 margin, crossover = measure.phase_margin(freq, gain)
-                freq, open_gain = open_loop_gain(network, devices, k)
+                freq, open_gain = open_loop_gain(network, devices[k], k)
                 fu_open, _ = crossing(freq, open_gain)
                 rows.append({"tag": tag, "opamp": k, "pm": margin, "fu": crossover, "fu_open": fu_open,
                              "corner": data["corner"], "mode": mode})

@@ -19,8 +19,11 @@ OPEN_S = 1e-15
 MODES = {"wcdma": 0, "gsm": 1}
 MODE_NETS = {0: {"WC": 1, "WCB": 0, "GS": 0, "GSB": 1}, 1: {"WC": 0, "WCB": 1, "GS": 1, "GSB": 0}}
 TRIM_NETS = {f"T{j}": j for j in range(4)}
-# the op-amp's DC gain, dominant pole and non-dominant pair, one set for each mode's operating point
+# the op-amp's DC gain, dominant pole and non-dominant pair at each operating point
 OPAMP_VALUES = ("a0", "p1", "w0", "q")
+# Each op-amp runs its own bias in WCDMA, and op-amps 1 and 3 share one point in GSM,
+# where op-amp 2 is powered down.
+OPAMP_POINTS = ("wcdma1", "wcdma2", "wcdma3", "gsm")
 # The model's filter is powered up.
 POWER_NETS = {"PDO": 0, "PDOB": 1}
 # gate level that holds each device off
@@ -433,15 +436,21 @@ def input_values(library, passives, source_ohm):
 def model_values(passives, opamps, source_ohm, folder=None):
     """Every value that the SystemVerilog model reads, at one corner.
 
-    opamps holds the op-amp's a0, p1, w0 and q at each mode's operating point, by mode name.
+    opamps holds a0, p1, w0 and q by operating point: wcdma1, wcdma2 and wcdma3 for
+    op-amps 1, 2 and 3 in WCDMA, and gsm for op-amps 1 and 3 in GSM.
     """
     library = read_library(folder)
     values = {}
-    for mode_name in MODES:
-        if mode_name not in opamps:
-            raise NetworkError(f"no op-amp values for {mode_name}")
+    for point in OPAMP_POINTS:
+        if point not in opamps:
+            raise NetworkError(f"no op-amp values for {point}")
         for key in OPAMP_VALUES:
-            values[f"{key}_{mode_name}"] = opamps[mode_name][key]
+            if key not in opamps[point]:
+                raise NetworkError(f"the op-amp values for {point} lack {key}")
+            values[f"{key}_{point}"] = opamps[point][key]
+    unknown = sorted(set(opamps) - set(OPAMP_POINTS))
+    if unknown:
+        raise NetworkError(f"op-amp values for {', '.join(unknown)}, which the model does not know")
     gain, thevenin = input_values(library, passives, source_ohm)
     values["input_gain"] = gain
     for number, instance in ((1, "XNET1"), (2, "XNET2"), (3, "XNET3")):

@@ -46,10 +46,13 @@ class Model:
         window_s = WINDOW_S[mode] if window_s is None else window_s
         self.process.stdin.write(f"{mode} {code} {freq_hz!r} {settle_s!r} {window_s!r}\n")
         self.process.stdin.flush()
-        answer = self.process.stdout.readline().split()
+        line = self.process.stdout.readline()
+        answer = line.split()
         if len(answer) != 2:
+            # Verilator prints $fatal on standard output, so keep what the model printed there too
             self.process.kill()
-            raise ModelError(f"the model stopped: {self.process.stderr.read().strip()}")
+            printed = line + self.process.stdout.read() + self.process.stderr.read()
+            raise ModelError(f"the model stopped: {printed.strip()}")
         magnitude, phase = float(answer[0]), float(answer[1])
         return magnitude * complex(math.cos(math.radians(phase)), math.sin(math.radians(phase)))
 

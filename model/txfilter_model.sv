@@ -4,9 +4,10 @@
 //   A(s) = A0 / ((1 + s/p1) (1 + s/(Q w0) + s^2/w0^2)),
 // driving its output as a voltage with its inverting input at the virtual
 // ground vg, so that vo = -A(s) vg in the half circuit. A0, p1, w0 and Q are
-// those of the mode's operating point, as op-amps 1 and 3 run at about a quarter
-// of the bias with a larger nulling resistance in GSM. Each section is its
-// network as built, reduced to conductances between the section's nodes.
+// those of the op-amp's own operating point: in WCDMA each op-amp runs its own
+// bias, and in GSM op-amps 1 and 3 share one point at about a quarter of the
+// bias with a larger nulling resistance, while op-amp 2 is powered down. Each
+// section is its network as built, reduced to conductances between its nodes.
 // States advance by one fourth-order Runge-Kutta step of dt on each rising
 // clock edge, with the input held over the step.
 module txfilter_model (
@@ -20,8 +21,9 @@ module txfilter_model (
     output real        vout
 );
 
-  // op-amp: DC gain, dominant pole, non-dominant pair in WCDMA [0] and GSM [1]
-  real a0[2], p1[2], w0[2], q[2];
+  // op-amp: DC gain, dominant pole, non-dominant pair at each operating point
+  localparam logic [1:0] WCDMA1 = 2'd0, WCDMA2 = 2'd1, WCDMA3 = 2'd2, GSM = 2'd3;
+  real a0[4], p1[4], w0[4], q[4];
 
   // input: the source's Thevenin voltage gain, folded into section 1's input conductance
   real input_gain;
@@ -60,14 +62,22 @@ module txfilter_model (
     while ($fscanf(file, "%s %f", name, value) == 2) begin
       found++;
       case (name)
-        "a0_wcdma": a0[0] = value;
-        "a0_gsm": a0[1] = value;
-        "p1_wcdma": p1[0] = value;
-        "p1_gsm": p1[1] = value;
-        "w0_wcdma": w0[0] = value;
-        "w0_gsm": w0[1] = value;
-        "q_wcdma": q[0] = value;
-        "q_gsm": q[1] = value;
+        "a0_wcdma1": a0[WCDMA1] = value;
+        "a0_wcdma2": a0[WCDMA2] = value;
+        "a0_wcdma3": a0[WCDMA3] = value;
+        "a0_gsm": a0[GSM] = value;
+        "p1_wcdma1": p1[WCDMA1] = value;
+        "p1_wcdma2": p1[WCDMA2] = value;
+        "p1_wcdma3": p1[WCDMA3] = value;
+        "p1_gsm": p1[GSM] = value;
+        "w0_wcdma1": w0[WCDMA1] = value;
+        "w0_wcdma2": w0[WCDMA2] = value;
+        "w0_wcdma3": w0[WCDMA3] = value;
+        "w0_gsm": w0[GSM] = value;
+        "q_wcdma1": q[WCDMA1] = value;
+        "q_wcdma2": q[WCDMA2] = value;
+        "q_wcdma3": q[WCDMA3] = value;
+        "q_gsm": q[GSM] = value;
         "input_gain": input_gain = value;
         "g1_in_wcdma": g1_in[0] = value;
         "g1_in_gsm": g1_in[1] = value;
@@ -116,7 +126,7 @@ module txfilter_model (
       endcase
     end
     $fclose(file);
-    if (found != 52) $fatal(1, "txfilter_model: %s holds %0d values, expected 52", path, found);
+    if (found != 60) $fatal(1, "txfilter_model: %s holds %0d values, expected 60", path, found);
   end
 
   // trimmed capacitance
@@ -126,7 +136,7 @@ module txfilter_model (
   endfunction
 
   // op-amp at operating point k: first-order pole, then the second-order pair
-  function automatic void opamp(input real vg, input real a, input real y, input real d, input bit k,
+  function automatic void opamp(input real vg, input real a, input real y, input real d, input logic [1:0] k,
                                 output real da, output real dy, output real dd);
     da = p1[k] * (-a0[k] * vg - a);
     dy = d;
@@ -167,10 +177,11 @@ module txfilter_model (
               + (vg3 - s[X3]) * g3_x_vg[k]) / c3_x;
     ds[Q3] = -(s[X3] - vg3) * g3_x_vg[k] / c3_fb;
 
-    // op-amps
-    opamp(vg1, s[A1], s[Y1], s[D1], k, ds[A1], ds[Y1], ds[D1]);
-    opamp(vg2, s[A2], s[Y2], s[D2], k, ds[A2], ds[Y2], ds[D2]);
-    opamp(vg3, s[A3], s[Y3], s[D3], k, ds[A3], ds[Y3], ds[D3]);
+    // op-amps, each at its own point in WCDMA
+    opamp(vg1, s[A1], s[Y1], s[D1], m ? GSM : WCDMA1, ds[A1], ds[Y1], ds[D1]);
+    // op-amp 2 is off in GSM; the GSM values only keep its discarded slopes finite
+    opamp(vg2, s[A2], s[Y2], s[D2], m ? GSM : WCDMA2, ds[A2], ds[Y2], ds[D2]);
+    opamp(vg3, s[A3], s[Y3], s[D3], m ? GSM : WCDMA3, ds[A3], ds[Y3], ds[D3]);
 
     // section 2 is powered down in GSM
     if (m) begin

@@ -16,11 +16,29 @@ import sweep  # noqa: E402
 
 PASSIVES = {"rppd": {2000: (20.0, 260.0), 1000: (20.0, 260.0)}, "cmim_area": 1.5e-3, "cmim_edge": 40e-12,
             "tgate_ohm_m": 270.0 * 10e-6}
-# the op-amp at each mode's operating point, GSM slower at about a quarter of the bias
-OPAMPS = {"wcdma": {"a0": 3000.0, "p1": 2 * math.pi * 36e3, "w0": 2 * math.pi * 300e6, "q": 0.6},
+# Each op-amp at its own WCDMA point, all three apart so that a swapped op-amp shows,
+# and op-amps 1 and 3 in GSM, slower at about a quarter of the bias.
+OPAMPS = {"wcdma1": {"a0": 3000.0, "p1": 2 * math.pi * 36e3, "w0": 2 * math.pi * 300e6, "q": 0.6},
+          "wcdma2": {"a0": 2200.0, "p1": 2 * math.pi * 45e3, "w0": 2 * math.pi * 240e6, "q": 0.5},
+          "wcdma3": {"a0": 3600.0, "p1": 2 * math.pi * 28e3, "w0": 2 * math.pi * 340e6, "q": 0.7},
           "gsm": {"a0": 1100.0, "p1": 2 * math.pi * 17e3, "w0": 2 * math.pi * 155e6, "q": 0.4}}
-# an op-amp far slower than either, 3 MHz of gain-bandwidth
+# an op-amp far slower than any of them, 3 MHz of gain-bandwidth
 SLOW_OPAMP = {"a0": 300.0, "p1": 2 * math.pi * 10e3, "w0": 2 * math.pi * 30e6, "q": 0.5}
+# the op-amp points that each op-amp takes in each mode; op-amp 2 is off in GSM
+POINT_OF = {0: {1: "wcdma1", 2: "wcdma2", 3: "wcdma3"}, 1: {1: "gsm", 3: "gsm"}}
+# for each point, the assignments that a slipped index would give instead
+WRONG_POINTS = {
+    "wcdma1": {"op-amps 1 and 2 swapped": {1: "wcdma2", 2: "wcdma1", 3: "wcdma3"},
+               "op-amps 1 and 3 swapped": {1: "wcdma3", 2: "wcdma2", 3: "wcdma1"}},
+    "wcdma2": {"op-amps 1 and 2 swapped": {1: "wcdma2", 2: "wcdma1", 3: "wcdma3"},
+               "op-amps 2 and 3 swapped": {1: "wcdma1", 2: "wcdma3", 3: "wcdma2"}},
+    "wcdma3": {"op-amps 1 and 3 swapped": {1: "wcdma3", 2: "wcdma2", 3: "wcdma1"},
+               "op-amps 2 and 3 swapped": {1: "wcdma1", 2: "wcdma3", 3: "wcdma2"}},
+    "gsm": {"op-amp 1 at its WCDMA point": {1: "wcdma1", 3: "gsm"},
+            "op-amp 3 at its WCDMA point": {1: "gsm", 3: "wcdma3"}},
+}
+# tones that the slow op-amp moves in each mode
+SLOW_TONES_HZ = {0: (2e6, 3.5e6), 1: (4e5, 1e6)}
 
 # each trim cell's unit in pF, as its header gives it
 TRIM_UNIT_PF = {"cap_trim_real_pole": 0.5984, "cap_trim_low_q_c1": 0.3274, "cap_trim_low_q_c2": 0.4722,
@@ -37,26 +55,41 @@ def values(folder=None, opamps=OPAMPS):
 
 
 def fastest_pair(v):
-    return max(v[f"w0_{mode_name}"] for mode_name in network.MODES)
+    return max(v[f"w0_{point}"] for point in network.OPAMP_POINTS)
+
+
+def slowed(point):
+    """The fixture's op-amps with one operating point replaced."""
+    return {name: (SLOW_OPAMP if name == point else given) for name, given in OPAMPS.items()}
+
+
+def opamp_gain(v, point, s):
+    a0, p1, w0, q = (v[f"{key}_{point}"] for key in network.OPAMP_VALUES)
+    return a0 / ((1 + s / p1) * (1 + s / (q * w0) + (s / w0) ** 2))
+
+
+def db(ratio):
+    return 20 * math.log10(abs(ratio))
 
 
 def trimmed(v, name, code):
     return v[f"{name}_fixed"] + sum(v[f"{name}_bit{j}"] for j in range(4) if (code >> j) & 1)
 
 
-def reference(v, mode, code, freq_hz):
-    """The model's network solved by nodes in the frequency domain."""
+def reference(v, mode, code, freq_hz, points=None):
+    """The model's network solved by nodes in the frequency domain, each op-amp at its point."""
     s = 2j * math.pi * freq_hz
     tag = "gsm" if mode else "wcdma"
-    a0, p1, w0, q = (v[f"{key}_{tag}"] for key in network.OPAMP_VALUES)
-    gain = a0 / ((1 + s / p1) * (1 + s / (q * w0) + (s / w0) ** 2))
+    points = POINT_OF[mode] if points is None else points
+    gains = {number: opamp_gain(v, point, s) for number, point in points.items()}
 
     # section 1
     g_in, g_fb, c_fb = v[f"g1_in_{tag}"], v[f"g1_fb_{tag}"], trimmed(v, "c1_fb", code)
-    vg1 = v["input_gain"] * g_in / (g_in + (1 + gain) * (g_fb + s * c_fb))
-    vo1 = -gain * vg1
+    vg1 = v["input_gain"] * g_in / (g_in + (1 + gains[1]) * (g_fb + s * c_fb))
+    vo1 = -gains[1] * vg1
 
     def mfb(number, inputs):
+        gain = gains[number]
         g_ox, g_xv = v[f"g{number}_out_x_{tag}"], v[f"g{number}_x_vg_{tag}"]
         c_x, c_fb = trimmed(v, f"c{number}_x", code), trimmed(v, f"c{number}_fb", code)
         g_sum = sum(g for g, _ in inputs)
@@ -251,36 +284,72 @@ def test_model_matches_its_network(built, tmp_path, mode, code):
             assert abs(math.degrees(np.angle(found / expected)) + lag) < 0.05
 
 
-@pytest.mark.parametrize("slowed", sorted(network.MODES))
-def test_each_mode_uses_its_own_opamp(built, tmp_path, slowed):
-    print(f"a slow op-amp in the {slowed} set must change {slowed} alone")
-    other = "wcdma" if slowed == "gsm" else "gsm"
-    good = values()
-    slow = values(opamps={slowed: SLOW_OPAMP, other: OPAMPS[other]})
-    for key in network.OPAMP_VALUES:
-        assert slow[f"{key}_{slowed}"] == SLOW_OPAMP[key]
-        assert slow[f"{key}_{other}"] == OPAMPS[other][key]
+@pytest.mark.parametrize("point", network.OPAMP_POINTS)
+def test_each_opamp_takes_its_own_point(built, tmp_path, point):
+    changed = 1 if point == "gsm" else 0
+    kept = 1 - changed
+    print(f"a slow op-amp at {point} must move {sweep.MODES[changed]} as its network predicts "
+          f"and leave {sweep.MODES[kept]} as it was")
+    good, slow = values(), values(opamps=slowed(point))
+    for name in network.OPAMP_POINTS:
+        expected = SLOW_OPAMP if name == point else OPAMPS[name]
+        assert [slow[f"{key}_{name}"] for key in network.OPAMP_VALUES] == \
+            [expected[key] for key in network.OPAMP_VALUES]
     answers = {}
     for name, v in (("good", good), ("slow", slow)):
         path = tmp_path / f"{name}_values.txt"
         network.write_values(v, str(path))
         with sweep.Model(str(path), w0=fastest_pair(v)) as model:
-            answers[name] = {mode: model.gain(mode, 8, 1e6) for mode in (0, 1)}
+            answers[name] = {mode: [model.gain(mode, 8, freq) for freq in SLOW_TONES_HZ[mode]] for mode in (0, 1)}
 
-    # the slowed mode follows the slow op-amp, the other mode is untouched
-    changed, kept = network.MODES[slowed], network.MODES[other]
-    shift_db = 20 * math.log10(abs(answers["slow"][changed] / answers["good"][changed]))
-    error_db = 20 * math.log10(abs(answers["slow"][changed] / reference(slow, changed, 8, 1e6)))
-    print(f"  {slowed} at 1 MHz moves {shift_db:+.3f} dB, {error_db:+.4f} dB from its network; "
-          f"{other} moves {abs(answers['slow'][kept] - answers['good'][kept]):.3g}")
-    assert abs(shift_db) > 0.5
-    assert abs(error_db) < 0.01
+    # the slowed point, where it belongs, explains the move
+    misses = {wrong: 0.0 for wrong in WRONG_POINTS[point]}
+    for freq, found, before in zip(SLOW_TONES_HZ[changed], answers["slow"][changed], answers["good"][changed]):
+        shift_db = db(found / before)
+        error_db = db(found / reference(slow, changed, 8, freq))
+        print(f"  {freq / 1e6:.2f} MHz moves {shift_db:+.3f} dB, {error_db:+.4f} dB from its network")
+        assert abs(shift_db) > 1.0
+        assert abs(error_db) < 0.01
+        for wrong, points in WRONG_POINTS[point].items():
+            misses[wrong] = max(misses[wrong], abs(db(found / reference(slow, changed, 8, freq, points))))
+
+    # each slipped index would have missed by far more than the model's error
+    for wrong, miss_db in misses.items():
+        print(f"  {wrong} would miss by {miss_db:.2f} dB")
+        assert miss_db > 1.0
+
+    # the other mode takes none of the slowed values
+    moved = max(abs(after - before) for after, before in zip(answers["slow"][kept], answers["good"][kept]))
+    print(f"  {sweep.MODES[kept]} moves by {moved:.3g}")
     assert answers["slow"][kept] == answers["good"][kept]
 
 
-def test_missing_gsm_opamp_fails():
-    with pytest.raises(network.NetworkError, match="no op-amp values for gsm"):
-        values(opamps={"wcdma": OPAMPS["wcdma"]})
+def test_opamp_values_by_point():
+    v = values()
+    print(f"{len(v)} values, op-amp values at {', '.join(network.OPAMP_POINTS)}")
+    assert len(v) == 60
+    opamp_names = {name for name in v if name.split("_")[0] in network.OPAMP_VALUES}
+    assert opamp_names == {f"{key}_{point}" for key in network.OPAMP_VALUES for point in network.OPAMP_POINTS}
+    for point, given in OPAMPS.items():
+        assert [v[f"{key}_{point}"] for key in network.OPAMP_VALUES] == [given[key] for key in network.OPAMP_VALUES]
+
+
+@pytest.mark.parametrize("point", network.OPAMP_POINTS)
+def test_missing_opamp_point_fails(point):
+    opamps = {name: given for name, given in OPAMPS.items() if name != point}
+    with pytest.raises(network.NetworkError, match=f"no op-amp values for {point}$"):
+        values(opamps=opamps)
+
+
+def test_garbled_opamp_values_fail():
+    print("op-amp values by mode, an unknown point or a point without its Q must fail")
+    with pytest.raises(network.NetworkError, match="no op-amp values for wcdma1"):
+        values(opamps={"wcdma": OPAMPS["wcdma1"], "gsm": OPAMPS["gsm"]})
+    with pytest.raises(network.NetworkError, match="op-amp values for wcdma, which the model does not know"):
+        values(opamps=dict(OPAMPS, wcdma=OPAMPS["wcdma1"]))
+    without_q = {key: number for key, number in OPAMPS["wcdma3"].items() if key != "q"}
+    with pytest.raises(network.NetworkError, match="the op-amp values for wcdma3 lack q"):
+        values(opamps=dict(OPAMPS, wcdma3=without_q))
 
 
 def test_cutoff_of_known_network(built, tmp_path):
@@ -296,12 +365,13 @@ def test_cutoff_of_known_network(built, tmp_path):
     assert found == pytest.approx(expected, rel=2e-4)
 
 
-def test_missing_value_fails(built, tmp_path):
+@pytest.mark.parametrize("name", ["c2_fb_bit3", "q_wcdma2"])
+def test_missing_value_fails(built, tmp_path, name):
     v = values()
-    del v["c2_fb_bit3"]
+    del v[name]
     path = tmp_path / "values.txt"
     network.write_values(v, str(path))
-    with pytest.raises(sweep.ModelError):
+    with pytest.raises(sweep.ModelError, match="holds 59 values, expected 60"):
         with sweep.Model(str(path)) as model:
             model.gain(0, 8, 0.0)
 
@@ -319,6 +389,18 @@ def test_unknown_value_and_bad_job_fail(built, tmp_path):
     with pytest.raises(sweep.ModelError):
         with sweep.Model(str(path)) as model:
             model.gain(0, 16, 0.0)
+
+
+def test_values_by_mode_fail(built, tmp_path):
+    print("a values file with one op-amp by mode must fail in the model")
+    v = values()
+    for key in network.OPAMP_VALUES:
+        v[f"{key}_wcdma"] = v.pop(f"{key}_wcdma1")
+    path = tmp_path / "values.txt"
+    network.write_values(v, str(path))
+    with pytest.raises(sweep.ModelError, match="unknown value a0_wcdma "):
+        with sweep.Model(str(path)) as model:
+            model.gain(0, 8, 0.0)
 
 
 def test_step_too_long_for_the_pair_fails(tmp_path):

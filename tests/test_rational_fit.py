@@ -173,3 +173,96 @@ def test_parasitic_roots():
     assert roots.zero == pytest.approx(ZERO, rel=0.01)
     assert np.allclose(np.sort(roots.parasitic_zeros.real), rhp_zeros, rtol=0.01)
     assert roots.parasitic_poles[0] == pytest.approx(far, rel=0.01)
+
+
+# A real pair whose lower pole lies 4.5% above the nulling zero, with
+# right-half-plane zeros and a far pole like op-amp A's at ss_hot
+DOUBLET_ZERO = -TWO_PI * 127e6
+LOWER, UPPER = -TWO_PI * 133e6, -TWO_PI * 346e6
+RHP_ZEROS = (TWO_PI * 1.36e9, TWO_PI * 2.03e9)
+FAR = -TWO_PI * 29e9
+
+
+def noisy(data, noise, seed):
+    rng = np.random.default_rng(seed)
+    return data * (1 + noise * (rng.standard_normal(data.size) + 1j * rng.standard_normal(data.size)))
+
+
+@pytest.mark.parametrize("label, zero, pole", [
+    ("lower", DOUBLET_ZERO, LOWER),
+    ("upper", -TWO_PI * 340e6, UPPER),
+])
+def test_doublet_on_the_pair_is_named(label, zero, pole):
+    print(f"nulling zero next to the pair's {label} real pole: both kept, w0 = sqrt(p2 p3), Q and the zero within 0.1%")
+    data = response([DOMINANT, LOWER, UPPER, FAR], (zero,) + RHP_ZEROS)
+    fit = rational_fit.fit_rational(FREQ, data, 3, 4, keep_doublets=True)
+    roots = rational_fit.opamp_roots(fit, parasitic_zeros=2, parasitic_poles=1)
+    w0 = math.sqrt(LOWER * UPPER)
+    print(f"  w0 {roots.pair_w0 / TWO_PI / 1e6:.3f} MHz, Q {roots.pair_q:.4f}, zero {roots.zero / TWO_PI / 1e6:.3f} MHz, "
+          f"spread {roots.doublet.spread:.2g}")
+    assert roots.dominant == pytest.approx(DOMINANT, rel=1e-3)
+    assert roots.pair_w0 == pytest.approx(w0, rel=1e-3)
+    assert roots.pair_q == pytest.approx(w0 / abs(LOWER + UPPER), rel=1e-3)
+    assert roots.zero == pytest.approx(zero, rel=1e-3)
+    assert roots.doublet.zero == pytest.approx(zero, rel=1e-3)
+    assert roots.doublet.pole == pytest.approx(pole, rel=1e-3)
+    assert 0 <= roots.doublet.spread < 1e-3
+    assert np.allclose(np.sort(roots.parasitic_zeros.real), RHP_ZEROS, rtol=1e-3)
+    assert roots.parasitic_poles[0] == pytest.approx(FAR, rel=1e-3)
+
+    # Refused unless asked for
+    with pytest.raises(FitError, match="nearly cancel: the data can't place them"):
+        rational_fit.fit_rational(FREQ, data, 3, 4)
+
+
+def test_no_doublet_is_none():
+    print("a zero 10% clear of the pair's poles gives no doublet")
+    data = response([DOMINANT, LOWER, UPPER, FAR], (-TWO_PI * 120e6,) + RHP_ZEROS)
+    fit = rational_fit.fit_rational(FREQ, data, 3, 4, keep_doublets=True)
+    assert fit.doublets == ()
+    assert rational_fit.opamp_roots(fit, parasitic_zeros=2, parasitic_poles=1).doublet is None
+
+
+def test_noisy_doublet_stays_within_its_spread():
+    print("a 4.5% doublet under 0.1% noise is kept, and lies within its stated spread of the true roots")
+    for seed in range(3):
+        data = noisy(response([DOMINANT, LOWER, UPPER, FAR], (DOUBLET_ZERO,) + RHP_ZEROS), 1e-3, seed)
+        fit = rational_fit.fit_rational(FREQ, data, 3, 4, keep_doublets=True)
+        roots = rational_fit.opamp_roots(fit, parasitic_zeros=2, parasitic_poles=1)
+        moved = max(abs(roots.doublet.zero / DOUBLET_ZERO - 1), abs(roots.doublet.pole / LOWER - 1))
+        print(f"  seed {seed}: doublet moved {moved:.1%}, spread {roots.doublet.spread:.1%}")
+        assert 0 < moved <= roots.doublet.spread <= rational_fit.DOUBLET_PLACED
+
+
+@pytest.mark.parametrize("label, poles, zeros, noise, seed", [
+    ("2% apart under 0.1% noise", [DOMINANT, -TWO_PI * 129.5e6, UPPER, FAR], (DOUBLET_ZERO,) + RHP_ZEROS, 1e-3, 0),
+    ("2% apart under 0.1% noise, another draw", [DOMINANT, -TWO_PI * 129.5e6, UPPER, FAR],
+     (DOUBLET_ZERO,) + RHP_ZEROS, 1e-3, 1),
+    ("a zero exactly on a pole", [DOMINANT, LOWER, UPPER, FAR], (LOWER,) + RHP_ZEROS, 0.0, 0),
+])
+def test_doublet_the_data_cannot_place_fails(label, poles, zeros, noise, seed):
+    print(f"a doublet {label}: the data can't place it")
+    data = noisy(response(poles, zeros), noise, seed)
+    with pytest.raises(FitError, match=r"nearly cancel, and the data place them only within .* more than 10%"):
+        rational_fit.fit_rational(FREQ, data, 3, 4, keep_doublets=True)
+
+
+@pytest.mark.parametrize("label, poles, zeros", [
+    ("the dominant pole", [DOMINANT, PAIR, PAIR.conjugate(), FAR], (DOMINANT * 1.03,) + RHP_ZEROS),
+    ("the far pole", [DOMINANT, LOWER, UPPER, FAR], (ZERO, RHP_ZEROS[0], FAR * 0.97)),
+])
+def test_doublet_away_from_the_pair_fails(label, poles, zeros):
+    print(f"a doublet at {label} is placed by the fit but no op-amp root names it")
+    fit = rational_fit.fit_rational(FREQ, response(poles, zeros), 3, 4, keep_doublets=True)
+    assert len(fit.doublets) == 1
+    with pytest.raises(FitError, match="not the nulling zero and a pole of a real pair"):
+        rational_fit.opamp_roots(fit, parasitic_zeros=2, parasitic_poles=1)
+
+
+def test_doublet_on_a_complex_pair_fails():
+    print("a kept doublet beside a complex pair is not named")
+    fit, _ = named([DOMINANT, PAIR, PAIR.conjugate()])
+    beside = rational_fit.Fit(fit.dc_gain, fit.zeros, fit.poles, fit.error_db, fit.error_deg, fit.band_hz,
+                              fit.iterations, (rational_fit.Doublet(fit.zeros[0], fit.poles[1], 0.01),))
+    with pytest.raises(FitError, match="not the nulling zero and a pole of a real pair"):
+        rational_fit.opamp_roots(beside)

@@ -22,6 +22,9 @@ DEVICES = {
 }
 # GSM mirror legs of circuits/bias.spice, which the derivation's GSM bias leg sizes
 GSM_LEGS = ["XM1G", "XMC1G", "XM3G", "XMC3G"]
+# WCDMA mirror legs, one label for each op-amp's leg in the derivation
+WCDMA_LEGS = {"WCDMA bias leg 1": ["XM1W", "XMC1W"], "WCDMA bias leg 2": ["XM2", "XMC2"],
+              "WCDMA bias leg 3": ["XM3W", "XMC3W"]}
 
 
 def microns(text, key):
@@ -34,7 +37,7 @@ def microns(text, key):
 def derived_sizes(output):
     """Width and length of each device group from section (g) of the derivation."""
     sizes = {}
-    for label in (*DEVICES, "GSM bias leg"):
+    for label in (*DEVICES, "GSM bias leg", *WCDMA_LEGS):
         line = next((line for line in output.splitlines() if line.strip().startswith(label)), None)
         if line is None:
             raise ValueError(f"the derivation printed no line for {label}")
@@ -90,7 +93,7 @@ def mismatches(derived, devices, groups=DEVICES):
 
 def test_parsers_read_a_known_line():
     print("reading a derivation line and a netlist line")
-    text = "\n".join(f"  {label} w=10.5u l=2u ng=1" for label in (*DEVICES, "GSM bias leg"))
+    text = "\n".join(f"  {label} w=10.5u l=2u ng=1" for label in (*DEVICES, "GSM bias leg", *WCDMA_LEGS))
     assert derived_sizes(text)["M1/M2"] == (10.5, 2.0)
     with pytest.raises(ValueError):
         derived_sizes("  M5 tail w=150u l=1u ng=15")
@@ -146,7 +149,7 @@ GSM_LOOP = re.compile(r"^\s*(gsm_\d{4})\s+op(\d): phase margin ([\d.]+) deg at (
 
 
 def test_gsm_point_meets_its_target(derivation):
-    print("reading section (d) and the GSM loops of section (e)")
+    print("reading section (d) and the GSM loops of section (f)")
     lines = derivation.splitlines()
     assert any(line.strip().startswith("chosen: IBIAS") for line in lines), "no chosen GSM point"
     assert any("binding:" in line and "GSM power" in line for line in lines), "no binding floor for GSM"
@@ -163,3 +166,18 @@ def test_gsm_legs_come_from_the_derivation(derivation):
     with open(os.path.join(ROOT, "circuits", "bias.spice")) as netlist:
         devices = netlist_units(netlist.read())
     assert mismatches(derived, devices, {"GSM bias leg": GSM_LEGS}) == []
+
+
+def test_wcdma_legs_come_from_the_derivation(derivation):
+    derived = derived_sizes(derivation)
+    with open(os.path.join(ROOT, "circuits", "bias.spice")) as netlist:
+        devices = netlist_units(netlist.read())
+    assert mismatches(derived, devices, WCDMA_LEGS) == []
+
+
+def test_wcdma_point_is_the_one_held(derivation):
+    print("reading section (e)")
+    lines = derivation.splitlines()
+    assert any(line.strip().startswith("chosen in WCDMA: IBIAS") for line in lines), "no chosen WCDMA biases"
+    assert sum("least IBIAS" in line and "binding:" in line for line in lines) == 3, "no binding floor by op-amp"
+    assert any(line.strip() == "circuits/ hold the chosen biases" for line in lines), "circuits/ differ from the pick"
