@@ -19,11 +19,11 @@ class Order(NamedTuple):
     top_hz: float
 
 
-# op-amp A, WCDMA
+# op-amps A, A2 and A3, WCDMA
 # The fit spans 1 Hz to 10 GHz of the sweep. Besides the dominant
-# pole, the pair near 250 MHz and the nulling resistor's zero near 100 MHz, the
-# extracted op-amp shows two right-half-plane zeros at 1.3 to 2.3 GHz and a
-# pole near 26 GHz that stands for all above the band. The two zeros turn the
+# pole, the pair at 210 to 250 MHz and the nulling resistor's zero at 80 to
+# 210 MHz, the extracted op-amp shows two right-half-plane zeros at 1.0 to
+# 2.3 GHz and a pole near 26 GHz that stands for all above the band. The two zeros turn the
 # phase at the pair by 13 to 18 degrees, so 1 zero and 3 poles up to 300 or
 # 500 MHz miss the data by 0.1 to 2.2 dB and put the zero up to 4 times too
 # high, or in the right half-plane at ff_hot. 3 zeros and 4 poles over the
@@ -31,9 +31,9 @@ class Order(NamedTuple):
 # Over 1 Hz to 2 or 3 GHz they name the same roots within 4% (the zero at
 # ff_hot, next to a real pole, moves most), but leave the far pole more than
 # 10 times beyond the band. The schematic op-amp, without the wiring, has other
-# roots above 10 GHz, and this order does not fit it. At ss_hot the nulling
-# zero (127 MHz) lies 4.4% below the pair's lower real pole (133 MHz); the data
-# place both within 7.1% (three standard errors), so the doublet is kept.
+# roots above 10 GHz, and this order does not fit it. At 10 uA and ss_hot the
+# nulling zero (127 MHz) lay 4.4% below the pair's lower real pole (133 MHz); the
+# data placed both within 7.1% (three standard errors), so the doublet is kept.
 WCDMA = Order(3, 4, 10e9)
 
 # op-amp G, GSM

@@ -162,3 +162,18 @@ The plan of the filter was reviewed before any circuit was designed, by reviewer
      - The output pull-downs shared PD, so they went from all three op-amps or none. In GSM the middle op-amp's outputs and network have no other DC path, and in power-down the first op-amp's outputs and section float once every mode switch is open. The startup bench started enabled because an operating point in power-down failed.
      - CLAMP is driven by the first op-amp's power-down and by the middle op-amp's (GSM or power-down), and tied low on the last. A bench of its own takes operating points in GSM and in power-down in both modes, without shunts or a first guess, and a row fails on any that ngspice reaches only by its transient fallback.
      - dc_points bench at every corner: no fallback in any of its 18 operating points (GSM and power-down in both modes, codes 0000 and 1111), nor in the 90 of the 10 mismatch samples a corner that an earlier CI run of the same circuits took. ``tests/test_dc_points.py`` counts a fallback in a log. The startup bench keeps its shunts, so that the planted power-down fault, which leaves the op-amps' tails without a DC path, still runs to its 12 us and is caught.
+   * - 31
+     - minor
+     - The fit of the op-amp's open-loop response named no pair at the ss_hot crossing, where the nulling zero lay 4.4% below the lower real pole of the pair and the fit refused every near-cancelling pole-zero pair, so the opamp_roots and model benches failed at one of the seven crossings.
+     - The fit keeps a doublet only where the data place both roots within 10% (three standard errors from the fit's sensitivity and residual), and the post script names only the nulling zero with a real pole of the pair, taking w0 and Q from both real poles as at every other corner. A doublet anywhere else still fails.
+     - ``tests/test_rational_fit.py`` and ``tests/test_opamp_post.py``: synthetic doublets on either real pole of the pair are named to 0.1%, and doublets of 2% under noise, at the dominant or far pole, or beside a complex pair fail. On the previous crossings run's tables ss_hot now gives a pair at 214.6 MHz with Q 0.448 and the doublet named, and the nine other corners and crossings the same figures as before. ``make crossings`` on the per-op-amp bias: the pair is named and the model runs at all seven crossings; no doublet lies within 5% there now.
+   * - 32
+     - minor
+     - CI's wall time depends on the machine, so a budget in minutes can't be compared across changes.
+     - CI's CPU time, user plus system, is recorded beside the wall time in the README and the closing notes, and each change is compared with the commit before it on the same machine, one run at a time.
+     - ``time bash .ci/run`` on clean clones with an empty HOME on one machine: 19 min 58 s and 114.5 CPU-minutes for the commit before the per-op-amp bias, 19 min 8 s and 116.2 CPU-minutes with it (1.015 times).
+   * - 33
+     - serious
+     - With the load floor as it was, the middle op-amp's second stage needs 1.2 times its 385 uA peak load at ff_hot, 12.3 uA of bias, and the scratch trial at 8 uA had only nominal THD behind it.
+     - The derivation (section (e)) gives each op-amp its own bias from its own loops, unity gain, peak load and share of the noise, and prints the floor that binds each. The load floor is lowered to 0.7 for the first two op-amps only, and a row of the project's own holds THD at -65 dBc or below on the thd bench with 10 mismatch samples at every corner. The dynamic range may fall by at most 0.2 dB, and the last op-amp takes the current that buys it back. A row of the project's own holds the WCDMA power at 11.0 mW in every tt sample.
+     - CI run of commit 915321b: biases 7.25, 7.25 and 10.5 uA; WCDMA power 9.77 mW at tt (9.58 to 9.92 mW over the samples, from 11.39 mW); THD -73.27 to -69.64 dBc over every corner and sample; dynamic range 72.11, 73.42 and 71.08 dB (from 72.21, 73.49 and 71.21); worst loop 68.14 degrees, and 67.59 degrees at the sf crossing. Scratch runs of the middle op-amp at 7.25, 8.75 and 10.25 uA at ff_hot gave -72.05, -76.75 and -79.78 dBc.

@@ -33,7 +33,8 @@ WREF = 40e-6
 # input pair at gm/ID 15 S/A, a trade of Cgs against tail current
 GM_ID_1 = 15.0
 
-# floors of the minimisation
+# floors of the minimisation, which size the one drawn op-amp; section (e) then sets each
+# op-amp's own bias from its own peak load
 GM1_MIN = 2.24e-3
 ID12_MIN = 1.2 * 311e-6
 ID12_STEP = 5e-6

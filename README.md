@@ -5,9 +5,9 @@ kasdual-txfilter is a dual-mode, fully differential active-RC Butterworth low-pa
 ```
              MODE TRIM[3:0] PD                      IREF (10 uA in)
                     |                                   |
-                 [ctrl] ---- switch and trim drives   [bias] --- 10 uA to each op-amp in WCDMA,
-                                                            2.75 uA to the first and last in GSM
-                                                            (middle one off)
+                 [ctrl] ---- switch and trim drives   [bias] --- 7.25, 7.25 and 10.5 uA to the three
+                                                            op-amps in WCDMA, 2.75 uA to the first
+                                                            and last in GSM (middle one off)
 INP/INN --+--> [real_pole] --> [biquad_low_q] --> [biquad_high_q] --> OUTP/OUTN
           |     first order       Q 0.618            Q 1.618 (1.0 in GSM)
           |          |                                  ^
@@ -15,63 +15,65 @@ INP/INN --+--> [real_pole] --> [biquad_low_q] --> [biquad_high_q] --> OUTP/OUTN
           +--> [vcm_sense] --> VCM, the CMFB reference of the three op-amps
 ```
 
-Each section is a network cell (resistor banks, T-gate mode switches and trim arrays) and one op-amp. The op-amp is a two-stage amplifier with a PMOS input pair, Miller compensation with a nulling resistor, and a resistive CMFB sense that drives the second-stage loads. Its compensation and currents are derived by `model/compensation.py`, which follows the power-minimising method of R. Tang, Y.-B. Kim and B. McDaniel, "A Power Optimization Method to Design Butterworth Filter on SiGe Process", Section III.B. The script reads the kit's device parameters from ngspice, places the dominant pole, the left-half-plane zero and a non-dominant pair of Q 0.5, minimises power against Cc under a noise floor on gm1 and a load-current floor on the second stage, and sweeps the result over the passive corners, temperature, trim codes and section feedback factors. In GSM the first and last op-amps run at a GSM operating point of their own, 2.75 uA of bias with the nulling resistance raised from 820 Ohm to 2.0 kOhm, which the same script derives for the GSM loops, and the filter draws 2.05 mW in GSM instead of 7.19 mW (power bench, DAC at its common mode, tt, in the `make plots` runs after and before this change).
+Each section is a network cell (resistor banks, T-gate mode switches and trim arrays) and one op-amp. The op-amp is a two-stage amplifier with a PMOS input pair, Miller compensation with a nulling resistor, and a resistive CMFB sense that drives the second-stage loads. Its compensation and currents are derived by `model/compensation.py`, which follows the power-minimising method of R. Tang, Y.-B. Kim and B. McDaniel, "A Power Optimization Method to Design Butterworth Filter on SiGe Process", Section III.B. The script reads the kit's device parameters from ngspice, places the dominant pole, the left-half-plane zero and a non-dominant pair of Q 0.5, minimises power against Cc under a noise floor on gm1 and a load-current floor on the second stage, and sweeps the result over the passive corners, temperature, trim codes and section feedback factors. The same script then gives each op-amp its own WCDMA bias from its own loops, peak load and share of the noise: 7.25 uA for the first two op-amps and 10.5 uA for the last, so the filter draws 9.77 mW in WCDMA at tt with the 1.2 Vppd tone instead of 11.39 mW with 10 uA in each (thd bench, CI runs of this point and of the one before). In GSM the first and last op-amps run at a GSM operating point of their own, 2.75 uA of bias with the nulling resistance raised from 820 Ohm to 2.0 kOhm, which the same script derives for the GSM loops, and the filter draws 2.05 mW in GSM instead of 7.19 mW (power bench, DAC at its common mode, tt, in the `make plots` runs after and before that change).
 
 ## Results
 
-The datasheet (`doc/datasheet.md`) is the user guide: pins, operation, the trim table and the untrimmed spread, noise, offset and power of each block, every loop's margins, the derivation against the drawn op-amp, and the real-number model against transistors. The figures below are from the CI run of `signoff run` on `signoff/txfilter.toml`, `signoff/opamp.toml` and `signoff/cap_trim.toml` with the GSM operating point on 2026-12-24 (`.ci/run` on a clean clone). Every whole-filter bench simulates the drawn op-amp's extracted netlist (Magic, capacitance only) in all three op-amps and the ten drawn trim arrays' extracted netlists (Magic's, capacitance only, with each switch's parallel fingers merged), and the rest of the filter (resistor banks, mode switches, bias, control) on its schematic with estimated wire loads between the blocks. The specification's extracted rows are the phase margins and the op-amp DC gain. The other rows are transistor rows of the whole filter with the extracted op-amp and arrays inside. Note that signoff's tables label every figure of the models configuration "on the schematic", although each bench's cell netlist (cells.spice in its run folder) holds the op-amp "extracted by Magic" and the arrays "extracted by the project".
+The datasheet (`doc/datasheet.md`) is the user guide: pins, operation, the trim table and the untrimmed spread, noise, offset and power of each block, every loop's margins, the derivation against the drawn op-amp, and the real-number model against transistors. The figures below are from the CI run of `signoff run` on `signoff/txfilter.toml`, `signoff/opamp.toml` and `signoff/cap_trim.toml` with each op-amp at its own WCDMA bias on 2026-12-24 (`.ci/run` on a clean clone of commit 915321b). Every whole-filter bench simulates the drawn op-amp's extracted netlist (Magic, capacitance only) in all three op-amps and the ten drawn trim arrays' extracted netlists (Magic's, capacitance only, with each switch's parallel fingers merged), and the rest of the filter (resistor banks, mode switches, bias, control) on its schematic with estimated wire loads between the blocks. The specification's extracted rows are the phase margins and the op-amp DC gain. The other rows are transistor rows of the whole filter with the extracted op-amp and arrays inside. Note that signoff's tables label every figure of the models configuration "on the schematic", although each bench's cell netlist (cells.spice in its run folder) holds the op-amp "extracted by Magic" and the arrays "extracted by the project".
 
 The trim code is chosen at 27 C and 3.3 V for each corner and mismatch sample, then held at the corner's own supply and temperature. The corners are tt (3.3 V, 27 C), ss_cold (ss MOS, wcs passives, 3.0 V, -40 C) and ff_hot (ff MOS, bcs passives, 3.6 V, 85 C). Where a row has mismatch samples, the nominal figure is followed by the range over 10 samples.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| WCDMA cutoff after trim, MHz (bench trim) | 3.15 to 3.85 | 3.466; 3.449 to 3.464 | 3.490; 3.473 to 3.489 | 3.414; 3.406 to 3.496 |
+| WCDMA cutoff after trim, MHz (bench trim) | 3.15 to 3.85 | 3.461; 3.445 to 3.461 | 3.484; 3.467 to 3.483 | 3.413; 3.408 to 3.497 |
 | Trim code chosen, nominal and samples | 0001 to 1110 (own row) | 0111; 0111 | 0010; 0010 | 1110; 1101 to 1110 |
-| WCDMA cutoff at code 1000, MHz | 3.15 to 3.85 (tt) | 3.358 | 2.785 | 4.124 |
-| WCDMA attenuation at 7.2 MHz, dB | at least 22 | 31.76 | 31.38 | 32.47 |
-| WCDMA passband flatness to 1.92 MHz, dB | at most 0.3 (own row) | 0.006 | 0.055 | 0.052 |
+| WCDMA cutoff at code 1000, MHz | 3.15 to 3.85 (tt) | 3.354 | 2.781 | 4.122 |
+| WCDMA attenuation at 7.2 MHz, dB | at least 22 | 31.75 | 31.40 | 32.41 |
+| WCDMA passband flatness to 1.92 MHz, dB | at most 0.3 (own row) | 0.039 | 0.085 | 0.025 |
 | GSM cutoff after trim, kHz | 345 to 465 | 401.6 | 404.7 | 395.3 |
 | GSM passband flatness to 140 kHz, dB | at most 0.2 (own row) | 0.004 | 0.004 | 0.012 |
 | GSM attenuation at 3.2 MHz after trim, dB (transistors, bench trim) | | 53.42 | 53.38 | 53.62 |
-| Passband gain at 10 kHz, dB (bench trim) | | +0.002 | +0.191 | -0.245 |
-| Output swing for the 1.2 Vppd drive at 400 kHz, Vppd | | 1.200 | 1.227 | 1.167 |
-| Output noise, 10 kHz to 3.84 MHz, uV rms | | 104.0 | 91.7 | 113.5 |
-| Dynamic range at the output, 10 kHz to 3.84 MHz, dB | at least 70 | 72.21; 72.14 to 72.25 | 73.49; 73.42 to 73.52 | 71.21; 71.14 to 71.31 |
+| Passband gain at 10 kHz, dB (bench trim) | | -0.051 | +0.154 | -0.318 |
+| Output swing for the 1.2 Vppd drive at 400 kHz, Vppd | | 1.193 | 1.221 | 1.157 |
+| Output noise, 10 kHz to 3.84 MHz, uV rms | | 104.6 | 92.1 | 114.3 |
+| Dynamic range at the output, 10 kHz to 3.84 MHz, dB | at least 70 | 72.11; 72.04 to 72.15 | 73.42; 73.35 to 73.45 | 71.08; 71.03 to 71.17 |
 | GSM output noise, 10 kHz to 400 kHz, uV rms | | 54.05 | 48.83 | 57.33 |
-| GSM dynamic range at the output, 1.2 Vppd at 100 kHz, dB | at least 75 (own row) | 77.66; 77.63 to 77.67 | 78.60; 78.57 to 78.60 | 77.07; 77.05 to 77.09 |
-| Output offset, DAC at its common mode, mV | | -3.41 to 3.74 (sigma 2.1) | -3.41 to 3.61 (sigma 2.1) | -3.31 to 3.85 (sigma 2.1) |
-| THD, 1.2 Vppd at 400 kHz, code 0000, dBc (bench thd) | | -82.60; -82.65 to -79.30 | -81.08; -81.31 to -78.98 | -83.46; -83.43 to -78.54 |
-| THD, 1.2 Vppd at 400 kHz, code 1111, dBc | | -81.35; -81.47 to -78.86 | -80.55; -80.71 to -78.83 | -81.88; -81.96 to -78.11 |
-| THD, worse of codes 0000 and 1111, dBc | at most -55 | -81.35; -81.47 to -78.86 | -80.55; -80.71 to -78.83 | -81.88; -81.96 to -78.11 |
-| Output common mode under the tone, lowest to highest, V | 1.35 to 1.45 (own rows) | 1.3714 to 1.4008 | 1.3711 to 1.3975 | 1.3708 to 1.4040 |
-| Passband gain at 400 kHz, dB | -1 to 1 | -0.008 | +0.193 | -0.244 |
-| Supply power, WCDMA, mW | at most 12 (tt, own row on every tt sample) | 11.39; 11.18 to 11.57 | 10.21 | 12.61 |
+| GSM dynamic range at the output, 1.2 Vppd at 100 kHz, dB | at least 75 (own row) | 77.66; 77.63 to 77.67 | 78.60; 78.57 to 78.60 | 77.07; 77.05 to 77.10 |
+| Output offset, DAC at its common mode, mV | | -3.51 to 3.71 (sigma 2.1) | -3.47 to 3.58 (sigma 2.1) | -3.44 to 3.82 (sigma 2.1) |
+| THD, 1.2 Vppd at 400 kHz, code 0000, dBc (bench thd) | | -73.79; -73.71 to -70.98 | -73.79; -73.82 to -71.60 | -73.11; -72.99 to -70.02 |
+| THD, 1.2 Vppd at 400 kHz, code 1111, dBc | | -72.92; -72.89 to -70.57 | -73.24; -73.27 to -71.37 | -72.32; -72.25 to -69.64 |
+| THD, worse of codes 0000 and 1111, dBc | at most -55, and -65 (own row) | -72.92; -72.89 to -70.57 | -73.24; -73.27 to -71.37 | -72.32; -72.25 to -69.64 |
+| Output common mode under the tone, lowest to highest, V | 1.35 to 1.45 (own rows) | 1.3701 to 1.4007 | 1.3702 to 1.3974 | 1.3687 to 1.4038 |
+| Passband gain at 400 kHz, dB | -1 to 1 | -0.059 | +0.157 | -0.314 |
+| Supply power, WCDMA, mW | at most 12 (tt), and 11.0 on every tt sample (own row) | 9.77; 9.58 to 9.92 | 8.75 | 10.84 |
 | Supply power, GSM, static 100 mV input, mW (bench startup) | at most 2.5 (tt, own row on every tt sample) | 2.05; 1.99 to 2.09 | 1.87 | 2.24 |
 | Supply power, GSM, 1.2 Vppd at 100 kHz, mW (bench thd_gsm) | at most 2.5 (tt, own row) | 2.16 | 1.95 | 2.39 |
-| Differential phase margin, worst of ten loops, deg (bench loop), extracted | at least 55 | 75.79 | 80.94 | 69.77 |
+| Differential phase margin, worst of ten loops, deg (bench loop), extracted | at least 55 | 72.71 | 78.01 | 68.14 |
 | Worst GSM loop, differential, deg | | 83.50 | 87.06 | 77.48 |
-| Common-mode phase margin, worst of ten loops, deg, extracted | at least 55 | 70.02 | 70.95 | 69.32 |
-| Output common mode, WCDMA, V (bench startup) | 1.35 to 1.45 | 1.397; 1.390 to 1.400 | 1.393; 1.387 to 1.397 | 1.400; 1.393 to 1.403 |
+| Common-mode phase margin, worst of ten loops, deg, extracted | at least 55 | 69.67 | 70.73 | 68.80 |
+| Output common mode, WCDMA, V (bench startup) | 1.35 to 1.45 | 1.397; 1.390 to 1.400 | 1.393; 1.386 to 1.397 | 1.400; 1.393 to 1.403 |
 | Output common mode, GSM, V | 1.35 to 1.45 | 1.398; 1.389 to 1.402 | 1.395; 1.387 to 1.400 | 1.400; 1.392 to 1.405 |
-| Settled output for a 100 mV static input, mV | 60 to 140 (own row) | 100.0; 97.2 to 103.2 | 102.2; 99.5 to 105.2 | 97.2; 94.5 to 100.5 |
-| Settling after PD falls, us | at most 10 | 1.040 | 1.256 | 0.849 |
-| Settling after MODE returns to WCDMA, us, code 1111 | at most 10 (own row) | 0.587 | 0.674 | 0.501 |
+| Settled output for a 100 mV static input, mV | 60 to 140 (own row) | 99.4; 96.5 to 102.6 | 101.8; 98.9 to 104.8 | 96.4; 93.6 to 99.7 |
+| Settling after PD falls, us | at most 10 | 1.034 | 1.251 | 0.847 |
+| Settling after MODE returns to WCDMA, us, code 1111 | at most 10 (own row) | 0.593 | 0.685 | 0.508 |
 | Input pin current in power-down, both modes, nA | at most 100 (own row) | 0.022; 0.021 to 0.023 | 0.017; 0.017 | 1.21; 1.08 to 1.35 |
-| Signal pin current in power-down, inputs and outputs, both modes, codes 0000 and 1111, nA (bench dc_points) | at most 100 (own row) | 0.006 | 0.001 | 2.84 |
+| Signal pin current in power-down, inputs and outputs, both modes, codes 0000 and 1111, nA (bench dc_points) | at most 100 (own row) | 0.006 | 0.002 | 2.84 |
 | Operating points in GSM and power-down that needed ngspice's transient fallback | none (own row) | none | none | none |
 | GSM THD, 1.2 Vppd at 100 kHz, worse of codes 0000 and 1111, dBc (bench thd_gsm) | at most -55 (own row) | -84.81 | -86.25 | -81.08 |
-| Op-amp unity-gain frequency with the first section's load, MHz (bench opamp) | at least 60 (own row) | 121.6 | 179.2 | 98.2 |
-| Op-amp DC gain, 2 pF and own sense, dB, extracted | at least 78 (stretch, ss_cold) | 69.63 | 71.26 | 67.81 |
-| Op-amp non-dominant pair, MHz and Q, extracted (bench opamp_roots) | Q 0.4 to 0.7 (own row) | 239.8, 0.516 | 240.4, 0.562 | 230.1, 0.464 |
-| Op-amp nulling zero, MHz, extracted | | 108.3 | 83.2 | 135.8 |
+| Op-amp 1 unity-gain frequency with the first section's load, MHz (bench opamp) | at least 60 (own row) | 77.3 | 99.3 | 68.6 |
+| Op-amp 1 DC gain, 2 pF and own sense, dB, extracted | at least 78 (stretch, ss_cold) | 68.06 | 69.88 | 66.08 |
+| Op-amp non-dominant pair, MHz and Q, extracted (bench opamp_roots), op-amps 1, 2 and 3 | Q 0.4 to 0.7 (own rows) | 212.5, 0.465; 212.7, 0.465; 243.3, 0.523 | 218.8, 0.513; 218.4, 0.512; 243.8, 0.570 | 233.1, 0.438; 233.7, 0.439; 237.5, 0.474 |
+| Op-amp nulling zero, MHz, extracted, op-amps 1 and 3 | | 119.3; 106.4 | 93.5; 81.9 | 204.1; 137.3 |
 | GSM op-amp G: unity gain, MHz, and pair, MHz and Q, extracted | | 56.2; 107.8, 0.539 | 92.2; 107.5, 0.589 | 41.6; 106.8, 0.488 |
-| Model's WCDMA cutoff against transistors at the model's code, % (bench model) | -3 to 3 | +0.95 | +1.98 | -0.06 |
-| Model's code (27 C, 3.3 V) | | 0111 | 0010 | 1110 |
-| Model's GSM cutoff against transistors, % | | +2.365 | +3.348 | +1.421 |
-| GSM attenuation at 3.2 MHz, dB, model (transistors at the same code) | at least 50 (stretch) | 53.17 (53.42) | 52.73 (53.38) | 53.81 (53.62) |
-| Model's smallest fall of the cutoff a code step, both modes, % | at least 1 (own row) | 2.74 | 2.75 | 2.73 |
+| Model's WCDMA cutoff against transistors at the model's code, % (bench model) | -3 to 3 | +0.60 | +1.70 | -0.24 |
+| Model's code (27 C, 3.3 V) | | 0111 | 0010 | 1101 |
+| Model's GSM cutoff against transistors, % | | +2.365 | +3.348 | +1.603 |
+| GSM attenuation at 3.2 MHz, dB, model (transistors at the same code) | at least 50 (stretch) | 53.17 (53.42) | 52.73 (53.38) | 53.07 (52.96) |
+| Model's smallest fall of the cutoff a code step, both modes, % | at least 1 (own row) | 2.73 | 2.74 | 2.72 |
 
-The op-amp DC gain misses its stretch row, which gates nothing, and stands in `signoff/pending` with its three attempts. Rows marked as own rows are the project's, added in `signoff/txfilter.toml` beside the specification's. The THD row holds the worse of codes 0000 and 1111, which bound every code, and `make thd-codes` sweeps all 16 codes at tt and ff_hot (worst -81.74 dBc at 1111 at ff_hot, nominal, in its run with the arrays on their schematics). Each biquad's differential capacitor is two half arrays wired anti-parallel, so both of its nodes carry the same switches and bottom plates. The dynamic range is taken at the output, from the swing that the 1.2 Vppd drive gives at the corner and code. The model picks its code at 27 C and 3.3 V as the trim bench does, and picks the transistors' code at every corner. It reads the trim arrays from their schematics and misses the drawn arrays' off capacitance, so its cutoff lies up to 1.98% above the transistors'. In GSM it takes the op-amp fitted at the GSM operating point. The crossings that CI does not run (slow and hot, fast and cold, fast and hot at low supply, transistors against passives, and the skewed sf and fs corners) are recorded in `doc/crossings.md`, run with the extracted op-amp and arrays. At the ss_hot crossing the fit of the op-amp's WCDMA response finds no non-dominant pair, so the opamp_roots and model benches fail there, and the crossings record lists it. The GSM op-amp's pair is named at every crossing. The op-amp's compensation derivation models every filter loop as built, with the trim arrays on their schematics, and agrees with the loop bench of the extracted op-amp and arrays within 1.78 degrees on the 18 WCDMA loops and 2.31 degrees on the 12 GSM loops (`python3 model/bench_compare.py --bench` on the CI run, see the datasheet).
+The op-amp DC gain misses its stretch row, which gates nothing, and stands in `signoff/pending` with its three attempts. Rows marked as own rows are the project's, added in `signoff/txfilter.toml` beside the specification's. The THD row holds the worse of codes 0000 and 1111, which bound every code, and `make thd-codes` sweeps all 16 codes at tt and ff_hot (worst -81.74 dBc at 1111 at ff_hot, nominal, in its run with the arrays on their schematics and every op-amp at 10 uA, not run again since). Each biquad's differential capacitor is two half arrays wired anti-parallel, so both of its nodes carry the same switches and bottom plates. The dynamic range is taken at the output, from the swing that the 1.2 Vppd drive gives at the corner and code. The model picks its code at 27 C and 3.3 V as the trim bench does, and picks the transistors' code at every corner. It reads the trim arrays from their schematics and misses the drawn arrays' off capacitance, so its cutoff lies up to 1.70% above the transistors'. It takes each op-amp fitted at its own WCDMA bias, and in GSM the op-amp fitted at the GSM operating point. The crossings that CI does not run (slow and hot, fast and cold, fast and hot at low supply, transistors against passives, and the skewed sf and fs corners) are recorded in `doc/crossings.md`, run with the extracted op-amp and arrays. The op-amp fit names the pair at every crossing, and the model runs at all seven. Where the nulling zero falls within 5% of a real pole of the pair, as it did at ss_hot with every op-amp at 10 uA, the fit keeps that doublet if the data place both roots and says so. The op-amp's compensation derivation models every filter loop as built, with the trim arrays on their schematics, and agrees with the loop bench of the extracted op-amp and arrays within 1.67 degrees on the 18 WCDMA loops, each at its op-amp's own bias, and 2.31 degrees on the 12 GSM loops (`python3 model/bench_compare.py --bench` on the CI run, see the datasheet).
+
+In WCDMA each op-amp runs its own bias from the bias block's mirror legs (section (e) of the derivation). The first two op-amps run at 7.25 uA, where their loaded unity gain of 80 MHz at tt binds. The last runs at 10.5 uA, above the 10 uA of before, because it makes the largest share of the output noise and buys back the dynamic range that the first two lose, so the dynamic range falls by at most 0.13 dB at any corner. The second stage's floor of 1.2 times its peak load would have needed 12.3 uA in the middle op-amp, whose peak is 385 uA at ff_hot. It is lowered to 0.7 for the first two op-amps, because the CMFB lifts both loads as one side nears cut-off, and a row of the project's own holds THD at -65 dBc or below over every corner and sample (worst -69.64 dBc). The op-amps draw 2.60, 2.60 and 3.75 mW at tt (power bench, `make plots` run), against 3.57 mW each before.
 
 In GSM the first and last op-amps run from 2.75 uA bias legs of the bias block, and the nulling resistance of each rises from 820 Ohm to 2.0 kOhm as a switch opens its parallel branch. The derivation finds the second stage's floor of 1.2 times its GSM peak load binding at that bias, and the GSM loops' margin met with the Miller capacitor alone, so the op-amp carries no switched Miller segment. The filter then draws 2.05 mW in GSM at tt with a static input and 2.16 mW with the 1.2 Vppd tone (startup and thd_gsm benches, CI run), against 7.19 mW when every op-amp ran its WCDMA bias in GSM (power bench, `make plots` run before this change). In power-down the last op-amp's outputs go high-impedance, so the PGA input keeps its level, and the first and middle op-amps' outputs are pulled to VSS on a port of their own, so no node of the filter floats and every operating point converges without shunts (bench dc_points).
 
@@ -105,7 +107,7 @@ The ten arrays take 421,372 um2 and the three op-amps 84,774 um2, so the core dr
 
 ## Real-number model
 
-`model/txfilter_model.sv` models the whole filter in SystemVerilog with real numbers, built by Verilator (`make model`). Each op-amp is its DC gain, dominant pole and non-dominant pair, fitted to the drawn op-amp's open-loop response at the corner at the operating point of each mode, and each section is its network as built, read from `circuits/` by `model/network.py` with the rppd, cap_cmim and switch values that ngspice gives at the corner. The model bench runs its 16-code sweep in both modes and the WCDMA attenuation from 5.4 to 20 MHz, and compares it with the transistor filter at the same code.
+`model/txfilter_model.sv` models the whole filter in SystemVerilog with real numbers, built by Verilator (`make model`). Each op-amp is its DC gain, dominant pole and non-dominant pair, fitted to the drawn op-amp's open-loop response at the corner at its own operating point (its own bias in WCDMA, the shared GSM point in GSM), and each section is its network as built, read from `circuits/` by `model/network.py` with the rppd, cap_cmim and switch values that ngspice gives at the corner. The model bench runs its 16-code sweep in both modes and the WCDMA attenuation from 5.4 to 20 MHz, and compares it with the transistor filter at the same code.
 
 ## Pins
 
@@ -131,7 +133,7 @@ make sim     # whole filter at typical: the 16-code search, WCDMA and GSM cutoff
 make test    # the project's tests, the layouts and the arrays' extraction, then signoff run on every configuration and the pending list
 ```
 
-`.ci/run` installs what it needs and calls `make test`. The whole run takes about 25 minutes on 8 cores: 23 min 38 s and 142 CPU-minutes (user plus system) in the CI run of the figures above, against 22 min 6 s and 132 CPU-minutes for the commit before the GSM operating point on the same machine. The wall time depends on the machine, so compare CPU time on one machine. `make layout` draws the op-amp and the trim arrays, `make extract` extracts the arrays and merges each switch's fingers for the whole-filter benches, `make layout-plot` redraws the pictures, `make model` builds the real-number model, `make compensation` prints the op-amp derivation (`python3 model/bench_compare.py --bench FOLDER`, with an output folder of the loop, opamp and opamp_roots benches, prints it beside them loop by loop and root by root), `make gsm-thd` runs the GSM distortion bench at ss_cold, `make thd-codes` runs the distortion at all 16 codes at tt and ff_hot and redraws its plot, `make plots` runs the benches behind the datasheet's plots and per-block power at the three corners and redraws the plots, and `make crossings` runs every bench at the corner crossings. `python3 benches/datasheet_tables.py build/signoff/txfilter build/plots` prints the datasheet's tables from a CI run and a `make plots` run.
+`.ci/run` installs what it needs and calls `make test`. The whole run takes about 20 minutes on 8 cores: 19 min 8 s and 116.2 CPU-minutes (user plus system) in the CI run of the figures above, against 19 min 58 s and 114.5 CPU-minutes for the commit before the per-op-amp bias on the same machine. The wall time depends on the machine, so compare CPU time on one machine. `make layout` draws the op-amp and the trim arrays, `make extract` extracts the arrays and merges each switch's fingers for the whole-filter benches, `make layout-plot` redraws the pictures, `make model` builds the real-number model, `make compensation` prints the op-amp derivation (`python3 model/bench_compare.py --bench FOLDER`, with an output folder of the loop, opamp and opamp_roots benches, prints it beside them loop by loop and root by root), `make gsm-thd` runs the GSM distortion bench at ss_cold, `make thd-codes` runs the distortion at all 16 codes at tt and ff_hot and redraws its plot, `make plots` runs the benches behind the datasheet's plots and per-block power at the three corners and redraws the plots, and `make crossings` runs every bench at the corner crossings. `python3 benches/datasheet_tables.py build/signoff/txfilter build/plots` prints the datasheet's tables from a CI run and a `make plots` run.
 
 ## Contents
 
@@ -141,6 +143,6 @@ make test    # the project's tests, the layouts and the arrays' extraction, then
 | benches | ngspice decks (loop, thd, thd_gsm, startup, dc_points, opamp, power, and cap_step for the drawn arrays), the trim, thd_codes and model command benches, the measurement and rational-fit code they share, and the datasheet's plot and table scripts |
 | layout | the Magic scripts of the op-amp and the trim arrays, the EXTBlock step, the finger merge of the arrays' extracted netlists and the layout picture's script |
 | model | the real-number model (SystemVerilog, its Verilator tone driver, the network reader and the sweep), and the compensation derivation with its loop model and its comparison with the benches |
-| tests | tests of the measurement code, the rational fit, the real-number model and its network reader, the startup settling, the operating points' post script, the derivation with its GSM operating point and the op-amp and bias sizes it gives, the loop bench's copy of the top-level wiring, the trim step measurement, the finger merge, and the planted faults (the op-amps' power-down drives swapped, the Miller capacitors drawn around their nulling resistors, the trim drives wired in reverse order, one array unit on another bit's track, and a bit drawn a unit long in both views) |
+| tests | tests of the measurement code, the rational fit, the real-number model and its network reader, the startup settling, the operating points' post script, the derivation with its GSM operating point, each op-amp's WCDMA bias and the op-amp and bias sizes it gives, the fit of a doublet of the nulling zero and the pair, the loop bench's copy of the top-level wiring, the trim step measurement, the finger merge, and the planted faults (the op-amps' power-down drives swapped, the Miller capacitors drawn around their nulling resistors, the trim drives wired in reverse order, one array unit on another bit's track, and a bit drawn a unit long in both views) |
 | signoff | the sign-off configurations (the whole filter, the drawn op-amp alone and the drawn trim arrays alone), the copies of the locked limits, and the pending list |
 | doc | the datasheet, the design review, the design notes, the corner crossings and the plots |

@@ -7,9 +7,9 @@ kasdual-txfilter is a fully differential active-RC Butterworth low-pass filter f
 ```
              MODE TRIM[3:0] PD                      IREF (10 uA in)
                     |                                   |
-                 [ctrl] ---- switch and trim drives   [bias] --- 10 uA to each op-amp in WCDMA,
-                                                            2.75 uA to the first and last in GSM
-                                                            (middle one off)
+                 [ctrl] ---- switch and trim drives   [bias] --- 7.25, 7.25 and 10.5 uA to the three
+                                                            op-amps in WCDMA, 2.75 uA to the first
+                                                            and last in GSM (middle one off)
 INP/INN --+--> [real_pole] --> [biquad_low_q] --> [biquad_high_q] --> OUTP/OUTN
           |     first order       Q 0.618            Q 1.618 (1.0 in GSM)
           |          |                                  ^
@@ -17,7 +17,7 @@ INP/INN --+--> [real_pole] --> [biquad_low_q] --> [biquad_high_q] --> OUTP/OUTN
           +--> [vcm_sense] --> VCM, the CMFB reference of the three op-amps
 ```
 
-The first-order section is followed by two multiple-feedback biquads. In GSM mode the low-Q biquad powers down, and MODE switches the resistor banks so that the high-Q biquad takes its input from the first section with a Q of 1. Each op-amp is a two-stage fully differential amplifier with a PMOS input pair, Miller compensation with a nulling resistor, and a resistive CMFB sense that drives the second-stage loads. In GSM mode the first and last op-amps run from a 2.75 uA bias instead of 10 uA, with a nulling resistance of 2.0 kOhm instead of 820 Ohm, so the filter draws about 2 mW.
+The first-order section is followed by two multiple-feedback biquads. In GSM mode the low-Q biquad powers down, and MODE switches the resistor banks so that the high-Q biquad takes its input from the first section with a Q of 1. Each op-amp is a two-stage fully differential amplifier with a PMOS input pair, Miller compensation with a nulling resistor, and a resistive CMFB sense that drives the second-stage loads. In WCDMA mode each op-amp runs its own bias, 7.25 uA for the first two and 10.5 uA for the last, so the filter draws about 9.8 mW. In GSM mode the first and last op-amps run from a 2.75 uA bias, with a nulling resistance of 2.0 kOhm instead of 820 Ohm, so the filter draws about 2 mW.
 
 ## Pins
 
@@ -52,45 +52,47 @@ You trim the cutoff once for each part, at 27 C and 3.3 V in WCDMA mode. Step TR
 
 ## Characteristics
 
-The figures are from the CI run of `signoff run signoff/txfilter.toml` with the GSM operating point on 2026-12-24 (`.ci/run` on a clean clone), which simulates the whole filter on transistors with the drawn op-amp's extracted netlist (Magic, capacitance only) in all three op-amps and the drawn trim arrays' extracted netlists (Magic's, capacitance only, each switch's fingers merged) in all ten arrays, and the rest on its schematic with estimated wire loads between the blocks. A source marked extracted is a figure of the op-amp's own loops or open-loop response, transistors is the whole filter with the extracted op-amp and arrays inside, and model is the real-number model. The corners are tt (3.3 V, 27 C), ss_cold (ss MOS, wcs passives, 3.0 V, -40 C) and ff_hot (ff MOS, bcs passives, 3.6 V, 85 C). Where a row has mismatch samples, the nominal figure is followed by the range over 10 samples. The later tables are from the same CI run, printed by `benches/datasheet_tables.py`, except the power of each block, which is from the `make plots` run of the same circuits, and the derivation's table, which `model/bench_compare.py` printed from the CI run. The plots are from the `make plots` run.
+The figures are from the CI run of `signoff run signoff/txfilter.toml` with each op-amp at its own WCDMA bias on 2026-12-24 (`.ci/run` on a clean clone of commit 915321b), which simulates the whole filter on transistors with the drawn op-amp's extracted netlist (Magic, capacitance only) in all three op-amps and the drawn trim arrays' extracted netlists (Magic's, capacitance only, each switch's fingers merged) in all ten arrays, and the rest on its schematic with estimated wire loads between the blocks. A source marked extracted is a figure of the op-amp's own loops or open-loop response, transistors is the whole filter with the extracted op-amp and arrays inside, and model is the real-number model. The corners are tt (3.3 V, 27 C), ss_cold (ss MOS, wcs passives, 3.0 V, -40 C) and ff_hot (ff MOS, bcs passives, 3.6 V, 85 C). Where a row has mismatch samples, the nominal figure is followed by the range over 10 samples. The later tables are from the same CI run, printed by `benches/datasheet_tables.py`, except the power of each block, which is from the `make plots` run of the same circuits, and the derivation's table, which `model/bench_compare.py` printed from the CI run. The plots are from the `make plots` run.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source, bench |
 |---|---|---|---|---|---|
-| WCDMA cutoff after trim, MHz | 3.15 to 3.85 | 3.466; 3.449 to 3.464 | 3.490; 3.473 to 3.489 | 3.414; 3.406 to 3.496 | transistors, trim |
-| WCDMA cutoff at code 1000, no trim, MHz | 3.15 to 3.85 at tt | 3.358 | 2.785 | 4.124 | transistors, trim |
-| WCDMA passband flatness to 1.92 MHz, dB | at most 0.3 | 0.006 | 0.055 | 0.052 | transistors, trim |
-| WCDMA attenuation at 7.2 MHz, dB | at least 22 | 31.76 | 31.38 | 32.47 | transistors, trim |
-| WCDMA attenuation at 5.4, 10, 13.5 and 20 MHz, dB | | 19.39, 45.69, 58.07, 73.49 | 18.95, 45.44, 58.05, 74.00 | 20.17, 46.23, 58.34, 73.12 | transistors, trim |
+| WCDMA cutoff after trim, MHz | 3.15 to 3.85 | 3.461; 3.445 to 3.461 | 3.484; 3.467 to 3.483 | 3.413; 3.408 to 3.497 | transistors, trim |
+| WCDMA cutoff at code 1000, no trim, MHz | 3.15 to 3.85 at tt | 3.354 | 2.781 | 4.122 | transistors, trim |
+| WCDMA passband flatness to 1.92 MHz, dB | at most 0.3 | 0.039 | 0.085 | 0.025 | transistors, trim |
+| WCDMA attenuation at 7.2 MHz, dB | at least 22 | 31.75 | 31.40 | 32.41 | transistors, trim |
+| WCDMA attenuation at 5.4, 10, 13.5 and 20 MHz, dB | | 19.39, 45.57, 57.73, 72.62 | 18.97, 45.39, 57.83, 73.37 | 20.14, 46.02, 57.84, 71.98 | transistors, trim |
 | GSM cutoff after trim, kHz | 345 to 465 | 401.6 | 404.7 | 395.3 | transistors, trim |
 | GSM passband flatness to 140 kHz, dB | at most 0.2 | 0.004 | 0.004 | 0.012 | transistors, trim |
-| GSM attenuation at 3.2 MHz, dB | at least 50 | 53.17 | 52.73 | 53.81 | model, model |
+| GSM attenuation at 3.2 MHz, dB | at least 50 | 53.17 | 52.73 | 53.07 | model, model |
 | GSM attenuation at 3.2 MHz, dB | | 53.42 | 53.38 | 53.62 | transistors, trim |
-| Passband gain at 400 kHz, dB | -1 to 1 | -0.008 | +0.193 | -0.244 | transistors, thd |
-| THD, 1.2 Vppd at 400 kHz, WCDMA, worse of codes 0000 and 1111, dBc | at most -55 | -81.35; -81.47 to -78.86 | -80.55; -80.71 to -78.83 | -81.88; -81.96 to -78.11 | transistors, thd |
-| Output common mode under the 400 kHz tone, V | 1.35 to 1.45 | 1.3714 to 1.4008 | 1.3711 to 1.3975 | 1.3708 to 1.4040 | transistors, thd |
+| Passband gain at 400 kHz, dB | -1 to 1 | -0.059 | +0.157 | -0.314 | transistors, thd |
+| THD, 1.2 Vppd at 400 kHz, WCDMA, worse of codes 0000 and 1111, dBc | at most -55, and -65 (own row) | -72.92; -72.89 to -70.57 | -73.24; -73.27 to -71.37 | -72.32; -72.25 to -69.64 | transistors, thd |
+| Output common mode under the 400 kHz tone, V | 1.35 to 1.45 | 1.3701 to 1.4007 | 1.3702 to 1.3974 | 1.3687 to 1.4038 | transistors, thd |
 | THD, 1.2 Vppd at 100 kHz, GSM, worse of codes 0000 and 1111, dBc | at most -55 | -84.81 | -86.25 | -81.08 | transistors, thd_gsm |
-| Output noise, 10 kHz to 3.84 MHz, uV rms | | 104.0 | 91.7 | 113.5 | transistors, trim |
-| Dynamic range at the output, dB | at least 70 | 72.21; 72.14 to 72.25 | 73.49; 73.42 to 73.52 | 71.21; 71.14 to 71.31 | transistors, trim |
+| Output noise, 10 kHz to 3.84 MHz, uV rms | | 104.6 | 92.1 | 114.3 | transistors, trim |
+| Dynamic range at the output, dB | at least 70 | 72.11; 72.04 to 72.15 | 73.42; 73.35 to 73.45 | 71.08; 71.03 to 71.17 | transistors, trim |
 | GSM output noise, 10 kHz to 400 kHz, uV rms | | 54.05 | 48.83 | 57.33 | transistors, trim |
-| GSM dynamic range at the output, dB | at least 75 | 77.66; 77.63 to 77.67 | 78.60; 78.57 to 78.60 | 77.07; 77.05 to 77.09 | transistors, trim |
-| Supply power, WCDMA, 1.2 Vppd at 400 kHz, mW | at most 12 at tt | 11.39; 11.18 to 11.57 | 10.21 | 12.61 | transistors, thd |
+| GSM dynamic range at the output, dB | at least 75 | 77.66; 77.63 to 77.67 | 78.60; 78.57 to 78.60 | 77.07; 77.05 to 77.10 | transistors, trim |
+| Supply power, WCDMA, 1.2 Vppd at 400 kHz, mW | at most 12 at tt, and 11.0 in every tt sample (own row) | 9.77; 9.58 to 9.92 | 8.75 | 10.84 | transistors, thd |
 | Supply power, GSM, static 100 mV input, mW | at most 2.5 at tt | 2.05; 1.99 to 2.09 | 1.87 | 2.24 | transistors, startup |
 | Supply power, GSM, 1.2 Vppd at 100 kHz, mW | at most 2.5 at tt | 2.16 | 1.95 | 2.39 | transistors, thd_gsm |
-| Output common mode, WCDMA, V | 1.35 to 1.45 | 1.397; 1.390 to 1.400 | 1.393; 1.387 to 1.397 | 1.400; 1.393 to 1.403 | transistors, startup |
+| Output common mode, WCDMA, V | 1.35 to 1.45 | 1.397; 1.390 to 1.400 | 1.393; 1.386 to 1.397 | 1.400; 1.393 to 1.403 | transistors, startup |
 | Output common mode, GSM, V | 1.35 to 1.45 | 1.398; 1.389 to 1.402 | 1.395; 1.387 to 1.400 | 1.400; 1.392 to 1.405 | transistors, startup |
-| Settling after PD falls, us | at most 10 | 1.040 | 1.256 | 0.849 | transistors, startup |
-| Settling after MODE returns to WCDMA, us | at most 10 | 0.587 | 0.674 | 0.501 | transistors, startup |
+| Settling after PD falls, us | at most 10 | 1.034 | 1.251 | 0.847 | transistors, startup |
+| Settling after MODE returns to WCDMA, us | at most 10 | 0.593 | 0.685 | 0.508 | transistors, startup |
 | Input pin current in power-down, both modes, nA | at most 100 | 0.022; 0.021 to 0.023 | 0.017; 0.017 | 1.21; 1.08 to 1.35 | transistors, startup |
-| Signal pin current in power-down, inputs and outputs, both modes, codes 0000 and 1111, nA | at most 100 | 0.006 | 0.001 | 2.84 | transistors, dc_points |
+| Signal pin current in power-down, inputs and outputs, both modes, codes 0000 and 1111, nA | at most 100 | 0.006 | 0.002 | 2.84 | transistors, dc_points |
 | Operating points in GSM and power-down reached only by ngspice's transient fallback | none | none | none | none | transistors, dc_points |
-| Op-amp differential margin in its filter, worst of ten loops, deg | at least 55 | 75.79 | 80.94 | 69.77 | extracted, loop |
-| Op-amp common-mode margin in its filter, worst of ten loops, deg | at least 55 | 70.02 | 70.95 | 69.32 | extracted, loop |
-| Op-amp DC gain, 2 pF and own sense, dB | at least 78 at ss_cold (stretch, missed) | 69.63 | 71.26 | 67.81 | extracted, opamp |
-| Op-amp unity-gain frequency with 2.7 kOhm and 2 pF, MHz | at least 60 | 121.6 | 179.2 | 98.2 | extracted, opamp |
-| Op-amp non-dominant pair, MHz and Q | Q 0.4 to 0.7 | 239.8, 0.516 | 240.4, 0.562 | 230.1, 0.464 | extracted, opamp_roots |
-| Model's WCDMA cutoff against transistors, % | -3 to 3 | +0.95 | +1.98 | -0.06 | model, model |
+| Op-amp differential margin in its filter, worst of ten loops, deg | at least 55 | 72.71 | 78.01 | 68.14 | extracted, loop |
+| Op-amp common-mode margin in its filter, worst of ten loops, deg | at least 55 | 69.67 | 70.73 | 68.80 | extracted, loop |
+| Op-amp 1 DC gain, 2 pF and own sense, dB | at least 78 at ss_cold (stretch, missed) | 68.06 | 69.88 | 66.08 | extracted, opamp |
+| Op-amp 1 unity-gain frequency with 2.7 kOhm and 2 pF, MHz | at least 60 | 77.3 | 99.3 | 68.6 | extracted, opamp |
+| Op-amp 1 non-dominant pair, MHz and Q | Q 0.4 to 0.7 | 212.5, 0.465 | 218.8, 0.513 | 233.1, 0.438 | extracted, opamp_roots |
+| Op-amp 2 non-dominant pair, MHz and Q | Q 0.4 to 0.7 | 212.7, 0.465 | 218.4, 0.512 | 233.7, 0.439 | extracted, opamp_roots |
+| Op-amp 3 non-dominant pair, MHz and Q | Q 0.4 to 0.7 | 243.3, 0.523 | 243.8, 0.570 | 237.5, 0.474 | extracted, opamp_roots |
+| Model's WCDMA cutoff against transistors, % | -3 to 3 | +0.60 | +1.70 | -0.24 | model, model |
 
-The startup and dc_points benches run at code 1111, where the settling after a mode change is the slowest of all codes, and the thd, thd_gsm and loop benches at codes 0000 and 1111. The dc_points bench takes the operating points in GSM and in power-down in both modes, at codes 0000 and 1111, with no shunts and no first guess, at each corner without mismatch samples, which move neither a node's DC path nor the leakage of the off op-amp that sets the output pins' current. The limits are the specification's, except the passband flatness, the common mode under the tone, the GSM THD, the GSM dynamic range, both GSM power rows, the settling after a mode change, the pin current in power-down, the operating points, the loaded unity-gain frequency and the pair's Q, which are the project's own rows. The GSM attenuation at 3.2 MHz is the specification's stretch row on the model, and the transistor figure beside it is at the code that the transistor search picks.
+The startup and dc_points benches run at code 1111, where the settling after a mode change is the slowest of all codes, and the thd, thd_gsm and loop benches at codes 0000 and 1111. The dc_points bench takes the operating points in GSM and in power-down in both modes, at codes 0000 and 1111, with no shunts and no first guess, at each corner without mismatch samples, which move neither a node's DC path nor the leakage of the off op-amp that sets the output pins' current. The limits are the specification's, except the passband flatness, the common mode under the tone, the GSM THD, the GSM dynamic range, both GSM power rows, the settling after a mode change, the pin current in power-down, the operating points, the loaded unity-gain frequency, the pair's Q, the WCDMA power of 11.0 mW in every tt sample and THD of -65 dBc, which are the project's own rows. The op-amp rows are taken at each op-amp's own WCDMA bias (opamp bench: op-amp A and its loaded twin B at op-amp 1's, A2 and A3 at op-amps 2 and 3's). The GSM attenuation at 3.2 MHz is the specification's stretch row on the model, and the transistor figure beside it is at the code that the transistor search picks.
 
 ## Trim
 
@@ -102,40 +104,40 @@ The trim bench searches the 16 codes at 27 C and 3.3 V at each corner and in eac
 |---|---|---|---|
 | tt | 0111 | 0111 | 0111 0111 0111 0111 0111 0111 0111 0111 0111 0111 |
 | ss_cold | 0010 | 0010 | 0010 0010 0010 0010 0010 0010 0010 0010 0010 0010 |
-| ff_hot | 1110 | 1110 | 1110 1110 1101 1110 1110 1110 1110 1110 1101 1101 |
+| ff_hot | 1110 | 1101 | 1110 1101 1101 1110 1110 1110 1110 1101 1101 1101 |
 
 **Cutoff at every code (MHz, 27 C, 3.3 V)**
 
 | TRIM | tt transistors | tt model | ss_cold transistors | ss_cold model | ff_hot transistors | ff_hot model |
 |---|---|---|---|---|---|---|
-| 0000 | 4.524 | 4.632 | 3.760 | 3.844 | 5.541 | 5.690 |
-| 0001 | 4.330 | 4.428 | 3.598 | 3.675 | 5.304 | 5.441 |
-| 0010 | 4.152 | 4.242 | 3.450 | 3.519 | 5.085 | 5.212 |
-| 0011 | 3.998 | 4.070 | 3.321 | 3.376 | 4.897 | 5.002 |
-| 0100 | 3.860 | 3.911 | 3.204 | 3.244 | 4.735 | 4.807 |
-| 0101 | 3.716 | 3.764 | 3.084 | 3.122 | 4.564 | 4.627 |
-| 0110 | 3.585 | 3.628 | 2.975 | 3.009 | 4.402 | 4.460 |
-| 0111 | 3.473 | 3.501 | 2.880 | 2.904 | 4.258 | 4.305 |
-| 1000 | 3.358 | 3.383 | 2.785 | 2.805 | 4.124 | 4.160 |
-| 1001 | 3.249 | 3.272 | 2.694 | 2.713 | 3.996 | 4.024 |
-| 1010 | 3.155 | 3.169 | 2.615 | 2.627 | 3.874 | 3.897 |
-| 1011 | 3.063 | 3.071 | 2.539 | 2.546 | 3.766 | 3.777 |
-| 1100 | 2.976 | 2.980 | 2.466 | 2.470 | 3.661 | 3.665 |
-| 1101 | 2.894 | 2.893 | 2.397 | 2.398 | 3.554 | 3.559 |
-| 1110 | 2.814 | 2.812 | 2.331 | 2.331 | 3.466 | 3.459 |
-| 1111 | 2.745 | 2.735 | 2.272 | 2.267 | 3.375 | 3.364 |
+| 0000 | 4.517 | 4.607 | 3.753 | 3.823 | 5.538 | 5.652 |
+| 0001 | 4.324 | 4.405 | 3.591 | 3.655 | 5.301 | 5.405 |
+| 0010 | 4.146 | 4.220 | 3.443 | 3.501 | 5.082 | 5.179 |
+| 0011 | 3.994 | 4.050 | 3.316 | 3.359 | 4.894 | 4.971 |
+| 0100 | 3.855 | 3.892 | 3.199 | 3.228 | 4.732 | 4.779 |
+| 0101 | 3.711 | 3.746 | 3.079 | 3.107 | 4.561 | 4.600 |
+| 0110 | 3.580 | 3.611 | 2.970 | 2.995 | 4.400 | 4.435 |
+| 0111 | 3.468 | 3.485 | 2.874 | 2.890 | 4.256 | 4.281 |
+| 1000 | 3.354 | 3.368 | 2.781 | 2.793 | 4.122 | 4.137 |
+| 1001 | 3.245 | 3.258 | 2.690 | 2.701 | 3.994 | 4.003 |
+| 1010 | 3.151 | 3.155 | 2.610 | 2.616 | 3.871 | 3.877 |
+| 1011 | 3.060 | 3.058 | 2.536 | 2.536 | 3.763 | 3.758 |
+| 1100 | 2.973 | 2.967 | 2.462 | 2.460 | 3.659 | 3.647 |
+| 1101 | 2.891 | 2.881 | 2.394 | 2.389 | 3.553 | 3.542 |
+| 1110 | 2.811 | 2.800 | 2.328 | 2.322 | 3.464 | 3.442 |
+| 1111 | 2.742 | 2.724 | 2.269 | 2.258 | 3.373 | 3.348 |
 
 **Untrimmed spread, code 1000 (MHz, 27 C, 3.3 V)**
 
 | Corner | Nominal | Samples | Sigma | Samples 1 to 10 |
 |---|---|---|---|---|
-| tt | 3.358 | 3.343 to 3.357 | 3.9 kHz | 3.354 3.350 3.343 3.352 3.357 3.354 3.352 3.350 3.349 3.348 |
-| ss_cold | 2.785 | 2.773 to 2.785 | 3.2 kHz | 2.782 2.779 2.773 2.780 2.785 2.783 2.781 2.780 2.778 2.777 |
-| ff_hot | 4.124 | 4.104 to 4.122 | 5.2 kHz | 4.120 4.113 4.104 4.118 4.122 4.119 4.116 4.113 4.111 4.112 |
+| tt | 3.354 | 3.340 to 3.354 | 3.9 kHz | 3.351 3.346 3.340 3.348 3.354 3.351 3.349 3.347 3.345 3.345 |
+| ss_cold | 2.781 | 2.769 to 2.781 | 3.2 kHz | 2.778 2.775 2.769 2.776 2.781 2.779 2.777 2.776 2.774 2.773 |
+| ff_hot | 4.122 | 4.102 to 4.120 | 5.3 kHz | 4.117 4.111 4.102 4.115 4.120 4.117 4.114 4.112 4.109 4.109 |
 
-Every mismatch sample picks the nominal code at tt and ss_cold. At ff_hot, samples 3, 9 and 10 pick 1101, one code below the nominal 1110, because 3.5 MHz falls near the middle between the two codes (3.554 and 3.466 MHz). Every corner and sample keeps at least one spare code at each end of the range. Untrimmed, the cutoff at code 1000 spreads from 2.773 MHz (ss_cold) to 4.124 MHz (ff_hot), 21% below and 18% above 3.5 MHz. Mismatch alone moves it by 3.2 to 5.2 kHz (one sigma), far less than one code step. The drawn arrays' switches add their off capacitance to every array, so code 0000 gives 22.0 to 23.3 mean steps instead of 21 and the range is shorter than the schematic's. The units are sized so that the three corners pick 0010, 0111 and 1110.
+Every mismatch sample picks the nominal code at tt and ss_cold. At ff_hot, samples 2, 3, 8, 9 and 10 pick 1101, one code below the nominal 1110, because 3.5 MHz falls near the middle between the two codes (3.553 and 3.464 MHz). Every corner and sample keeps at least one spare code at each end of the range. Untrimmed, the cutoff at code 1000 spreads from 2.769 MHz (ss_cold) to 4.122 MHz (ff_hot), 21% below and 18% above 3.5 MHz. Mismatch alone moves it by 3.2 to 5.3 kHz (one sigma), far less than one code step. The drawn arrays' switches add their off capacitance to every array, so code 0000 gives 22.0 to 23.3 mean steps instead of 21 and the range is shorter than the schematic's. The units are sized so that the three corners pick 0010, 0111 and 1110.
 
-The model reads the arrays from their schematics and misses that off capacitance, so its cutoffs at 27 C and 3.3 V lie from 0.4% below (code 1111) to 2.7% above (code 0000) the transistors'. It picks the transistors' code at every corner. The model's agreement at its own code is given in the real-number model section below.
+The model reads the arrays from their schematics and misses that off capacitance, so its cutoffs at 27 C and 3.3 V lie from 0.7% below (code 1111) to 2.1% above (code 0000) the transistors'. It picks the nominal transistors' code at tt and ss_cold, and at ff_hot 1101, the code that half the mismatch samples pick, one below the nominal 1110. The model's agreement at its own code is given in the real-number model section below.
 
 ![Cutoff against TRIM](cutoff_code.png)
 
@@ -147,19 +149,19 @@ The black marks are the attenuation mask of Table III of "A Power Optimization M
 
 ## Distortion and dynamic range
 
-The distortion grows with the capacitance that the trim switches in, so the thd bench runs the two extreme codes, 0000 and 1111, which bound every code that a part can trim to, and the THD row holds the worse of the two. Each biquad's differential capacitor is two half arrays wired anti-parallel, so both of its nodes carry the same switches and bottom plates, and the common-mode ripple at twice the tone does not turn into a differential second harmonic. In the nominal circuit HD2 lies near -135 dBc and the third harmonic sets THD. Under mismatch HD2 rises to -101 to -80 dBc.
+The distortion grows with the capacitance that the trim switches in, so the thd bench runs the two extreme codes, 0000 and 1111, which bound every code that a part can trim to, and the THD row holds the worse of the two. Each biquad's differential capacitor is two half arrays wired anti-parallel, so both of its nodes carry the same switches and bottom plates, and the common-mode ripple at twice the tone does not turn into a differential second harmonic. In the nominal circuit HD2 lies near -130 dBc and the third harmonic sets THD. Under mismatch HD2 rises to -91 to -73 dBc. HD3 comes mostly from the middle op-amp, whose second stage runs at 0.71 times its peak load current at its 7.25 uA bias, where the CMFB lifts both loads at the tone's peaks (design notes, WCDMA bias by op-amp).
 
 **Distortion at the extreme codes, 1.2 Vppd at 400 kHz, WCDMA (dBc)**
 
 | Corner | THD, code 0000 | THD, code 1111 | HD2, worse code | HD3, worse code | Output common mode under the tone (V) |
 |---|---|---|---|---|---|
-| tt | -82.60; -82.65 to -79.30 | -81.35; -81.47 to -78.86 | -135.73; -98.88 to -81.81 | -82.26; -83.17 to -81.48 | 1.3714 to 1.4008 |
-| ss_cold | -81.08; -81.31 to -78.98 | -80.55; -80.71 to -78.83 | -132.65; -101.19 to -83.34 | -81.29; -82.12 to -80.54 | 1.3711 to 1.3975 |
-| ff_hot | -83.46; -83.43 to -78.54 | -81.88; -81.96 to -78.11 | -136.74; -98.34 to -80.06 | -82.77; -83.58 to -82.02 | 1.3708 to 1.4040 |
+| tt | -73.79; -73.71 to -70.98 | -72.92; -72.89 to -70.57 | -129.19; -89.54 to -74.46 | -73.04; -73.88 to -72.44 | 1.3701 to 1.4007 |
+| ss_cold | -73.79; -73.82 to -71.60 | -73.24; -73.27 to -71.37 | -130.62; -91.20 to -75.94 | -73.36; -74.14 to -72.75 | 1.3702 to 1.3974 |
+| ff_hot | -73.11; -72.99 to -70.02 | -72.32; -72.25 to -69.64 | -129.19; -89.54 to -73.21 | -72.42; -73.38 to -71.82 | 1.3687 to 1.4038 |
 
-Each cell gives the nominal figure and then the range over 10 mismatch samples. The worst THD of any corner, code and sample is -78.11 dBc, at code 1111 at ff_hot in sample 3. The common mode is the lowest and highest instantaneous output common mode over the four measured periods, over both codes, the nominal circuit and every sample.
+Each cell gives the nominal figure and then the range over 10 mismatch samples. The worst THD of any corner, code and sample is -69.64 dBc, at code 1111 at ff_hot in sample 10, against -55 dBc and the -65 dBc that a row of the project's own holds while the first two op-amps run below 1.2 times their peak load. The common mode is the lowest and highest instantaneous output common mode over the four measured periods, over both codes, the nominal circuit and every sample.
 
-The sweep of all 16 codes at tt and ff_hot (`make thd-codes`, no mismatch samples, run with the arrays on their schematics at the earlier units) shows THD, HD2 and HD3 growing with the code, worst at 1111 (-81.29 dBc at tt and -81.74 dBc at ff_hot), with the inner codes 0.16 to 0.22 dB better. With the drawn arrays THD at the two extreme codes moved by at most 0.36 dB (design notes, schematic arrays against drawn arrays).
+The sweep of all 16 codes at tt and ff_hot (`make thd-codes`, no mismatch samples, run with the arrays on their schematics at the earlier units and every op-amp at 10 uA, not run again at the per-op-amp bias) shows THD, HD2 and HD3 growing with the code, worst at 1111 (-81.29 dBc at tt and -81.74 dBc at ff_hot), with the inner codes 0.16 to 0.22 dB better. With the drawn arrays THD at the two extreme codes moved by at most 0.36 dB (design notes, schematic arrays against drawn arrays).
 
 ![THD against TRIM](thd_code.png)
 
@@ -169,11 +171,11 @@ The dynamic range is taken at the output. The output swing is 1.2 Vppd times the
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| gain at 400 kHz (dB) | +0.002 | +0.190 | -0.242 |
-| output swing (Vppd) | 1.2003 | 1.2265 | 1.1670 |
-| output noise, 10 kHz to 3.84 MHz (uV rms) | 104.0 | 91.7 | 113.5 |
-| 1.2 Vppd at the DAC against the output noise (dB) | 72.21 | 73.30 | 71.45 |
-| output swing against the output noise (dB) | 72.21 | 73.49 | 71.21 |
+| gain at 400 kHz (dB) | -0.051 | +0.151 | -0.315 |
+| output swing (Vppd) | 1.1930 | 1.2211 | 1.1573 |
+| output noise, 10 kHz to 3.84 MHz (uV rms) | 104.6 | 92.1 | 114.3 |
+| 1.2 Vppd at the DAC against the output noise (dB) | 72.16 | 73.27 | 71.39 |
+| output swing against the output noise (dB) | 72.11 | 73.42 | 71.08 |
 
 ## Noise, offset and power
 
@@ -181,49 +183,49 @@ The dynamic range is taken at the output. The output swing is 1.2 Vppd times the
 
 | Share of the output noise power (%) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| first-order section, resistors and switches | 4.9 | 5.4 | 4.3 |
-| low-Q biquad network | 18.6 | 20.3 | 16.8 |
-| high-Q biquad network | 36.4 | 38.9 | 34.0 |
-| op-amp 1 | 4.0 | 3.7 | 4.1 |
-| op-amp 2 | 9.3 | 8.3 | 10.3 |
-| op-amp 3 | 26.9 | 23.4 | 30.5 |
-| output noise, 10 kHz to 3.84 MHz (uV rms) | 104.0 | 91.7 | 113.5 |
-| dynamic range at the output (dB) | 72.21 | 73.49 | 71.21 |
+| first-order section, resistors and switches | 4.7 | 5.3 | 4.1 |
+| low-Q biquad network | 18.1 | 19.9 | 16.3 |
+| high-Q biquad network | 35.9 | 38.5 | 33.5 |
+| op-amp 1 | 4.6 | 4.2 | 4.8 |
+| op-amp 2 | 11.0 | 9.7 | 12.2 |
+| op-amp 3 | 25.7 | 22.5 | 29.0 |
+| output noise, 10 kHz to 3.84 MHz (uV rms) | 104.6 | 92.1 | 114.3 |
+| dynamic range at the output (dB) | 72.11 | 73.42 | 71.08 |
 
 **Output offset, DAC at its common mode (mV)**
 
 | Corner | Mode | Mean | Sigma | Range |
 |---|---|---|---|---|
-| tt | WCDMA | -0.03 | 2.08 | -3.41 to +3.74 |
+| tt | WCDMA | -0.03 | 2.11 | -3.51 to +3.71 |
 | tt | GSM | +0.44 | 1.78 | -2.52 to +2.91 |
-| ss_cold | WCDMA | -0.08 | 2.05 | -3.41 to +3.61 |
+| ss_cold | WCDMA | -0.07 | 2.07 | -3.47 to +3.58 |
 | ss_cold | GSM | +0.41 | 1.63 | -2.16 to +2.75 |
-| ff_hot | WCDMA | +0.04 | 2.08 | -3.31 to +3.85 |
+| ff_hot | WCDMA | +0.04 | 2.11 | -3.44 to +3.82 |
 | ff_hot | GSM | +0.48 | 1.90 | -2.85 to +3.07 |
 
 **Supply power of each block (mW), DAC at its common mode**
 
 | Block | tt WCDMA | tt GSM | ss_cold WCDMA | ss_cold GSM | ff_hot WCDMA | ff_hot GSM |
 |---|---|---|---|---|---|---|
-| op-amp 1 | 3.568 | 1.006 | 3.219 | 0.917 | 3.923 | 1.100 |
-| op-amp 2 | 3.579 | 0.000 | 3.217 | 0.000 | 3.944 | 0.000 |
-| op-amp 3 | 3.570 | 1.006 | 3.224 | 0.916 | 3.923 | 1.100 |
+| op-amp 1 | 2.597 | 1.006 | 2.351 | 0.917 | 2.850 | 1.100 |
+| op-amp 2 | 2.604 | 0.000 | 2.345 | 0.000 | 2.866 | 0.000 |
+| op-amp 3 | 3.747 | 1.006 | 3.381 | 0.916 | 4.118 | 1.100 |
 | bias, with the 10 uA reference | 0.033 | 0.033 | 0.030 | 0.030 | 0.036 | 0.036 |
-| whole filter | 10.750 | 2.045 | 9.690 | 1.863 | 11.825 | 2.236 |
+| whole filter | 8.980 | 2.045 | 8.107 | 1.863 | 9.869 | 2.236 |
 
 ![Output noise density](noise_density.png)
 
-The noise is from ngspice's .noise analysis of the whole filter. The shares are each block's part of the output noise power over 10 kHz to 3.84 MHz. The output offset is taken with the DAC at its common mode, over the 10 mismatch samples of the trim bench. The power is the quiescent power of each block on its own supply (bench power, DAC at its common mode). With the 1.2 Vppd tone of the thd bench the whole filter draws 11.39 mW at tt (11.18 to 11.57 mW over the samples), 10.21 mW at ss_cold and 12.61 mW at ff_hot (thd bench, CI run), more than in the quiescent figures because the op-amps drive the tone into the filter's resistors. In GSM it draws 2.05 mW at tt with a static input (1.99 to 2.09 mW over the samples), 1.87 mW at ss_cold and 2.24 mW at ff_hot (startup bench, CI run), and 2.16, 1.95 and 2.39 mW with the 1.2 Vppd tone at 100 kHz (thd_gsm bench, CI run). The per-block figures are from the `make plots` run of the same circuits.
+The noise is from ngspice's .noise analysis of the whole filter. The shares are each block's part of the output noise power over 10 kHz to 3.84 MHz. The output offset is taken with the DAC at its common mode, over the 10 mismatch samples of the trim bench. The power is the quiescent power of each block on its own supply (bench power, DAC at its common mode). With the 1.2 Vppd tone of the thd bench the whole filter draws 9.77 mW at tt (9.58 to 9.92 mW over the samples), 8.75 mW at ss_cold and 10.84 mW at ff_hot (thd bench, CI run), more than in the quiescent figures because the op-amps drive the tone into the filter's resistors. With every op-amp at 10 uA it drew 11.39, 10.21 and 12.61 mW (CI run of the GSM operating point). In GSM it draws 2.05 mW at tt with a static input (1.99 to 2.09 mW over the samples), 1.87 mW at ss_cold and 2.24 mW at ff_hot (startup bench, CI run), and 2.16, 1.95 and 2.39 mW with the 1.2 Vppd tone at 100 kHz (thd_gsm bench, CI run). The per-block figures are from the `make plots` run of the same circuits. Before each op-amp had its own WCDMA bias, each drew 3.57 to 3.58 mW in WCDMA at tt and the whole filter 10.75 mW (`make plots` run of the GSM operating point).
 
 **Operating point of each op-amp**
 
 | Op-amp | WCDMA | GSM | Power-down |
 |---|---|---|---|
-| op-amp 1 | 10 uA bias, Rc 820 Ohm, 3.57 mW | 2.75 uA bias, Rc 2.0 kOhm, 1.01 mW | off, outputs pulled to VSS |
-| op-amp 2 | 10 uA bias, Rc 820 Ohm, 3.58 mW | off, outputs pulled to VSS | off, outputs pulled to VSS |
-| op-amp 3 | 10 uA bias, Rc 820 Ohm, 3.57 mW | 2.75 uA bias, Rc 2.0 kOhm, 1.01 mW | off, outputs high-impedance |
+| op-amp 1 | 7.25 uA bias, Rc 820 Ohm, 2.60 mW | 2.75 uA bias, Rc 2.0 kOhm, 1.01 mW | off, outputs pulled to VSS |
+| op-amp 2 | 7.25 uA bias, Rc 820 Ohm, 2.60 mW | off, outputs pulled to VSS | off, outputs pulled to VSS |
+| op-amp 3 | 10.5 uA bias, Rc 820 Ohm, 3.75 mW | 2.75 uA bias, Rc 2.0 kOhm, 1.01 mW | off, outputs high-impedance |
 
-The tail mirrors 30 times the bias and each second stage carries about 37.5 times it (300 and 375 uA a side at 10 uA, 82.5 and 106.5 uA at 2.75 uA, from the derivation). The power is that of the table above at tt.
+The tail mirrors 30 times the bias and each second stage carries about 37.5 times it (217.5 and 274 uA a side at 7.25 uA, 315 and 393 uA at 10.5 uA, 82.5 and 106.5 uA at 2.75 uA, from the derivation). The power is that of the table above at tt. The op-amp section gives each bias and the floor that sets it.
 
 **Dynamic range, GSM after trim**
 
@@ -248,48 +250,60 @@ Every op-amp is measured in its own filter feedback with Tian's probe at its out
 | gsm 0000 op-amp 3 | 87.0 at 29.1 | 83.5 at 9.3 | 90.3 at 41.5 | 84.9 at 9.8 | 81.3 at 24.0 | 82.3 at 9.0 |
 | gsm 1111 op-amp 1 | 84.1 at 31.3 | 84.6 at 9.4 | 87.1 at 45.1 | 85.7 at 9.9 | 77.5 at 25.6 | 83.9 at 9.1 |
 | gsm 1111 op-amp 3 | 83.5 at 28.2 | 85.3 at 9.0 | 87.2 at 39.3 | 86.2 at 9.5 | 77.7 at 23.4 | 85.0 at 8.6 |
-| wcdma 0000 op-amp 1 | 82.6 at 70.6 | 73.1 at 15.4 | 87.4 at 91.3 | 74.2 at 15.1 | 76.5 at 60.7 | 72.1 at 15.8 |
-| wcdma 0000 op-amp 2 | 105.7 at 62.5 | 77.3 at 15.2 | 111.7 at 87.5 | 78.0 at 15.0 | 100.9 at 51.3 | 77.0 at 15.6 |
-| wcdma 0000 op-amp 3 | 102.5 at 40.5 | 70.0 at 14.7 | 102.2 at 51.6 | 71.0 at 14.5 | 105.9 at 32.4 | 69.3 at 15.1 |
-| wcdma 1111 op-amp 1 | 75.8 at 67.2 | 73.0 at 15.1 | 80.9 at 83.8 | 73.8 at 14.9 | 69.8 at 58.6 | 72.3 at 15.5 |
-| wcdma 1111 op-amp 2 | 100.0 at 62.1 | 78.3 at 14.9 | 106.0 at 84.8 | 78.5 at 14.7 | 94.7 at 51.8 | 78.6 at 15.2 |
-| wcdma 1111 op-amp 3 | 92.0 at 45.5 | 70.7 at 14.2 | 93.7 at 56.4 | 71.5 at 14.0 | 91.9 at 38.7 | 70.4 at 14.5 |
+| wcdma 0000 op-amp 1 | 79.3 at 50.0 | 76.4 at 13.5 | 84.7 at 60.1 | 76.8 at 13.4 | 74.6 at 44.3 | 76.2 at 13.7 |
+| wcdma 0000 op-amp 2 | 102.2 at 40.7 | 81.1 at 13.3 | 106.5 at 51.1 | 81.0 at 13.2 | 100.4 at 34.0 | 81.7 at 13.4 |
+| wcdma 0000 op-amp 3 | 102.0 at 43.0 | 69.7 at 15.0 | 102.0 at 55.0 | 70.7 at 14.7 | 104.7 at 34.7 | 68.8 at 15.4 |
+| wcdma 1111 op-amp 1 | 72.7 at 48.6 | 76.5 at 13.2 | 78.0 at 57.5 | 76.7 at 13.1 | 68.1 at 43.4 | 76.7 at 13.4 |
+| wcdma 1111 op-amp 2 | 96.2 at 41.4 | 82.4 at 12.9 | 101.0 at 51.0 | 81.8 at 12.8 | 93.6 at 35.4 | 83.7 at 13.0 |
+| wcdma 1111 op-amp 3 | 91.8 at 48.1 | 70.5 at 14.5 | 93.7 at 59.9 | 71.2 at 14.2 | 91.3 at 40.8 | 70.0 at 14.8 |
 
-Each cell gives the margin at the loop's crossover. The worst differential loop is op-amp 1 in WCDMA at code 1111 at ff_hot, 69.8 degrees, and the worst common-mode loop is op-amp 3 in WCDMA at code 0000 at ff_hot, 69.3 degrees. In GSM the op-amps run at their own operating point, and their loops cross over at 23 to 55 MHz with at least 77.5 degrees differential and 82.3 degrees common mode. Against the CI run before that operating point, every WCDMA loop moved by less than 1 degree (69.47 against 69.77 degrees at ff_hot for the worst). The common-mode margins are 4 to 9 degrees below those of the 20 um CMFB pair that the op-amp had before, because the wider pair raises the common-mode loop gain that holds the output common mode under signal.
+Each cell gives the margin at the loop's crossover. The worst differential loop is op-amp 1 in WCDMA at code 1111 at ff_hot, 68.1 degrees, and the worst common-mode loop is op-amp 3 in WCDMA at code 0000 at ff_hot, 68.8 degrees. Each op-amp runs its own WCDMA bias, so the first two op-amps' WCDMA loops cross over at 34 to 60 MHz instead of 51 to 91 MHz at 10 uA, and their margins fell by 0.5 to 5.2 degrees, the last op-amp's by at most 1.2 degrees (69.8 degrees for the worst before, CI run of the GSM operating point). In GSM the op-amps run at their own operating point, and their loops cross over at 23 to 55 MHz with at least 77.5 degrees differential and 82.3 degrees common mode. The common-mode margins are 4 to 9 degrees below those of the 20 um CMFB pair that the op-amp had before, because the wider pair raises the common-mode loop gain that holds the output common mode under signal.
 
 ![Worst loop gain](loop_gain.png)
 
 ## Op-amp
 
-The op-amp's compensation follows the power-minimising method of "A Power Optimization Method to Design Butterworth Filter on SiGe Process", Section III.B, in `model/compensation.py`. The dominant pole, the left-half-plane zero and a non-dominant pair of Q 0.5 are placed first, Cc is set at the minimum of power against Cc under a noise floor on gm1 and a load-current floor on the second stage, and Rc and both stage currents follow from it. The table gives the derivation's equation (13) at each corner's devices and passives beside ngspice's figures of the drawn op-amp (opamp and opamp_roots benches, op-amp A with 2 pF and its own CMFB sense), and then the derivation's loop model of every filter loop beside the loop bench (differential margin at its crossover). The poles and zeros are named from a rational fit of three zeros and four poles to the bench's open-loop response from 1 Hz to 10 GHz. The stage currents are the schematic's, because the extracted netlist renumbers its devices and holds the same DC circuit.
+The op-amp's compensation follows the power-minimising method of "A Power Optimization Method to Design Butterworth Filter on SiGe Process", Section III.B, in `model/compensation.py`. The dominant pole, the left-half-plane zero and a non-dominant pair of Q 0.5 are placed first, Cc is set at the minimum of power against Cc under a noise floor on gm1 and a load-current floor on the second stage, and Rc and both stage currents follow from it. The table gives the derivation's equation (13) at each corner's devices and passives beside ngspice's figures of the drawn op-amp at op-amp 1's WCDMA bias of 7.25 uA (opamp and opamp_roots benches, op-amp A with 2 pF and its own CMFB sense), and then the derivation's loop model of every filter loop beside the loop bench (differential margin at its crossover). The poles and zeros are named from a rational fit of three zeros and four poles to the bench's open-loop response from 1 Hz to 10 GHz. The stage currents are the schematic's, because the extracted netlist renumbers its devices and holds the same DC circuit.
 
 **Derivation against the drawn op-amp (`model/bench_compare.py` on the CI run)**
 
 | Figure | tt derivation | tt ngspice | ss_cold derivation | ss_cold ngspice | ff_hot derivation | ff_hot ngspice |
 |---|---|---|---|---|---|---|
 | Cc (pF) | 2.979 | as built | 3.275 | as built | 2.682 | as built |
-| Rc (Ohm) | 819.8 | as built | 890.5 | as built | 749.4 | as built |
-| tail current (uA) | 300 | 294.5 | 300 | 294 | 300 | 295.3 |
-| second stage, a side (uA) | 375 | 364.6 | 374 | 362 | 376.1 | 367.3 |
-| DC gain (dB) | 69.63 | 69.63 | 71.08 | 71.26 | 67.95 | 67.81 |
-| dominant pole (kHz) | 37.52 | 36.48 | 32.82 | 31.28 | 45.27 | 44.71 |
-| zero (MHz) | 118.7 | 108.3 | 88.13 | 83.17 | 170.4 | 135.8 |
-| pair frequency (MHz) | 284.3 | 239.8 | 282.3 | 240.4 | 287 | 230.1 |
-| pair Q | 0.5036 | 0.516 | 0.5493 | 0.562 | 0.4604 | 0.464 |
-| unity gain (MHz) | 142.8 | 139 | 213.9 | 199.4 | 112.9 | 110.7 |
-| phase margin (deg) | 84.1 | 74.18 | 80.95 | 68.35 | 75.34 | 67.92 |
-| loop wcdma 0000 op-amp 1, deg at MHz | 84.1 at 72.8 | 82.6 at 70.6 | 89.2 at 95.7 | 87.4 at 91.3 | 77.6 at 62.2 | 76.5 at 60.7 |
-| loop wcdma 0000 op-amp 2, deg at MHz | 106.3 at 64.3 | 105.7 at 62.5 | 112.8 at 92.5 | 111.7 at 87.5 | 101.2 at 52.4 | 100.9 at 51.3 |
-| loop wcdma 0000 op-amp 3, deg at MHz | 103.5 at 41.1 | 102.5 at 40.5 | 103.3 at 52.8 | 102.2 at 51.6 | 107.0 at 32.6 | 105.9 at 32.4 |
-| loop wcdma 1111 op-amp 1, deg at MHz | 76.1 at 68.3 | 75.8 at 67.2 | 81.6 at 85.8 | 80.9 at 83.8 | 69.8 at 59.4 | 69.8 at 58.6 |
-| loop wcdma 1111 op-amp 2, deg at MHz | 99.9 at 63.9 | 100.0 at 62.1 | 106.3 at 88.9 | 106.0 at 84.8 | 94.3 at 52.9 | 94.7 at 51.8 |
-| loop wcdma 1111 op-amp 3, deg at MHz | 92.0 at 46.7 | 92.0 at 45.5 | 94.1 at 58.0 | 93.7 at 56.4 | 91.6 at 39.6 | 91.9 at 38.7 |
+| Rc (Ohm) | 819.1 | as built | 889.4 | as built | 748.9 | as built |
+| tail current (uA) | 217.5 | 213.5 | 217.5 | 214 | 217.5 | 213.5 |
+| second stage, a side (uA) | 273.8 | 265.9 | 273.1 | 265 | 274.7 | 267.3 |
+| DC gain (dB) | 68.1 | 68.06 | 69.75 | 69.88 | 66.25 | 66.08 |
+| dominant pole (kHz) | 35.39 | 34.54 | 30.61 | 29.4 | 43.18 | 42.7 |
+| zero (MHz) | 142.9 | 119.3 | 101.3 | 93.53 | 221.6 | 204.1 |
+| pair frequency (MHz) | 261.1 | 212.4 | 258.7 | 218.8 | 264.1 | 233.1 |
+| pair Q | 0.4602 | 0.465 | 0.5022 | 0.513 | 0.4204 | 0.438 |
+| unity gain (MHz) | 92.02 | 89.77 | 120.6 | 117.2 | 81.16 | 78.89 |
+| phase margin (deg) | 79.05 | 72.11 | 87.36 | 77.83 | 68.36 | 62.65 |
+| loop wcdma 0000 op-amp 1, deg at MHz | 80.5 at 51.5 | 79.3 at 50.0 | 86.3 at 62.1 | 84.7 at 60.1 | 75.5 at 45.6 | 74.6 at 44.3 |
+| loop wcdma 0000 op-amp 2, deg at MHz | 102.7 at 42.1 | 102.2 at 40.7 | 107.4 at 53.4 | 106.5 at 51.1 | 100.7 at 34.9 | 100.4 at 34.0 |
+| loop wcdma 0000 op-amp 3, deg at MHz | 103.0 at 43.6 | 102.0 at 43.0 | 103.2 at 56.2 | 102.0 at 55.0 | 105.8 at 34.8 | 104.7 at 34.7 |
+| loop wcdma 1111 op-amp 1, deg at MHz | 72.9 at 49.6 | 72.7 at 48.6 | 78.5 at 58.7 | 78.0 at 57.5 | 68.1 at 44.2 | 68.1 at 43.4 |
+| loop wcdma 1111 op-amp 2, deg at MHz | 96.1 at 42.8 | 96.2 at 41.4 | 101.3 at 53.2 | 101.0 at 51.0 | 93.2 at 36.4 | 93.6 at 35.4 |
+| loop wcdma 1111 op-amp 3, deg at MHz | 91.8 at 49.2 | 91.8 at 48.1 | 94.1 at 61.6 | 93.7 at 59.9 | 91.1 at 41.7 | 91.3 at 40.8 |
 | loop gsm 0000 op-amp 1, deg at MHz | 93.3 at 35.6 | 91.3 at 34.6 | 94.5 at 56.9 | 92.2 at 54.5 | 85.7 at 28.3 | 84.2 at 27.6 |
 | loop gsm 0000 op-amp 3, deg at MHz | 88.5 at 29.4 | 87.0 at 29.1 | 92.3 at 41.7 | 90.3 at 41.5 | 82.5 at 24.2 | 81.3 at 24.0 |
 | loop gsm 1111 op-amp 1, deg at MHz | 84.6 at 31.6 | 84.1 at 31.3 | 88.2 at 45.2 | 87.1 at 45.1 | 77.7 at 25.9 | 77.5 at 25.6 |
 | loop gsm 1111 op-amp 3, deg at MHz | 84.3 at 28.4 | 83.5 at 28.2 | 88.5 at 39.3 | 87.2 at 39.3 | 78.2 at 23.6 | 77.7 at 23.4 |
 
-Cc and Rc are the built values at each corner's passives, Rc being XRC in parallel with XRW and its switch. The currents, DC gain, dominant pole and the pair's Q agree within 10%. The drawn op-amp's pair lies 15 to 20% lower and its margin 7 to 13 degrees lower than the derivation's, and its nulling zero at ff_hot 20% lower. In the drawn op-amp the right-half-plane zeros lie at 1.4 to 2.2 GHz, against 4.0 and 8.3 GHz in the derivation at tt, where the margins differ by 9.9 degrees. Earlier runs of the schematic op-amp gave margins within 2.2 degrees of the drawn one, so the difference lies in equation (13)'s two-node small-signal model, not in the layout. The derivation's loop model, which holds each device's whole capacitance matrix and reads the trim arrays from their schematics, agrees with the loop bench within 1.78 degrees on the 18 WCDMA loops and within 2.31 degrees on the 12 GSM loops, which it takes at the GSM operating point.
+Cc and Rc are the built values at each corner's passives, Rc being XRC in parallel with XRW and its switch. The currents, DC gain, dominant pole, unity gain and the pair's Q agree within 10%. The drawn op-amp's pair lies 12 to 19% lower and its margin 6 to 10 degrees lower than the derivation's, and its nulling zero at tt 17% lower. In the drawn op-amp at 7.25 uA the right-half-plane zeros lie at 0.97 to 1.9 GHz, against 4.0 and 8.3 GHz in the derivation at 10 uA at tt (section (c)). Earlier runs of the schematic op-amp gave margins within 2.2 degrees of the drawn one, so the difference lies in equation (13)'s two-node small-signal model, not in the layout. The derivation's loop model, which holds each device's whole capacitance matrix and reads the trim arrays from their schematics, agrees with the loop bench within 1.67 degrees on the 18 WCDMA loops, each at its op-amp's own bias, and within 2.31 degrees on the 12 GSM loops, which it takes at the GSM operating point.
+
+**WCDMA bias of each op-amp**
+
+Section (e) of `model/compensation.py` keeps the drawn op-amp's sizes and the GSM point, and searches each op-amp's WCDMA bias in 0.25 uA steps, with the other two at 10 uA, for the least bias under floors of its own at the three corners and codes 0000 and 1111: its loops at least 63 degrees, its open-loop unity gain with 2.7 kOhm and 2 pF at least 80 MHz at tt and 60 MHz at every corner, and its second stage at a margin times its peak load for 1.2 Vppd from 10 kHz to 1.92 MHz. The margin is 1.2 for the last op-amp and 0.7 for the first two, where the thd bench with mismatch samples holds THD at -65 dBc or below. The dynamic range of all three together may fall by at most 0.2 dB at any corner, from the trim bench's op-amp noise shares scaled by the derivation's noise of each op-amp and the fall of the gain at 400 kHz, and while it falls further the last op-amp, whose noise share is the largest, gets the next step.
+
+| Op-amp | Bias, uA | Binding floor | Second stage against its peak load (worst corner) | Power at tt, mW, derivation | Power at tt, mW, bench power |
+|---|---|---|---|---|---|
+| 1 | 7.25 | loaded unity gain (80.9 MHz at tt) | 1.08 x 255 uA | 2.67 | 2.60 |
+| 2 | 7.25 | loaded unity gain, and 0.7 x its peak load | 0.71 x 385 uA | 2.67 | 2.60 |
+| 3 | 10.5 | dynamic range of all three | 1.42 x 278 uA | 3.84 | 3.75 |
+
+The derivation gives a fall of the dynamic range of 0.159, 0.133 and 0.179 dB at tt, ss_cold and ff_hot, and the trim bench 0.10, 0.07 and 0.13 dB (72.11, 73.42 and 71.08 dB against 72.21, 73.49 and 71.21 dB at 10 uA each, CI runs of this point and of the GSM operating point). The derivation's figures are from `python3 model/compensation.py`, section (e), and the bench power from the `make plots` run.
 
 **GSM operating point**
 
@@ -300,7 +314,7 @@ In GSM the first and last op-amps run from their GSM bias legs alone, and XMW op
 | 2.50 | 97.1 | 106.4 | 78.88 | 1.91 |
 | 2.75 (chosen) | 106.5 | 106.4 | 77.71 | 2.09 |
 
-At 2.75 uA the derivation gives gm1 0.842 mS, gm2 1.235 mS, a zero at 45 MHz in the left half-plane, and op-amp noise of 16.4 uV against the 49.5 uV that 75 dB allows (`python3 model/bench_compare.py` on the CI run, section (d)). The bench gives 2.05 mW at tt (startup bench) and the loop margins above. Op-amp G of the opamp bench, A's twin at the GSM point with 2 pF and its own sense, reads:
+At 2.75 uA the derivation gives gm1 0.842 mS, gm2 1.235 mS, a zero at 45 MHz in the left half-plane, and op-amp noise of 16.4 uV against the 49.5 uV that 75 dB allows (`python3 model/bench_compare.py` on the CI run, section (d)). The bench gives 2.05 mW at tt (startup bench) and the loop margins above. Op-amp G of the opamp bench, A's twin at the GSM point with 2 pF and its own sense, reads (CI run):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -337,48 +351,56 @@ The capacitance is taken from B to A at 1 MHz with both plates at 1.4 V, at ever
 
 ## Real-number model
 
-`model/txfilter_model.sv` is a SystemVerilog real-number model of the whole filter with the IP's MODE, TRIM[3:0] and PD. Each op-amp is its DC gain, dominant pole and non-dominant pair at the mode's operating point, fitted to op-amp A of the opamp bench in WCDMA and to its twin G at the GSM bias and Rc in GSM, and each section is its network as built, reduced to conductances between its nodes by `model/network.py` from the circuits and the sheet resistance, capacitance density and switch resistance that ngspice gives at the corner. The trim arrays keep their bit weights as wired. The model advances by fourth-order Runge-Kutta steps of 50 ps. `make model` builds it with Verilator, and the model bench fits the op-amp at both operating points and measures the passives at each corner, runs the 16-code sweep in both modes, and runs the transistor filter at the model's code.
+`model/txfilter_model.sv` is a SystemVerilog real-number model of the whole filter with the IP's MODE, TRIM[3:0] and PD. Each op-amp is its DC gain, dominant pole and non-dominant pair at its own operating point, fitted in WCDMA to op-amps A, A2 and A3 of the opamp bench at the three op-amps' own bias and in GSM to their twin G at the GSM bias and Rc, and each section is its network as built, reduced to conductances between its nodes by `model/network.py` from the circuits and the sheet resistance, capacitance density and switch resistance that ngspice gives at the corner. The trim arrays keep their bit weights as wired. The model advances by fourth-order Runge-Kutta steps of 50 ps. `make model` builds it with Verilator, and the model bench fits the op-amp at its four operating points and measures the passives at each corner, runs the 16-code sweep in both modes, and runs the transistor filter at the model's code.
 
 **Model against transistors at the model's code, corner supply and temperature**
 
 | Figure | tt model | tt transistors | ss_cold model | ss_cold transistors | ff_hot model | ff_hot transistors |
 |---|---|---|---|---|---|---|
-| code | 0111 | 0111 | 0010 | 0010 | 1110 | 1110 |
-| WCDMA cutoff (MHz) | 3.5014 | 3.4684 | 3.5606 | 3.4915 | 3.4180 | 3.4201 |
-| GSM cutoff (kHz) | 411.08 | 401.59 | 418.50 | 404.94 | 400.87 | 395.26 |
-| WCDMA attenuation at 5.4 MHz (dB) | 17.37 | 19.39 | 16.65 | 18.95 | 18.38 | 20.17 |
-| WCDMA attenuation at 7.2 MHz (dB) | 29.75 | 31.76 | 29.01 | 31.38 | 30.78 | 32.47 |
-| WCDMA attenuation at 10 MHz (dB) | 43.99 | 45.69 | 43.26 | 45.44 | 45.01 | 46.23 |
-| WCDMA attenuation at 13.5 MHz (dB) | 56.97 | 58.07 | 56.25 | 58.05 | 57.97 | 58.34 |
-| WCDMA attenuation at 20 MHz (dB) | 73.89 | 73.49 | 73.19 | 74.00 | 74.83 | 73.12 |
-| GSM attenuation at 3.2 MHz (dB) | 53.17 | 53.42 | 52.73 | 53.38 | 53.81 | 53.62 |
+| code | 0111 | 0111 | 0010 | 0010 | 1101 | 1101 |
+| WCDMA cutoff (MHz) | 3.4853 | 3.4645 | 3.5447 | 3.4854 | 3.4978 | 3.5061 |
+| GSM cutoff (kHz) | 411.08 | 401.59 | 418.50 | 404.94 | 412.54 | 406.03 |
+| WCDMA attenuation at 5.4 MHz (dB) | 17.45 | 19.39 | 16.73 | 18.97 | 17.32 | 19.06 |
+| WCDMA attenuation at 7.2 MHz (dB) | 29.87 | 31.75 | 29.13 | 31.40 | 29.73 | 31.34 |
+| WCDMA attenuation at 10 MHz (dB) | 44.12 | 45.57 | 43.39 | 45.39 | 43.99 | 44.98 |
+| WCDMA attenuation at 13.5 MHz (dB) | 57.10 | 57.73 | 56.39 | 57.83 | 56.96 | 56.85 |
+| WCDMA attenuation at 20 MHz (dB) | 73.97 | 72.62 | 73.31 | 73.37 | 73.84 | 71.07 |
+| GSM attenuation at 3.2 MHz (dB) | 53.17 | 53.42 | 52.73 | 53.38 | 53.07 | 52.96 |
 
 | Corner | WCDMA cutoff error (%) | GSM cutoff error (%) | Smallest fall a code step (%) |
 |---|---|---|---|
-| tt | +0.95 | +2.365 | 2.74 |
-| ss_cold | +1.98 | +3.348 | 2.75 |
-| ff_hot | -0.06 | +1.421 | 2.73 |
+| tt | +0.60 | +2.365 | 2.73 |
+| ss_cold | +1.70 | +3.348 | 2.74 |
+| ff_hot | -0.24 | +1.603 | 2.72 |
 
 **The model's op-amp and passives, from ngspice at the corner**
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| DC gain, WCDMA (dB) | 69.63 | 71.26 | 67.81 |
-| dominant pole, WCDMA (kHz) | 36.56 | 31.35 | 44.81 |
-| pair frequency, WCDMA (MHz) | 239.8 | 240.4 | 230.1 |
-| pair Q, WCDMA | 0.516 | 0.562 | 0.464 |
-| DC gain, GSM (dB) | 61.67 | 64.21 | 59.06 |
-| dominant pole, GSM (kHz) | 33.60 | 27.56 | 43.16 |
-| pair frequency, GSM (MHz) | 107.8 | 107.5 | 106.8 |
-| pair Q, GSM | 0.539 | 0.589 | 0.488 |
+| op-amp 1 DC gain, WCDMA (dB) | 68.06 | 69.88 | 66.08 |
+| op-amp 1 dominant pole, WCDMA (kHz) | 34.62 | 29.47 | 42.80 |
+| op-amp 1 pair frequency, WCDMA (MHz) | 212.5 | 218.8 | 233.1 |
+| op-amp 1 pair Q, WCDMA | 0.465 | 0.513 | 0.438 |
+| op-amp 2 DC gain, WCDMA (dB) | 68.07 | 69.86 | 66.11 |
+| op-amp 2 dominant pole, WCDMA (kHz) | 34.63 | 29.44 | 42.83 |
+| op-amp 2 pair frequency, WCDMA (MHz) | 212.7 | 218.4 | 233.7 |
+| op-amp 2 pair Q, WCDMA | 0.465 | 0.512 | 0.439 |
+| op-amp 3 DC gain, WCDMA (dB) | 69.84 | 71.44 | 68.05 |
+| op-amp 3 dominant pole, WCDMA (kHz) | 36.94 | 31.71 | 45.22 |
+| op-amp 3 pair frequency, WCDMA (MHz) | 243.4 | 243.8 | 237.5 |
+| op-amp 3 pair Q, WCDMA | 0.523 | 0.570 | 0.474 |
+| op-amps 1 and 3 DC gain, GSM (dB) | 61.67 | 64.21 | 59.06 |
+| op-amps 1 and 3 dominant pole, GSM (kHz) | 33.60 | 27.56 | 43.16 |
+| op-amps 1 and 3 pair frequency, GSM (MHz) | 107.8 | 107.5 | 106.8 |
+| op-amps 1 and 3 pair Q, GSM | 0.539 | 0.589 | 0.488 |
 | rppd, 2 um (Ohm/sq) | 258.45 | 281.57 | 235.21 |
 | cap_cmim (fF/um2) | 1.5000 | 1.6496 | 1.3503 |
 | 10 um tgate at 1.4 V (Ohm) | 250.7 | 319.4 | 227.4 |
 
-The model runs the full 16-code sweep in both modes at the corner's own supply and temperature, and the cutoff falls by 2.7 to 4.6% with every step at every corner (the smallest step is the last). The model reads the trim arrays from their schematics, so it misses the drawn arrays' off capacitance and its cutoff lies high where that capacitance is the largest part of an array, at the low codes. Against the transistor filter at the same code, the model's WCDMA cutoff is +0.95, +1.98 and -0.06% off at tt, ss_cold and ff_hot, and -0.03 to +2.04% at the six crossings where the op-amp's pair can be named, within the 3% that the specification allows. Its GSM cutoff is 1.4 to 3.3% high, and its GSM attenuation at 3.2 MHz within 0.7 dB. In WCDMA mode it gives 1.2 to 2.4 dB less attenuation than the transistors from 5.4 to 10 MHz, and up to 1.7 dB more at 20 MHz.
+The model runs the full 16-code sweep in both modes at the corner's own supply and temperature, and the cutoff falls by 2.7 to 4.6% with every step at every corner (the smallest step is the last). The model reads the trim arrays from their schematics, so it misses the drawn arrays' off capacitance and its cutoff lies high where that capacitance is the largest part of an array, at the low codes. Against the transistor filter at the same code, the model's WCDMA cutoff is +0.60, +1.70 and -0.24% off at tt, ss_cold and ff_hot, and -0.19 to +1.79% at the seven crossings, within the 3% that the specification allows. Its GSM cutoff is 1.6 to 3.3% high, and its GSM attenuation at 3.2 MHz within 0.7 dB. In WCDMA mode it gives 1.0 to 2.3 dB less attenuation than the transistors from 5.4 to 10 MHz, and up to 2.8 dB more at 20 MHz.
 
 To run the model yourself, build it with `make model` and run `signoff sim signoff/txfilter.toml model --corner tt`. The bench writes the values that it gives the model (`search_values.txt` and `corner_values.txt`) into its run folder, and you can drive `build/model/Vtxfilter_model +network=FILE +step=5e-11` with one tone a line ("MODE TRIM FREQ_HZ SETTLE_S WINDOW_S") on its standard input. It answers each with the gain and phase of the differential output.
 
 ## Verification
 
-`make test` runs the project's tests and `signoff run` on the three configurations: the whole filter, the drawn op-amp and the drawn trim arrays. The tests cover the measurement code (THD and single harmonics among it), the rational fit, the model against a nodal solution of its own network, the network reader with its check that both halves of each section carry the same devices and its reading of every trim cell's bits, the trim arrays' step measurement, the merge of the arrays' switch fingers, the startup settling and the power-down pin current, the operating points' fallback count and pin currents, the fit of both op-amp operating points, the model's choice of op-amp values by mode, the derivation with its GSM operating point and the op-amp and bias sizes. Five planted faults are caught: the op-amps' power-down drives swapped (startup bench), the Miller capacitors drawn around their nulling resistors (LVS of the drawn op-amp), the trim drives wired in reverse order where the networks instantiate their arrays (the model's cutoff no longer falls with every code), one unit of bit 0 wired to bit 1's track in the array layout (LVS of the arrays), and bit 1 drawn with three units in the layout and the schematic alike (the arrays' step row). The corner crossings that CI does not run are recorded in the document Corner crossings, beside this datasheet.
+`make test` runs the project's tests and `signoff run` on the three configurations: the whole filter, the drawn op-amp and the drawn trim arrays. The tests cover the measurement code (THD and single harmonics among it), the rational fit, the model against a nodal solution of its own network, the network reader with its check that both halves of each section carry the same devices and its reading of every trim cell's bits, the trim arrays' step measurement, the merge of the arrays' switch fingers, the startup settling and the power-down pin current, the operating points' fallback count and pin currents, the fit of every op-amp operating point with the doublet of the nulling zero and the pair, the model's choice of op-amp values by op-amp and mode, the derivation with its GSM operating point and each op-amp's WCDMA bias, and the op-amp and bias sizes. Five planted faults are caught: the op-amps' power-down drives swapped (startup bench), the Miller capacitors drawn around their nulling resistors (LVS of the drawn op-amp), the trim drives wired in reverse order where the networks instantiate their arrays (the model's cutoff no longer falls with every code), one unit of bit 0 wired to bit 1's track in the array layout (LVS of the arrays), and bit 1 drawn with three units in the layout and the schematic alike (the arrays' step row). The corner crossings that CI does not run are recorded in the document Corner crossings, beside this datasheet.

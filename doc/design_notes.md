@@ -416,3 +416,37 @@ With every node given a DC path, operating points in GSM and in power-down in bo
 The operating-point rows now run at the three corners alone, since mismatch moves neither a node's DC path nor the output leakage of an op-amp that is off, and the input pins keep their sampled row on the startup bench. The trim bench takes the GSM response on its KLU copy before it loads the copy for noise. The figures are unchanged (every other row of the spec table equal to the last digit). The CI run of that commit took 23 min 38 s, 139.3 and 3.1 CPU-minutes, 1.08 times the before.
 
 Two CI runs started side by side on one clone each, to share the machine's state fairly, were both killed: the trim bench takes about 2 GB a run, and sixteen at once exceeded the machine's 23 GB, so the kernel ended some runs and both spec checks failed on "exited with -9". The runs above were made one after the other.
+
+## WCDMA bias by op-amp
+
+Each op-amp now runs its own WCDMA bias: 7.25 uA for the first and middle op-amps and 10.5 uA for the last, against 10 uA each before. The drawn op-amp is unchanged, and the bias block gives each output its own mirror legs. Section (e) of the derivation (`python3 model/compensation.py`) searches each op-amp's bias in 0.25 uA steps with the other two at 10 uA, under three floors of its own at tt, ss_cold and ff_hot and codes 0000 and 1111: every loop of that op-amp at least 63 degrees, its open-loop unity gain with the first section's load at least 80 MHz at tt and 60 MHz at every corner, and its second stage against a margin times its peak load. The dynamic range is then taken with all three at once, and while it falls by more than 0.2 dB at any corner the last op-amp, whose share of the output noise is the largest, gets the next step.
+
+| Op-amp | WCDMA bias, uA | Binding floor | Second stage against its peak load (ff_hot) | Worst loop, deg (derivation) |
+|---|---|---|---|---|
+| 1 (real pole) | 7.25 | loaded unity gain, 80.9 MHz at tt | 1.08 x 255 uA | 68.08 |
+| 2 (low-Q biquad) | 7.25 | loaded unity gain, and the lowered load floor of 0.7 | 0.71 x 385 uA | 93.23 |
+| 3 (high-Q biquad) | 10.5 | dynamic range of all three together | 1.42 x 278 uA | 91.07 |
+
+The peak load is the current that each op-amp delivers, a side, for 1.2 Vppd at the output anywhere from 10 kHz to 1.92 MHz, and it is largest at low frequency, where the next section's input resistor and the op-amp's own feedback resistor both hang on the output. The middle op-amp's is 350 uA at tt and 385 uA at ff_hot, so a floor of 1.2 times would need 12.3 uA, more than the 10 uA that it had, at which it already ran at 0.98 times its peak at ff_hot with THD at -78 dBc. The floor is conservative because the CMFB raises both second-stage loads when one side nears cut-off, at twice the tone's frequency, so the class-A stage does not clip at its quiescent current. The derivation therefore lowers the floor to 0.7 for the first two op-amps and keeps 1.2 for the last, which drives the PGA. That is held by the thd bench with 10 mismatch samples at every corner (`signoff sim signoff/txfilter.toml thd --corner tt,ss_cold,ff_hot --samples 10` on the final biases): -73.27 to -69.64 dBc, the worst at ff_hot in sample 10, against -65 dBc, and a row of the project's own (thd_reduced_load_floor) now holds -65 dBc in CI.
+
+Scratch runs on copies of the filter with the extracted op-amp, nominal, with the biases of the first, middle and last op-amp:
+
+| Biases, uA | THD at ff_hot, dBc | Power at ff_hot, mW | Power at tt, mW | Dynamic range tt / ss_cold / ff_hot, dB |
+|---|---|---|---|---|
+| 10, 10, 10 (before) | -81.88 | 12.61 | 11.39 | 72.21 / 73.49 / 71.21 |
+| 7.25, 7.25, 9.75 | -72.05 | 10.56 | 9.52 | 72.05 / 73.37 / 71.00 |
+| 7.25, 8.75, 9.75 | -76.75 | 11.06 | | |
+| 7.25, 10.25, 9.75 | -79.78 | 11.59 | | |
+| 7.25, 7.25, 10.5 (chosen) | -72.32 | 10.84 | 9.77 | 72.11 / 73.42 / 71.08 |
+
+The first trial, 9.75 uA for the last op-amp, lost 0.21 dB of dynamic range at ff_hot, over the 0.2 dB allowed, although the derivation had counted 0.19 dB from noise alone. The passband gain fell too, by 0.08 dB at ff_hot, since the first two op-amps' loop gain fell with their bias. The derivation now adds the fall of the gain at 400 kHz, the transimpedance from the first virtual ground to the output, which gives -0.056, -0.040 and -0.077 dB at tt, ss_cold and ff_hot against -0.056, -0.041 and -0.079 dB on the trim bench. With it the last op-amp rises to 10.5 uA. The derivation's noise part runs above the bench's (0.19 against 0.13 dB at ff_hot for the first trial), so the pick is conservative.
+
+The middle op-amp at 8.75 uA would have kept THD 5 dB further from -65 dBc for 0.5 mW more. It was not taken, since THD at 7.25 uA keeps 4.6 dB to that bar over every sample and corner, and the specification's limit is 10 dB further.
+
+## Fit of the op-amp at the ss_hot crossing
+
+At the ss_hot crossing the nulling zero of op-amp A lies at 127.2 MHz, 4.4% below the lower of its pair's two real poles at 133.0 MHz, and the fit refused every pole-zero pair closer than 5%, so the opamp_roots and model benches failed there. The fit now keeps such a doublet where the data place both roots: it estimates each root's standard error from the fit's sensitivity to it and its residual, and keeps the doublet only if three standard errors of each root lie within 10% (7.1% at ss_hot). `benches/opamp_post.py` names only the nulling zero with a real pole of the pair, prints the doublet, and takes w0 and Q from both real poles as at every other corner, so the model still gets a pair and w0 does not jump between neighbouring corners (sf has the same two roots 6.5% apart). A doublet anywhere else still fails. The nine other corners and crossings fitted to the same figures as before. On noisy synthetic doublets that passed, 94% of the roots lay within three standard errors of the truth and none further than 12%, so the estimate runs optimistic, which the 10% bound allows for.
+
+## CI time with the per-op-amp bias
+
+`.ci/run` on a clean clone of the commit before this work took 19 min 58 s, 111.8 CPU-minutes of user time and 2.7 of system time (`time bash .ci/run`, empty HOME, CI=true, nothing else running). With each op-amp at its own bias it took 19 min 8 s, 113.3 and 2.9 CPU-minutes, 1.015 times the CPU time, on the same machine (clean clone of commit 915321b). The opamp bench simulates two more op-amps and the model bench fits four op-amps instead of two, and the derivation's new section takes a few seconds of the 46 s that the sizes test spends in the derivation. The whole filter's spec check took 798 s against 790 s. An earlier run of the commit before, in another session, took 129.3 CPU-minutes, so only runs made one after the other are compared.
