@@ -71,9 +71,9 @@ The trim code is chosen at 27 C and 3.3 V for each corner and mismatch sample, t
 | GSM attenuation at 3.2 MHz, dB, model (transistors at the same code) | at least 50 (stretch) | 53.17 (53.42) | 52.73 (53.38) | 53.07 (52.96) |
 | Model's smallest fall of the cutoff a code step, both modes, % | at least 1 (own row) | 2.73 | 2.74 | 2.72 |
 
-The op-amp DC gain misses its stretch row, which gates nothing, and stands in `signoff/pending` with its three attempts. Rows marked as own rows are the project's, added in `signoff/txfilter.toml` beside the specification's. The THD row holds the worse of codes 0000 and 1111, which bound every code, and `make thd-codes` sweeps all 16 codes at tt and ff_hot (worst -81.74 dBc at 1111 at ff_hot, nominal, in its run with the arrays on their schematics and every op-amp at 10 uA, not run again since). Each biquad's differential capacitor is two half arrays wired anti-parallel, so both of its nodes carry the same switches and bottom plates. The dynamic range is taken at the output, from the swing that the 1.2 Vppd drive gives at the corner and code. The model picks its code at 27 C and 3.3 V as the trim bench does, and picks the transistors' code at every corner. It reads the trim arrays from their schematics and misses the drawn arrays' off capacitance, so its cutoff lies up to 1.70% above the transistors'. It takes each op-amp fitted at its own WCDMA bias, and in GSM the op-amp fitted at the GSM operating point. The crossings that CI does not run (slow and hot, fast and cold, fast and hot at low supply, transistors against passives, and the skewed sf and fs corners) are recorded in `doc/crossings.md`, run with the extracted op-amp and arrays. The op-amp fit names the pair at every crossing, and the model runs at all seven. Where the nulling zero falls within 5% of a real pole of the pair, as it did at ss_hot with every op-amp at 10 uA, the fit keeps that doublet if the data place both roots and says so. The op-amp's compensation derivation models every filter loop as built, with the trim arrays on their schematics, and agrees with the loop bench of the extracted op-amp and arrays within 1.67 degrees on the 18 WCDMA loops, each at its op-amp's own bias, and 2.31 degrees on the 12 GSM loops (`python3 model/bench_compare.py --bench` on the CI run, see the datasheet).
+The op-amp DC gain misses its stretch row, which gates nothing, and stands in `signoff/pending` with its three attempts. Rows marked as own rows are the project's, added in `signoff/txfilter.toml` beside the specification's. The THD row holds the worse of codes 0000 and 1111, which bound every code, and `make thd-codes` sweeps all 16 codes at tt and ff_hot (worst -81.74 dBc at 1111 at ff_hot, nominal, in its run with the arrays on their schematics and every op-amp at 10 uA, not run again since). Each biquad's differential capacitor is two half arrays wired anti-parallel, so both of its nodes carry the same switches and bottom plates. The dynamic range is taken at the output, from the swing that the 1.2 Vppd drive gives at the corner and code. The model picks its code at 27 C and 3.3 V as the trim bench does, and picks the nominal transistors' code at tt and ss_cold, and at ff_hot 1101, one below the nominal 1110, which half the mismatch samples pick. It reads the trim arrays from their schematics and misses the drawn arrays' off capacitance, so its cutoff lies up to 1.70% above the transistors'. It takes each op-amp fitted at its own WCDMA bias, and in GSM the op-amp fitted at the GSM operating point. The crossings that CI does not run (slow and hot, fast and cold, fast and hot at low supply, transistors against passives, and the skewed sf and fs corners) are recorded in `doc/crossings.md`, run with the extracted op-amp and arrays. The op-amp fit names the pair at every crossing, and the model runs at all seven. Where the nulling zero falls within 5% of a real pole of the pair, as it did at ss_hot with every op-amp at 10 uA, the fit keeps that doublet if the data place both roots and says so. The op-amp's compensation derivation models every filter loop as built, with the trim arrays on their schematics, and agrees with the loop bench of the extracted op-amp and arrays within 1.67 degrees on the 18 WCDMA loops, each at its op-amp's own bias, and 2.31 degrees on the 12 GSM loops (`python3 model/bench_compare.py --bench` on the CI run, see the datasheet).
 
-In WCDMA each op-amp runs its own bias from the bias block's mirror legs (section (e) of the derivation). The first two op-amps run at 7.25 uA, where their loaded unity gain of 80 MHz at tt binds. The last runs at 10.5 uA, above the 10 uA of before, because it makes the largest share of the output noise and buys back the dynamic range that the first two lose, so the dynamic range falls by at most 0.13 dB at any corner. The second stage's floor of 1.2 times its peak load would have needed 12.3 uA in the middle op-amp, whose peak is 385 uA at ff_hot. It is lowered to 0.7 for the first two op-amps, because the CMFB lifts both loads as one side nears cut-off, and a row of the project's own holds THD at -65 dBc or below over every corner and sample (worst -69.64 dBc). The op-amps draw 2.60, 2.60 and 3.75 mW at tt (power bench, `make plots` run), against 3.57 mW each before.
+In WCDMA each op-amp runs its own bias from the bias block's mirror legs (section (e) of the derivation). The first two op-amps run at 7.25 uA, where the derivation's floor on their loaded unity gain, 80 MHz at tt, binds (77.3 MHz on the opamp bench, against the 60 MHz of the row). The last runs at 10.5 uA, above the 10 uA of before, because it makes the largest share of the output noise and buys back the dynamic range that the first two lose, so the dynamic range falls by at most 0.13 dB at any corner. The second stage's floor of 1.2 times its peak load would have needed 12.3 uA in the middle op-amp, whose peak is 385 uA at ff_hot. It is lowered to 0.7 for the first two op-amps, because the CMFB lifts both loads as one side nears cut-off, and a row of the project's own holds THD at -65 dBc or below over every corner and sample (worst -69.64 dBc). The op-amps draw 2.60, 2.60 and 3.75 mW at tt (power bench, `make plots` run), against 3.57 mW each before.
 
 In GSM the first and last op-amps run from 2.75 uA bias legs of the bias block, and the nulling resistance of each rises from 820 Ohm to 2.0 kOhm as a switch opens its parallel branch. The derivation finds the second stage's floor of 1.2 times its GSM peak load binding at that bias, and the GSM loops' margin met with the Miller capacitor alone, so the op-amp carries no switched Miller segment. The filter then draws 2.05 mW in GSM at tt with a static input and 2.16 mW with the 1.2 Vppd tone (startup and thd_gsm benches, CI run), against 7.19 mW when every op-amp ran its WCDMA bias in GSM (power bench, `make plots` run before this change). In power-down the last op-amp's outputs go high-impedance, so the PGA input keeps its level, and the first and middle op-amps' outputs are pulled to VSS on a port of their own, so no node of the filter floats and every operating point converges without shunts (bench dc_points).
 
