@@ -171,7 +171,7 @@ The plan of the filter was reviewed before any circuit was designed, by reviewer
      - minor
      - CI's wall time depends on the machine, so a budget in minutes can't be compared across changes.
      - CI's CPU time, user plus system, is recorded beside the wall time in the README and the closing notes, and each change is compared with the commit before it on the same machine, one run at a time.
-     - ``time bash .ci/run`` on clean clones with an empty HOME on one machine: 19 min 58 s and 114.5 CPU-minutes for the commit before the per-op-amp bias, 19 min 8 s and 116.2 CPU-minutes with it (1.015 times).
+     - ``time bash .ci/run`` on clean clones with an empty HOME on one machine, one run at a time: 19 min 58 s and 114.5 CPU-minutes for the commit before the per-op-amp bias, 19 min 8 s and 116.2 CPU-minutes with it (1.015 times). A second pair later the same day, the final commit and then the commit before: 138.7 against 139.1 CPU-minutes (0.998 times), the machine itself a fifth slower than in the morning.
    * - 33
      - serious
      - With the load floor as it was, the middle op-amp's second stage needs 1.2 times its 385 uA peak load at ff_hot, 12.3 uA of bias, and the scratch trial at 8 uA had only nominal THD behind it.

@@ -133,7 +133,7 @@ make sim     # whole filter at typical: the 16-code search, WCDMA and GSM cutoff
 make test    # the project's tests, the layouts and the arrays' extraction, then signoff run on every configuration and the pending list
 ```
 
-`.ci/run` installs what it needs and calls `make test`. The whole run takes about 20 minutes on 8 cores: 19 min 8 s and 116.2 CPU-minutes (user plus system) in the CI run of the figures above, against 19 min 58 s and 114.5 CPU-minutes for the commit before the per-op-amp bias on the same machine. The wall time depends on the machine, so compare CPU time on one machine. `make layout` draws the op-amp and the trim arrays, `make extract` extracts the arrays and merges each switch's fingers for the whole-filter benches, `make layout-plot` redraws the pictures, `make model` builds the real-number model, `make compensation` prints the op-amp derivation (`python3 model/bench_compare.py --bench FOLDER`, with an output folder of the loop, opamp and opamp_roots benches, prints it beside them loop by loop and root by root), `make gsm-thd` runs the GSM distortion bench at ss_cold, `make thd-codes` runs the distortion at all 16 codes at tt and ff_hot and redraws its plot, `make plots` runs the benches behind the datasheet's plots and per-block power at the three corners and redraws the plots, and `make crossings` runs every bench at the corner crossings. `python3 benches/datasheet_tables.py build/signoff/txfilter build/plots` prints the datasheet's tables from a CI run and a `make plots` run.
+`.ci/run` installs what it needs and calls `make test`. The whole run takes 20 to 25 minutes on 8 cores: 19 min 8 s and 116.2 CPU-minutes (user plus system) in the CI run of the figures above, against 19 min 58 s and 114.5 CPU-minutes for the commit before the per-op-amp bias, run just before it on the same machine. Later the same day the same machine took 22 min 50 s and 138.7 CPU-minutes for the final commit and 23 min 23 s and 139.1 CPU-minutes for the commit before, so even CPU time moves with the machine's state, and only runs made one after the other are compared. `make layout` draws the op-amp and the trim arrays, `make extract` extracts the arrays and merges each switch's fingers for the whole-filter benches, `make layout-plot` redraws the pictures, `make model` builds the real-number model, `make compensation` prints the op-amp derivation (`python3 model/bench_compare.py --bench FOLDER`, with an output folder of the loop, opamp and opamp_roots benches, prints it beside them loop by loop and root by root), `make gsm-thd` runs the GSM distortion bench at ss_cold, `make thd-codes` runs the distortion at all 16 codes at tt and ff_hot and redraws its plot, `make plots` runs the benches behind the datasheet's plots and per-block power at the three corners and redraws the plots, and `make crossings` runs every bench at the corner crossings. `python3 benches/datasheet_tables.py build/signoff/txfilter build/plots` prints the datasheet's tables from a CI run and a `make plots` run.
 
 ## Contents
 
