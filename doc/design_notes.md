@@ -299,7 +299,7 @@ HD3 and HD2 both grow with every code step, and THD is worst at 1111 at both cor
 
 ## CI time with the symmetric arrays
 
-The first CI run of this work took 33 min 9 s (209 CPU-minutes), with other simulations running beside it on the same 8 cores. The startup bench took 107 s a run on average and 244 s at worst (33 runs), the thd bench 73 s a run with its two codes, and the trim bench 135 s a run. The startup bench ran on the default solver with 20 ns steps, because KLU's operating point in power-down had failed with the op-amps held off. Once the bench started with the filter enabled, KLU converged with and without the power-down fault, and 50 ns steps gave the same figures to the last printed digit at ss_cold (1.250 against 1.251 us after PD falls, every other figure equal) in 37 s instead of 208 s. The thd bench settles for four periods instead of eight (-81.0918 dBc at ss_cold code 0000 both ways), and the thd_gsm bench for two instead of four (-95.83 dBc at ss_cold both ways).
+The first CI run with the symmetric arrays took 33 min 9 s (209 CPU-minutes), with other simulations running beside it on the same 8 cores. The startup bench took 107 s a run on average and 244 s at worst (33 runs), the thd bench 73 s a run with its two codes, and the trim bench 135 s a run. The startup bench ran on the default solver with 20 ns steps, because KLU's operating point in power-down had failed with the op-amps held off. Once the bench started with the filter enabled, KLU converged with and without the power-down fault, and 50 ns steps gave the same figures to the last printed digit at ss_cold (1.250 against 1.251 us after PD falls, every other figure equal) in 37 s instead of 208 s. The thd bench settles for four periods instead of eight (-81.0918 dBc at ss_cold code 0000 both ways), and the thd_gsm bench for two instead of four (-95.83 dBc at ss_cold both ways).
 
 The next CI run, with those benches, took 18 min 16 s (122 CPU-minutes, spec check 880 s) and failed its faults check. With the power-down fault applied, KLU's transient stopped at tt as PD fell ("timestep too small", node iref at 4.0015 us), so the startup row gave no value there and the fault was not caught. The default solver carried the fault through at every corner, but took 146 s at ss_cold against 27 s. PD now has 20 ns edges (still through 1 kOhm), and with them KLU runs the fault to 12 us at tt, ss_cold and ff_hot in 26 to 31 s (`signoff sim signoff/txfilter.toml startup --corner tt,ss_cold,ff_hot --samples 0` on a patched copy). Without the fault the slower edge adds 8 to 9 ns to the settling after PD falls (1.041, 1.260 and 0.851 us against 1.033, 1.251 and 0.843 us), and every other figure of the bench is unchanged.
 
@@ -397,7 +397,7 @@ The far plates followed their outputs through 75 kOhm holds, and the near plates
 
 With the segment sharing the 820 Ohm Rc, 1/gm2 at a quarter of the bias rose above Rc at ff_hot, and the nulling zero crossed into the right half-plane near 120 MHz. The loops kept their margin (65.6 degrees for op-amp G at ff_hot in the opamp bench, schematic), but the fit of the GSM op-amp's response then found a pole-zero doublet that no pair names, so the model could not take a GSM op-amp. Rc is now a parallel pair whose switched branch opens in GSM. With 1.3 kOhm in GSM and the segment in, the GSM margins of the drawn op-amp were above 81 degrees at every corner (`signoff run signoff/opamp.toml`).
 
-The derivation, given the GSM Rc as a variable, then placed the zero at the GSM unity-gain frequency with 2.0 kOhm and found the margin met with no segment at all. The segment, its four switches, its holds and the hold diode were removed, so WCDMA sees no off segment at all. The drawn op-amp is back to its width, 194.4 by 145.2 um, 4 um taller than before this work for the trunks of the parallel branches, RCW and CLAMP (28,258 um2, `signoff run signoff/opamp.toml`). The GSM margins without the segment are given in the datasheet.
+The derivation, given the GSM Rc as a variable, then placed the zero at the GSM unity-gain frequency with 2.0 kOhm and found the margin met with no segment at all. The segment, its four switches, its holds and the hold diode were removed, so WCDMA sees no off segment at all. The drawn op-amp is back to its width, 194.4 by 145.2 um, 4 um taller than before the GSM operating point for the trunks of the parallel branches, RCW and CLAMP (28,258 um2, `signoff run signoff/opamp.toml`). The GSM margins without the segment are given in the datasheet.
 
 ## Fit of the GSM op-amp
 
@@ -411,7 +411,7 @@ With every node given a DC path, operating points in GSM and in power-down in bo
 
 ## CI time with the GSM operating point
 
-`.ci/run` on a clean clone of the commit before this work took 22 min 6 s, 129.1 CPU-minutes of user time and 2.5 of system time (`time bash .ci/run`, empty HOME, CI=true, nothing else running). The first green run of the GSM operating point, on the same machine, took 25 min 54 s, 156.6 and 3.0 CPU-minutes, 1.21 times the CPU time. Its whole filter's spec check took 1086 s against 902 s. The operating-point bench ran in every mismatch sample (30 runs of 11 s), the trim bench grew from 108 to 126 s a run with its GSM noise, and the startup and thd benches by 9 and 6 s a run (means over each bench's runs, from its run folders' file times).
+`.ci/run` on a clean clone of the commit before the GSM operating point took 22 min 6 s, 129.1 CPU-minutes of user time and 2.5 of system time (`time bash .ci/run`, empty HOME, CI=true, nothing else running). The first green run of the GSM operating point, on the same machine, took 25 min 54 s, 156.6 and 3.0 CPU-minutes, 1.21 times the CPU time. Its whole filter's spec check took 1086 s against 902 s. The operating-point bench ran in every mismatch sample (30 runs of 11 s), the trim bench grew from 108 to 126 s a run with its GSM noise, and the startup and thd benches by 9 and 6 s a run (means over each bench's runs, from its run folders' file times).
 
 The operating-point rows now run at the three corners alone, since mismatch moves neither a node's DC path nor the output leakage of an op-amp that is off, and the input pins keep their sampled row on the startup bench. The trim bench takes the GSM response on its KLU copy before it loads the copy for noise. The figures are unchanged (every other row of the spec table equal to the last digit). The CI run of that commit took 23 min 38 s, 139.3 and 3.1 CPU-minutes, 1.08 times the before.
 
@@ -449,4 +449,4 @@ At the ss_hot crossing the nulling zero of op-amp A lies at 127.2 MHz, 4.4% belo
 
 ## CI time with the per-op-amp bias
 
-`.ci/run` on a clean clone of the commit before this work took 19 min 58 s, 111.8 CPU-minutes of user time and 2.7 of system time (`time bash .ci/run`, empty HOME, CI=true, nothing else running). With each op-amp at its own bias it took 19 min 8 s, 113.3 and 2.9 CPU-minutes, 1.015 times the CPU time, on the same machine (clean clone of commit 915321b). The opamp bench simulates two more op-amps and the model bench fits four op-amps instead of two, and the derivation's new section takes a few seconds of the 46 s that the sizes test spends in the derivation. The whole filter's spec check took 798 s against 790 s. At the end of the work the final commit (f244ccc, the same circuits with four more unit tests and the documents) took 22 min 50 s and 135.1 and 3.7 CPU-minutes, and the commit before, run again right after it, 23 min 23 s and 135.5 and 3.6 CPU-minutes: 0.998 times. Both spec checks took about 950 s, against 790 to 800 s in the morning pair, so the machine itself had slowed by about a fifth. An earlier run of the commit before, in another session, took 129.3 CPU-minutes. Only runs made one after the other are compared.
+`.ci/run` on a clean clone of the commit before the per-op-amp bias took 19 min 58 s, 111.8 CPU-minutes of user time and 2.7 of system time (`time bash .ci/run`, empty HOME, CI=true, nothing else running). With each op-amp at its own bias it took 19 min 8 s, 113.3 and 2.9 CPU-minutes, 1.015 times the CPU time, on the same machine (clean clone of commit 915321b). The opamp bench simulates two more op-amps and the model bench fits four op-amps instead of two, and the derivation's new section takes a few seconds of the 46 s that the sizes test spends in the derivation. The whole filter's spec check took 798 s against 790 s. Later the same day commit f244ccc ( the same circuits with four more unit tests and the documents) took 22 min 50 s and 135.1 and 3.7 CPU-minutes, and the commit before, run again right after it, 23 min 23 s and 135.5 and 3.6 CPU-minutes: 0.998 times. Both spec checks took about 950 s, against 790 to 800 s in the morning pair, so the machine itself had slowed by about a fifth. An earlier run of the commit before, on an earlier day, took 129.3 CPU-minutes. Only runs made one after the other are compared.
