@@ -449,4 +449,4 @@ At the ss_hot crossing the nulling zero of op-amp A lies at 127.2 MHz, 4.4% belo
 
 ## CI time with the per-op-amp bias
 
-`.ci/run` on a clean clone of the commit before the per-op-amp bias took 19 min 58 s, 111.8 CPU-minutes of user time and 2.7 of system time (`time bash .ci/run`, empty HOME, CI=true, nothing else running). With each op-amp at its own bias it took 19 min 8 s, 113.3 and 2.9 CPU-minutes, 1.015 times the CPU time, on the same machine (clean clone of commit 915321b). The opamp bench simulates two more op-amps and the model bench fits four op-amps instead of two, and the derivation's new section takes a few seconds of the 46 s that the sizes test spends in the derivation. The whole filter's spec check took 798 s against 790 s. Later the same day commit f244ccc ( the same circuits with four more unit tests and the documents) took 22 min 50 s and 135.1 and 3.7 CPU-minutes, and the commit before, run again right after it, 23 min 23 s and 135.5 and 3.6 CPU-minutes: 0.998 times. Both spec checks took about 950 s, against 790 to 800 s in the morning pair, so the machine itself had slowed by about a fifth. An earlier run of the commit before, on an earlier day, took 129.3 CPU-minutes. Only runs made one after the other are compared.
+`.ci/run` on a clean clone of the commit before the per-op-amp bias took 19 min 58 s, 111.8 CPU-minutes of user time and 2.7 of system time (`time bash .ci/run`, empty HOME, CI=true, nothing else running). With each op-amp at its own bias it took 19 min 8 s, 113.3 and 2.9 CPU-minutes, 1.015 times the CPU time, on the same machine (clean clone of commit 915321b). The opamp bench simulates two more op-amps and the model bench fits four op-amps instead of two, and the derivation's new section takes a few seconds of the 46 s that the sizes test spends in the derivation. The whole filter's spec check took 798 s against 790 s. Later the same day commit f244ccc ( the same circuits with four more unit tests and the documents) took 22 min 50 s and 135.1 and 3.7 CPU-minutes, and the commit before, run again right after it, 23 min 23 s and 135.5 and 3.6 CPU-minutes: 0.998 times. Both spec checks took about 950 s, against 790 to 800 s in the morning pair, so the machine itself had slowed by about a fifth. An earlier run of the commit before, made at another time, took 129.3 CPU-minutes. Only runs made one after the other are compared.
