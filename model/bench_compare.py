@@ -13,10 +13,12 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 import compensation  # noqa: E402
-from compensation import FREQ, poles_zeros, small_signal, transfer_13  # noqa: E402
+from gsm_operating_point import gsm_leg_as_drawn, gsm_point, on_grid_lengths  # noqa: E402
 from kit import CORNERS, LOOP_CORNERS, TWO_PI, corner_libs, run_ngspice, write_spiceinit  # noqa: E402
 from loop_model import (crossing, mode_of, nulling_lengths, opamp_bias, opamp_devices,  # noqa: E402
                         printed_values)
+from opamp_model import FREQ, poles_zeros, small_signal, transfer_13  # noqa: E402
+from opamp_sizing import IREF, evaluate  # noqa: E402
 
 
 # ---------------------------------------------------------------------------
@@ -218,7 +220,7 @@ def derivation_table(design, corners, folder):
 
 def point_label(design, tag, opamp=None):
     mode = mode_of(tag)
-    label = f"IBIAS {opamp_bias(design, mode, opamp) * compensation.IREF * 1e6:.2f} uA"
+    label = f"IBIAS {opamp_bias(design, mode, opamp) * IREF * 1e6:.2f} uA"
     lengths = design.get("nulling")
     if lengths:
         rc = f"XRC {lengths['fixed'] * 1e6:.2f}u"
@@ -258,16 +260,16 @@ def bench_table(rows, folder, design):
 def compare(folder, design, corners, rows, loops_only=False):
     """Print the loop model and the derivation beside the benches; non-zero if a loop is off by more than allowed."""
     # The bench simulates the circuits, so every row is taken at the GSM point and the nulling resistor they hold.
-    drawn = dict(compensation.gsm_point(0), bias=compensation.gsm_leg_as_drawn() / compensation.IREF)
+    drawn = dict(gsm_point(0), bias=gsm_leg_as_drawn() / IREF)
     lengths = nulling_lengths()
-    same = compensation.on_grid_lengths(lengths) == compensation.on_grid_lengths(design["nulling"])
+    same = on_grid_lengths(lengths) == on_grid_lengths(design["nulling"])
     if not math.isclose(drawn["bias"], design["points"]["gsm"]["bias"], rel_tol=1e-9) or not same:
         held = dict(design, nulling=lengths, points=dict(design["points"], gsm=drawn))
         for mode in ("wcdma", "gsm"):
             print(f"  {mode.upper()} rows at the point that circuits/ hold ({point_label(held, mode)}), "
                   f"not the derivation's ({point_label(design, mode)})")
         design = held
-        rows, _ = compensation.evaluate(design, corners, modes=("wcdma", "gsm"))
+        rows, _ = evaluate(design, corners, modes=("wcdma", "gsm"))
     status = bench_table(rows, folder, design)
     if loops_only:
         print("(g) derivation against the opamp bench: not run (--loops)")
