@@ -15,7 +15,7 @@ INP/INN --+--> [real_pole] --> [biquad_low_q] --> [biquad_high_q] --> OUTP/OUTN
           +--> [vcm_sense] --> VCM, the CMFB reference of the three op-amps
 ```
 
-Each section is a network cell (resistor banks, T-gate mode switches and trim arrays) and one op-amp. The op-amp is a two-stage amplifier with a PMOS input pair, Miller compensation with a nulling resistor, and a resistive CMFB sense that drives the second-stage loads. Its compensation and currents are derived by `model/compensation.py`, which follows the power-minimising method of R. Tang, Y.-B. Kim and B. McDaniel, "A Power Optimization Method to Design Butterworth Filter on SiGe Process", Section III.B. The script reads the kit's device parameters from ngspice, places the dominant pole, the left-half-plane zero and a non-dominant pair of Q 0.5, minimises power against Cc under a noise floor on gm1 and a load-current floor on the second stage, and sweeps the result over the passive corners, temperature, trim codes and section feedback factors. The same script then gives each op-amp its own WCDMA bias from its own loops, peak load and share of the noise: 7.25 uA for the first two op-amps and 10.5 uA for the last, so the filter draws 9.77 mW in WCDMA at tt with the 1.2 Vppd tone instead of 11.39 mW with 10 uA in each (thd bench, CI runs of this point and of the one before). In GSM the first and last op-amps run at a GSM operating point of their own, 2.75 uA of bias with the nulling resistance raised from 820 Ohm to 2.0 kOhm, which the same script derives for the GSM loops, and the filter draws 2.05 mW in GSM instead of 7.19 mW (power bench, DAC at its common mode, tt, in the `make plots` runs after and before that change).
+Each section is a network cell (resistor banks, T-gate mode switches and trim arrays) and one op-amp. The op-amp is a two-stage amplifier with a PMOS input pair, Miller compensation with a nulling resistor, and a resistive CMFB sense that drives the second-stage loads. Its compensation and currents are derived by `model/compensation.py`, which follows the power-minimising method of R. Tang, Y.-B. Kim and B. McDaniel, "A Power Optimization Method to Design Butterworth Filter on SiGe Process", Section III.B. It reads the kit's device parameters from ngspice (`model/opamp_model.py`), places the dominant pole, the left-half-plane zero and a non-dominant pair of Q 0.5, minimises power against Cc under a noise floor on gm1 and a load-current floor on the second stage (`model/opamp_sizing.py`), and sweeps the result over the passive corners, temperature, trim codes and section feedback factors. `model/wcdma_bias.py` then gives each op-amp its own WCDMA bias from its own loops, peak load and share of the noise: 7.25 uA for the first two op-amps and 10.5 uA for the last, so the filter draws 9.77 mW in WCDMA at tt with the 1.2 Vppd tone instead of 11.39 mW with 10 uA in each (thd bench, CI runs of this point and of the one before). In GSM the first and last op-amps run at a GSM operating point of their own, 2.75 uA of bias with the nulling resistance raised from 820 Ohm to 2.0 kOhm, which `model/gsm_operating_point.py` derives for the GSM loops, and the filter draws 2.05 mW in GSM instead of 7.19 mW (power bench, DAC at its common mode, tt, in the `make plots` runs after and before that change).
 
 ## Results
 

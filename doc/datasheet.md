@@ -295,7 +295,7 @@ Cc and Rc are the built values at each corner's passives, Rc being XRC in parall
 
 **WCDMA bias of each op-amp**
 
-Section (e) of `model/compensation.py` keeps the drawn op-amp's sizes and the GSM point, and searches each op-amp's WCDMA bias in 0.25 uA steps, with the other two at 10 uA, for the least bias under floors of its own at the three corners and codes 0000 and 1111: its loops at least 63 degrees, its open-loop unity gain with 2.7 kOhm and 2 pF at least 80 MHz at tt and 60 MHz at every corner, and its second stage at a margin times its peak load for 1.2 Vppd from 10 kHz to 1.92 MHz. The margin is 1.2 for the last op-amp and 0.7 for the first two, where the thd bench with mismatch samples holds THD at -65 dBc or below. The dynamic range of all three together may fall by at most 0.2 dB at any corner, from the trim bench's op-amp noise shares scaled by the derivation's noise of each op-amp and the fall of the gain at 400 kHz, and while it falls further the last op-amp, whose noise share is the largest, gets the next step.
+Section (e) of the derivation, in `model/wcdma_bias.py`, keeps the drawn op-amp's sizes and the GSM point, and searches each op-amp's WCDMA bias in 0.25 uA steps, with the other two at 10 uA, for the least bias under floors of its own at the three corners and codes 0000 and 1111: its loops at least 63 degrees, its open-loop unity gain with 2.7 kOhm and 2 pF at least 80 MHz at tt and 60 MHz at every corner, and its second stage at a margin times its peak load for 1.2 Vppd from 10 kHz to 1.92 MHz. The margin is 1.2 for the last op-amp and 0.7 for the first two, where the thd bench with mismatch samples holds THD at -65 dBc or below. The dynamic range of all three together may fall by at most 0.2 dB at any corner, from the trim bench's op-amp noise shares scaled by the derivation's noise of each op-amp and the fall of the gain at 400 kHz, and while it falls further the last op-amp, whose noise share is the largest, gets the next step.
 
 | Op-amp | Bias, uA | Binding floor | Second stage against its peak load (worst corner) | Power at tt, mW, derivation | Power at tt, mW, bench power |
 |---|---|---|---|---|---|
@@ -307,7 +307,7 @@ The derivation gives a fall of the dynamic range of 0.159, 0.133 and 0.179 dB at
 
 **GSM operating point**
 
-In GSM the first and last op-amps run from their GSM bias legs alone, and XMW opens the switched branch of the nulling resistance, so Rc rises from 820 Ohm to 2.0 kOhm. Section (d) of `model/compensation.py` keeps the drawn op-amp's sizes and searches the bias in 0.25 uA steps and the GSM Rc, which places the zero at a ratio of the GSM unity-gain frequency (1 is the WCDMA rule), for the least power under three floors: every GSM loop at least 63 degrees, gm1 for 75 dB of GSM dynamic range, and each second stage at 1.2 times its GSM peak load. The second stage binds, and a switched Miller segment would buy no bias, since the margin is met with Cc alone.
+In GSM the first and last op-amps run from their GSM bias legs alone, and XMW opens the switched branch of the nulling resistance, so Rc rises from 820 Ohm to 2.0 kOhm. Section (d) of the derivation, in `model/gsm_operating_point.py`, keeps the drawn op-amp's sizes and searches the bias in 0.25 uA steps and the GSM Rc, which places the zero at a ratio of the GSM unity-gain frequency (1 is the WCDMA rule), for the least power under three floors: every GSM loop at least 63 degrees, gm1 for 75 dB of GSM dynamic range, and each second stage at 1.2 times its GSM peak load. The second stage binds, and a switched Miller segment would buy no bias, since the margin is met with Cc alone.
 
 | IBIAS, uA | Second stage at tt, uA | Worst peak load x 1.2, uA | Worst GSM margin, deg | GSM power at tt, mW |
 |---|---|---|---|---|
