@@ -547,6 +547,27 @@ def worst(figures, lowest=True):
     return name, values[name]
 
 
+def require_extracted(path, cells):
+    """Fail unless ngspice takes each cell from its extraction: its first definition in the
+    bench's cells carries signoff's extraction header."""
+    try:
+        with open(path) as source:
+            lines = source.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"no cells netlist: {error}")
+    for cell in cells:
+        heads = [k for k, line in enumerate(lines) if [word.lower() for word in line.split()[:2]] == [".subckt", cell.lower()]]
+        if not heads:
+            raise MeasureError(f"{cell} is not in the bench's cells")
+        above = heads[0] - 1
+        comments = []
+        while above >= 0 and lines[above].startswith("*"):
+            comments.append(lines[above].lower())
+            above -= 1
+        if not any(line.startswith(f"* {cell.lower()}, extracted by") for line in comments):
+            raise MeasureError(f"{cell} is not extracted in the bench's cells")
+
+
 def run_bench(main, bench, *errors):
     """Run a bench script's main, and exit non-zero with one line when a measurement, or one of errors, fails."""
     try:

@@ -18,6 +18,7 @@ OPEN_S = 1e-15
 # drives WC high in WCDMA and GS high in GSM.
 MODES = {"wcdma": 0, "gsm": 1}
 MODE_NETS = {0: {"WC": 1, "WCB": 0, "GS": 0, "GSB": 1}, 1: {"WC": 0, "WCB": 1, "GS": 1, "GSB": 0}}
+COMPLEMENT = {"WC": "WCB", "GS": "GSB"}
 TRIM_NETS = {f"T{j}": j for j in range(4)}
 # the op-amp's DC gain, dominant pole and non-dominant pair at each operating point
 OPAMP_VALUES = ("a0", "p1", "w0", "q")
@@ -171,7 +172,7 @@ def flatten(library, name, nets, given=None, prefix="", outer=None):
     """Elements of a subcircuit as (kind, nodes, sizes, name), each tgate and each trim cell's MOS kept as a switch."""
     cell = library[name]
     params = scope_of(cell, given or {}, outer or {})
-    elements = []
+    elements, switches = [], []
     for instance, nodes, model, assignments in cell.instances:
         mapped = [nets.get(node, f"{prefix}{node}") for node in nodes]
         sizes = {key: value(text, params) for key, text in assignments.items()}
@@ -188,11 +189,37 @@ def flatten(library, name, nets, given=None, prefix="", outer=None):
             elements.append((model, mapped, sizes, f"{prefix}{instance}"))
         elif model in OFF_GATE and name.startswith(TRIM_CELL):
             elements.append((model, mapped, sizes, f"{prefix}{instance}"))
+        elif model in OFF_GATE and mapped[1].upper() in MODE_NETS[0]:
+            switches.append((model, mapped, sizes, f"{prefix}{instance}"))
         elif model in OFF_GATE and is_open_in_operation(model, mapped[1]):
             continue
         else:
             raise NetworkError(f"{name} holds {instance} of {model}, which the model does not know")
-    return elements
+    return elements + mode_switches(switches, name)
+
+
+def mode_switches(devices, cell):
+    """Mode switches drawn as their two devices, each pair as one tgate.
+
+    The NMOS carries the pair's on-resistance, as the 10 um T-gate probe gives it, so its PMOS
+    must stand beside it on the same nets, on the complement drive and at twice its width.
+    """
+    found = []
+    pmos = [device for device in devices if device[0] == "sg13_hv_pmos"]
+    for kind, pins, sizes, instance in devices:
+        if kind != "sg13_hv_nmos":
+            continue
+        channel = {pins[0], pins[2]}
+        partner = [device for device in pmos if {device[1][0], device[1][2]} == channel
+                   and device[1][1].upper() == COMPLEMENT.get(pins[1].upper())]
+        if len(partner) != 1 or abs(partner[0][2]["w"] - 2 * sizes["w"]) > 1e-9 * sizes["w"]:
+            raise NetworkError(f"{cell}: switch {instance} has no PMOS of twice its width on its complement drive")
+        pmos.remove(partner[0])
+        found.append(("tgate", [pins[0], pins[2], pins[1], partner[0][1][1]],
+                      {"wn": sizes["w"], "wp": partner[0][2]["w"]}, instance))
+    if pmos:
+        raise NetworkError(f"{cell}: switch {pmos[0][3]} has no NMOS beside it")
+    return found
 
 
 # ---------------------------------------------------------------------------
