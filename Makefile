@@ -6,6 +6,7 @@ MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CAP_TRIM_CELLS := cap_trim_real_pole cap_trim_low_q_c1 cap_trim_low_q_c2 cap_trim_high_q_c1 cap_trim_high_q_c2
+NETWORK_CELLS := real_pole_net biquad_low_q_net biquad_high_q_net
 
 .PHONY: sim test unit signoff model compensation gsm-thd thd-codes crossings plots layout extract layout-plot clean
 
@@ -81,13 +82,13 @@ layout:
 	done
 	@echo "layout: wrote the cap_trim cells in build/layout (Magic's log in build/layout/cap_trim.log)"
 
-# trim arrays extracted by Magic, then each switch's parallel fingers merged into one
-# device, for the whole-filter benches
+# networks, with their arrays, extracted by Magic, then each switch's parallel fingers
+# merged into one device, for the whole-filter benches
 extract: layout
-	signoff extract signoff/cap_trim.toml $(CAP_TRIM_CELLS) > build/layout/extract.log 2>&1 \
+	signoff extract signoff/networks.toml $(NETWORK_CELLS) > build/layout/extract.log 2>&1 \
 		|| { tail -40 build/layout/extract.log; exit 1; }
 	mkdir -p build/merged
-	for cell in $(CAP_TRIM_CELLS); do \
+	for cell in $(NETWORK_CELLS); do \
 		$(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
 

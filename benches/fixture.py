@@ -2,10 +2,14 @@
 
 import os
 
+import measure
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # blocks above the leaf cells, which signoff does not supply
-UPPER = ["vcm_sense", "real_pole_net", "biquad_low_q_net", "biquad_high_q_net", "txfilter"]
+UPPER = ["vcm_sense", "txfilter"]
+# drawn blocks, which every whole-filter bench must simulate extracted
+EXTRACTED = ["opamp", "real_pole_net", "biquad_low_q_net", "biquad_high_q_net"]
 
 
 def netlist(title, header, cells, code=8, mode=0, solver="sparse", tone_hz=None):
@@ -15,6 +19,7 @@ def netlist(title, header, cells, code=8, mode=0, solver="sparse", tone_hz=None)
     """
     if solver not in ("sparse", "klu"):
         raise ValueError(f"unknown solver {solver}")
+    measure.require_extracted(cells, EXTRACTED)
     bits = [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
     if tone_hz is None:
         dac = ["Vdp dp 0 dc 1.4 ac 0.5", "Vdn dn 0 dc 1.4 ac -0.5"]

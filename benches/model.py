@@ -192,6 +192,7 @@ def model_at(spice, header, cells, vdd, temp, folder, name):
 
 def main():
     header, cells, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    measure.require_extracted(cells, fixture.EXTRACTED)
     corner_vdd, corner_temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     spice = Ngspice(os.path.join(folder, "ngspice.log"))
 
