@@ -6,6 +6,7 @@ MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CAP_TRIM_CELLS := cap_trim_real_pole cap_trim_low_q_c1 cap_trim_low_q_c2 cap_trim_high_q_c1 cap_trim_high_q_c2
+NETWORK_CELLS := real_pole_net biquad_low_q_net biquad_high_q_net
 
 .PHONY: sim test unit signoff model compensation gsm-thd thd-codes crossings plots layout extract layout-plot clean
 
@@ -63,8 +64,8 @@ plots: extract model
 		|| echo "plots: signoff sim exited non-zero (rows judged at corners they don't hold at, or a failed bench)"
 	$(PYTHON) benches/plot_datasheet.py build/plots doc
 
-# op-amp and capacitor trim array layouts from the Magic scripts, with EXTBlock added to
-# the op-amp's resistors
+# op-amp, capacitor trim array and section network layouts from the Magic scripts, with
+# EXTBlock added to the resistors of the op-amp and the networks
 layout:
 	rm -f build/layout/opamp.gds
 	mkdir -p build/layout
@@ -80,6 +81,14 @@ layout:
 		test -s build/layout/$$cell.gds || { tail -40 build/layout/cap_trim.log; exit 1; }; \
 	done
 	@echo "layout: wrote the cap_trim cells in build/layout (Magic's log in build/layout/cap_trim.log)"
+	rm -f $(NETWORK_CELLS:%=build/layout/%.gds)
+	for cell in $(NETWORK_CELLS); do \
+		NETWORK=$$cell magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/networks.tcl < /dev/null \
+			> build/layout/$$cell.log 2>&1 || { tail -40 build/layout/$$cell.log; exit 1; }; \
+		test -s build/layout/$$cell.gds || { tail -40 build/layout/$$cell.log; exit 1; }; \
+	done
+	@echo "layout: wrote the section networks in build/layout (Magic's logs in build/layout/NETWORK.log)"
+	$(PYTHON_KLAYOUT) layout/add_extblock.py $(NETWORK_CELLS:%=build/layout/%.gds)
 
 # trim arrays extracted by Magic, then each switch's parallel fingers merged into one
 # device, for the whole-filter benches

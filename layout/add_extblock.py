@@ -1,4 +1,4 @@
-# EXTBlock over the op-amp's rppd resistors
+# EXTBlock over the rppd resistors of a drawn cell
 
 import sys
 
@@ -10,8 +10,7 @@ EXTBLOCK = (111, 0)
 ENCLOSURE = 0.18
 
 
-def main():
-    path = sys.argv[1]
+def add_extblock(path):
     layout = db.Layout()
     layout.read(path)
     gatpoly = layout.layer(*GATPOLY)
@@ -33,6 +32,13 @@ def main():
         raise SystemExit("no rppd cell in the layout")
     layout.write(path)
     print(f"added EXTBlock to {count} rppd cells in {path}")
+
+
+def main():
+    if len(sys.argv) < 2:
+        raise SystemExit("usage: add_extblock.py GDS [GDS ...]")
+    for path in sys.argv[1:]:
+        add_extblock(path)
 
 
 if __name__ == "__main__":
