@@ -100,10 +100,11 @@ extract: layout
 		$(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
 
-# pictures of the op-amp and one trim array for the documents
+# pictures of the op-amp, one trim array and the three networks for the documents
 layout-plot: layout
 	$(PYTHON_KLAYOUT) layout/plot_layout.py build/layout/opamp.gds doc/opamp_layout.png
 	$(PYTHON_KLAYOUT) layout/plot_layout.py build/layout/cap_trim_real_pole.gds doc/cap_trim_layout.png
+	$(PYTHON_KLAYOUT) layout/plot_layout.py $(NETWORK_CELLS:%=build/layout/%.gds) doc/networks_layout.png
 
 clean:
 	rm -rf build

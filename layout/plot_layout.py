@@ -1,6 +1,9 @@
 # Layout plot from the GDS
 
+import os
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 import klayout.lay as lay
@@ -21,9 +24,28 @@ LAYERS = [
 ]
 
 
+def stacked(sources, path):
+    """Several GDS files as one layout, each top cell above the one before, 20 um apart."""
+    layout = db.Layout()
+    top = layout.create_cell("stacked")
+    y = 0
+    for source in sources:
+        part = db.Layout()
+        part.read(source)
+        cell = layout.create_cell(part.top_cell().name)
+        cell.copy_tree(part.top_cell())
+        box = cell.dbbox()
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(-box.left, y - box.bottom)))
+        y += box.height() + 20
+    layout.write(path)
+    return path
+
+
 def main():
-    source, target = sys.argv[1], sys.argv[2]
-    print(f"plotting {source}")
+    *sources, target = sys.argv[1:]
+    print(f"plotting {', '.join(sources)}")
+    folder = tempfile.mkdtemp()
+    source = sources[0] if len(sources) == 1 else stacked(sources, os.path.join(folder, "stacked.gds"))
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -41,6 +63,7 @@ def main():
         view.insert_layer(view.end_layers(), props)
     view.zoom_fit()
     view.save_image(target, 1400, 900)
+    shutil.rmtree(folder)
     print(f"wrote {target}")
 
 

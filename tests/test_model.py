@@ -115,10 +115,10 @@ def built():
 def test_circuits_read_as_built():
     v = values()
 
-    # 2.09 kOhm input and the 19 Ohm WCDMA short, or the 20.3 kOhm GSM segment and its
-    # 45 Ohm switch, then the source behind the sense and its closed 2 um switch
+    # 2.09 kOhm input and the 19 Ohm WCDMA short, or the 20.3 kOhm GSM segment of eight
+    # units and its 45 Ohm switch, then the source behind the sense and its closed 2 um switch
     rin = 20 + 260 * 15.93 / 2
-    segment = 20 + 260 * 157.2 / 2
+    segment = 8 * (20 + 260 * 19.41 / 2)
     short = 270 * 10 / 140
     gsm_switch = 270 * 10 / 60
     sense = 20 + 260 * 389 + 270 * 10 / 2
@@ -242,14 +242,17 @@ def test_gsm_input_switch_is_read(tmp_path):
     shutil.copytree(os.path.join(ROOT, "circuits"), tmp_path / "circuits")
     path = tmp_path / "circuits" / "real_pole_net.spice"
     text = path.read_text()
-    assert "XSGIP GIP VN GS GSB" in text and "XSGIN GIN VP GS GSB" in text
-    path.write_text(text.replace("XSGIP GIP VN GS GSB", "XSGIP GIP VN WC WCB").replace(
-        "XSGIN GIN VP GS GSB", "XSGIN GIN VP WC WCB"))
+    drives = {"XSGIPN GIP GS VN": "XSGIPN GIP WC VN", "XSGIPP GIP GSB VN": "XSGIPP GIP WCB VN",
+              "XSGINN GIN GS VP": "XSGINN GIN WC VP", "XSGINP GIN GSB VP": "XSGINP GIN WCB VP"}
+    for old, new in drives.items():
+        assert old in text
+        text = text.replace(old, new)
+    path.write_text(text)
     swapped, good = values(str(tmp_path / "circuits")), values()
     print(f"  GSM input {swapped['g1_in_gsm']:.3g} S, WCDMA input {1 / swapped['g1_in_wcdma']:.2f} "
           f"against {1 / good['g1_in_wcdma']:.2f} Ohm")
     assert swapped["g1_in_gsm"] < 1e-12
-    short, path = 270 * 10 / 140, 20 + 260 * 157.2 / 2 + 270 * 10 / 60
+    short, path = 270 * 10 / 140, 8 * (20 + 260 * 19.41 / 2) + 270 * 10 / 60
     drop = short - short * path / (short + path)
     assert 1 / good["g1_in_wcdma"] - 1 / swapped["g1_in_wcdma"] == pytest.approx(drop, rel=1e-3)
 
@@ -421,3 +424,31 @@ def test_smallest_fall():
     assert sweep.smallest_fall_pct(rising) < 0
     with pytest.raises(sweep.ModelError):
         sweep.smallest_fall_pct({code: 1.0 for code in range(15)})
+
+
+@pytest.mark.parametrize("edit, message", [
+    (("XSFPP MFP WCB VN VDD sg13_hv_pmos w=280u", "XSFPP MFP WCB VN VDD sg13_hv_pmos w=140u"), "XSFPN has no PMOS"),
+    (("XSFPP MFP WCB VN VDD", "XSFPP MFP GSB VN VDD"), "XSFPN has no PMOS"),
+    (("XSFPN MFP WC VN VSS sg13_hv_nmos w=140u l=0.45u ng=14\n", ""), "XSFPP has no NMOS"),
+])
+def test_mode_switch_pairs_are_checked(tmp_path, edit, message):
+    print(f"a mode switch whose PMOS is off its pair fails: {message}")
+    shutil.copytree(os.path.join(ROOT, "circuits"), tmp_path / "circuits")
+    path = tmp_path / "circuits" / "real_pole_net.spice"
+    text = path.read_text()
+    assert edit[0] in text
+    path.write_text(text.replace(edit[0], edit[1]))
+    with pytest.raises(network.NetworkError, match=message):
+        values(str(tmp_path / "circuits"))
+
+
+def test_mode_switch_pair_reads_as_one_tgate():
+    print("each mode switch's NMOS and PMOS read as one switch of the NMOS width")
+    library = network.read_library()
+    nets = {port: port for port in library["real_pole_net"].ports}
+    switches = [e for e in network.flatten(library, "real_pole_net", nets) if e[0] == "tgate"]
+    widths = sorted((e[3], e[2]["wn"], e[2]["wp"]) for e in switches)
+    print(f"  {widths}")
+    assert [name for name, _, _ in widths] == ["XSFNN", "XSFPN", "XSGINN", "XSGIPN", "XSINN", "XSIPN"]
+    assert [wn for _, wn, _ in widths] == pytest.approx([140e-6, 140e-6, 60e-6, 60e-6, 140e-6, 140e-6])
+    assert all(wp == pytest.approx(2 * wn) for _, wn, wp in widths)
