@@ -110,7 +110,7 @@ def drive_levels(mode, vdd):
 def deck(header, cells_path, vdd):
     """Each network once, every signal node on a source at the common mode."""
     lines = ["network ratios", f".include {header}", f".include {cells_path}",
-             ".option method=gear reltol=1e-6"]
+             ".option method=gear reltol=1e-6 klu"]
     levels = drive_levels("wcdma", vdd)
     for name in DRIVES:
         if name != "VSS":
@@ -140,37 +140,72 @@ def branch(spice, cell, port):
     return spice.vector(f"v_{node(cell, port)}#branch")
 
 
-def conductance(spice, cell, driven, sensed):
-    """DC conductance from the driven node to the sensed one, every other node held."""
-    spice.command("op")
-    before = float(branch(spice, cell, sensed)[0])
-    spice.command(f"alter v_{node(cell, driven)} dc = {COMMON_V + STEP_V:g}")
-    spice.command("op")
-    after = float(branch(spice, cell, sensed)[0])
-    spice.command(f"alter v_{node(cell, driven)} dc = {COMMON_V:g}")
-    return (after - before) / STEP_V
+def currents(spice, nodes):
+    """Branch current of each (cell, port) source, DC or AC as the last analysis left it."""
+    return {node: complex(branch(spice, *node)[0]) for node in nodes}
 
 
-def capacitance(spice, cell, driven, sensed):
-    """Capacitance between two nodes, from the imaginary part of the AC current."""
-    spice.command(f"alter v_{node(cell, driven)} acmag = 1")
+def run_dc(spice, driven, sensed):
+    """Change of each sensed current per volt, with every driven node stepped at once."""
+    spice.command("op")
+    before = currents(spice, sensed)
+    for cell, port in driven:
+        spice.command(f"alter v_{node(cell, port)} dc = {COMMON_V + STEP_V:g}")
+    spice.command("op")
+    after = currents(spice, sensed)
+    for cell, port in driven:
+        spice.command(f"alter v_{node(cell, port)} dc = {COMMON_V:g}")
+    return {key: (after[key] - before[key]).real / STEP_V for key in sensed}
+
+
+def run_ac(spice, driven, sensed):
+    """Capacitance behind each sensed current, every driven node at a unit AC drive."""
+    for cell, port in driven:
+        spice.command(f"alter @v_{node(cell, port)}[acmag] = 1")
     spice.command(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
-    current = complex(branch(spice, cell, sensed)[0])
-    spice.command(f"alter v_{node(cell, driven)} acmag = 0")
-    return current.imag / (2 * math.pi * FREQUENCY)
+    found = currents(spice, sensed)
+    for cell, port in driven:
+        spice.command(f"alter @v_{node(cell, port)}[acmag] = 0")
+    return {key: value.imag / (2 * math.pi * FREQUENCY) for key, value in found.items()}
 
 
-def element(spice, cell, kind, driven, sensed):
-    """Resistance in Ohm or capacitance in F of one element."""
-    if kind == "r":
-        conductance_s = conductance(spice, cell, driven, sensed)
-        if not conductance_s > 0:
-            raise measure.MeasureError(f"{cell}: no conduction from {driven} to {sensed}")
-        return 1.0 / conductance_s
-    farad = capacitance(spice, cell, driven, sensed)
-    if not farad > 0:
-        raise measure.MeasureError(f"{cell}: no capacitance from {driven} to {sensed}")
-    return farad
+def measure_all(spice, vdd):
+    """Every element of every network, both halves where it has two.
+
+    The networks and their halves share no DC path, and each element joins one driven node
+    to one sensed node, so one operating point serves every resistor of a mode and one AC
+    run every capacitor of a half.
+    """
+    values = {}
+    for mode in ("wcdma", "gsm"):
+        set_mode(spice, mode, vdd)
+        for kind in ("r", "c"):
+            plan = []
+            for cell, elements in ELEMENTS.items():
+                for name, modes, element_kind, driven, sensed in elements:
+                    if mode in modes and element_kind == kind:
+                        plan += [(f"{SHORT[cell]}_{name}_{mode}", "p", cell, driven, sensed),
+                                 (f"{SHORT[cell]}_{name}_{mode}", "n", cell, MIRROR[driven], MIRROR[sensed])]
+            if kind == "c" and mode == "wcdma":
+                # C1 joins the halves, both half arrays in parallel, in a run of its own
+                plan += [(f"{SHORT[cell]}_{name}_{mode}", "x", cell, plus, minus)
+                         for cell, (name, plus, minus) in DIFFERENTIAL.items()]
+            # resistors in one run, capacitors a half at a time
+            for side in ("p", "n", "x") if kind == "c" else ("all",):
+                rows = [row for row in plan if side in ("all", row[1])]
+                if not rows:
+                    continue
+                driven = sorted({(cell, port) for _, _, cell, port, _ in rows})
+                sensed = sorted({(cell, port) for _, _, cell, _, port in rows})
+                if set(driven) & set(sensed):
+                    raise measure.MeasureError(f"a node is both driven and sensed in one {mode} run")
+                found = (run_dc if kind == "r" else run_ac)(spice, driven, sensed)
+                for key, half, cell, _, port in rows:
+                    number = found[(cell, port)]
+                    if not number > 0:
+                        raise measure.MeasureError(f"{key} ({half}) reads {number:g}")
+                    values[(key, "pn" if half == "x" else half)] = 1.0 / number if kind == "r" else number
+    return values
 
 
 def ratios(values):
@@ -190,25 +225,6 @@ def ratios(values):
         raise measure.MeasureError("no pair of halves measured")
     figures["pn_mismatch_pct"] = max(mismatch)
     return figures
-
-
-def measure_all(spice, vdd):
-    """Every element of every network, both halves where it has two."""
-    values = {}
-    for mode in ("wcdma", "gsm"):
-        set_mode(spice, mode, vdd)
-        for cell, elements in ELEMENTS.items():
-            for name, modes, kind, driven, sensed in elements:
-                if mode not in modes:
-                    continue
-                key = f"{SHORT[cell]}_{name}_{mode}"
-                values[(key, "p")] = element(spice, cell, kind, driven, sensed)
-                values[(key, "n")] = element(spice, cell, kind, MIRROR[driven], MIRROR[sensed])
-            if cell in DIFFERENTIAL and mode == "wcdma":
-                name, plus, minus = DIFFERENTIAL[cell]
-                # C1 joins the halves, both half arrays in parallel
-                values[(f"{SHORT[cell]}_{name}_{mode}", "pn")] = element(spice, cell, "c", plus, minus)
-    return values
 
 
 def main():
