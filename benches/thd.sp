@@ -1,4 +1,4 @@
-Distortion, gain and power at 400 kHz, WCDMA, codes 0000 and 1111
+Distortion, gain and power at 400 kHz and distortion at 1 MHz, WCDMA, codes 0000 and 1111
 
 .include ../circuits/opamp.spice
 .include ../circuits/tgate.spice
@@ -22,8 +22,8 @@ Vsup vdd 0 {vdd}
 Iref vdd iref 10u
 
 * DAC, 1.2 Vppd open circuit, 500 Ohm a side
-Vdp dp 0 dc 1.4 sin(1.4 0.3 400k)
-Vdn dn 0 dc 1.4 sin(1.4 -0.3 400k)
+Vdp dp 0 dc 1.4 sin(1.4 0.3 {tone})
+Vdn dn 0 dc 1.4 sin(1.4 -0.3 {tone})
 Rdp dp inp 500
 Rdn dn inn 500
 
@@ -50,8 +50,8 @@ Rpd vpd pd 1k
 
 XDUT vdd 0 inp inn outp outn iref mode trim3 trim2 trim1 trim0 pd txfilter
 
-* code 0000, then 1111
-.param code=0
+* code 0000, then 1111, at 400 kHz, then both again at 1 MHz
+.param code=0 tone=400k
 
 .control
 set wr_singlescale
@@ -63,5 +63,18 @@ alterparam code=1
 reset
 tran 12.5n 20u 0 12.5n
 wrdata wcdma_thd_1111 v(outp) v(outn) i(vsup)
+* Three periods to settle and 100 points a period are enough at 1 MHz. At ff_hot, nominal, with
+* op-amp biases of 7.25, 7.25 and 10.5 uA, they gave -62.35 and -61.11 dBc at codes 0000 and 1111
+* against -62.51 and -61.09 dBc with 20 periods and 400 points a period, in one run of this bench
+* with both transients (signoff sim signoff/txfilter.toml thd --corner ff_hot --samples 0).
+alterparam tone=1meg
+alterparam code=0
+reset
+tran 10n 7u 0 10n
+wrdata wcdma_thd_1m_0000 v(outp) v(outn) i(vsup)
+alterparam code=1
+reset
+tran 10n 7u 0 10n
+wrdata wcdma_thd_1m_1111 v(outp) v(outn) i(vsup)
 .endc
 .end

@@ -7,10 +7,11 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
-def run_post(script, folder, **env):
+def run_post(script, folder, *arguments, **env):
     """Run benches/SCRIPT with SIGNOFF_DIR at folder; return the process and the figures it printed."""
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), **env)
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", script)], cwd=ROOT, env=environment,
+    command = [sys.executable, os.path.join(ROOT, "benches", script), *arguments]
+    result = subprocess.run(command, cwd=ROOT, env=environment,
                             capture_output=True, text=True, timeout=60)
     figures = {}
     for line in result.stdout.splitlines():
