@@ -10,8 +10,9 @@ XMC0 NB IREF NS0 VSS sg13_hv_nmos w=10u l=2u ng=1
 XM0 NS0 NB VSS VSS sg13_hv_nmos w=10u l=2u ng=1
 
 * Each output carries its own op-amp's WCDMA bias (model/compensation.py, WCDMA bias
-* by op-amp). IB1 and IB3 are each a GSM leg, always on, and a WCDMA leg whose
-* cascode gate CG2 opens in GSM, as IB2's whole output does.
+* by op-amp), except IB2, which is raised above the derivation's 7.25 uA for THD at 1 MHz.
+* IB1 and IB3 are each a GSM leg, always on, and a WCDMA leg whose cascode gate CG2
+* opens in GSM, as IB2's whole output does.
 * GSM legs, 2.75 uA, where each second stage carries 1.2 times its GSM peak load
 * (model/compensation.py, GSM operating point)
 XMC1G IB1 IREF NS1G VSS sg13_hv_nmos w=2.75u l=2u ng=1
@@ -25,9 +26,10 @@ XM1W NS1W NB VSS VSS sg13_hv_nmos w=4.5u l=2u ng=1
 * that the first two op-amps' lower bias costs
 XMC3W IB3 CG2 NS3W VSS sg13_hv_nmos w=7.75u l=2u ng=1
 XM3W NS3W NB VSS VSS sg13_hv_nmos w=7.75u l=2u ng=1
-* IB2, 7.25 uA in WCDMA only, where op-amp 2's loaded unity gain binds
-XMC2 IB2 CG2 NS2 VSS sg13_hv_nmos w=7.25u l=2u ng=1
-XM2 NS2 NB VSS VSS sg13_hv_nmos w=7.25u l=2u ng=1
+* IB2, 9.25 uA in WCDMA only, where THD at 1 MHz binds. Op-amp 2's class-A second stage
+* sets the third harmonic there, and 9.0 uA left no margin at ff_hot.
+XMC2 IB2 CG2 NS2 VSS sg13_hv_nmos w=9.25u l=2u ng=1
+XM2 NS2 NB VSS VSS sg13_hv_nmos w=9.25u l=2u ng=1
 
 * switch the WCDMA cascode gate, off in GSM and in power-down
 XMT2N IREF PD2B CG2 VSS sg13_hv_nmos w=2u l=0.45u ng=1
