@@ -55,17 +55,8 @@ def response(spice, start, stop, points):
     return frequency, gain
 
 
-def main():
-    header, cells, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    corner_vdd, corner_temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
-    spice = Ngspice(os.path.join(folder, "ngspice.log"))
-
-    # KLU for the AC runs, which it factors several times faster with the extracted
-    # op-amp. .noise needs the default solver, so a second copy is loaded for it,
-    # after both modes' responses.
-    spice.circuit(fixture.netlist("trim bench", header, cells, solver="klu"))
-
-    # search every code at 27 C and 3.3 V
+def search(spice):
+    """The code whose WCDMA cutoff at 27 C and 3.3 V is nearest the target, and every code's cutoff."""
     cutoffs = {}
     for code in range(16):
         setting(spice, code, 0, SEARCH_VDD)
@@ -78,7 +69,21 @@ def main():
                 raise SimulationError("the search did not run at 27 C and 3.3 V")
         cutoffs[code] = measure.cutoff_hz(*response(spice, 1e5, 2e7, 50))
         print(f"code_{code:04b}_fc_mhz = {cutoffs[code] / 1e6:.4f}", flush=True)
-    code = measure.nearest_code(cutoffs, TARGET_HZ)
+    return measure.nearest_code(cutoffs, TARGET_HZ), cutoffs
+
+
+def main():
+    header, cells, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    corner_vdd, corner_temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    spice = Ngspice(os.path.join(folder, "ngspice.log"))
+
+    # KLU for the AC runs, which it factors several times faster with the extracted
+    # op-amp. .noise needs the default solver, so a second copy is loaded for it,
+    # after both modes' responses.
+    spice.circuit(fixture.netlist("trim bench", header, cells, solver="klu"))
+
+    # search every code at 27 C and 3.3 V
+    code, cutoffs = search(spice)
     print(f"trim_code = {code}")
     print(f"chosen code {code:04b}")
     print(f"wcdma_fc_mid_mhz = {cutoffs[8] / 1e6:.4f}")
