@@ -507,6 +507,31 @@ def harmonic_dbc(t, v, f0, periods, order):
     return float(20.0 * math.log10(amplitudes[-1] / amplitudes[0]))
 
 
+def intermodulation_dbc(t, v, f1, f2, periods):
+    """Return the third-order products at 2 f1 - f2 and at 2 f2 - f1, each in dBc of the smaller tone.
+
+    The tones must be whole hertz. periods counts whole periods of their
+    greatest common divisor, over which the tones and every product repeat.
+    """
+    f1, f2 = _scalar("f1", f1), _scalar("f2", f2)
+    if min(f1, f2) <= 0 or f1 == f2:
+        raise MeasureError(f"two positive, unequal tones are needed, got {f1:g} and {f2:g} Hz")
+    if f1 != round(f1) or f2 != round(f2):
+        raise MeasureError(f"the tones must be whole hertz, got {f1:g} and {f2:g} Hz")
+    if 2 * min(f1, f2) <= max(f1, f2):
+        raise MeasureError(f"2 f1 - f2 of {f1:g} and {f2:g} Hz is not a positive frequency")
+    base = math.gcd(int(f1), int(f2))
+    orders = [round(frequency / base) for frequency in (f1, f2, 2 * f1 - f2, 2 * f2 - f1)]
+    amplitudes = _fundamental_bins(t, v, base, periods, max(orders))
+    first, second, lower, upper = (amplitudes[order - 1] for order in orders)
+    tone = min(first, second)
+    if tone == 0:
+        raise MeasureError(f"no signal at {f1:g} or {f2:g} Hz")
+    if lower == 0 or upper == 0:
+        raise MeasureError("no third-order product, which has no dB value")
+    return float(20.0 * math.log10(lower / tone)), float(20.0 * math.log10(upper / tone))
+
+
 def amplitude_at(t, v, f0, periods):
     """Return the peak amplitude of the fundamental over the last periods whole periods of f0."""
     return float(_fundamental_bins(t, v, f0, periods, 2)[0])

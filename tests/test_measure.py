@@ -551,6 +551,50 @@ def test_thd_rejects():
     report("thd_dbc rejects short records, zero periods, NaN and reversed time")
 
 
+# intermodulation_dbc
+
+def two_tones(first, second, lower, upper, f1=1.5e6, f2=1.8e6, stop=12e-6):
+    """Tones of peaks first and second at f1 and f2, with products at 2 f1 - f2 and 2 f2 - f1.
+
+    The step is 1 ns, as in the thd_band bench, because the record's linear interpolation
+    leaves a floor near -75 dBc at 2.5 ns.
+    """
+    t = np.arange(0, stop, 1e-9)
+    v = (first * np.sin(2 * np.pi * f1 * t) + second * np.sin(2 * np.pi * f2 * t + 0.7)
+         + lower * np.sin(2 * np.pi * (2 * f1 - f2) * t - 0.2) + upper * np.sin(2 * np.pi * (2 * f2 - f1) * t + 1.3)
+         + 0.02)
+    return t, v
+
+
+def test_intermodulation_products():
+    t, v = two_tones(0.3, 0.25, 2.5e-4, 2.5e-5)
+    lower, upper = measure.intermodulation_dbc(t, v, 1.5e6, 1.8e6, 2)
+    assert lower == pytest.approx(-60.0, abs=0.05)
+    assert upper == pytest.approx(-80.0, abs=0.05)
+    report(f"intermodulation_dbc: {lower:.3f} and {upper:.3f} dBc, expected -60 and -80")
+
+    # the smaller tone is the reference in either order, and the products follow the tones' order
+    t, v = two_tones(0.25, 0.3, 2.5e-4, 2.5e-5)
+    assert measure.intermodulation_dbc(t, v, 1.5e6, 1.8e6, 2) == pytest.approx((-60.0, -80.0), abs=0.05)
+    assert measure.intermodulation_dbc(t, v, 1.8e6, 1.5e6, 2) == pytest.approx((-80.0, -60.0), abs=0.05)
+    report("intermodulation_dbc: the smaller tone in either order, products swapped with the tones")
+
+
+def test_intermodulation_rejects():
+    t, v = two_tones(0.3, 0.25, 2.5e-4, 2.5e-5)
+    for label, f1, f2, periods in [("non-integer tone", 1.5e6 + 0.5, 1.8e6, 2), ("equal tones", 1.5e6, 1.5e6, 2),
+                                   ("no lower product", 0.5e6, 1.8e6, 2), ("longer than the record", 1.5e6, 1.8e6, 4),
+                                   ("zero periods", 1.5e6, 1.8e6, 0), ("negative tone", -1.5e6, 1.8e6, 2)]:
+        with pytest.raises(MeasureError):
+            measure.intermodulation_dbc(t, v, f1, f2, periods)
+        report(f"intermodulation_dbc rejects: {label}")
+    with pytest.raises(MeasureError):
+        measure.intermodulation_dbc(t, np.where(t > 6e-6, np.nan, v), 1.5e6, 1.8e6, 2)
+    with pytest.raises(MeasureError):
+        measure.intermodulation_dbc(t, v[:-1], 1.5e6, 1.8e6, 2)
+    report("intermodulation_dbc rejects NaN and a record of unequal lengths")
+
+
 # worst
 
 def test_worst():
