@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CAP_TRIM_CELLS := cap_trim_real_pole cap_trim_low_q_c1 cap_trim_low_q_c2 cap_trim_high_q_c1 cap_trim_high_q_c2
 
-.PHONY: sim test unit signoff model compensation gsm-thd thd-codes crossings plots layout extract layout-plot clean
+.PHONY: sim test unit signoff model compensation gsm-thd thd-codes thd-band crossings plots layout extract layout-plot clean
 
 # whole filter at typical, no mismatch samples
 sim: extract
@@ -49,6 +49,12 @@ gsm-thd: extract
 thd-codes: extract
 	signoff sim signoff/txfilter.toml thd_codes --corner tt,ff_hot --samples 0 --out build/thd_codes
 	$(PYTHON) benches/plot_datasheet.py --thd-codes build/thd_codes doc
+
+# THD, HD2 and HD3 across the band at each corner's trimmed code, and two-tone intermodulation,
+# then THD against tone for the datasheet
+thd-band: extract
+	signoff sim signoff/txfilter.toml thd_band --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/thd_band
+	$(PYTHON) benches/plot_datasheet.py --thd-band build/thd_band doc
 
 # every bench once at the crossings that CI does not run
 crossings: extract

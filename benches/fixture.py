@@ -8,15 +8,23 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 UPPER = ["vcm_sense", "real_pole_net", "biquad_low_q_net", "biquad_high_q_net", "txfilter"]
 
 
-def netlist(title, header, cells, code=8, mode=0, solver="sparse", tone_hz=None):
+def netlist(title, header, cells, code=8, mode=0, solver="sparse", tone_hz=None, two_tones=False):
     """The filter between the DAC and the PGA, with MODE, TRIM and PD driven through 1 kOhm.
 
     The DAC drives a unit AC signal, or with tone_hz a 1.2 Vppd sine at that frequency.
+    With two_tones it drives the unit AC signal and two sines a side in series, whose
+    frequencies f1 and f2 and peaks a side a1 and a2 are parameters.
     """
     if solver not in ("sparse", "klu"):
         raise ValueError(f"unknown solver {solver}")
+    if two_tones and tone_hz is not None:
+        raise ValueError("a single tone and two tones at once")
     bits = [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
-    if tone_hz is None:
+    if two_tones:
+        dac = [".param f1=400k a1=0.3 f2=1meg a2=0",
+               "Vdp dp dp2 dc 1.4 ac 0.5 sin(1.4 {a1} {f1})", "Vdp2 dp2 0 dc 0 sin(0 {a2} {f2})",
+               "Vdn dn dn2 dc 1.4 ac -0.5 sin(1.4 {-a1} {f1})", "Vdn2 dn2 0 dc 0 sin(0 {-a2} {f2})"]
+    elif tone_hz is None:
         dac = ["Vdp dp 0 dc 1.4 ac 0.5", "Vdn dn 0 dc 1.4 ac -0.5"]
     else:
         dac = [f"Vdp dp 0 dc 1.4 sin(1.4 0.3 {tone_hz:g})", f"Vdn dn 0 dc 1.4 sin(1.4 -0.3 {tone_hz:g})"]

@@ -154,7 +154,31 @@ def thd_against_code(root, output):
            "plotted by benches/plot_datasheet.py")
 
 
+def thd_against_tone(root, output):
+    """THD across the band at each corner's trimmed code, from the thd_band bench."""
+    figure, axis = plt.subplots(figsize=(5.5, 3.6))
+    for corner in CORNERS:
+        table = np.loadtxt(os.path.join(run_folder(root, "thd_band", corner), "thd_band.csv"),
+                           delimiter=",", skiprows=1, ndmin=2)
+        if table.shape[0] < 2 or table.shape[1] != 4 or np.any(np.diff(table[:, 0]) <= 0):
+            raise ValueError(f"the thd_band table at {corner} does not hold rising tones")
+        axis.plot(table[:, 0] / 1e6, table[:, 1], "o-", color=COLOURS[corner], markersize=4, linewidth=1, label=corner)
+    axis.axhline(-65, color="tab:red", linewidth=0.8, linestyle=":", label="-65 dBc")
+    axis.set_xlabel("tone frequency (MHz)")
+    axis.set_ylabel("THD (dBc), 1.2 Vppd, WCDMA")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=7)
+    finish(figure, os.path.join(output, "thd_band.png"),
+           "extracted op-amp in the whole filter at each corner's trimmed code, signoff sim thd_band at tt, "
+           "ss_cold and ff_hot (make thd-band); plotted by benches/plot_datasheet.py")
+
+
 def main():
+    if sys.argv[1] == "--thd-band":
+        root, output = sys.argv[2], sys.argv[3]
+        print(f"reading the thd_band runs under {root}")
+        thd_against_tone(root, output)
+        return
     if sys.argv[1] == "--thd-codes":
         root, output = sys.argv[2], sys.argv[3]
         print(f"reading the thd_codes runs under {root}")
