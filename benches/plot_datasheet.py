@@ -164,13 +164,14 @@ def thd_against_tone(root, output):
             raise ValueError(f"the thd_band table at {corner} does not hold rising tones")
         axis.plot(table[:, 0] / 1e6, table[:, 1], "o-", color=COLOURS[corner], markersize=4, linewidth=1, label=corner)
     axis.axhline(-65, color="tab:red", linewidth=0.8, linestyle=":", label="-65 dBc")
+    axis.set_ylim(-90, -60)
     axis.set_xlabel("tone frequency (MHz)")
     axis.set_ylabel("THD (dBc), 1.2 Vppd, WCDMA")
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=7)
     finish(figure, os.path.join(output, "thd_band.png"),
-           "extracted op-amp in the whole filter at each corner's trimmed code, signoff sim thd_band at tt, "
-           "ss_cold and ff_hot (make thd-band); plotted by benches/plot_datasheet.py")
+           "extracted op-amp in the whole filter, trimmed code, nominal (make thd-band); "
+           "plotted by benches/plot_datasheet.py")
 
 
 def main():

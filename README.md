@@ -5,7 +5,7 @@ kasdual-txfilter is a dual-mode, fully differential active-RC Butterworth low-pa
 ```
              MODE TRIM[3:0] PD                      IREF (10 uA in)
                     |                                   |
-                 [ctrl] ---- switch and trim drives   [bias] --- 7.25, 7.25 and 10.5 uA to the three
+                 [ctrl] ---- switch and trim drives   [bias] --- 7.25, 9.25 and 10.5 uA to the three
                                                             op-amps in WCDMA, 2.75 uA to the first
                                                             and last in GSM (middle one off)
 INP/INN --+--> [real_pole] --> [biquad_low_q] --> [biquad_high_q] --> OUTP/OUTN
@@ -73,7 +73,7 @@ The trim code is chosen at 27 C and 3.3 V for each corner and mismatch sample, t
 
 The op-amp DC gain misses its stretch row, which gates nothing, and stands in `signoff/pending` with its three attempts. Rows marked as own rows are the project's, added in `signoff/txfilter.toml` beside the specification's. The THD row holds the worse of codes 0000 and 1111, which bound every code, and `make thd-codes` sweeps all 16 codes at tt and ff_hot (worst -81.74 dBc at 1111 at ff_hot, nominal, in its run with the arrays on their schematics and every op-amp at 10 uA, not run again since). Each biquad's differential capacitor is two half arrays wired anti-parallel, so both of its nodes carry the same switches and bottom plates. The dynamic range is taken at the output, from the swing that the 1.2 Vppd drive gives at the corner and code. The model picks its code at 27 C and 3.3 V as the trim bench does, and picks the nominal transistors' code at tt and ss_cold, and at ff_hot 1101, one below the nominal 1110, which half the mismatch samples pick. It reads the trim arrays from their schematics and misses the drawn arrays' off capacitance, so its cutoff lies up to 1.70% above the transistors'. It takes each op-amp fitted at its own WCDMA bias, and in GSM the op-amp fitted at the GSM operating point. The crossings that CI does not run (slow and hot, fast and cold, fast and hot at low supply, transistors against passives, and the skewed sf and fs corners) are recorded in `doc/crossings.md`, run with the extracted op-amp and arrays. The op-amp fit names the pair at every crossing, and the model runs at all seven. Where the nulling zero falls within 5% of a real pole of the pair, as it did at ss_hot with every op-amp at 10 uA, the fit keeps that doublet if the data place both roots and says so. The op-amp's compensation derivation models every filter loop as built, with the trim arrays on their schematics, and agrees with the loop bench of the extracted op-amp and arrays within 1.67 degrees on the 18 WCDMA loops, each at its op-amp's own bias, and 2.31 degrees on the 12 GSM loops (`python3 model/bench_compare.py --bench` on the CI run, see the datasheet).
 
-In WCDMA each op-amp runs its own bias from the bias block's mirror legs (section (e) of the derivation). The first two op-amps run at 7.25 uA, where the derivation's floor on their loaded unity gain, 80 MHz at tt, binds (77.3 MHz on the opamp bench, against the 60 MHz of the row). The last runs at 10.5 uA, above the 10 uA of before, because it makes the largest share of the output noise and buys back the dynamic range that the first two lose, so the dynamic range falls by at most 0.13 dB at any corner. The second stage's floor of 1.2 times its peak load would have needed 12.3 uA in the middle op-amp, whose peak is 385 uA at ff_hot. It is lowered to 0.7 for the first two op-amps, because the CMFB lifts both loads as one side nears cut-off, and a row of the project's own holds THD at -65 dBc or below over every corner and sample (worst -69.64 dBc). The op-amps draw 2.60, 2.60 and 3.75 mW at tt (power bench, `make plots` run), against 3.57 mW each before.
+In WCDMA each op-amp runs its own bias from the bias block's mirror legs (section (e) of the derivation). The first two op-amps run at 7.25 uA, where the derivation's floor on their loaded unity gain, 80 MHz at tt, binds (77.3 MHz on the opamp bench, against the 60 MHz of the row). The middle op-amp is then raised to 9.25 uA, because a row of the project's own holds THD at 1 MHz at -65 dBc or below, where the third harmonic stays in the band and the middle op-amp's second stage sets it (worst -65.46 dBc at ff_hot in sample 8, design notes, distortion near 1 MHz). The derivation does not yet hold this floor, so its tests of the drawn bias legs fail. The last runs at 10.5 uA, above the 10 uA of before, because it makes the largest share of the output noise and buys back the dynamic range that the first two lose, so the dynamic range falls by at most 0.13 dB at any corner. The second stage's floor of 1.2 times its peak load would have needed 12.3 uA in the middle op-amp, whose peak is 385 uA at ff_hot. It is lowered to 0.7 for the first two op-amps, because the CMFB lifts both loads as one side nears cut-off, and a row of the project's own holds THD at -65 dBc or below over every corner and sample (worst -69.64 dBc). The op-amps draw 2.60, 2.60 and 3.75 mW at tt (power bench, `make plots` run), against 3.57 mW each before.
 
 In GSM the first and last op-amps run from 2.75 uA bias legs of the bias block, and the nulling resistance of each rises from 820 Ohm to 2.0 kOhm as a switch opens its parallel branch. The derivation finds the second stage's floor of 1.2 times its GSM peak load binding at that bias, and the GSM loops' margin met with the Miller capacitor alone, so the op-amp carries no switched Miller segment. The filter then draws 2.05 mW in GSM at tt with a static input and 2.16 mW with the 1.2 Vppd tone (startup and thd_gsm benches, CI run), against 7.19 mW when every op-amp ran its WCDMA bias in GSM (power bench, `make plots` run before this change). In power-down the last op-amp's outputs go high-impedance, so the PGA input keeps its level, and the first and middle op-amps' outputs are pulled to VSS on a port of their own, so no node of the filter floats and every operating point converges without shunts (bench dc_points).
 
@@ -133,14 +133,14 @@ make sim     # whole filter at typical: the 16-code search, WCDMA and GSM cutoff
 make test    # the project's tests, the layouts and the arrays' extraction, then signoff run on every configuration and the pending list
 ```
 
-`.ci/run` installs what it needs and calls `make test`. The whole run takes 20 to 25 minutes on 8 cores: 19 min 8 s and 116.2 CPU-minutes (user plus system) in the CI run of the figures above, against 19 min 58 s and 114.5 CPU-minutes for the commit before the per-op-amp bias, run just before it on the same machine. Later the same day the same machine took 22 min 50 s and 138.7 CPU-minutes for the final commit and 23 min 23 s and 139.1 CPU-minutes for the commit before, so even CPU time moves with the machine's state, and only runs made one after the other are compared. `make layout` draws the op-amp and the trim arrays, `make extract` extracts the arrays and merges each switch's fingers for the whole-filter benches, `make layout-plot` redraws the pictures, `make model` builds the real-number model, `make compensation` prints the op-amp derivation (`python3 model/bench_compare.py --bench FOLDER`, with an output folder of the loop, opamp and opamp_roots benches, prints it beside them loop by loop and root by root), `make gsm-thd` runs the GSM distortion bench at ss_cold, `make thd-codes` runs the distortion at all 16 codes at tt and ff_hot and redraws its plot, `make plots` runs the benches behind the datasheet's plots and per-block power at the three corners and redraws the plots, and `make crossings` runs every bench at the corner crossings. `python3 benches/datasheet_tables.py build/signoff/txfilter build/plots` prints the datasheet's tables from a CI run and a `make plots` run.
+`.ci/run` installs what it needs and calls `make test`. The whole run takes 20 to 25 minutes on 8 cores: 19 min 8 s and 116.2 CPU-minutes (user plus system) in the CI run of the figures above, against 19 min 58 s and 114.5 CPU-minutes for the commit before the per-op-amp bias, run just before it on the same machine. Later the same day the same machine took 22 min 50 s and 138.7 CPU-minutes for the final commit and 23 min 23 s and 139.1 CPU-minutes for the commit before, so even CPU time moves with the machine's state, and only runs made one after the other are compared. `make layout` draws the op-amp and the trim arrays, `make extract` extracts the arrays and merges each switch's fingers for the whole-filter benches, `make layout-plot` redraws the pictures, `make model` builds the real-number model, `make compensation` prints the op-amp derivation (`python3 model/bench_compare.py --bench FOLDER`, with an output folder of the loop, opamp and opamp_roots benches, prints it beside them loop by loop and root by root), `make gsm-thd` runs the GSM distortion bench at ss_cold, `make thd-codes` runs the distortion at all 16 codes at tt and ff_hot and redraws its plot, `make thd-band` sweeps a 1.2 Vppd tone from 100 kHz to 1.9 MHz and runs two tones at each corner's trimmed code and draws doc/thd_band.png, `make plots` runs the benches behind the datasheet's plots and per-block power at the three corners and redraws the plots, and `make crossings` runs every bench at the corner crossings. `python3 benches/datasheet_tables.py build/signoff/txfilter build/plots` prints the datasheet's tables from a CI run and a `make plots` run.
 
 ## Contents
 
 | Folder | Contents |
 |---|---|
 | circuits | one SPICE subcircuit a file: opamp, tgate, the five trim arrays (cap_trim_*), bias, vcm_sense, ctrl, the three section networks and txfilter |
-| benches | ngspice decks (loop, thd, thd_gsm, startup, dc_points, opamp, power, and cap_step for the drawn arrays), the trim, thd_codes and model command benches, the measurement and rational-fit code they share, and the datasheet's plot and table scripts |
+| benches | ngspice decks (loop, thd, thd_gsm, startup, dc_points, opamp, power, and cap_step for the drawn arrays), the trim, thd_codes, thd_band and model command benches, the measurement and rational-fit code they share, and the datasheet's plot and table scripts |
 | layout | the Magic scripts of the op-amp and the trim arrays, the EXTBlock step, the finger merge of the arrays' extracted netlists and the layout picture's script |
 | model | the real-number model (SystemVerilog, its Verilator tone driver, the network reader and the sweep), and the compensation derivation with its loop model and its comparison with the benches |
 | tests | tests of the measurement code, the rational fit, the real-number model and its network reader, the startup settling, the operating points' post script, the derivation with its GSM operating point, each op-amp's WCDMA bias and the op-amp and bias sizes it gives, the fit of a doublet of the nulling zero and the pair, the loop bench's copy of the top-level wiring, the trim step measurement, the finger merge, and the planted faults (the op-amps' power-down drives swapped, the Miller capacitors drawn around their nulling resistors, the trim drives wired in reverse order, one array unit on another bit's track, and a bit drawn a unit long in both views) |

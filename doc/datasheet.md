@@ -7,7 +7,7 @@ kasdual-txfilter is a fully differential active-RC Butterworth low-pass filter f
 ```
              MODE TRIM[3:0] PD                      IREF (10 uA in)
                     |                                   |
-                 [ctrl] ---- switch and trim drives   [bias] --- 7.25, 7.25 and 10.5 uA to the three
+                 [ctrl] ---- switch and trim drives   [bias] --- 7.25, 9.25 and 10.5 uA to the three
                                                             op-amps in WCDMA, 2.75 uA to the first
                                                             and last in GSM (middle one off)
 INP/INN --+--> [real_pole] --> [biquad_low_q] --> [biquad_high_q] --> OUTP/OUTN
@@ -164,6 +164,29 @@ Each cell gives the nominal figure and then the range over 10 mismatch samples. 
 The sweep of all 16 codes at tt and ff_hot (`make thd-codes`, no mismatch samples, run with the arrays on their schematics at the earlier units and every op-amp at 10 uA, not run again at the per-op-amp bias) shows THD, HD2 and HD3 growing with the code, worst at 1111 (-81.29 dBc at tt and -81.74 dBc at ff_hot), with the inner codes 0.16 to 0.22 dB better. With the drawn arrays THD at the two extreme codes moved by at most 0.36 dB (design notes, schematic arrays against drawn arrays).
 
 ![THD against TRIM](thd_code.png)
+
+A tone near 1 MHz puts its third harmonic near 3 MHz, inside the band, where the middle op-amp's class-A second stage sets it. The thd bench therefore also runs 1.2 Vppd at 1 MHz at codes 0000 and 1111, and a row of the project's own holds THD there at -65 dBc or below at every corner and sample. With the middle op-amp at 9.25 uA the worst of the nominal circuit and 10 samples is -67.56, -68.38 and -65.46 dBc at tt, ss_cold and ff_hot (thd bench with 10 samples, design notes, distortion near 1 MHz). The other tables of this datasheet are from the CI run before the middle op-amp was raised from 7.25 uA.
+
+`make thd-band` sweeps the 1.2 Vppd tone from 100 kHz to 1.9 MHz at each corner's trimmed code (0111, 0010 and 1110 at tt, ss_cold and ff_hot), nominal, and runs two tones of 0.6 Vppd each at 1.5 and 1.8 MHz. THD peaks at 1.2 MHz at every corner, and the third harmonic sets it. At ff_hot with 10 samples the 1.2 MHz tone reaches -64.81 dBc at worst, so the row at 1 MHz does not bound the whole band (design notes, distortion near 1 MHz).
+
+**Distortion across the band at the trimmed code, 1.2 Vppd, WCDMA, nominal (dBc, THD / HD2 / HD3)**
+
+| Tone, MHz | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 0.1 | -82.49 / -148.9 / -83.63 | -79.42 / -148.0 / -79.97 | -85.46 / -152.9 / -87.88 |
+| 0.2 | -81.75 / -140.7 / -82.64 | -79.24 / -139.9 / -79.73 | -83.50 / -142.3 / -84.90 |
+| 0.4 | -78.77 / -131.7 / -79.20 | -77.92 / -130.9 / -78.31 | -78.53 / -131.8 / -78.97 |
+| 0.6 | -74.83 / -125.7 / -75.00 | -75.29 / -124.1 / -75.48 | -73.76 / -123.7 / -73.89 |
+| 0.8 | -70.90 / -117.8 / -70.97 | -71.90 / -118.4 / -71.98 | -69.52 / -116.8 / -69.57 |
+| 1.0 | -67.82 / -109.8 / -67.85 | -68.86 / -110.6 / -68.91 | -66.46 / -108.9 / -66.48 |
+| 1.2 | -66.95 / -102.6 / -66.98 | -67.72 / -103.5 / -67.75 | -65.95 / -101.8 / -65.97 |
+| 1.4 | -68.02 / -96.9 / -68.06 | -68.49 / -97.8 / -68.53 | -67.28 / -96.1 / -67.31 |
+| 1.6 | -69.22 / -92.5 / -69.28 | -69.53 / -93.3 / -69.60 | -68.56 / -91.9 / -68.63 |
+| 1.9 | -70.13 / -89.1 / -70.24 | -70.41 / -89.7 / -70.52 | -69.53 / -88.8 / -69.62 |
+
+The two-tone run gives the third-order product at 2 f1 - f2 (1.2 MHz, in the band) at -91.99, -88.99 and -92.40 dBc of one tone, and at 2 f2 - f1 (2.1 MHz, outside the band) at -81.96, -82.36 and -80.10 dBc, at tt, ss_cold and ff_hot.
+
+![THD against tone frequency](thd_band.png)
 
 The dynamic range is taken at the output. The output swing is 1.2 Vppd times the passband gain at 400 kHz at the corner and the code that it picks, against the output noise from 10 kHz to 3.84 MHz from .noise.
 
