@@ -22,10 +22,14 @@ WCDMA_SWING_PPD = 1.2
 WCDMA_SIGNAL_BAND = (10e3, 1.92e6)
 WCDMA_NOISE_BAND = (10e3, 3.84e6)
 WCDMA_TONE = 400e3
-# The first two op-amps' floor is lowered from 1.2 to 0.7, the ratio at which op-amp 2 runs,
-# because the thd bench with mismatch samples at every corner holds THD at -65 dBc or below
-# there: the CMFB raises both loads as one side nears cut-off (design notes).
-WCDMA_LOAD_MARGIN = {1: 0.7, 2: 0.7, 3: 1.2}
+# Each second stage's floor comes from THD across the band, not at 400 kHz alone. A tone near
+# 1 MHz keeps its third harmonic in the band, and THD peaks at 1.2 MHz. The thd bench's 1 MHz row
+# and the same bench at 1.2 MHz hold -65 dBc in every sample at ff_hot with op-amp 2 at 0.92
+# times its peak load (9.5 uA) and op-amp 3 at 1.4 times its own (10.5 uA): op-amp 3 at 9.5 uA
+# gave -64.97 dBc at 1 MHz, and op-amp 2 at 9.25 uA -64.81 dBc at 1.2 MHz. Op-amp 1 stays at
+# 0.7, where its loaded unity gain binds, because raising it leaves THD at 1 MHz unchanged
+# (design notes, distortion near 1 MHz).
+WCDMA_LOAD_MARGIN = {1: 0.7, 2: 0.92, 3: 1.4}
 DR_FALL_MAX = 0.2
 # trim bench with every op-amp at 10 uA (CI run of the GSM operating point, commit 0d0d52f):
 # each op-amp's share of the output noise power in percent, at the trimmed code

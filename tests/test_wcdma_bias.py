@@ -14,17 +14,18 @@ import wcdma_bias  # noqa: E402
 def test_bias_legs_as_drawn():
     steps = wcdma_bias.bias_legs_as_drawn()
     print(f"WCDMA bias by op-amp as drawn, in 0.25 uA steps: {steps}")
-    assert steps == {1: 29, 2: 29, 3: 42}
+    assert steps == {1: 29, 2: 38, 3: 42}
 
 
 def test_bias_legs_off_the_grid_are_rejected(monkeypatch, tmp_path):
     with open(os.path.join(wcdma_bias.ROOT, "circuits", "bias.spice")) as source:
         text = source.read()
     (tmp_path / "circuits").mkdir()
-    (tmp_path / "circuits" / "bias.spice").write_text(text.replace("XM2 NS2 NB VSS VSS sg13_hv_nmos w=7.25u",
-                                                                   "XM2 NS2 NB VSS VSS sg13_hv_nmos w=7.3u"))
+    assert "XM2 NS2 NB VSS VSS sg13_hv_nmos w=9.5u" in text
+    (tmp_path / "circuits" / "bias.spice").write_text(text.replace("XM2 NS2 NB VSS VSS sg13_hv_nmos w=9.5u",
+                                                                   "XM2 NS2 NB VSS VSS sg13_hv_nmos w=9.55u"))
     monkeypatch.setattr(wcdma_bias, "ROOT", str(tmp_path))
-    print("a 7.3 um leg is no 0.25 uA step and must be refused")
+    print("a 9.55 um leg is no 0.25 uA step and must be refused")
     with pytest.raises(RuntimeError, match="off the 0.25 uA steps"):
         wcdma_bias.bias_legs_as_drawn()
     (tmp_path / "circuits" / "bias.spice").write_text(text.replace("XM3W ", "XM3X "))
