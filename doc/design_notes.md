@@ -453,24 +453,24 @@ At the ss_hot crossing the nulling zero of op-amp A lies at 127.2 MHz, 4.4% belo
 
 ## Distortion near 1 MHz
 
-The thd bench's 400 kHz tone leaves its third harmonic at 1.2 MHz, inside the band but far below the cutoff. A tone near 1 MHz puts its third harmonic at 3 MHz, where the high-Q section still passes it, and there the class-A second stage of the middle op-amp limits. With op-amp biases of 7.25, 7.25 and 10.5 uA, THD at ff_hot, nominal, was -61.10 dBc at 1 MHz (code 1111) against -72.32 dBc at 400 kHz, all of it third harmonic. Raising the first op-amp's bias does not help, and raising the middle one's does.
+The thd bench's 400 kHz tone leaves its third harmonic at 1.2 MHz, inside the band but far below the cutoff. A tone near 1 MHz puts its third harmonic near 3 MHz, where the high-Q section still passes it, and there the class-A second stages limit. With op-amp biases of 7.25, 7.25 and 10.5 uA, THD at ff_hot, nominal, was -61.10 dBc at 1 MHz (code 1111) against -72.32 dBc at 400 kHz, all of it third harmonic. Raising the first op-amp's bias does not help, and raising the middle one's does.
 
-The thd bench therefore runs a second tone of the same 1.2 Vppd at 1 MHz, at codes 0000 and 1111, after the 400 kHz runs, and prints thd_1m_dbc (the worse code), each code's THD, HD2 and HD3 at 1 MHz and hd3_1m_dbc. A row of the project's own (thd_1mhz) holds thd_1m_dbc at -65 dBc or below at tt, ss_cold and ff_hot in every one of 10 mismatch samples. The 1 MHz runs settle for three periods and measure four, at 100 points a period, which adds about 26 s to each run of the bench (about 13 CPU-minutes over CI's 30 runs). One run at ff_hot, nominal, with both transients in the deck gave -62.35 and -61.11 dBc at codes 0000 and 1111, against -62.51 and -61.09 dBc with 20 periods to settle and 400 points a period.
+The thd bench therefore runs a second tone of the same 1.2 Vppd at 1 MHz, at codes 0000 and 1111, after the 400 kHz runs, and prints thd_1m_dbc (the worse code), each code's THD, HD2 and HD3 at 1 MHz and hd3_1m_dbc. A row of the project's own (thd_1mhz) holds thd_1m_dbc at -65 dBc or below at tt, ss_cold and ff_hot in every one of 10 mismatch samples. The 1 MHz runs settle for three periods and measure four, at 100 points a period. One run at ff_hot, nominal, with both transients in the deck gave -62.35 and -61.11 dBc at codes 0000 and 1111, against -62.51 and -61.09 dBc with 20 periods to settle and 400 points a period.
 
-The middle op-amp's bias was then raised in 0.25 uA steps, with the other two kept at 7.25 and 10.5 uA. The first three lines are nominal runs (`signoff sim signoff/txfilter.toml thd --corner tt,ss_cold,ff_hot --samples 0` on scratch copies), and the last two hold 10 mismatch samples (`signoff sim signoff/txfilter.toml thd --corner tt,ss_cold,ff_hot --samples 10 -j 4`). Each THD figure at 1 MHz gives the worse code, and the sample for the runs with samples.
+The middle op-amp's bias was first raised in 0.25 uA steps, with the networks on their schematics and the other two op-amps at 7.25 and 10.5 uA. The first three lines are nominal runs (`signoff sim signoff/txfilter.toml thd --corner tt,ss_cold,ff_hot --samples 0` on scratch copies), and the others hold 10 mismatch samples (`--samples 10`). Each THD figure gives the worse code, and the sample for the runs with samples.
 
-| Biases, uA | THD at 1 MHz, tt, dBc | THD at 1 MHz, ss_cold, dBc | THD at 1 MHz, ff_hot, dBc | THD at 400 kHz, worst, dBc | Power at tt, worst, mW |
-|---|---|---|---|---|---|
-| 7.25, 7.25, 10.5 (nominal) | -63.31 (0000) | -64.28 (0000) | -61.10 (1111) | -72.32 | 9.770 |
-| 7.25, 9.25, 10.5 (nominal) | -68.89 (0000) | -69.17 (0000) | -66.48 (1111) | -77.85 | 10.393 |
-| 7.25, 10, 10.5 (nominal) | -69.74 (1111) | -70.42 (0000) | -67.71 (1111) | -78.96 | 10.635 |
-| 7.25, 9.0, 10.5 (10 samples) | -67.23 (1111, sample 8) | -67.91 (0000, sample 9) | -65.00 (1111, sample 8) | -75.49 | 10.482 (sample 4) |
-| 7.25, 9.25, 10.5 (10 samples) | -67.56 (1111, sample 8) | -68.38 (0000, sample 9) | -65.46 (1111, sample 8) | -76.25 | 10.564 (sample 4) |
+| Biases, uA | Networks | THD at 1 MHz, tt, dBc | ss_cold, dBc | ff_hot, dBc | THD at 1.2 MHz, ff_hot, dBc | Power at tt, worst, mW |
+|---|---|---|---|---|---|---|
+| 7.25, 7.25, 10.5 (nominal) | schematic | -63.31 (0000) | -64.28 (0000) | -61.10 (1111) | | 9.770 |
+| 7.25, 9.25, 10.5 (nominal) | schematic | -68.89 (0000) | -69.17 (0000) | -66.48 (1111) | | 10.393 |
+| 7.25, 10, 10.5 (nominal) | schematic | -69.74 (1111) | -70.42 (0000) | -67.71 (1111) | | 10.635 |
+| 7.25, 9.0, 10.5 | schematic | -67.23 (1111, sample 8) | -67.91 (0000, sample 9) | -65.00 (1111, sample 8) | | 10.482 (sample 4) |
+| 7.25, 9.25, 10.5 | schematic | -67.56 (1111, sample 8) | -68.38 (0000, sample 9) | -65.46 (1111, sample 8) | -64.81 (0000, sample 9) | 10.564 (sample 4) |
+| 7.25, 9.5, 10.5 | schematic | | | | -65.36 (0000, sample 9) | |
+| 7.25, 9.5, 9.5 | drawn | -67.12 | -67.83 | -64.97 (sample 8) | -64.39 (sample 8) | 10.421 |
+| 7.25, 9.5, 10.5 | drawn | | | -66.46 (sample 8) | -65.45 (sample 8) | |
 
-The middle op-amp runs at 9.25 uA. At 9.0 uA the worst sample read -65.004 dBc. That meets the row by 0.004 dB, less than the 0.02 dB by which the short transient reads below the long one at code 1111, so 9.25 uA is the least bias that holds the row with a margin (0.46 dB). It costs 0.62 mW at tt, nominal, over 7.25 uA, and the power row of 11.0 mW at tt keeps 0.44 mW in its worst sample. In the worst sample at 1 MHz HD2 rises to -73 dBc under mismatch, against about -108 dBc in the nominal circuit, and adds to the third harmonic.
+`make thd-band` (THD against the tone at each corner's trimmed code) showed that THD across the band peaks at 1.2 MHz rather than at 1 MHz, by 0.5 to 1 dB. The 1.2 MHz figures come from the thd bench with its second tone moved to 1.2 MHz on scratch copies, at ff_hot with 10 samples. So the row at 1 MHz alone does not bound the band, and each op-amp's bias is set so that the 1.2 MHz tone holds -65 dBc too. The middle op-amp needs 9.5 uA for that, 0.25 uA more than the 1 MHz row alone.
 
-With the chosen bias the loop bench (`signoff sim signoff/txfilter.toml loop --corner tt,ss_cold,ff_hot`) gave a worst differential margin of 72.71, 78.01 and 68.14 degrees (op-amp 1 at code 1111 at every corner) and a worst common-mode margin of 69.66, 70.72 and 68.79 degrees (op-amp 3 at code 0000). The middle op-amp's own loops held at least 94.25 degrees differential and 78.13 degrees common mode at ff_hot. The trim bench at tt with 10 samples (`signoff sim signoff/txfilter.toml trim --corner tt`) picked code 0111 in every sample, with 72.18 dB of dynamic range nominal (72.11 to 72.22 dB over the samples), against 72.11 dB at 7.25 uA.
+With the middle op-amp at 9.5 uA its lower noise let the derivation's dynamic-range floor bring the last op-amp down to 9.5 uA. The drawn networks and the last op-amp at 9.5 uA then read -64.97 dBc at 1 MHz in the worst ff_hot sample, so the last op-amp's second stage matters at the band's top as well: at 10.5 uA the same sample reads -66.46 dBc at 1 MHz and -65.45 dBc at 1.2 MHz. The derivation's second-stage floors now come from these runs (section (e), `model/wcdma_bias.py`): 0.92 times the peak load for the middle op-amp and 1.4 times for the last, which gives 9.5 and 10.5 uA. The first op-amp keeps 0.7, because its loaded unity gain binds at 7.25 uA, and raising it left THD at 1 MHz unchanged (-61.8 dBc at 10 uA in the nominal ff_hot run with the middle op-amp at 7.25 uA).
 
-`make thd-band` with the chosen bias (tt, ss_cold and ff_hot, nominal, at the trimmed codes 0111, 0010 and 1110) shows that THD across the band peaks at 1.2 MHz rather than at 1 MHz: -66.95, -67.72 and -65.95 dBc, against -67.82, -68.86 and -66.46 dBc at 1 MHz. The thd bench with its second tone moved to 1.2 MHz, run at ff_hot with 10 samples on scratch copies, gave -64.81 dBc at worst with the middle op-amp at 9.25 uA (code 0000, sample 9, two samples above -65 dBc) and -65.36 dBc at 9.5 uA (code 0000, sample 9). The row at 1 MHz therefore does not bound the band. Holding -65 dBc at 1.2 MHz as well at ff_hot needs 9.5 uA, about 0.08 mW more at tt at the 0.31 mW a microampere of the trials above. Neither tt nor ss_cold was run at 1.2 MHz with samples.
-
-The derivation in `model/compensation.py` still picks 7.25 uA for the middle op-amp, because its floors do not include distortion at 1 MHz. Until it does, tests/test_compensation.py (test_bias_legs_as_drawn, test_bias_legs_off_the_grid_are_rejected) and tests/test_sizes.py (test_wcdma_legs_come_from_the_derivation, test_wcdma_point_is_the_one_held) fail on the drawn IB2 leg.
