@@ -36,7 +36,9 @@ def netlist(title, header, cells, code=8, mode=0, solver="sparse", tone_hz=None,
     lines = [title, f".include {header}", f".include {cells}"]
     lines += [f".include {ROOT}/circuits/{name}.spice" for name in UPPER]
     lines += [
-        ".option method=gear reltol=1e-4" + (" klu" if solver == "klu" else ""),
+        # 1 TOhm from every node to ground, or the default solver's operating point failed on the
+        # extracted networks in one tt sample and fell into a transient that never ended
+        ".option method=gear reltol=1e-4 rshunt=1e12" + (" klu" if solver == "klu" else ""),
         f".param mode={mode} t3={bits[0]} t2={bits[1]} t1={bits[2]} t0={bits[3]}",
         "Vsup vdd 0 {vdd}",
         "Iref vdd iref 10u",

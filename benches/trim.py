@@ -58,15 +58,22 @@ def response(spice, start, stop, points):
 def search(spice):
     """The code whose WCDMA cutoff at 27 C and 3.3 V is nearest the target, and every code's cutoff."""
     cutoffs = {}
+    setting(spice, 0, 0, SEARCH_VDD)
+    spice.command(f"option temp={SEARCH_TEMP}")
     for code in range(16):
-        setting(spice, code, 0, SEARCH_VDD)
-        spice.command(f"option temp={SEARCH_TEMP}")
-        # Check the supply and temperature at the first and last code only: every code
+        # Step the TRIM sources in place: a reset for each code re-read the extracted
+        # netlist, which took a fifth of the bench.
+        for bit in range(4):
+            spice.command(f"alter vt{bit} dc = {SEARCH_VDD * ((code >> bit) & 1):g}")
+        # Check the supply, temperature and code at the first and last code only: every code
         # sets them alike, and an operating point for each code took a quarter of the bench.
         if code in (0, 15):
             vdd, temp, _ = conditions(spice, f"search code {code:04b}")
             if abs(vdd - SEARCH_VDD) > 1e-6 or abs(temp - SEARCH_TEMP) > 1e-6:
                 raise SimulationError("the search did not run at 27 C and 3.3 V")
+            pins = sum(1 << bit for bit in range(4) if spice.vector(f"trim{bit}")[0] > SEARCH_VDD / 2)
+            if pins != code:
+                raise SimulationError(f"the TRIM pins read {pins:04b} at search code {code:04b}")
         cutoffs[code] = measure.cutoff_hz(*response(spice, 1e5, 2e7, 50))
         print(f"code_{code:04b}_fc_mhz = {cutoffs[code] / 1e6:.4f}", flush=True)
     return measure.nearest_code(cutoffs, TARGET_HZ), cutoffs

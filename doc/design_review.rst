@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the filter was reviewed before any circuit was designed, by reviewers who worked concrete cases through it by hand. Each finding below was fixed in the plan and is now covered by a bench, a test or a run. A second reading of the plan later added case 10, and a review of the first transistor-level filter added cases 11 to 17. The figures of cases 1 to 10 are schematic figures from the CI run of the first transistor-level filter, before the op-amp was revised and drawn. The figures of cases 11 to 17 are from the CI run of ``signoff run`` on both configurations on 2026-12-23 with the drawn op-amp's extracted netlist in every op-amp, unless the entry names another run. A review of the drawn op-amp and the real-number model added cases 18 to 23, whose figures are from the CI run of the symmetric trim arrays, also on 2026-12-23 and with the extracted op-amp, unless the entry names another run. A reading of the plan for the drawn trim arrays added cases 24 to 27, whose figures are from the CI run of the drawn arrays on 2026-12-24, unless the entry names another run. A review of the plan for power by mode added cases 28 to 30, whose figures are from the CI run of the GSM operating point on 2026-12-24, unless the entry names another run.
+The plan of the filter was reviewed before any circuit was designed, by reviewers who worked concrete cases through it by hand. Each finding below was fixed in the plan and is now covered by a bench, a test or a run. A second reading of the plan later added case 10, and a review of the first transistor-level filter added cases 11 to 17. The figures of cases 1 to 10 are schematic figures from the CI run of the first transistor-level filter, before the op-amp was revised and drawn. The figures of cases 11 to 17 are from the CI run of ``signoff run`` on both configurations on 2026-12-23 with the drawn op-amp's extracted netlist in every op-amp, unless the entry names another run. A review of the drawn op-amp and the real-number model added cases 18 to 23, whose figures are from the CI run of the symmetric trim arrays, also on 2026-12-23 and with the extracted op-amp, unless the entry names another run. A reading of the plan for the drawn trim arrays added cases 24 to 27, whose figures are from the CI run of the drawn arrays on 2026-12-24, unless the entry names another run. A review of the plan for power by mode added cases 28 to 30, whose figures are from the CI run of the GSM operating point on 2026-12-24, unless the entry names another run. A review of the drawn arrays and of power by section and by mode added cases 34 to 39, whose figures are from the CI run of the drawn networks on 2026-12-24, unless the entry names another run.
 
 .. list-table::
    :header-rows: 1
@@ -177,3 +177,33 @@ The plan of the filter was reviewed before any circuit was designed, by reviewer
      - With the load floor as it was, the middle op-amp's second stage needs 1.2 times its 385 uA peak load at ff_hot, 12.3 uA of bias, and the scratch trial at 8 uA had only nominal THD behind it.
      - The derivation (section (e)) gives each op-amp its own bias from its own loops, unity gain, peak load and share of the noise, and prints the floor that binds each. The load floor is lowered to 0.7 for the first two op-amps only, and a row of the project's own holds THD at -65 dBc or below on the thd bench with 10 mismatch samples at every corner. The dynamic range may fall by at most 0.2 dB, and the last op-amp takes the current that buys it back. A row of the project's own holds the WCDMA power at 11.0 mW in every tt sample.
      - CI run of commit 915321b: biases 7.25, 7.25 and 10.5 uA; WCDMA power 9.77 mW at tt (9.58 to 9.92 mW over the samples, from 11.39 mW); THD -73.27 to -69.64 dBc over every corner and sample; dynamic range 72.11, 73.42 and 71.08 dB (from 72.21, 73.49 and 71.21); worst loop 68.14 degrees, and 67.59 degrees at the sf crossing. Scratch runs of the middle op-amp at 7.25, 8.75 and 10.25 uA at ff_hot gave -72.05, -76.75 and -79.78 dBc.
+   * - 34
+     - serious
+     - A row on the Q of the drawn networks can't catch the high-Q GSM R3 segment drawn one unit short in both views: with eight units the GSM Q moves 4.9% and the flatness 0.03 dB, inside any band taken from the 0.2 dB flatness, and the wiring on node X is 0.02% of the high-Q C1, so a Q row would not measure the layout either.
+     - The networks' own configuration holds the extracted ratios of like devices that set each section's pole and Q (Rf/Rin, R1/R2, R3/R2 and C1/C2 of each biquad, Cf against each C2, in both modes) within 2% of fixed values, and every element's P half within 2% of its N half, from a bench of the networks alone.
+     - ``signoff run signoff/networks.toml``: every ratio within 0.51% of its value at every corner (Cf against the high-Q C2 at ff_hot the farthest), P against N within 0.00001%. The planted fault, the GSM R3 segment seven units long in the script and the schematic, matches in LVS and reads 3.350 against 3.8047 (-11.9%) at every corner, so the row fails. ``tests/test_network_ratios.py`` reads networks of ideal parts with known ratios to 0.02%, and fails on a network that is not extracted or has no node X.
+   * - 35
+     - serious
+     - Extracted arrays and networks bring about 2,200 MOS fingers where the schematic has 192 instances in the networks, plus about 700 MIM units and their wiring, so CI's CPU time could grow 2 to 4 times.
+     - Every whole-filter bench simulates Magic's netlist of each network with each switch's parallel fingers merged into one device (``extracted`` in the whole filter's configuration), which matches the schematic and keeps all of Magic's capacitance.
+     - ``make extract``: 400, 386 and 1,418 MOS fingers in the three networks become 44, 68 and 80 devices. CI's CPU time in the closing rows of the design notes, CI time with the drawn networks.
+   * - 36
+     - serious
+     - The first two op-amps' second stages ran at 0.7 times their peak load, justified by THD at 400 kHz alone. At ff_hot at code 1110 THD of the 1.2 Vppd tone was -72.3 dBc at 400 kHz but -61.0 dBc at 1 MHz, where the third harmonic stays in the band.
+     - The thd bench runs a 1 MHz tone at codes 0000 and 1111 beside the 400 kHz one, and a row of the project's own holds it at -65 dBc at every corner and sample. THD across the band peaks at 1.2 MHz, so the derivation's second-stage floors come from both tones: 0.92 times the peak load for the middle op-amp (9.5 uA) and 1.4 times for the last (10.5 uA), which the derivation prints as binding. The first op-amp keeps 7.25 uA, where its loaded unity gain binds.
+     - CI_THD_ROW ``make thd-band`` at the trimmed codes: THD peaks at 1.2 MHz, -67.67, -68.44 and -66.35 dBc at tt, ss_cold and ff_hot, nominal, and the thd bench with its second tone at 1.2 MHz gave -65.45 dBc in the worst of 10 samples at ff_hot. Two tones at 1.5 and 1.8 MHz give -89.07 dBc at worst in the band. ``tests/test_thd_post.py`` reads both tones.
+   * - 37
+     - serious
+     - A networks row held to a band from the passband flatness can't catch the planted GSM R3 slip (the GSM flatness moves from 0.007 to 0.014 dB and the GSM cutoff about 7.5%, inside 345 to 465 kHz), and an Rf Cf product moves +19.8% at ss_cold and -18% at ff_hot, so a tight band on it fails by construction.
+     - Only ratios of like devices, each within 2% of a fixed value in the configuration. The 2% is a ratio error that moves a section's pole or Q by at most 1%, inside the 4.6% of the cutoff's window that quantisation, temperature and supply and op-amp drift leave, while like devices drawn from one unit match within a few tenths of a percent.
+     - as case 34: the extracted ratios lie within 0.51% of their values, and the planted slip moves its ratio by 11.9%.
+   * - 38
+     - serious
+     - Once a parent is drawn and listed, a deck that instantiates its block apart falls back to the schematic, because a listed parent's body is not read, and kind models says nothing of which view a bench ran.
+     - The op-amp keeps its layout key beside the networks'. No bench instantiates an array apart from its network, so the arrays' keys leave the whole filter's configuration, and the networks' match reads the arrays' schematics as the networks' own files. Each whole-filter bench reads its own cell netlist and fails unless the op-amp and the three networks carry signoff's extraction header there (the op-amp alone in the opamp bench): the command benches through the fixture, the decks through a step before their post scripts.
+     - CI run: every bench of the whole filter passed the check at every corner and sample. ``tests/test_extracted_cells.py`` fails a schematic cell, a schematic copy ahead of the extraction, a missing cell and a missing netlist.
+   * - 39
+     - serious
+     - The 1 MHz rows at two codes on 33 corner samples add about 30 to 40 CPU-minutes at the thd bench's length, against CI's 107 to 150 CPU-minutes and an aim of 30 minutes.
+     - The 1 MHz runs settle for three periods and measure four at 100 points a period, which reads within 0.16 dB of 20 periods at 400 points. The networks' ratio bench takes one pair of operating points a mode and one AC run a half, on KLU. CI's CPU time is compared with the commit before on the same machine.
+     - CI_CPU_ROW

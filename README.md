@@ -91,7 +91,7 @@ The input pair is one 42-finger device of 27.15 um fingers, wired as ten two-fin
 
 Each integrating capacitor's trim array is one of five drawn cells, one for each unit size and switch width that the networks use: `cap_trim_real_pole` (the first section's feedback capacitors), `cap_trim_low_q_c1` and `cap_trim_high_q_c1` (the half arrays of each biquad's differential C1), and `cap_trim_low_q_c2` and `cap_trim_high_q_c2`. The networks instantiate them, two of each. `layout/cap_trim.tcl` draws all five with the kit's generators, and `make layout` writes them beside the op-amp. The script stops when the cap_cmim generator clamps a unit at its 30 um limit, so the high-Q half C1's unit is drawn as two squares.
 
-The 36 units of an array (21 fixed, then 8, 4, 2 and 1 for the bits) sit on a 6 by 6 grid, common-centroid, with a ring of dummy units tied to VSS around it. Bit 0 sits next to the centre, bit 1 on the two diagonal places beside it, and bits 2 and 3 symmetrically about the centre. The bottom plates (Metal5) are joined as A, the driven side. Each column carries one TopMetal2 track per net used in it, with a TopVia2 on every top plate of that net, and the tracks run down to one TopMetal1 trunk for B and for each bit. The switches sit in one row along the bottom edge. Every port is labelled in the top cell. The two half arrays of each biquad's C1 are two instances of one cell, so XA and XB see the same extracted wiring, and they are to be placed as mirror images when the networks are drawn.
+The 36 units of an array (21 fixed, then 8, 4, 2 and 1 for the bits) sit on a 6 by 6 grid, common-centroid, with a ring of dummy units tied to VSS around it. Bit 0 sits next to the centre, bit 1 on the two diagonal places beside it, and bits 2 and 3 symmetrically about the centre. The bottom plates (Metal5) are joined as A, the driven side. Each column carries one TopMetal2 track per net used in it, with a TopVia2 on every top plate of that net, and the tracks run down to one TopMetal1 trunk for B and for each bit. The switches sit in one row along the bottom edge. Every port is labelled in the top cell. The two half arrays of each biquad's C1 are two instances of one cell, so XA and XB see the same extracted wiring, and the networks place them as mirror images.
 
 | Cell | Unit | Switch a unit (NMOS) | Area, um2 |
 |---|---|---|---|
@@ -101,9 +101,23 @@ The 36 units of an array (21 fixed, then 8, 4, 2 and 1 for the bits) sit on a 6 
 | cap_trim_high_q_c1 | two 21.41 um squares, 1.382 pF | 80 um | 87,807 |
 | cap_trim_high_q_c2 | 13.93 um square, 0.293 pF | 10 um | 23,050 |
 
-The ten arrays take 421,372 um2 and the three op-amps 84,774 um2, so the core drawn so far is 0.506 mm2 (areas from `signoff run signoff/cap_trim.toml` and `signoff run signoff/opamp.toml`, CI run). `signoff/cap_trim.toml` signs off the five cells on their own: zero DRC errors, an LVS match, and one row of the project's own, the largest step error of any array at any code against its mean step, from the extracted arrays at the three corners. The whole-filter benches simulate Magic's netlist of each array with each switch's parallel fingers merged into one device (`make extract`, `layout/merge_fingers.py`), which matches the schematic and keeps all of Magic's capacitance.
+`signoff/cap_trim.toml` signs off the five cells on their own: zero DRC errors, an LVS match, and one row of the project's own, the largest step error of any array at any code against its mean step, from the extracted arrays at the three corners.
 
 ![Trim array layout, cap_trim_real_pole](doc/cap_trim_layout.png)
+
+## Network layout
+
+Each section's network is a drawn cell of fixed size that holds its resistor banks, its T-gate mode switches and its two or four trim arrays as subcells. `layout/networks.tcl` draws the three cells, one Magic run a cell, after the arrays' script in `make layout`. Each cell is mirrored about its vertical axis, with the P half on the left and the N half on the right, so that a common-mode ripple does not turn into a differential error. The arrays sit in the top row, the resistors and switches in the bottom row, and the nets run on Metal3 trunks between them. Every resistor is a row of straight 2 um rppd units in series with a dummy unit at each end, the GSM segments of up to 157 um among them, and the schematics show every unit and every switch device as its own instance. Each T-gate sits at the end of its resistor that barely moves (the virtual ground or node X), and the two half arrays of each biquad's C1 are mirror images. Every port is labelled on metal, and each biquad's XA and XB carry labels too.
+
+| Cell | Size, um | Area, um2 |
+|---|---|---|
+| real_pole_net | 401.92 x 263.36 | 105,850 |
+| biquad_low_q_net | 684.90 x 243.52 | 166,787 |
+| biquad_high_q_net | 1061.32 x 279.28 | 296,405 |
+
+The three networks take 569,042 um2 and the three op-amps 84,774 um2, so the core drawn so far is 0.654 mm2 (areas from `signoff run` of `signoff/networks.toml` and `signoff/opamp.toml`). `signoff/networks.toml` signs off the three cells on their own: zero DRC errors but for one recommended rule, an LVS match, and rows of the project's own on the ratios of like devices that set each section's pole and Q, from the extracted networks at the three corners. The kit recommends at most 174,800 um2 of MIM on a chip, and the three networks hold 246,099 um2, about 44% of it in the arrays' dummy rings, so that rule stands open in `signoff/pending` and the configuration ends SIGNOFF OPEN. Every whole-filter bench simulates Magic's netlist of each network with each switch's parallel fingers merged into one device (`make extract`, `layout/merge_fingers.py`), and checks that its cells are the extracted ones.
+
+![Network layouts: real_pole_net (bottom), biquad_low_q_net and biquad_high_q_net (top)](doc/networks_layout.png)
 
 ## Real-number model
 
@@ -133,16 +147,16 @@ make sim     # whole filter at typical: the 16-code search, WCDMA and GSM cutoff
 make test    # the project's tests, the layouts and the arrays' extraction, then signoff run on every configuration and the pending list
 ```
 
-`.ci/run` installs what it needs and calls `make test`. The whole run takes 20 to 25 minutes on 8 cores: 19 min 8 s and 116.2 CPU-minutes (user plus system) in the CI run of the figures above, against 19 min 58 s and 114.5 CPU-minutes for the commit before the per-op-amp bias, run just before it on the same machine. Later the same day the same machine took 22 min 50 s and 138.7 CPU-minutes for the final commit and 23 min 23 s and 139.1 CPU-minutes for the commit before, so even CPU time moves with the machine's state, and only runs made one after the other are compared. `make layout` draws the op-amp and the trim arrays, `make extract` extracts the arrays and merges each switch's fingers for the whole-filter benches, `make layout-plot` redraws the pictures, `make model` builds the real-number model, `make compensation` prints the op-amp derivation (`python3 model/bench_compare.py --bench FOLDER`, with an output folder of the loop, opamp and opamp_roots benches, prints it beside them loop by loop and root by root), `make gsm-thd` runs the GSM distortion bench at ss_cold, `make thd-codes` runs the distortion at all 16 codes at tt and ff_hot and redraws its plot, `make thd-band` sweeps a 1.2 Vppd tone from 100 kHz to 1.9 MHz and runs two tones at each corner's trimmed code and draws doc/thd_band.png, `make plots` runs the benches behind the datasheet's plots and per-block power at the three corners and redraws the plots, and `make crossings` runs every bench at the corner crossings. `python3 benches/datasheet_tables.py build/signoff/txfilter build/plots` prints the datasheet's tables from a CI run and a `make plots` run.
+`.ci/run` installs what it needs and calls `make test`. The whole run takes 20 to 25 minutes on 8 cores: 19 min 8 s and 116.2 CPU-minutes (user plus system) in the CI run of the figures above, against 19 min 58 s and 114.5 CPU-minutes for the commit before the per-op-amp bias, run just before it on the same machine. Later the same day the same machine took 22 min 50 s and 138.7 CPU-minutes for the final commit and 23 min 23 s and 139.1 CPU-minutes for the commit before, so even CPU time moves with the machine's state, and only runs made one after the other are compared. `make layout` draws the op-amp, the trim arrays and the networks, `make extract` extracts the networks with their arrays and merges each switch's fingers for the whole-filter benches, `make layout-plot` redraws the pictures, `make model` builds the real-number model, `make compensation` prints the op-amp derivation (`python3 model/bench_compare.py --bench FOLDER`, with an output folder of the loop, opamp and opamp_roots benches, prints it beside them loop by loop and root by root), `make gsm-thd` runs the GSM distortion bench at ss_cold, `make thd-codes` runs the distortion at all 16 codes at tt and ff_hot and redraws its plot, `make thd-band` sweeps a 1.2 Vppd tone from 100 kHz to 1.9 MHz and runs two tones at each corner's trimmed code and draws doc/thd_band.png, `make plots` runs the benches behind the datasheet's plots and per-block power at the three corners and redraws the plots, and `make crossings` runs every bench at the corner crossings. `python3 benches/datasheet_tables.py build/signoff/txfilter build/plots` prints the datasheet's tables from a CI run and a `make plots` run.
 
 ## Contents
 
 | Folder | Contents |
 |---|---|
 | circuits | one SPICE subcircuit a file: opamp, tgate, the five trim arrays (cap_trim_*), bias, vcm_sense, ctrl, the three section networks and txfilter |
-| benches | ngspice decks (loop, thd, thd_gsm, startup, dc_points, opamp, power, and cap_step for the drawn arrays), the trim, thd_codes, thd_band and model command benches, the measurement and rational-fit code they share, and the datasheet's plot and table scripts |
-| layout | the Magic scripts of the op-amp and the trim arrays, the EXTBlock step, the finger merge of the arrays' extracted netlists and the layout picture's script |
+| benches | ngspice decks (loop, thd, thd_gsm, startup, dc_points, opamp, power, and cap_step for the drawn arrays), the trim, thd_codes, thd_band and model command benches, the networks' ratio bench, the check that a bench simulates its drawn cells extracted, the measurement and rational-fit code they share, and the datasheet's plot and table scripts |
+| layout | the Magic scripts of the op-amp, the trim arrays and the networks, the EXTBlock step, the finger merge of the networks' extracted netlists and the layout pictures' script |
 | model | the real-number model (SystemVerilog, its Verilator tone driver, the network reader and the sweep), and the compensation derivation with its loop model and its comparison with the benches |
-| tests | tests of the measurement code, the rational fit, the real-number model and its network reader, the startup settling, the operating points' post script, the derivation with its GSM operating point, each op-amp's WCDMA bias and the op-amp and bias sizes it gives, the fit of a doublet of the nulling zero and the pair, the loop bench's copy of the top-level wiring, the trim step measurement, the finger merge, and the planted faults (the op-amps' power-down drives swapped, the Miller capacitors drawn around their nulling resistors, the trim drives wired in reverse order, one array unit on another bit's track, and a bit drawn a unit long in both views) |
+| tests | tests of the measurement code, the rational fit, the real-number model and its network reader, the startup settling, the operating points' post script, the derivation with its GSM operating point, each op-amp's WCDMA bias and the op-amp and bias sizes it gives, the fit of a doublet of the nulling zero and the pair, the loop bench's copy of the top-level wiring, the trim step measurement, the finger merge, the networks' ratio bench, the check of a bench's extracted cells, the THD post script at both tones and the two-tone intermodulation, and the planted faults (the op-amps' power-down drives swapped, the Miller capacitors drawn around their nulling resistors, the trim drives handed to the networks in reverse order, one array unit on another bit's track, a bit drawn a unit long in both views, and the high-Q GSM R3 segment drawn a unit short in both views) |
 | signoff | the sign-off configurations (the whole filter, the drawn op-amp alone and the drawn trim arrays alone), the copies of the locked limits, and the pending list |
 | doc | the datasheet, the design review, the design notes, the corner crossings and the plots |

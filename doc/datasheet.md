@@ -165,28 +165,26 @@ The sweep of all 16 codes at tt and ff_hot (`make thd-codes`, no mismatch sample
 
 ![THD against TRIM](thd_code.png)
 
-A tone near 1 MHz puts its third harmonic near 3 MHz, inside the band, where the middle op-amp's class-A second stage sets it. The thd bench therefore also runs 1.2 Vppd at 1 MHz at codes 0000 and 1111, and a row of the project's own holds THD there at -65 dBc or below at every corner and sample. With the middle op-amp at 9.25 uA the worst of the nominal circuit and 10 samples is -67.56, -68.38 and -65.46 dBc at tt, ss_cold and ff_hot (thd bench with 10 samples, design notes, distortion near 1 MHz). The other tables of this datasheet are from the CI run before the middle op-amp was raised from 7.25 uA.
+A tone near 1 MHz puts its third harmonic near 3 MHz, inside the band, where the class-A second stages of the middle and last op-amps set it. The thd bench therefore also runs 1.2 Vppd at 1 MHz at codes 0000 and 1111, and a row of the project's own holds THD there at -65 dBc or below at every corner and sample (Characteristics).
 
-`make thd-band` sweeps the 1.2 Vppd tone from 100 kHz to 1.9 MHz at each corner's trimmed code (0111, 0010 and 1110 at tt, ss_cold and ff_hot), nominal, and runs two tones of 0.6 Vppd each at 1.5 and 1.8 MHz. THD peaks at 1.2 MHz at every corner, and the third harmonic sets it. At ff_hot with 10 samples the 1.2 MHz tone reaches -64.81 dBc at worst, so the row at 1 MHz does not bound the whole band (design notes, distortion near 1 MHz).
+`make thd-band` sweeps the 1.2 Vppd tone from 100 kHz to 1.9 MHz at each corner's trimmed code (0111, 0010 and 1101 at tt, ss_cold and ff_hot), nominal, and runs two tones of 0.6 Vppd each at 1.5 and 1.8 MHz. THD peaks at 1.2 MHz at every corner, about 1 dB above 1 MHz, and the third harmonic sets it. The op-amps' bias holds the 1.2 MHz tone at -65 dBc too: the thd bench with its second tone moved to 1.2 MHz gave -65.45 dBc in the worst of 10 samples at ff_hot (design notes, distortion near 1 MHz). The two tones give third-order intermodulation at 2 f1 - f2 = 1.2 MHz, inside the band, of -92.81, -89.07 and -94.70 dBc of one tone at tt, ss_cold and ff_hot, and at 2 f2 - f1 = 2.1 MHz of -83.29, -83.73 and -81.61 dBc.
 
-**Distortion across the band at the trimmed code, 1.2 Vppd, WCDMA, nominal (dBc, THD / HD2 / HD3)**
+![THD against tone frequency](thd_band.png)
+
+**Distortion across the band at the trimmed code, 1.2 Vppd, WCDMA, nominal (dBc, THD / HD2 / HD3, `make thd-band` with the drawn networks)**
 
 | Tone, MHz | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 0.1 | -82.49 / -148.9 / -83.63 | -79.42 / -148.0 / -79.97 | -85.46 / -152.9 / -87.88 |
-| 0.2 | -81.75 / -140.7 / -82.64 | -79.24 / -139.9 / -79.73 | -83.50 / -142.3 / -84.90 |
-| 0.4 | -78.77 / -131.7 / -79.20 | -77.92 / -130.9 / -78.31 | -78.53 / -131.8 / -78.97 |
-| 0.6 | -74.83 / -125.7 / -75.00 | -75.29 / -124.1 / -75.48 | -73.76 / -123.7 / -73.89 |
-| 0.8 | -70.90 / -117.8 / -70.97 | -71.90 / -118.4 / -71.98 | -69.52 / -116.8 / -69.57 |
-| 1.0 | -67.82 / -109.8 / -67.85 | -68.86 / -110.6 / -68.91 | -66.46 / -108.9 / -66.48 |
-| 1.2 | -66.95 / -102.6 / -66.98 | -67.72 / -103.5 / -67.75 | -65.95 / -101.8 / -65.97 |
-| 1.4 | -68.02 / -96.9 / -68.06 | -68.49 / -97.8 / -68.53 | -67.28 / -96.1 / -67.31 |
-| 1.6 | -69.22 / -92.5 / -69.28 | -69.53 / -93.3 / -69.60 | -68.56 / -91.9 / -68.63 |
-| 1.9 | -70.13 / -89.1 / -70.24 | -70.41 / -89.7 / -70.52 | -69.53 / -88.8 / -69.62 |
-
-The two-tone run gives the third-order product at 2 f1 - f2 (1.2 MHz, in the band) at -91.99, -88.99 and -92.40 dBc of one tone, and at 2 f2 - f1 (2.1 MHz, outside the band) at -81.96, -82.36 and -80.10 dBc, at tt, ss_cold and ff_hot.
-
-![THD against tone frequency](thd_band.png)
+| 0.1 | -82.81 / -121.9 / -84.10 | -79.73 / -122.7 / -80.29 | -85.81 / -121.0 / -88.74 |
+| 0.2 | -82.16 / -115.8 / -83.11 | -79.52 / -116.5 / -80.03 | -84.08 / -114.9 / -85.67 |
+| 0.4 | -79.27 / -109.1 / -79.75 | -78.21 / -109.8 / -78.63 | -79.26 / -108.2 / -79.78 |
+| 0.6 | -75.46 / -104.7 / -75.66 | -75.75 / -105.4 / -75.96 | -74.64 / -103.8 / -74.81 |
+| 0.8 | -71.62 / -101.3 / -71.70 | -72.50 / -102.0 / -72.61 | -70.47 / -100.5 / -70.53 |
+| 1.0 | -68.56 / -98.4 / -68.61 | -69.57 / -99.1 / -69.62 | -67.28 / -97.7 / -67.31 |
+| 1.2 | -67.67 / -95.9 / -67.71 | -68.44 / -96.6 / -68.48 | -66.35 / -95.2 / -66.38 |
+| 1.4 | -68.65 / -93.6 / -68.70 | -69.15 / -94.3 / -69.20 | -67.41 / -93.0 / -67.45 |
+| 1.6 | -69.77 / -91.6 / -69.85 | -70.12 / -92.2 / -70.21 | -68.62 / -91.1 / -68.69 |
+| 1.9 | -70.61 / -90.0 / -70.72 | -70.92 / -90.4 / -71.03 | -69.56 / -89.6 / -69.65 |
 
 The dynamic range is taken at the output. The output swing is 1.2 Vppd times the passband gain at 400 kHz at the corner and the code that it picks, against the output noise from 10 kHz to 3.84 MHz from .noise.
 
@@ -368,9 +366,44 @@ Each integrating capacitor is a drawn array of 36 cap_cmim units, 21 fixed and 8
 | cap_trim_high_q_c1 | high-Q C1, half | 1.382 pF (two squares) | 30.070 | 1330.7 | 22.60 | 0.074, 0.067, 0.082 | 87,807 |
 | cap_trim_high_q_c2 | high-Q C2 | 0.293 pF | 6.434 | 283.2 | 22.72 | 0.118, 0.107, 0.131 | 23,050 |
 
-The capacitance is taken from B to A at 1 MHz with both plates at 1.4 V, at every code. The step error is the largest deviation of C(code) - C(0000) from the code times the mean step, (C(1111) - C(0000))/15, and the project's own row holds it at 0.25 LSB. The switches' off capacitance and the wiring add 0.6 to 1.0 unit to C(0000) and shorten each bit's step by the same part, so an array spans 22.0 to 23.3 mean steps at code 0000 where the schematic has 21. The units are sized with that included, so that the codes that the three corners pick keep a spare code at each end. The ten arrays take 0.421 mm2, and with the three op-amps the core drawn so far is 0.506 mm2.
+The capacitance is taken from B to A at 1 MHz with both plates at 1.4 V, at every code. The step error is the largest deviation of C(code) - C(0000) from the code times the mean step, (C(1111) - C(0000))/15, and the project's own row holds it at 0.25 LSB. The switches' off capacitance and the wiring add 0.6 to 1.0 unit to C(0000) and shorten each bit's step by the same part, so an array spans 22.0 to 23.3 mean steps at code 0000 where the schematic has 21. The units are sized with that included, so that the codes that the three corners pick keep a spare code at each end.
 
 ![Trim array layout, cap_trim_real_pole](cap_trim_layout.png)
+
+## Networks
+
+Each section's network is a drawn cell that holds its resistor banks, its T-gate mode switches and its arrays. Every resistor is a row of straight 2 um rppd units in series with a dummy unit at each end, and each cell is mirrored about its vertical axis, so that the P and N halves see the same wiring. The whole-filter figures of this datasheet simulate the networks' extracted netlists, arrays included. The three networks take 0.569 mm2, and with the three op-amps the core drawn so far is 0.654 mm2.
+
+**Ratios of like devices that set each section's pole and Q, code 1000 (`signoff run signoff/networks.toml`, CI run)**
+
+Each ratio is the mean of the P and N halves, measured on the network alone. The first column is the ratio with the networks on their schematics and the drawn arrays, as the sections were tuned, and each row holds the extracted ratio within 2% of it. The P and N halves of every resistor and capacitor agree within 0.00001% at every corner.
+
+| Ratio | Schematic networks, tt | Extracted, tt | Extracted, ss_cold | Extracted, ff_hot | Worst deviation |
+|---|---|---|---|---|---|
+| First section Rf / Rin, WCDMA | 1.2876 | 1.2876 | 1.2870 | 1.2874 | 0.05% |
+| First section Rf / Rin, GSM | 1.0251 | 1.0251 | 1.0246 | 1.0251 | 0.05% |
+| Low-Q R3 / R2 | 1.9999 | 1.9999 | 2.0005 | 1.9989 | 0.05% |
+| Low-Q R1 / R2 | 2.0136 | 2.0136 | 2.0178 | 2.0122 | 0.21% |
+| Low-Q C1 / C2 | 1.3984 | 1.3980 | 1.3968 | 1.3994 | 0.11% |
+| High-Q R3 / R2, WCDMA | 0.69982 | 0.69982 | 0.69917 | 0.70026 | 0.09% |
+| High-Q R3 / R2, GSM | 3.8047 | 3.8047 | 3.8051 | 3.8041 | 0.01% |
+| High-Q R1 / R2, WCDMA | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 0.00% |
+| High-Q R1 / R2, GSM | 1.0060 | 1.0060 | 1.0077 | 1.0056 | 0.17% |
+| High-Q C1 / C2 | 9.3502 | 9.3201 | 9.3314 | 9.3063 | 0.47% |
+| Cf / low-Q C2 | 1.2662 | 1.2642 | 1.2645 | 1.2638 | 0.19% |
+| Cf / high-Q C2 | 2.0211 | 2.0141 | 2.0168 | 2.0108 | 0.51% |
+
+R1 is each biquad's input resistor, and C1 both half arrays between the X nodes. In the low-Q section R3 runs from the output to node X and R2 from node X to the virtual ground, and in the high-Q section the other way round, as in the schematics. The resistor ratios include their mode switches, whose share moves a few tenths of a percent with the corner.
+
+| Cell | Size, um | Area, um2 |
+|---|---|---|
+| real_pole_net | 401.92 x 263.36 | 105,850 |
+| biquad_low_q_net | 684.90 x 243.52 | 166,787 |
+| biquad_high_q_net | 1061.32 x 279.28 | 296,405 |
+
+The kit recommends at most 174,800 um2 of MIM on a chip. The three networks hold 246,099 um2, about 44% of it in the arrays' dummy rings, so the networks' configuration ends open on that recommended rule.
+
+![Network layouts](networks_layout.png)
 
 ## Real-number model
 
@@ -426,4 +459,4 @@ To run the model yourself, build it with `make model` and run `signoff sim signo
 
 ## Verification
 
-`make test` runs the project's tests and `signoff run` on the three configurations: the whole filter, the drawn op-amp and the drawn trim arrays. The tests cover the measurement code (THD and single harmonics among it), the rational fit, the model against a nodal solution of its own network, the network reader with its check that both halves of each section carry the same devices and its reading of every trim cell's bits, the trim arrays' step measurement, the merge of the arrays' switch fingers, the startup settling and the power-down pin current, the operating points' fallback count and pin currents, the fit of every op-amp operating point with the doublet of the nulling zero and the pair, the model's choice of op-amp values by op-amp and mode, the derivation with its GSM operating point and each op-amp's WCDMA bias, and the op-amp and bias sizes. Five planted faults are caught: the op-amps' power-down drives swapped (startup bench), the Miller capacitors drawn around their nulling resistors (LVS of the drawn op-amp), the trim drives wired in reverse order where the networks instantiate their arrays (the model's cutoff no longer falls with every code), one unit of bit 0 wired to bit 1's track in the array layout (LVS of the arrays), and bit 1 drawn with three units in the layout and the schematic alike (the arrays' step row). The corner crossings that CI does not run are recorded in the document Corner crossings, beside this datasheet.
+`make test` runs the project's tests and `signoff run` on the four configurations: the whole filter, the drawn op-amp, the drawn trim arrays and the drawn networks. Every whole-filter bench checks that its cell netlist holds the op-amp and the three networks as extracted, and fails otherwise. The tests cover the measurement code (THD and single harmonics among it), the rational fit, the model against a nodal solution of its own network, the network reader with its check that both halves of each section carry the same devices and its reading of every trim cell's bits, the trim arrays' step measurement, the networks' ratio bench on networks of ideal parts, the merge of the switch fingers, the check of a bench's extracted cells, the startup settling and the power-down pin current, the operating points' fallback count and pin currents, the fit of every op-amp operating point with the doublet of the nulling zero and the pair, the model's choice of op-amp values by op-amp and mode, the derivation with its GSM operating point and each op-amp's WCDMA bias, and the op-amp and bias sizes. Six planted faults are caught: the op-amps' power-down drives swapped (startup bench), the Miller capacitors drawn around their nulling resistors (LVS of the drawn op-amp), the trim drives handed to the networks in reverse order at the top level (the model's cutoff no longer falls with every code), one unit of bit 0 wired to bit 1's track in the array layout (LVS of the arrays), bit 1 drawn with three units in the layout and the schematic alike (the arrays' step row), and the high-Q section's GSM R3 segment drawn one unit short in the layout and the schematic alike (the networks' R3/R2 row). The corner crossings that CI does not run are recorded in the document Corner crossings, beside this datasheet.

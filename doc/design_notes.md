@@ -474,3 +474,33 @@ The middle op-amp's bias was first raised in 0.25 uA steps, with the networks on
 
 With the middle op-amp at 9.5 uA its lower noise let the derivation's dynamic-range floor bring the last op-amp down to 9.5 uA. The drawn networks and the last op-amp at 9.5 uA then read -64.97 dBc at 1 MHz in the worst ff_hot sample, so the last op-amp's second stage matters at the band's top as well: at 10.5 uA the same sample reads -66.46 dBc at 1 MHz and -65.45 dBc at 1.2 MHz. The derivation's second-stage floors now come from these runs (section (e), `model/wcdma_bias.py`): 0.92 times the peak load for the middle op-amp and 1.4 times for the last, which gives 9.5 and 10.5 uA. The first op-amp keeps 0.7, because its loaded unity gain binds at 7.25 uA, and raising it left THD at 1 MHz unchanged (-61.8 dBc at 10 uA in the nominal ff_hot run with the middle op-amp at 7.25 uA).
 
+## Drawing the networks
+
+The three section networks are drawn by layout/networks.tcl, one Magic run a cell (`make layout`, about 14 s for the three), with the drawn arrays read from their GDS and placed as subcells. Each cell is mirrored about its vertical axis, the P half on the left and the N half on the right. The arrays sit in the top row, the resistor rows and T-gates in the bottom row, and the nets run on Metal3 trunks in the channel between them. Every resistor is a row of straight 2 um rppd units in series with a dummy unit at each end, shorted and tied to VSS so that LVS drops it, and each T-gate sits at the end of its resistor that barely moves. The two half arrays of each biquad's C1 are mirror images. Each of them reaches both X nodes, so the XA and XB trunks run the full width one pitch apart, the one place where the halves differ.
+
+The schematics now show every drawn unit and every switch device as its own instance. A row of n units carries n - 1 extra pairs of rppd heads (rzspec/w, 17.5 Ohm an end at 2 um), so each unit is shortened to hold the row's total. The first section's GSM segments are eight units of 19.41 um, the high-Q GSM R3 eight of 18.73 um, and its GSM input and R2 segments two of 20.63 and 15.60 um. The totals moved by -0.015% to +0.034% at tt (ngspice against the single bars). Every other resistor is one unit at its former length.
+
+Two things were met on the way. A second `gds write` in one Magic session left pSD out of the rppd cells that the first one had written, which broke LVS, so the script draws the cell that NETWORK names and `make layout` runs it once a cell. The model's network reader took each mode switch as one tgate instance and refused the two bare devices, so it now pairs each switch NMOS with the PMOS beside it (same nets, complement drive, twice the width) and reads the pair as one switch of the NMOS width; a PMOS of the wrong width or drive, or one without its NMOS, fails (tests/test_model.py).
+
+| Cell | Size, um | Area, um2 | MOS fingers extracted, merged | rppd units with dummies | MIM squares |
+|---|---|---|---|---|---|
+| real_pole_net | 401.92 x 263.36 | 105,850 | 400, 44 | 52 | 128 |
+| biquad_low_q_net | 684.90 x 243.52 | 166,787 | 386, 68 | 18 | 256 |
+| biquad_high_q_net | 1061.32 x 279.28 | 296,405 | 1418, 80 | 54 | 352 |
+
+The areas are from `signoff run signoff/networks.toml`, and the counts from Magic's netlists before and after layout/merge_fingers.py (`make extract`).
+
+## MIM area of the filter
+
+The kit's recommended rule MIM.gR allows 174,800 um2 of MIM on a chip. signoff's DRC lays the three networks side by side and flags the sum, 246,099 um2, on every MIM of the three cells. Each network alone passes (`signoff run` with one cell listed), and with the three op-amps the filter holds 258,580 um2. The arrays' dummy rings are 28 of every 64 squares, so the active MIM is about 138,000 um2. The rule is a recommendation for the chip, and the filter alone is over it, so the item stands in signoff/pending and the networks' configuration ends OPEN on it. The choice between smaller dummy rings (shared between neighbouring arrays, or only on the long sides) and a waiver by the chip that places the filter belongs with the assembled core.
+
+## Passive ratios of the drawn networks
+
+Neither a Q measured with the op-amp around a network nor the passband flatness sees the network's layout: the wiring on node X is 0.02% of the high-Q C1, and a GSM R3 segment one unit short in both views moves R3/R2 by about 12% but the GSM flatness by only 0.007 dB. The networks' own bench (benches/network_ratios.py) therefore measures the ratios of like devices that set each section's pole and Q on the extracted networks alone, with every signal port and each biquad's XA and XB on a source at 1.4 V. XA and XB are added to the extracted subcircuit's ports in the run's copy of the netlist. A resistor is the change of the DC current at one end when the other end steps by 0.1 V, every other node held, and a capacitor is the imaginary part of the AC current at 1 MHz. No resistor joins the two nodes of a capacitor except Rf across Cf, which adds to the real part only. All three networks and both halves are measured at once, because they share no DC path: one pair of operating points gives every resistor of a mode, and one AC run every capacitor of a half. The bench first ran one pair of operating points an element, which took 2 minutes a corner on the extracted netlists. It now takes about 9 s on KLU.
+
+Each row holds a ratio within 2% of its value with the networks on their schematics and the drawn arrays, as the sections were tuned, at code 1000. Each ratio is the mean of the P and N halves, and a row of its own holds every element's P half within 2% of its N half. The planted fault draws the high-Q GSM R3 segment seven units long in the script and the schematic alike: LVS matches, and hq_r3_r2_gsm reads 3.350 at every corner against 3.8047 (-11.9%), so the row fails (`signoff run signoff/networks.toml`).
+
+## Schematic networks against drawn networks
+
+The table compares the filter with the networks on their schematics (drawn arrays inside, as before the networks were drawn) and with their extracted netlists, at the final bias (7.25, 9.5 and 10.5 uA), with no mismatch samples. The schematic figures are from `signoff sim signoff/txfilter.toml trim thd loop --corner tt,ss_cold,ff_hot --samples 0` on a copy whose configuration leaves out the networks' layout keys and lists the arrays with theirs. The drawn figures are from the CI run of the same circuits.
+
