@@ -186,12 +186,12 @@ The plan of the filter was reviewed before any circuit was designed, by reviewer
      - serious
      - Extracted arrays and networks bring about 2,200 MOS fingers where the schematic has 192 instances in the networks, plus about 700 MIM units and their wiring, so CI's CPU time could grow 2 to 4 times.
      - Every whole-filter bench simulates Magic's netlist of each network with each switch's parallel fingers merged into one device (``extracted`` in the whole filter's configuration), which matches the schematic and keeps all of Magic's capacitance.
-     - ``make extract``: 400, 386 and 1,418 MOS fingers in the three networks become 44, 68 and 80 devices. CI's CPU time in the closing rows of the design notes, CI time with the drawn networks.
+     - ``make extract``: 400, 386 and 1,418 MOS fingers in the three networks become 44, 68 and 80 devices. CI's CPU time as in case 39. The merged netlists match the schematics, and the whole-filter benches ran at every corner and sample in the CI run of commit bd502bc.
    * - 36
      - serious
      - The first two op-amps' second stages ran at 0.7 times their peak load, justified by THD at 400 kHz alone. At ff_hot at code 1110 THD of the 1.2 Vppd tone was -72.3 dBc at 400 kHz but -61.0 dBc at 1 MHz, where the third harmonic stays in the band.
      - The thd bench runs a 1 MHz tone at codes 0000 and 1111 beside the 400 kHz one, and a row of the project's own holds it at -65 dBc at every corner and sample. THD across the band peaks at 1.2 MHz, so the derivation's second-stage floors come from both tones: 0.92 times the peak load for the middle op-amp (9.5 uA) and 1.4 times for the last (10.5 uA), which the derivation prints as binding. The first op-amp keeps 7.25 uA, where its loaded unity gain binds.
-     - CI_THD_ROW ``make thd-band`` at the trimmed codes: THD peaks at 1.2 MHz, -67.67, -68.44 and -66.35 dBc at tt, ss_cold and ff_hot, nominal, and the thd bench with its second tone at 1.2 MHz gave -65.45 dBc in the worst of 10 samples at ff_hot. Two tones at 1.5 and 1.8 MHz give -89.07 dBc at worst in the band. ``tests/test_thd_post.py`` reads both tones.
+     - CI run of commit bd502bc: THD at 1 MHz -69.58, -69.75 and -67.23 dBc nominal at tt, ss_cold and ff_hot, and -66.46 dBc in the worst sample (ff_hot, sample 8); THD at 400 kHz -72.68 dBc at worst; WCDMA power 10.47 mW at tt, 10.33 to 10.77 mW over the samples, under the 11.0 mW row. ``make thd-band`` at the trimmed codes: THD peaks at 1.2 MHz, -67.67, -68.44 and -66.35 dBc at tt, ss_cold and ff_hot, nominal, and the thd bench with its second tone at 1.2 MHz gave -65.45 dBc in the worst of 10 samples at ff_hot. Two tones at 1.5 and 1.8 MHz give -89.07 dBc at worst in the band. ``tests/test_thd_post.py`` reads both tones.
    * - 37
      - serious
      - A networks row held to a band from the passband flatness can't catch the planted GSM R3 slip (the GSM flatness moves from 0.007 to 0.014 dB and the GSM cutoff about 7.5%, inside 345 to 465 kHz), and an Rf Cf product moves +19.8% at ss_cold and -18% at ff_hot, so a tight band on it fails by construction.
@@ -206,4 +206,4 @@ The plan of the filter was reviewed before any circuit was designed, by reviewer
      - serious
      - The 1 MHz rows at two codes on 33 corner samples add about 30 to 40 CPU-minutes at the thd bench's length, against CI's 107 to 150 CPU-minutes and an aim of 30 minutes.
      - The 1 MHz runs settle for three periods and measure four at 100 points a period, which reads within 0.16 dB of 20 periods at 400 points. The networks' ratio bench takes one pair of operating points a mode and one AC run a half, on KLU. CI's CPU time is compared with the commit before on the same machine.
-     - CI_CPU_ROW
+     - ``time bash .ci/run`` on clean clones, empty HOME: 178.1 CPU-minutes and 33 min 39 s with the drawn networks and the 1 MHz rows (commit bd502bc, alone on the machine), against 144.9 CPU-minutes for the commit before (b81c8d2, run beside other simulations): 1.23 times. The wall time is over the 30 minutes aimed at, and the before was not run again alone; both stand in ``signoff/pending``.

@@ -5,7 +5,7 @@ kasdual-txfilter is a dual-mode, fully differential active-RC Butterworth low-pa
 ```
              MODE TRIM[3:0] PD                      IREF (10 uA in)
                     |                                   |
-                 [ctrl] ---- switch and trim drives   [bias] --- 7.25, 9.25 and 10.5 uA to the three
+                 [ctrl] ---- switch and trim drives   [bias] --- 7.25, 9.5 and 10.5 uA to the three 
                                                             op-amps in WCDMA, 2.75 uA to the first
                                                             and last in GSM (middle one off)
 INP/INN --+--> [real_pole] --> [biquad_low_q] --> [biquad_high_q] --> OUTP/OUTN
@@ -15,65 +15,64 @@ INP/INN --+--> [real_pole] --> [biquad_low_q] --> [biquad_high_q] --> OUTP/OUTN
           +--> [vcm_sense] --> VCM, the CMFB reference of the three op-amps
 ```
 
-Each section is a network cell (resistor banks, T-gate mode switches and trim arrays) and one op-amp. The op-amp is a two-stage amplifier with a PMOS input pair, Miller compensation with a nulling resistor, and a resistive CMFB sense that drives the second-stage loads. Its compensation and currents are derived by `model/compensation.py`, which follows the power-minimising method of R. Tang, Y.-B. Kim and B. McDaniel, "A Power Optimization Method to Design Butterworth Filter on SiGe Process", Section III.B. It reads the kit's device parameters from ngspice (`model/opamp_model.py`), places the dominant pole, the left-half-plane zero and a non-dominant pair of Q 0.5, minimises power against Cc under a noise floor on gm1 and a load-current floor on the second stage (`model/opamp_sizing.py`), and sweeps the result over the passive corners, temperature, trim codes and section feedback factors. `model/wcdma_bias.py` then gives each op-amp its own WCDMA bias from its own loops, peak load and share of the noise: 7.25 uA for the first two op-amps and 10.5 uA for the last, so the filter draws 9.77 mW in WCDMA at tt with the 1.2 Vppd tone instead of 11.39 mW with 10 uA in each (thd bench, CI runs of this point and of the one before). In GSM the first and last op-amps run at a GSM operating point of their own, 2.75 uA of bias with the nulling resistance raised from 820 Ohm to 2.0 kOhm, which `model/gsm_operating_point.py` derives for the GSM loops, and the filter draws 2.05 mW in GSM instead of 7.19 mW (power bench, DAC at its common mode, tt, in the `make plots` runs after and before that change).
+Each section is a network cell (resistor banks, T-gate mode switches and trim arrays) and one op-amp. The op-amp is a two-stage amplifier with a PMOS input pair, Miller compensation with a nulling resistor, and a resistive CMFB sense that drives the second-stage loads. Its compensation and currents are derived by `model/compensation.py`, which follows the power-minimising method of R. Tang, Y.-B. Kim and B. McDaniel, "A Power Optimization Method to Design Butterworth Filter on SiGe Process", Section III.B. It reads the kit's device parameters from ngspice (`model/opamp_model.py`), places the dominant pole, the left-half-plane zero and a non-dominant pair of Q 0.5, minimises power against Cc under a noise floor on gm1 and a load-current floor on the second stage (`model/opamp_sizing.py`), and sweeps the result over the passive corners, temperature, trim codes and section feedback factors. `model/wcdma_bias.py` then gives each op-amp its own WCDMA bias from its own loops, unity gain, share of the noise and a second-stage floor that holds THD across the band: 7.25, 9.5 and 10.5 uA, so the filter draws 10.47 mW in WCDMA at tt with the 1.2 Vppd tone, against 11.39 mW with 10 uA in each op-amp (thd bench, CI runs of this point and of the point with 10 uA). In GSM the first and last op-amps run at a GSM operating point of their own, 2.75 uA of bias with the nulling resistance raised from 820 Ohm to 2.0 kOhm, which `model/gsm_operating_point.py` derives for the GSM loops, and the filter draws 2.05 mW in GSM instead of 7.19 mW (power bench, DAC at its common mode, tt, in the `make plots` runs after and before that change).
 
 ## Results
 
-The datasheet (`doc/datasheet.md`) is the user guide: pins, operation, the trim table and the untrimmed spread, noise, offset and power of each block, every loop's margins, the derivation against the drawn op-amp, and the real-number model against transistors. The figures below are from the CI run of `signoff run` on `signoff/txfilter.toml`, `signoff/opamp.toml` and `signoff/cap_trim.toml` with each op-amp at its own WCDMA bias on 2026-12-24 (`.ci/run` on a clean clone of commit 915321b). Every whole-filter bench simulates the drawn op-amp's extracted netlist (Magic, capacitance only) in all three op-amps and the ten drawn trim arrays' extracted netlists (Magic's, capacitance only, with each switch's parallel fingers merged), and the rest of the filter (resistor banks, mode switches, bias, control) on its schematic with estimated wire loads between the blocks. The specification's extracted rows are the phase margins and the op-amp DC gain. The other rows are transistor rows of the whole filter with the extracted op-amp and arrays inside. Note that signoff's tables label every figure of the models configuration "on the schematic", although each bench's cell netlist (cells.spice in its run folder) holds the op-amp "extracted by Magic" and the arrays "extracted by the project".
+The datasheet (`doc/datasheet.md`) is the user guide: pins, operation, the trim table and the untrimmed spread, noise, offset and power of each block, every loop's margins, the derivation against the drawn op-amp, and the real-number model against transistors. The figures below are from the CI run of `signoff run` on `signoff/txfilter.toml`, `signoff/opamp.toml`, `signoff/cap_trim.toml` and `signoff/networks.toml` with the drawn networks on 2026-12-24 (`.ci/run` on a clean clone of commit bd502bc). Every whole-filter bench simulates the drawn op-amp's extracted netlist (Magic, capacitance only) in all three op-amps and the three drawn networks' extracted netlists, arrays included (Magic's, capacitance only, with each switch's parallel fingers merged), and the rest of the filter (bias, control, VCM sense) on its schematic with estimated wire loads between the blocks. The specification's extracted rows are the phase margins and the op-amp DC gain. The other rows are transistor rows of the whole filter with the extracted op-amp and networks inside. Note that signoff's tables label every figure of the models configuration "on the schematic", although each bench checks that its cell netlist (cells.spice in its run folder) holds the op-amp and the networks as extracted.
 
 The trim code is chosen at 27 C and 3.3 V for each corner and mismatch sample, then held at the corner's own supply and temperature. The corners are tt (3.3 V, 27 C), ss_cold (ss MOS, wcs passives, 3.0 V, -40 C) and ff_hot (ff MOS, bcs passives, 3.6 V, 85 C). Where a row has mismatch samples, the nominal figure is followed by the range over 10 samples.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| WCDMA cutoff after trim, MHz (bench trim) | 3.15 to 3.85 | 3.461; 3.445 to 3.461 | 3.484; 3.467 to 3.483 | 3.413; 3.408 to 3.497 |
-| Trim code chosen, nominal and samples | 0001 to 1110 (own row) | 0111; 0111 | 0010; 0010 | 1110; 1101 to 1110 |
-| WCDMA cutoff at code 1000, MHz | 3.15 to 3.85 (tt) | 3.354 | 2.781 | 4.122 |
-| WCDMA attenuation at 7.2 MHz, dB | at least 22 | 31.75 | 31.40 | 32.41 |
-| WCDMA passband flatness to 1.92 MHz, dB | at most 0.3 (own row) | 0.039 | 0.085 | 0.025 |
-| GSM cutoff after trim, kHz | 345 to 465 | 401.6 | 404.7 | 395.3 |
-| GSM passband flatness to 140 kHz, dB | at most 0.2 (own row) | 0.004 | 0.004 | 0.012 |
-| GSM attenuation at 3.2 MHz after trim, dB (transistors, bench trim) | | 53.42 | 53.38 | 53.62 |
-| Passband gain at 10 kHz, dB (bench trim) | | -0.051 | +0.154 | -0.318 |
-| Output swing for the 1.2 Vppd drive at 400 kHz, Vppd | | 1.193 | 1.221 | 1.157 |
-| Output noise, 10 kHz to 3.84 MHz, uV rms | | 104.6 | 92.1 | 114.3 |
-| Dynamic range at the output, 10 kHz to 3.84 MHz, dB | at least 70 | 72.11; 72.04 to 72.15 | 73.42; 73.35 to 73.45 | 71.08; 71.03 to 71.17 |
-| GSM output noise, 10 kHz to 400 kHz, uV rms | | 54.05 | 48.83 | 57.33 |
-| GSM dynamic range at the output, 1.2 Vppd at 100 kHz, dB | at least 75 (own row) | 77.66; 77.63 to 77.67 | 78.60; 78.57 to 78.60 | 77.07; 77.05 to 77.10 |
-| Output offset, DAC at its common mode, mV | | -3.51 to 3.71 (sigma 2.1) | -3.47 to 3.58 (sigma 2.1) | -3.44 to 3.82 (sigma 2.1) |
-| THD, 1.2 Vppd at 400 kHz, code 0000, dBc (bench thd) | | -73.79; -73.71 to -70.98 | -73.79; -73.82 to -71.60 | -73.11; -72.99 to -70.02 |
-| THD, 1.2 Vppd at 400 kHz, code 1111, dBc | | -72.92; -72.89 to -70.57 | -73.24; -73.27 to -71.37 | -72.32; -72.25 to -69.64 |
-| THD, worse of codes 0000 and 1111, dBc | at most -55, and -65 (own row) | -72.92; -72.89 to -70.57 | -73.24; -73.27 to -71.37 | -72.32; -72.25 to -69.64 |
-| Output common mode under the tone, lowest to highest, V | 1.35 to 1.45 (own rows) | 1.3701 to 1.4007 | 1.3702 to 1.3974 | 1.3687 to 1.4038 |
-| Passband gain at 400 kHz, dB | -1 to 1 | -0.059 | +0.157 | -0.314 |
-| Supply power, WCDMA, mW | at most 12 (tt), and 11.0 on every tt sample (own row) | 9.77; 9.58 to 9.92 | 8.75 | 10.84 |
-| Supply power, GSM, static 100 mV input, mW (bench startup) | at most 2.5 (tt, own row on every tt sample) | 2.05; 1.99 to 2.09 | 1.87 | 2.24 |
+| WCDMA cutoff after trim, MHz (bench trim) | 3.15 to 3.85 | 3.449; 3.441 to 3.560 | 3.469; 3.467 to 3.615 | 3.493; 3.408 to 3.491 |
+| Trim code chosen, nominal and samples | 0001 to 1110 (own row) | 0111; 0110 to 0111 | 0010; 0001 to 0010 | 1101; 1101 to 1110 |
+| WCDMA cutoff at code 1000, MHz | 3.15 to 3.85 (tt) | 3.344 | 2.774 | 4.105 |
+| WCDMA attenuation at 7.2 MHz, dB | at least 22 | 31.76 | 31.42 | 31.34 |
+| WCDMA passband flatness to 1.92 MHz, dB | at most 0.3 (own row) | 0.068 | 0.115 | 0.012 |
+| GSM cutoff after trim, kHz | 345 to 465 | 397.8 | 400.5 | 402.0 |
+| GSM passband flatness to 140 kHz, dB | at most 0.2 (own row) | 0.010 | 0.016 | 0.004 |
+| GSM attenuation at 3.2 MHz after trim, dB (transistors, bench trim) |  | 53.50 | 53.46 | 53.04 |
+| Passband gain at 10 kHz, dB (bench trim) |  | -0.022 | +0.174 | -0.278 |
+| Output swing for the 1.2 Vppd drive at 400 kHz, Vppd |  | 1.197 | 1.224 | 1.162 |
+| Output noise, 10 kHz to 3.84 MHz, uV rms |  | 103.4 | 91.1 | 112.0 |
+| Dynamic range at the output, 10 kHz to 3.84 MHz, dB | at least 70 | 72.24; 72.19 to 72.36 | 73.53; 73.48 to 73.68 | 71.29; 71.18 to 71.33 |
+| GSM output noise, 10 kHz to 400 kHz, uV rms |  | 53.81 | 48.59 | 56.96 |
+| GSM dynamic range at the output, 1.2 Vppd at 100 kHz, dB | at least 75 (own row) | 77.70; 77.69 to 77.73 | 78.63; 78.63 to 78.69 | 77.12; 77.10 to 77.14 |
+| Output offset, DAC at its common mode, mV (samples) |  | -2.58 to 4.45 | -2.44 to 4.20 | -2.67 to 4.68 |
+| THD, 1.2 Vppd at 400 kHz, worse of codes 0000 and 1111, dBc (bench thd) | at most -55, and -65 (own row) | -78.89; -79.43 to -73.97 | -78.18; -78.78 to -74.62 | -79.19; -79.57 to -72.68 |
+| THD, 1.2 Vppd at 1 MHz, worse of codes 0000 and 1111, dBc | at most -65 (own row) | -69.58; -70.54 to -68.60 | -69.75; -70.84 to -68.84 | -67.23; -68.32 to -66.46 |
+| Output common mode under the 400 kHz tone, lowest to highest, V | 1.35 to 1.45 (own rows) | 1.3748 to 1.4032 | 1.3749 to 1.4001 | 1.3737 to 1.4062 |
+| Passband gain at 400 kHz, dB | -1 to 1 | -0.034 | +0.174 | -0.279 |
+| Supply power, WCDMA, 1.2 Vppd at 400 kHz, mW | at most 12 (tt), and 11.0 on every tt sample (own row) | 10.47; 10.33 to 10.77 | 9.39 | 11.60 |
+| Supply power, GSM, static 100 mV input, mW (bench startup) | at most 2.5 (tt, own row on every tt sample) | 2.05; 1.98 to 2.13 | 1.87 | 2.24 |
 | Supply power, GSM, 1.2 Vppd at 100 kHz, mW (bench thd_gsm) | at most 2.5 (tt, own row) | 2.16 | 1.95 | 2.39 |
-| Differential phase margin, worst of ten loops, deg (bench loop), extracted | at least 55 | 72.71 | 78.01 | 68.14 |
-| Worst GSM loop, differential, deg | | 83.50 | 87.06 | 77.48 |
-| Common-mode phase margin, worst of ten loops, deg, extracted | at least 55 | 69.67 | 70.73 | 68.80 |
-| Output common mode, WCDMA, V (bench startup) | 1.35 to 1.45 | 1.397; 1.390 to 1.400 | 1.393; 1.386 to 1.397 | 1.400; 1.393 to 1.403 |
-| Output common mode, GSM, V | 1.35 to 1.45 | 1.398; 1.389 to 1.402 | 1.395; 1.387 to 1.400 | 1.400; 1.392 to 1.405 |
-| Settled output for a 100 mV static input, mV | 60 to 140 (own row) | 99.4; 96.5 to 102.6 | 101.8; 98.9 to 104.8 | 96.4; 93.6 to 99.7 |
-| Settling after PD falls, us | at most 10 | 1.034 | 1.251 | 0.847 |
-| Settling after MODE returns to WCDMA, us, code 1111 | at most 10 (own row) | 0.593 | 0.685 | 0.508 |
-| Input pin current in power-down, both modes, nA | at most 100 (own row) | 0.022; 0.021 to 0.023 | 0.017; 0.017 | 1.21; 1.08 to 1.35 |
-| Signal pin current in power-down, inputs and outputs, both modes, codes 0000 and 1111, nA (bench dc_points) | at most 100 (own row) | 0.006 | 0.002 | 2.84 |
+| Differential phase margin, worst of ten loops, deg (bench loop), extracted | at least 55 | 73.35 | 78.71 | 68.70 |
+| Worst GSM loop, differential, deg |  | 82.68 | 86.64 | 76.99 |
+| Common-mode phase margin, worst of ten loops, deg, extracted | at least 55 | 69.54 | 70.68 | 68.57 |
+| Output common mode, WCDMA, V (bench startup) | 1.35 to 1.45 | 1.397; 1.393 to 1.403 | 1.393; 1.389 to 1.400 | 1.400; 1.396 to 1.406 |
+| Output common mode, GSM, V | 1.35 to 1.45 | 1.398; 1.393 to 1.405 | 1.395; 1.391 to 1.403 | 1.400; 1.396 to 1.408 |
+| Settled output for a 100 mV static input, mV | 60 to 140 (own row) | 99.8; 97.4 to 104.0 | 102.0; 99.8 to 106.0 | 96.8; 94.4 to 101.3 |
+| Settling after PD falls, us | at most 10 | 1.035 | 1.251 | 0.847 |
+| Settling after MODE returns to WCDMA, us, code 1111 | at most 10 (own row) | 0.584 | 0.673 | 0.500 |
+| Input pin current in power-down, both modes, nA | at most 100 (own row) | 2.89; 2.84 to 2.95 | 3.21; 3.19 to 3.40 | 3.29; 3.26 to 3.42 |
+| Signal pin current in power-down, inputs and outputs, both modes, codes 0000 and 1111, nA (bench dc_points) | at most 100 (own row) | 0.006 | 0.002 | 1.421 |
 | Operating points in GSM and power-down that needed ngspice's transient fallback | none (own row) | none | none | none |
-| GSM THD, 1.2 Vppd at 100 kHz, worse of codes 0000 and 1111, dBc (bench thd_gsm) | at most -55 (own row) | -84.81 | -86.25 | -81.08 |
+| GSM THD, 1.2 Vppd at 100 kHz, worse of codes 0000 and 1111, dBc (bench thd_gsm) | at most -55 (own row) | -84.83 | -86.25 | -81.13 |
 | Op-amp 1 unity-gain frequency with the first section's load, MHz (bench opamp) | at least 60 (own row) | 77.3 | 99.3 | 68.6 |
 | Op-amp 1 DC gain, 2 pF and own sense, dB, extracted | at least 78 (stretch, ss_cold) | 68.06 | 69.88 | 66.08 |
-| Op-amp non-dominant pair, MHz and Q, extracted (bench opamp_roots), op-amps 1, 2 and 3 | Q 0.4 to 0.7 (own rows) | 212.5, 0.465; 212.7, 0.465; 243.3, 0.523 | 218.8, 0.513; 218.4, 0.512; 243.8, 0.570 | 233.1, 0.438; 233.7, 0.439; 237.5, 0.474 |
-| Op-amp nulling zero, MHz, extracted, op-amps 1 and 3 | | 119.3; 106.4 | 93.5; 81.9 | 204.1; 137.3 |
-| GSM op-amp G: unity gain, MHz, and pair, MHz and Q, extracted | | 56.2; 107.8, 0.539 | 92.2; 107.5, 0.589 | 41.6; 106.8, 0.488 |
-| Model's WCDMA cutoff against transistors at the model's code, % (bench model) | -3 to 3 | +0.60 | +1.70 | -0.24 |
-| Model's code (27 C, 3.3 V) | | 0111 | 0010 | 1101 |
-| Model's GSM cutoff against transistors, % | | +2.365 | +3.348 | +1.603 |
-| GSM attenuation at 3.2 MHz, dB, model (transistors at the same code) | at least 50 (stretch) | 53.17 (53.42) | 52.73 (53.38) | 53.07 (52.96) |
-| Model's smallest fall of the cutoff a code step, both modes, % | at least 1 (own row) | 2.73 | 2.74 | 2.72 |
+| Op-amp non-dominant pair, MHz and Q, extracted (bench opamp_roots), op-amps 1, 2 and 3 | Q 0.4 to 0.7 (own rows) | 212.4, 0.465; 236.2, 0.509; 243.3, 0.523 | 218.8, 0.513; 236.7, 0.554; 243.8, 0.570 | 233.1, 0.438; 219.8, 0.452; 237.5, 0.474 |
+| Op-amp nulling zero, MHz, extracted, op-amps 1, 2 and 3 |  | 119.3; 110.3; 106.4 | 93.5; 84.7; 81.9 | 204.1; 130.3; 137.3 |
+| GSM op-amp G: unity gain, MHz, and pair, MHz and Q, extracted |  | 56.2; 107.8, 0.539 | 92.2; 107.5, 0.589 | 41.6; 106.8, 0.488 |
+| Model's WCDMA cutoff against transistors at the model's code, % (bench model) | -3 to 3 | +1.16 | +2.31 | +0.36 |
+| Model's code (27 C, 3.3 V) |  | 0111 | 0010 | 1101 |
+| Model's GSM cutoff against transistors, % |  | +3.395 | +4.524 | +2.565 |
+| GSM attenuation at 3.2 MHz, dB, model (transistors at the same code) | at least 50 (stretch) | 53.18 (53.50) | 52.72 (53.46) | 53.08 (53.04) |
+| Model's smallest fall of the cutoff a code step, both modes, % | at least 1 (own row) | 2.74 | 2.74 | 2.72 |
 
-The op-amp DC gain misses its stretch row, which gates nothing, and stands in `signoff/pending` with its three attempts. Rows marked as own rows are the project's, added in `signoff/txfilter.toml` beside the specification's. The THD row holds the worse of codes 0000 and 1111, which bound every code, and `make thd-codes` sweeps all 16 codes at tt and ff_hot (worst -81.74 dBc at 1111 at ff_hot, nominal, in its run with the arrays on their schematics and every op-amp at 10 uA, not run again since). Each biquad's differential capacitor is two half arrays wired anti-parallel, so both of its nodes carry the same switches and bottom plates. The dynamic range is taken at the output, from the swing that the 1.2 Vppd drive gives at the corner and code. The model picks its code at 27 C and 3.3 V as the trim bench does, and picks the nominal transistors' code at tt and ss_cold, and at ff_hot 1101, one below the nominal 1110, which half the mismatch samples pick. It reads the trim arrays from their schematics and misses the drawn arrays' off capacitance, so its cutoff lies up to 1.70% above the transistors'. It takes each op-amp fitted at its own WCDMA bias, and in GSM the op-amp fitted at the GSM operating point. The crossings that CI does not run (slow and hot, fast and cold, fast and hot at low supply, transistors against passives, and the skewed sf and fs corners) are recorded in `doc/crossings.md`, run with the extracted op-amp and arrays. The op-amp fit names the pair at every crossing, and the model runs at all seven. Where the nulling zero falls within 5% of a real pole of the pair, as it did at ss_hot with every op-amp at 10 uA, the fit keeps that doublet if the data place both roots and says so. The op-amp's compensation derivation models every filter loop as built, with the trim arrays on their schematics, and agrees with the loop bench of the extracted op-amp and arrays within 1.67 degrees on the 18 WCDMA loops, each at its op-amp's own bias, and 2.31 degrees on the 12 GSM loops (`python3 model/bench_compare.py --bench` on the CI run, see the datasheet).
+The op-amp DC gain misses its stretch row, which gates nothing, and stands in `signoff/pending` with its three attempts. Rows marked as own rows are the project's, added in `signoff/txfilter.toml` beside the specification's. The THD row holds the worse of codes 0000 and 1111, which bound every code, and `make thd-codes` sweeps all 16 codes at tt and ff_hot (worst -81.74 dBc at 1111 at ff_hot, nominal, in its run with the arrays on their schematics and every op-amp at 10 uA, not run again since). Each biquad's differential capacitor is two half arrays wired anti-parallel, so both of its nodes carry the same switches and bottom plates. The dynamic range is taken at the output, from the swing that the 1.2 Vppd drive gives at the corner and code. The model picks its code at 27 C and 3.3 V as the trim bench does, and picks the nominal transistors' code at every corner. It reads the trim arrays and networks from their schematics and misses the drawn arrays' off capacitance and the networks' wiring, so its cutoff lies up to 2.31% above the transistors'. It takes each op-amp fitted at its own WCDMA bias, and in GSM the op-amp fitted at the GSM operating point. The crossings that CI does not run (slow and hot, fast and cold, fast and hot at low supply, transistors against passives, and the skewed sf and fs corners) are recorded in `doc/crossings.md`, run with the extracted op-amp and arrays before the networks were drawn and before the middle op-amp's bias rose to 9.5 uA; `make crossings` was not run again with the drawn networks, which `signoff/pending` lists. The op-amp fit names the pair at every crossing, and the model runs at all seven. Where the nulling zero falls within 5% of a real pole of the pair, as it did at ss_hot with every op-amp at 10 uA, the fit keeps that doublet if the data place both roots and says so. The op-amp's compensation derivation models every filter loop as built, with the trim arrays on their schematics, and agrees with the loop bench of the extracted op-amp and arrays within 1.67 degrees on the 18 WCDMA loops, each at its op-amp's own bias, and 2.31 degrees on the 12 GSM loops (`python3 model/bench_compare.py --bench` on the CI run, see the datasheet).
 
-In WCDMA each op-amp runs its own bias from the bias block's mirror legs (section (e) of the derivation). The first two op-amps run at 7.25 uA, where the derivation's floor on their loaded unity gain, 80 MHz at tt, binds (77.3 MHz on the opamp bench, against the 60 MHz of the row). The middle op-amp is then raised to 9.25 uA, because a row of the project's own holds THD at 1 MHz at -65 dBc or below, where the third harmonic stays in the band and the middle op-amp's second stage sets it (worst -65.46 dBc at ff_hot in sample 8, design notes, distortion near 1 MHz). The derivation does not yet hold this floor, so its tests of the drawn bias legs fail. The last runs at 10.5 uA, above the 10 uA of before, because it makes the largest share of the output noise and buys back the dynamic range that the first two lose, so the dynamic range falls by at most 0.13 dB at any corner. The second stage's floor of 1.2 times its peak load would have needed 12.3 uA in the middle op-amp, whose peak is 385 uA at ff_hot. It is lowered to 0.7 for the first two op-amps, because the CMFB lifts both loads as one side nears cut-off, and a row of the project's own holds THD at -65 dBc or below over every corner and sample (worst -69.64 dBc). The op-amps draw 2.60, 2.60 and 3.75 mW at tt (power bench, `make plots` run), against 3.57 mW each before.
+In WCDMA each op-amp runs its own bias from the bias block's mirror legs (section (e) of the derivation). The first op-amp runs at 7.25 uA, where the derivation's floor on its loaded unity gain, 80 MHz at tt, binds (77.3 MHz on the opamp bench, against the 60 MHz of the row). The middle and last op-amps' class-A second stages set THD across the band: a tone near 1 MHz keeps its third harmonic in the band, and THD peaks at 1.2 MHz. Their floors are therefore 0.92 and 1.4 times their peak loads, from the thd bench at 1 MHz and at 1.2 MHz with 10 mismatch samples at ff_hot, which give 9.5 and 10.5 uA. A row of the project's own holds THD at 1 MHz at -65 dBc or below at every corner and sample (worst -66.46 dBc), and `make thd-band` sweeps the band at each corner's trimmed code (design notes, distortion near 1 MHz). The 400 kHz row keeps its -65 dBc (worst -72.68 dBc), and the power row of the project's own holds 11.0 mW in every tt sample (worst 10.77 mW).
 
 In GSM the first and last op-amps run from 2.75 uA bias legs of the bias block, and the nulling resistance of each rises from 820 Ohm to 2.0 kOhm as a switch opens its parallel branch. The derivation finds the second stage's floor of 1.2 times its GSM peak load binding at that bias, and the GSM loops' margin met with the Miller capacitor alone, so the op-amp carries no switched Miller segment. The filter then draws 2.05 mW in GSM at tt with a static input and 2.16 mW with the 1.2 Vppd tone (startup and thd_gsm benches, CI run), against 7.19 mW when every op-amp ran its WCDMA bias in GSM (power bench, `make plots` run before this change). In power-down the last op-amp's outputs go high-impedance, so the PGA input keeps its level, and the first and middle op-amps' outputs are pulled to VSS on a port of their own, so no node of the filter floats and every operating point converges without shunts (bench dc_points).
 
@@ -147,7 +146,7 @@ make sim     # whole filter at typical: the 16-code search, WCDMA and GSM cutoff
 make test    # the project's tests, the layouts and the arrays' extraction, then signoff run on every configuration and the pending list
 ```
 
-`.ci/run` installs what it needs and calls `make test`. The whole run takes 20 to 25 minutes on 8 cores: 19 min 8 s and 116.2 CPU-minutes (user plus system) in the CI run of the figures above, against 19 min 58 s and 114.5 CPU-minutes for the commit before the per-op-amp bias, run just before it on the same machine. Later the same day the same machine took 22 min 50 s and 138.7 CPU-minutes for the final commit and 23 min 23 s and 139.1 CPU-minutes for the commit before, so even CPU time moves with the machine's state, and only runs made one after the other are compared. `make layout` draws the op-amp, the trim arrays and the networks, `make extract` extracts the networks with their arrays and merges each switch's fingers for the whole-filter benches, `make layout-plot` redraws the pictures, `make model` builds the real-number model, `make compensation` prints the op-amp derivation (`python3 model/bench_compare.py --bench FOLDER`, with an output folder of the loop, opamp and opamp_roots benches, prints it beside them loop by loop and root by root), `make gsm-thd` runs the GSM distortion bench at ss_cold, `make thd-codes` runs the distortion at all 16 codes at tt and ff_hot and redraws its plot, `make thd-band` sweeps a 1.2 Vppd tone from 100 kHz to 1.9 MHz and runs two tones at each corner's trimmed code and draws doc/thd_band.png, `make plots` runs the benches behind the datasheet's plots and per-block power at the three corners and redraws the plots, and `make crossings` runs every bench at the corner crossings. `python3 benches/datasheet_tables.py build/signoff/txfilter build/plots` prints the datasheet's tables from a CI run and a `make plots` run.
+`.ci/run` installs what it needs and calls `make test`. The whole run took 33 min 39 s and 178.1 CPU-minutes (user plus system) on 8 cores in the CI run of the figures above, alone on the machine, against 144.9 CPU-minutes for the commit before the drawn networks in a run beside other simulations on the same machine. That is over the 30 minutes aimed at, and stands in `signoff/pending`. CPU time moves with the machine's state too, so only runs made one after the other are compared. `make layout` draws the op-amp, the trim arrays and the networks, `make extract` extracts the networks with their arrays and merges each switch's fingers for the whole-filter benches, `make layout-plot` redraws the pictures, `make model` builds the real-number model, `make compensation` prints the op-amp derivation (`python3 model/bench_compare.py --bench FOLDER`, with an output folder of the loop, opamp and opamp_roots benches, prints it beside them loop by loop and root by root), `make gsm-thd` runs the GSM distortion bench at ss_cold, `make thd-codes` runs the distortion at all 16 codes at tt and ff_hot and redraws its plot, `make thd-band` sweeps a 1.2 Vppd tone from 100 kHz to 1.9 MHz and runs two tones at each corner's trimmed code and draws doc/thd_band.png, `make plots` runs the benches behind the datasheet's plots and per-block power at the three corners and redraws the plots, and `make crossings` runs every bench at the corner crossings. `python3 benches/datasheet_tables.py build/signoff/txfilter build/plots` prints the datasheet's tables from a CI run and a `make plots` run.
 
 ## Contents
 

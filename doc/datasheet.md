@@ -7,7 +7,7 @@ kasdual-txfilter is a fully differential active-RC Butterworth low-pass filter f
 ```
              MODE TRIM[3:0] PD                      IREF (10 uA in)
                     |                                   |
-                 [ctrl] ---- switch and trim drives   [bias] --- 7.25, 9.25 and 10.5 uA to the three
+                 [ctrl] ---- switch and trim drives   [bias] --- 7.25, 9.5 and 10.5 uA to the three 
                                                             op-amps in WCDMA, 2.75 uA to the first
                                                             and last in GSM (middle one off)
 INP/INN --+--> [real_pole] --> [biquad_low_q] --> [biquad_high_q] --> OUTP/OUTN
@@ -52,45 +52,54 @@ You trim the cutoff once for each part, at 27 C and 3.3 V in WCDMA mode. Step TR
 
 ## Characteristics
 
-The figures are from the CI run of `signoff run signoff/txfilter.toml` with each op-amp at its own WCDMA bias on 2026-12-24 (`.ci/run` on a clean clone of commit 915321b), which simulates the whole filter on transistors with the drawn op-amp's extracted netlist (Magic, capacitance only) in all three op-amps and the drawn trim arrays' extracted netlists (Magic's, capacitance only, each switch's fingers merged) in all ten arrays, and the rest on its schematic with estimated wire loads between the blocks. A source marked extracted is a figure of the op-amp's own loops or open-loop response, transistors is the whole filter with the extracted op-amp and arrays inside, and model is the real-number model. The corners are tt (3.3 V, 27 C), ss_cold (ss MOS, wcs passives, 3.0 V, -40 C) and ff_hot (ff MOS, bcs passives, 3.6 V, 85 C). Where a row has mismatch samples, the nominal figure is followed by the range over 10 samples. The later tables are from the same CI run, printed by `benches/datasheet_tables.py`, except the power of each block, which is from the `make plots` run of the same circuits, and the derivation's table, which `model/bench_compare.py` printed from the CI run. The plots are from the `make plots` run.
+The figures are from the CI run of `signoff run signoff/txfilter.toml` with the drawn networks on 2026-12-24 (`.ci/run` on a clean clone of commit bd502bc), which simulates the whole filter on transistors with the drawn op-amp's extracted netlist (Magic, capacitance only) in all three op-amps and the drawn networks' extracted netlists, arrays included (Magic's, capacitance only, each switch's fingers merged), and the rest on its schematic with estimated wire loads between the blocks. A row marked extracted is a figure of the op-amp's own loops or open-loop response, a model row is the real-number model's, and every other row is the whole filter's on transistors with the extracted op-amp and networks inside. The corners are tt (3.3 V, 27 C), ss_cold (ss MOS, wcs passives, 3.0 V, -40 C) and ff_hot (ff MOS, bcs passives, 3.6 V, 85 C). Where a row has mismatch samples, the nominal figure is followed by the range over 10 samples. The later tables (trim, spread, offset, noise, power of each block, loops, op-amp and model) are from the CI run of commit 915321b, with the networks on their schematics and the middle op-amp at 7.25 uA, and were not printed again for the drawn networks; the distortion across the band and the networks' tables name their own runs, and the design notes compare the drawn networks with the schematic ones at the final bias. The plots but the THD against tone are from the `make plots` run of commit 915321b.
 
-| Figure | Limit | tt | ss_cold | ff_hot | Source, bench |
-|---|---|---|---|---|---|
-| WCDMA cutoff after trim, MHz | 3.15 to 3.85 | 3.461; 3.445 to 3.461 | 3.484; 3.467 to 3.483 | 3.413; 3.408 to 3.497 | transistors, trim |
-| WCDMA cutoff at code 1000, no trim, MHz | 3.15 to 3.85 at tt | 3.354 | 2.781 | 4.122 | transistors, trim |
-| WCDMA passband flatness to 1.92 MHz, dB | at most 0.3 | 0.039 | 0.085 | 0.025 | transistors, trim |
-| WCDMA attenuation at 7.2 MHz, dB | at least 22 | 31.75 | 31.40 | 32.41 | transistors, trim |
-| WCDMA attenuation at 5.4, 10, 13.5 and 20 MHz, dB | | 19.39, 45.57, 57.73, 72.62 | 18.97, 45.39, 57.83, 73.37 | 20.14, 46.02, 57.84, 71.98 | transistors, trim |
-| GSM cutoff after trim, kHz | 345 to 465 | 401.6 | 404.7 | 395.3 | transistors, trim |
-| GSM passband flatness to 140 kHz, dB | at most 0.2 | 0.004 | 0.004 | 0.012 | transistors, trim |
-| GSM attenuation at 3.2 MHz, dB | at least 50 | 53.17 | 52.73 | 53.07 | model, model |
-| GSM attenuation at 3.2 MHz, dB | | 53.42 | 53.38 | 53.62 | transistors, trim |
-| Passband gain at 400 kHz, dB | -1 to 1 | -0.059 | +0.157 | -0.314 | transistors, thd |
-| THD, 1.2 Vppd at 400 kHz, WCDMA, worse of codes 0000 and 1111, dBc | at most -55, and -65 (own row) | -72.92; -72.89 to -70.57 | -73.24; -73.27 to -71.37 | -72.32; -72.25 to -69.64 | transistors, thd |
-| Output common mode under the 400 kHz tone, V | 1.35 to 1.45 | 1.3701 to 1.4007 | 1.3702 to 1.3974 | 1.3687 to 1.4038 | transistors, thd |
-| THD, 1.2 Vppd at 100 kHz, GSM, worse of codes 0000 and 1111, dBc | at most -55 | -84.81 | -86.25 | -81.08 | transistors, thd_gsm |
-| Output noise, 10 kHz to 3.84 MHz, uV rms | | 104.6 | 92.1 | 114.3 | transistors, trim |
-| Dynamic range at the output, dB | at least 70 | 72.11; 72.04 to 72.15 | 73.42; 73.35 to 73.45 | 71.08; 71.03 to 71.17 | transistors, trim |
-| GSM output noise, 10 kHz to 400 kHz, uV rms | | 54.05 | 48.83 | 57.33 | transistors, trim |
-| GSM dynamic range at the output, dB | at least 75 | 77.66; 77.63 to 77.67 | 78.60; 78.57 to 78.60 | 77.07; 77.05 to 77.10 | transistors, trim |
-| Supply power, WCDMA, 1.2 Vppd at 400 kHz, mW | at most 12 at tt, and 11.0 in every tt sample (own row) | 9.77; 9.58 to 9.92 | 8.75 | 10.84 | transistors, thd |
-| Supply power, GSM, static 100 mV input, mW | at most 2.5 at tt | 2.05; 1.99 to 2.09 | 1.87 | 2.24 | transistors, startup |
-| Supply power, GSM, 1.2 Vppd at 100 kHz, mW | at most 2.5 at tt | 2.16 | 1.95 | 2.39 | transistors, thd_gsm |
-| Output common mode, WCDMA, V | 1.35 to 1.45 | 1.397; 1.390 to 1.400 | 1.393; 1.386 to 1.397 | 1.400; 1.393 to 1.403 | transistors, startup |
-| Output common mode, GSM, V | 1.35 to 1.45 | 1.398; 1.389 to 1.402 | 1.395; 1.387 to 1.400 | 1.400; 1.392 to 1.405 | transistors, startup |
-| Settling after PD falls, us | at most 10 | 1.034 | 1.251 | 0.847 | transistors, startup |
-| Settling after MODE returns to WCDMA, us | at most 10 | 0.593 | 0.685 | 0.508 | transistors, startup |
-| Input pin current in power-down, both modes, nA | at most 100 | 0.022; 0.021 to 0.023 | 0.017; 0.017 | 1.21; 1.08 to 1.35 | transistors, startup |
-| Signal pin current in power-down, inputs and outputs, both modes, codes 0000 and 1111, nA | at most 100 | 0.006 | 0.002 | 2.84 | transistors, dc_points |
-| Operating points in GSM and power-down reached only by ngspice's transient fallback | none | none | none | none | transistors, dc_points |
-| Op-amp differential margin in its filter, worst of ten loops, deg | at least 55 | 72.71 | 78.01 | 68.14 | extracted, loop |
-| Op-amp common-mode margin in its filter, worst of ten loops, deg | at least 55 | 69.67 | 70.73 | 68.80 | extracted, loop |
-| Op-amp 1 DC gain, 2 pF and own sense, dB | at least 78 at ss_cold (stretch, missed) | 68.06 | 69.88 | 66.08 | extracted, opamp |
-| Op-amp 1 unity-gain frequency with 2.7 kOhm and 2 pF, MHz | at least 60 | 77.3 | 99.3 | 68.6 | extracted, opamp |
-| Op-amp 1 non-dominant pair, MHz and Q | Q 0.4 to 0.7 | 212.5, 0.465 | 218.8, 0.513 | 233.1, 0.438 | extracted, opamp_roots |
-| Op-amp 2 non-dominant pair, MHz and Q | Q 0.4 to 0.7 | 212.7, 0.465 | 218.4, 0.512 | 233.7, 0.439 | extracted, opamp_roots |
-| Op-amp 3 non-dominant pair, MHz and Q | Q 0.4 to 0.7 | 243.3, 0.523 | 243.8, 0.570 | 237.5, 0.474 | extracted, opamp_roots |
-| Model's WCDMA cutoff against transistors, % | -3 to 3 | +0.60 | +1.70 | -0.24 | model, model |
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| WCDMA cutoff after trim, MHz (bench trim) | 3.15 to 3.85 | 3.449; 3.441 to 3.560 | 3.469; 3.467 to 3.615 | 3.493; 3.408 to 3.491 |
+| Trim code chosen, nominal and samples | 0001 to 1110 (own row) | 0111; 0110 to 0111 | 0010; 0001 to 0010 | 1101; 1101 to 1110 |
+| WCDMA cutoff at code 1000, MHz | 3.15 to 3.85 (tt) | 3.344 | 2.774 | 4.105 |
+| WCDMA attenuation at 7.2 MHz, dB | at least 22 | 31.76 | 31.42 | 31.34 |
+| WCDMA passband flatness to 1.92 MHz, dB | at most 0.3 (own row) | 0.068 | 0.115 | 0.012 |
+| GSM cutoff after trim, kHz | 345 to 465 | 397.8 | 400.5 | 402.0 |
+| GSM passband flatness to 140 kHz, dB | at most 0.2 (own row) | 0.010 | 0.016 | 0.004 |
+| GSM attenuation at 3.2 MHz after trim, dB (transistors, bench trim) |  | 53.50 | 53.46 | 53.04 |
+| Passband gain at 10 kHz, dB (bench trim) |  | -0.022 | +0.174 | -0.278 |
+| Output swing for the 1.2 Vppd drive at 400 kHz, Vppd |  | 1.197 | 1.224 | 1.162 |
+| Output noise, 10 kHz to 3.84 MHz, uV rms |  | 103.4 | 91.1 | 112.0 |
+| Dynamic range at the output, 10 kHz to 3.84 MHz, dB | at least 70 | 72.24; 72.19 to 72.36 | 73.53; 73.48 to 73.68 | 71.29; 71.18 to 71.33 |
+| GSM output noise, 10 kHz to 400 kHz, uV rms |  | 53.81 | 48.59 | 56.96 |
+| GSM dynamic range at the output, 1.2 Vppd at 100 kHz, dB | at least 75 (own row) | 77.70; 77.69 to 77.73 | 78.63; 78.63 to 78.69 | 77.12; 77.10 to 77.14 |
+| Output offset, DAC at its common mode, mV (samples) |  | -2.58 to 4.45 | -2.44 to 4.20 | -2.67 to 4.68 |
+| THD, 1.2 Vppd at 400 kHz, worse of codes 0000 and 1111, dBc (bench thd) | at most -55, and -65 (own row) | -78.89; -79.43 to -73.97 | -78.18; -78.78 to -74.62 | -79.19; -79.57 to -72.68 |
+| THD, 1.2 Vppd at 1 MHz, worse of codes 0000 and 1111, dBc | at most -65 (own row) | -69.58; -70.54 to -68.60 | -69.75; -70.84 to -68.84 | -67.23; -68.32 to -66.46 |
+| Output common mode under the 400 kHz tone, lowest to highest, V | 1.35 to 1.45 (own rows) | 1.3748 to 1.4032 | 1.3749 to 1.4001 | 1.3737 to 1.4062 |
+| Passband gain at 400 kHz, dB | -1 to 1 | -0.034 | +0.174 | -0.279 |
+| Supply power, WCDMA, 1.2 Vppd at 400 kHz, mW | at most 12 (tt), and 11.0 on every tt sample (own row) | 10.47; 10.33 to 10.77 | 9.39 | 11.60 |
+| Supply power, GSM, static 100 mV input, mW (bench startup) | at most 2.5 (tt, own row on every tt sample) | 2.05; 1.98 to 2.13 | 1.87 | 2.24 |
+| Supply power, GSM, 1.2 Vppd at 100 kHz, mW (bench thd_gsm) | at most 2.5 (tt, own row) | 2.16 | 1.95 | 2.39 |
+| Differential phase margin, worst of ten loops, deg (bench loop), extracted | at least 55 | 73.35 | 78.71 | 68.70 |
+| Worst GSM loop, differential, deg |  | 82.68 | 86.64 | 76.99 |
+| Common-mode phase margin, worst of ten loops, deg, extracted | at least 55 | 69.54 | 70.68 | 68.57 |
+| Output common mode, WCDMA, V (bench startup) | 1.35 to 1.45 | 1.397; 1.393 to 1.403 | 1.393; 1.389 to 1.400 | 1.400; 1.396 to 1.406 |
+| Output common mode, GSM, V | 1.35 to 1.45 | 1.398; 1.393 to 1.405 | 1.395; 1.391 to 1.403 | 1.400; 1.396 to 1.408 |
+| Settled output for a 100 mV static input, mV | 60 to 140 (own row) | 99.8; 97.4 to 104.0 | 102.0; 99.8 to 106.0 | 96.8; 94.4 to 101.3 |
+| Settling after PD falls, us | at most 10 | 1.035 | 1.251 | 0.847 |
+| Settling after MODE returns to WCDMA, us, code 1111 | at most 10 (own row) | 0.584 | 0.673 | 0.500 |
+| Input pin current in power-down, both modes, nA | at most 100 (own row) | 2.89; 2.84 to 2.95 | 3.21; 3.19 to 3.40 | 3.29; 3.26 to 3.42 |
+| Signal pin current in power-down, inputs and outputs, both modes, codes 0000 and 1111, nA (bench dc_points) | at most 100 (own row) | 0.006 | 0.002 | 1.421 |
+| Operating points in GSM and power-down that needed ngspice's transient fallback | none (own row) | none | none | none |
+| GSM THD, 1.2 Vppd at 100 kHz, worse of codes 0000 and 1111, dBc (bench thd_gsm) | at most -55 (own row) | -84.83 | -86.25 | -81.13 |
+| Op-amp 1 unity-gain frequency with the first section's load, MHz (bench opamp) | at least 60 (own row) | 77.3 | 99.3 | 68.6 |
+| Op-amp 1 DC gain, 2 pF and own sense, dB, extracted | at least 78 (stretch, ss_cold) | 68.06 | 69.88 | 66.08 |
+| Op-amp non-dominant pair, MHz and Q, extracted (bench opamp_roots), op-amps 1, 2 and 3 | Q 0.4 to 0.7 (own rows) | 212.4, 0.465; 236.2, 0.509; 243.3, 0.523 | 218.8, 0.513; 236.7, 0.554; 243.8, 0.570 | 233.1, 0.438; 219.8, 0.452; 237.5, 0.474 |
+| Op-amp nulling zero, MHz, extracted, op-amps 1, 2 and 3 |  | 119.3; 110.3; 106.4 | 93.5; 84.7; 81.9 | 204.1; 130.3; 137.3 |
+| GSM op-amp G: unity gain, MHz, and pair, MHz and Q, extracted |  | 56.2; 107.8, 0.539 | 92.2; 107.5, 0.589 | 41.6; 106.8, 0.488 |
+| Model's WCDMA cutoff against transistors at the model's code, % (bench model) | -3 to 3 | +1.16 | +2.31 | +0.36 |
+| Model's code (27 C, 3.3 V) |  | 0111 | 0010 | 1101 |
+| Model's GSM cutoff against transistors, % |  | +3.395 | +4.524 | +2.565 |
+| GSM attenuation at 3.2 MHz, dB, model (transistors at the same code) | at least 50 (stretch) | 53.18 (53.50) | 52.72 (53.46) | 53.08 (53.04) |
+| Model's smallest fall of the cutoff a code step, both modes, % | at least 1 (own row) | 2.74 | 2.74 | 2.72 |
 
 The startup and dc_points benches run at code 1111, where the settling after a mode change is the slowest of all codes, and the thd, thd_gsm and loop benches at codes 0000 and 1111. The dc_points bench takes the operating points in GSM and in power-down in both modes, at codes 0000 and 1111, with no shunts and no first guess, at each corner without mismatch samples, which move neither a node's DC path nor the leakage of the off op-amp that sets the output pins' current. The limits are the specification's, except the passband flatness, the common mode under the tone, the GSM THD, the GSM dynamic range, both GSM power rows, the settling after a mode change, the pin current in power-down, the operating points, the loaded unity-gain frequency, the pair's Q, the WCDMA power of 11.0 mW in every tt sample and THD of -65 dBc, which are the project's own rows. The op-amp rows are taken at each op-amp's own WCDMA bias (opamp bench: op-amp A and its loaded twin B at op-amp 1's, A2 and A3 at op-amps 2 and 3's). The GSM attenuation at 3.2 MHz is the specification's stretch row on the model, and the transistor figure beside it is at the code that the transistor search picks.
 

@@ -504,3 +504,20 @@ Each row holds a ratio within 2% of its value with the networks on their schemat
 
 The table compares the filter with the networks on their schematics (drawn arrays inside, as before the networks were drawn) and with their extracted netlists, at the final bias (7.25, 9.5 and 10.5 uA), with no mismatch samples. The schematic figures are from `signoff sim signoff/txfilter.toml trim thd loop --corner tt,ss_cold,ff_hot --samples 0` on a copy whose configuration leaves out the networks' layout keys and lists the arrays with theirs. The drawn figures are from the CI run of the same circuits.
 
+| Figure | tt schematic | tt drawn | ss_cold schematic | ss_cold drawn | ff_hot schematic | ff_hot drawn |
+|---|---|---|---|---|---|---|
+| Code picked at 27 C and 3.3 V | 0111 | 0111 | 0010 | 0010 | 1110 | 1101 |
+| WCDMA cutoff after trim, MHz | 3.465 | 3.449 | 3.489 | 3.469 | 3.416 | 3.493 |
+| WCDMA cutoff at code 1000, MHz | 3.358 | 3.344 | 2.784 | 2.774 | 4.126 | 4.105 |
+| WCDMA passband flatness, dB | 0.041 | 0.068 | 0.086 | 0.115 | 0.020 | 0.012 |
+| GSM cutoff, kHz | 401.6 | 397.8 | 404.8 | 400.5 | 395.2 | 402.0 |
+| THD at 400 kHz, code 0000 / 1111, dBc | -79.37 / -78.68 | -79.37 / -78.89 | -78.33 / -78.24 | -78.18 / -78.28 | -79.75 / -78.85 | -79.78 / -79.19 |
+| THD at 1 MHz, code 0000 / 1111, dBc | -69.64 / -68.39 | -69.58 / -69.58 | -69.74 / -71.22 | -69.75 / -72.54 | -69.35 / -66.30 | -69.17 / -67.23 |
+| Dynamic range, dB | 72.19 | 72.24 | 73.48 | 73.53 | 71.18 | 71.29 |
+| Worst differential / common-mode loop, deg | 73.26 / 69.74 | 73.35 / 69.54 | 78.61 / 70.85 | 78.71 / 70.68 | 68.67 / 68.80 | 68.70 / 68.57 |
+
+The networks' wiring adds 0.2 to 0.6% to the capacitance at code 1000, so the cutoff at that code falls by 0.4 to 0.5% and ff_hot picks one code lower. Every code still keeps a spare code at each end (ss_cold samples pick 0001 or 0010, ff_hot samples 1101 or 1110, CI run), so the units were not re-centred. The passive ratios of each network in both views are in the datasheet (Networks); the largest difference is 0.51%, Cf against the high-Q C2 at ff_hot.
+
+## CI time with the drawn networks
+
+`.ci/run` on a clean clone of the commit before the drawn networks (b81c8d2) took 38 min 3 s, 141.6 CPU-minutes of user time and 3.3 of system time, 144.9 in all (`time bash .ci/run`, empty HOME, CI=true). Other simulations ran beside it on the same machine for most of that run, so its wall time is not comparable and its CPU time reads somewhat high. The first run with the drawn networks and the 1 MHz rows (commit 2fbe0c2) failed: the trim bench's noise copy, on the default solver, found no operating point in one tt sample ("singular matrix" on nodes of the extracted resistor rows, then gmin and source stepping failed), and its transient fallback had not finished after 30 minutes. Every fixture netlist now carries rshunt=1e12, with which the same sample's operating point converged by Newton in 2.2 s, and the search steps the TRIM sources in place instead of resetting the circuit for each code, which took the trim bench from 123 s to 98 s with every printed figure unchanged (same sample, run by hand). The next run (commit bd502bc), alone on the machine, was green in 33 min 39 s, 173.8 CPU-minutes of user time and 4.3 of system time, 178.1 in all: 1.23 times the run before. The wall time is over the 30 minutes that CI aims at on 8 cores. The 1 MHz runs add about 48 s to each of the thd bench's 33 runs, the networks' configuration about 5 minutes of wall time, and the extracted networks about 14% to each trim run (scratch profile of one tt sample, 123 s against 108 s with the networks on their schematics). The commit before was not run again alone, so the ratio rests on a before figure taken beside other work, and the pair is in signoff/pending.
