@@ -12,6 +12,27 @@ CI judges every row at tt, ss_cold and ff_hot. The specification's ranges also a
 | sf | sf (slow NMOS, fast PMOS) | bcs | 3.0 V | 85 C |
 | fs | fs (fast NMOS, slow PMOS) | wcs | 3.6 V | -40 C |
 
+## Results with the drawn networks
+
+The figures below are from one run of `make crossings` on 2026-12-24 with the drawn networks' extracted netlists and each op-amp at its final WCDMA bias (7.25, 9.5 and 10.5 uA), on commit c03cc77. Every block worked at every crossing, and two rows missed there, which `signoff/pending` lists: THD at 1 MHz at ss_bcs, and the fit of op-amp 2's open-loop response at sf, whose failure also stops the model bench there.
+
+| Figure | Limit | ss_hot | ff_cold | ss_bcs | ff_wcs | ff_hot_low | sf | fs |
+|---|---|---|---|---|---|---|---|---|
+| Trim code | | 1101 | 0010 | 1101 | 0010 | 1101 | 1101 | 0010 |
+| WCDMA cutoff after trim, MHz | 3.15 to 3.85 | 3.474 | 3.479 | 3.534 | 3.435 | 3.487 | 3.483 | 3.473 |
+| GSM cutoff, kHz | 345 to 465 | 402.4 | 400.4 | 406.7 | 396.1 | 402.2 | 402.3 | 400.2 |
+| Dynamic range, dB | at least 70 | 71.08 | 73.65 | 72.25 | 72.26 | 71.23 | 71.18 | 73.66 |
+| THD at 400 kHz, worse code, dBc | at most -55, -65 own | -78.25 | -78.72 | -76.98 | -80.30 | -79.48 | -79.60 | -74.73 |
+| THD at 1 MHz, worse code, dBc | at most -65 own | -68.23 | -70.13 | **-64.18** | -70.37 | -68.45 | -69.03 | -66.44 |
+| WCDMA power, mW | | 9.55 | 9.45 | 10.56 | 10.41 | 9.62 | 9.56 | 11.40 |
+| GSM THD, dBc | at most -55 own | -79.02 | -88.42 | -81.47 | -87.48 | -80.44 | -80.09 | -85.15 |
+| Settling after PD falls, us | at most 10 | 0.868 | 1.237 | 0.860 | 1.225 | 0.859 | 0.866 | 1.224 |
+| Worst differential / common-mode loop, deg | at least 55 | 68.74 / 69.84 | 78.68 / 69.56 | 69.46 / 67.78 | 77.72 / 71.04 | 68.59 / 68.56 | 68.17 / 69.73 | 80.96 / 70.04 |
+| Op-amp pair Q, op-amps 1, 2 and 3 | 0.4 to 0.7 own | 0.428, 0.457, 0.459 | 0.528, 0.569, 0.586 | 0.450, 0.469, 0.485 | 0.502, 0.543, 0.559 | 0.439, 0.455, 0.476 | 0.430, **no fit**, 0.463 | 0.524, 0.566, 0.582 |
+| Model against transistors, % | -3 to 3 | +0.48 | +2.21 | +0.40 | +2.17 | +0.41 | **not run** | +2.36 |
+
+At ss_bcs (slow MOS with fast passives, 3.3 V, 27 C) the 1 MHz tone reads -64.18 dBc, nominal, at its trimmed code 1101, 0.8 dB above the row that holds -65 dBc at the three corners; the slow NMOS second stages of the middle and last op-amps carry less current into the fast passives' larger loads. At sf the fit of op-amp 2 at 9.5 uA finds a zero and a pole near 4.3 GHz that nearly cancel, which the data place only within 50%, so the fit refuses it; the model bench, which fits the same op-amp, then stops. The earlier results below are from the run before the networks were drawn.
+
 ## Results
 
 The figures below are from one run of the crossings on 2026-12-24 (`make crossings`, that is `signoff sim benches/crossings.toml opamp opamp_roots loop thd thd_gsm startup dc_points trim model --corner ss_hot,ff_cold,ss_bcs,ff_wcs,ff_hot_low,sf,fs --samples 0`), on the filter with each op-amp at its own WCDMA bias (7.25, 7.25 and 10.5 uA) and the first and last op-amps at 2.75 uA with a 2.0 kOhm nulling resistance in GSM. The drawn op-amp's and the drawn trim arrays' extracted netlists are in every bench, and the rest of the filter is on its schematic. Every block worked at every crossing, and every row whose limit applies there was met. `signoff sim` also judges the rows that apply only at tt (the cutoff at code 1000) and the stretch DC gain row at these corners, so `make crossings` ends with an error on those misses. They are shown for information. The rows with mismatch samples (THD, the common mode under the tone, the GSM power and the power-down pin current among them) are not judged by `signoff sim` without samples, and their nominal figures are given here.
