@@ -70,7 +70,7 @@ The trim code is chosen at 27 C and 3.3 V for each corner and mismatch sample, t
 | GSM attenuation at 3.2 MHz, dB, model (transistors at the same code) | at least 50 (stretch) | 53.18 (53.50) | 52.72 (53.46) | 53.08 (53.04) |
 | Model's smallest fall of the cutoff a code step, both modes, % | at least 1 (own row) | 2.74 | 2.74 | 2.72 |
 
-The op-amp DC gain misses its stretch row, which gates nothing, and stands in `signoff/pending` with its three attempts. Rows marked as own rows are the project's, added in `signoff/txfilter.toml` beside the specification's. The THD row holds the worse of codes 0000 and 1111, which bound every code, and `make thd-codes` sweeps all 16 codes at tt and ff_hot (worst -81.74 dBc at 1111 at ff_hot, nominal, in its run with the arrays on their schematics and every op-amp at 10 uA, not run again since). Each biquad's differential capacitor is two half arrays wired anti-parallel, so both of its nodes carry the same switches and bottom plates. The dynamic range is taken at the output, from the swing that the 1.2 Vppd drive gives at the corner and code. The model picks its code at 27 C and 3.3 V as the trim bench does, and picks the nominal transistors' code at every corner. It reads the trim arrays and networks from their schematics and misses the drawn arrays' off capacitance and the networks' wiring, so its cutoff lies up to 2.31% above the transistors'. It takes each op-amp fitted at its own WCDMA bias, and in GSM the op-amp fitted at the GSM operating point. The crossings that CI does not run (slow and hot, fast and cold, fast and hot at low supply, transistors against passives, and the skewed sf and fs corners) are recorded in `doc/crossings.md`, run with the extracted op-amp and arrays before the networks were drawn and before the middle op-amp's bias rose to 9.5 uA; `make crossings` was not run again with the drawn networks, which `signoff/pending` lists. The op-amp fit names the pair at every crossing, and the model runs at all seven. Where the nulling zero falls within 5% of a real pole of the pair, as it did at ss_hot with every op-amp at 10 uA, the fit keeps that doublet if the data place both roots and says so. The op-amp's compensation derivation models every filter loop as built, with the trim arrays on their schematics, and agrees with the loop bench of the extracted op-amp and arrays within 1.67 degrees on the 18 WCDMA loops, each at its op-amp's own bias, and 2.31 degrees on the 12 GSM loops (`python3 model/bench_compare.py --bench` on the CI run, see the datasheet).
+The op-amp DC gain misses its stretch row, which gates nothing, and stands in `signoff/pending` with its three attempts. Rows marked as own rows are the project's, added in `signoff/txfilter.toml` beside the specification's. The THD row holds the worse of codes 0000 and 1111, which bound every code, and `make thd-codes` sweeps all 16 codes at tt and ff_hot (worst -81.74 dBc at 1111 at ff_hot, nominal, in its run with the arrays on their schematics and every op-amp at 10 uA, not run again since). Each biquad's differential capacitor is two half arrays wired anti-parallel, so both of its nodes carry the same switches and bottom plates. The dynamic range is taken at the output, from the swing that the 1.2 Vppd drive gives at the corner and code. The model picks its code at 27 C and 3.3 V as the trim bench does, and picks the nominal transistors' code at every corner. It reads the trim arrays and networks from their schematics and misses the drawn arrays' off capacitance and the networks' wiring, so its cutoff lies up to 2.31% above the transistors'. It takes each op-amp fitted at its own WCDMA bias, and in GSM the op-amp fitted at the GSM operating point. The crossings that CI does not run (slow and hot, fast and cold, fast and hot at low supply, transistors against passives, and the skewed sf and fs corners) are recorded in `doc/crossings.md`, run with the extracted op-amp and networks at the final bias. THD at 1 MHz misses its -65 dBc at ss_bcs (-64.18 dBc, nominal), and the fit of op-amp 2 fails at sf, so the model does not run there; both stand in `signoff/pending`. The op-amp fit names the pair at six of the seven crossings. Where the nulling zero falls within 5% of a real pole of the pair, as it did at ss_hot with every op-amp at 10 uA, the fit keeps that doublet if the data place both roots and says so. The op-amp's compensation derivation models every filter loop as built, with the trim arrays on their schematics, and agrees with the loop bench of the extracted op-amp and arrays within 1.67 degrees on the 18 WCDMA loops, each at its op-amp's own bias, and 2.31 degrees on the 12 GSM loops (`python3 model/bench_compare.py --bench` on the CI run, see the datasheet).
 
 In WCDMA each op-amp runs its own bias from the bias block's mirror legs (section (e) of the derivation). The first op-amp runs at 7.25 uA, where the derivation's floor on its loaded unity gain, 80 MHz at tt, binds (77.3 MHz on the opamp bench, against the 60 MHz of the row). The middle and last op-amps' class-A second stages set THD across the band: a tone near 1 MHz keeps its third harmonic in the band, and THD peaks at 1.2 MHz. Their floors are therefore 0.92 and 1.4 times their peak loads, from the thd bench at 1 MHz and at 1.2 MHz with 10 mismatch samples at ff_hot, which give 9.5 and 10.5 uA. A row of the project's own holds THD at 1 MHz at -65 dBc or below at every corner and sample (worst -66.46 dBc), and `make thd-band` sweeps the band at each corner's trimmed code (design notes, distortion near 1 MHz). The 400 kHz row keeps its -65 dBc (worst -72.68 dBc), and the power row of the project's own holds 11.0 mW in every tt sample (worst 10.77 mW).
 
