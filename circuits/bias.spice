@@ -13,7 +13,7 @@ XM0 NS0 NB VSS VSS sg13_hv_nmos w=10u l=2u ng=1
 * IB1 and IB3 are each a GSM leg, always on, and a WCDMA leg whose cascode gate CG2
 * opens in GSM, as IB2's whole output does.
 * GSM legs, 2.75 uA, where each second stage carries 1.2 times its GSM peak load
-* (model/compensation.py, GSM operating point)
+* (model/gsm_operating_point.py)
 XMC1G IB1 IREF NS1G VSS sg13_hv_nmos w=2.75u l=2u ng=1
 XM1G NS1G NB VSS VSS sg13_hv_nmos w=2.75u l=2u ng=1
 XMC3G IB3 IREF NS3G VSS sg13_hv_nmos w=2.75u l=2u ng=1

@@ -74,7 +74,7 @@ set ports {IP IN GP GN OP ON VP VN WC WCB GS GSB VDD VSS}
 # the arrays' Metal3 trunks, top first
 set thin_nets {VSS VDD T3 T2 T1 T0 TB3 TB2 TB1 TB0}
 
-# Draw one cell a run, named by NETWORK: a second gds write in one Magic session
+# Draw one cell a run, named by NETWORK: a second gds write in one run of Magic
 # leaves pSD out of the rppd cells that the first one wrote.
 if {![info exists env(NETWORK)] || ![info exists devices($env(NETWORK))]} {
     puts stderr "networks: set NETWORK to one of [lsort [array names devices]]"

@@ -252,7 +252,7 @@ The noise is from ngspice's .noise analysis of the whole filter. The shares are 
 | Op-amp | WCDMA | GSM | Power-down |
 |---|---|---|---|
 | op-amp 1 | 7.25 uA bias, Rc 820 Ohm, 2.60 mW | 2.75 uA bias, Rc 2.0 kOhm, 1.01 mW | off, outputs pulled to VSS |
-| op-amp 2 | 7.25 uA bias, Rc 820 Ohm, 2.60 mW | off, outputs pulled to VSS | off, outputs pulled to VSS |
+| op-amp 2 | 9.5 uA bias, Rc 820 Ohm, 3.48 mW (derivation; the power bench was not run again at this bias) | off, outputs pulled to VSS | off, outputs pulled to VSS |
 | op-amp 3 | 10.5 uA bias, Rc 820 Ohm, 3.75 mW | 2.75 uA bias, Rc 2.0 kOhm, 1.01 mW | off, outputs high-impedance |
 
 The tail mirrors 30 times the bias and each second stage carries about 37.5 times it (217.5 and 274 uA a side at 7.25 uA, 315 and 393 uA at 10.5 uA, 82.5 and 106.5 uA at 2.75 uA, from the derivation). The power is that of the table above at tt. The op-amp section gives each bias and the floor that sets it.
@@ -330,10 +330,10 @@ Section (e) of the derivation, in `model/wcdma_bias.py`, keeps the drawn op-amp'
 | Op-amp | Bias, uA | Binding floor | Second stage against its peak load (worst corner) | Power at tt, mW, derivation | Power at tt, mW, bench power |
 |---|---|---|---|---|---|
 | 1 | 7.25 | loaded unity gain (80.9 MHz at tt) | 1.08 x 255 uA | 2.67 | 2.60 |
-| 2 | 7.25 | loaded unity gain, and 0.7 x its peak load | 0.71 x 385 uA | 2.67 | 2.60 |
-| 3 | 10.5 | dynamic range of all three | 1.42 x 278 uA | 3.84 | 3.75 |
+| 2 | 9.5 | second stage against 0.92 x its peak load, from THD at 1 MHz and 1.2 MHz | 0.93 x 385 uA | 3.48 | not run at this bias |
+| 3 | 10.5 | second stage against 1.4 x its peak load, from THD at 1 MHz | 1.42 x 278 uA | 3.84 | 3.75 |
 
-The derivation gives a fall of the dynamic range of 0.159, 0.133 and 0.179 dB at tt, ss_cold and ff_hot, and the trim bench 0.10, 0.07 and 0.13 dB (72.11, 73.42 and 71.08 dB against 72.21, 73.49 and 71.21 dB at 10 uA each, CI runs of this point and of the GSM operating point). The derivation's figures are from `python3 model/compensation.py`, section (e), and the bench power from the `make plots` run.
+At the present bias the derivation gives a fall of the dynamic range of 0.046, 0.041 and 0.046 dB at tt, ss_cold and ff_hot (`make compensation`). At the earlier point of 7.25, 7.25 and 10.5 uA it gave 0.159, 0.133 and 0.179 dB, and the trim bench 0.10, 0.07 and 0.13 dB (72.11, 73.42 and 71.08 dB against 72.21, 73.49 and 71.21 dB at 10 uA each, CI runs of this point and of the GSM operating point). The derivation's figures are from `python3 model/compensation.py`, section (e), and the bench power from the `make plots` run.
 
 **GSM operating point**
 

@@ -480,7 +480,7 @@ The three section networks are drawn by layout/networks.tcl, one Magic run a cel
 
 The schematics now show every drawn unit and every switch device as its own instance. A row of n units carries n - 1 extra pairs of rppd heads (rzspec/w, 17.5 Ohm an end at 2 um), so each unit is shortened to hold the row's total. The first section's GSM segments are eight units of 19.41 um, the high-Q GSM R3 eight of 18.73 um, and its GSM input and R2 segments two of 20.63 and 15.60 um. The totals moved by -0.015% to +0.034% at tt (ngspice against the single bars). Every other resistor is one unit at its former length.
 
-Two things were met on the way. A second `gds write` in one Magic session left pSD out of the rppd cells that the first one had written, which broke LVS, so the script draws the cell that NETWORK names and `make layout` runs it once a cell. The model's network reader took each mode switch as one tgate instance and refused the two bare devices, so it now pairs each switch NMOS with the PMOS beside it (same nets, complement drive, twice the width) and reads the pair as one switch of the NMOS width; a PMOS of the wrong width or drive, or one without its NMOS, fails (tests/test_model.py).
+Two things were met on the way. A second `gds write` in one run of Magic left pSD out of the rppd cells that the first one had written, which broke LVS, so the script draws the cell that NETWORK names and `make layout` runs it once a cell. The model's network reader took each mode switch as one tgate instance and refused the two bare devices, so it now pairs each switch NMOS with the PMOS beside it (same nets, complement drive, twice the width) and reads the pair as one switch of the NMOS width; a PMOS of the wrong width or drive, or one without its NMOS, fails (tests/test_model.py).
 
 | Cell | Size, um | Area, um2 | MOS fingers extracted, merged | rppd units with dummies | MIM squares |
 |---|---|---|---|---|---|
