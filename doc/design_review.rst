@@ -207,3 +207,8 @@ The plan of the filter was reviewed before any circuit was designed, by reviewer
      - The 1 MHz rows at two codes on 33 corner samples add about 30 to 40 CPU-minutes at the thd bench's length, against CI's 107 to 150 CPU-minutes and an aim of 30 minutes.
      - The 1 MHz runs settle for three periods and measure four at 100 points a period, which reads within 0.16 dB of 20 periods at 400 points. The networks' ratio bench takes one pair of operating points a mode and one AC run a half, on KLU. CI's CPU time is compared with the commit before on the same machine.
      - ``time bash .ci/run`` on clean clones, empty HOME: 178.1 CPU-minutes and 33 min 39 s with the drawn networks and the 1 MHz rows (commit bd502bc, alone on the machine), against 144.9 CPU-minutes for the commit before (b81c8d2, run beside other simulations): 1.23 times. The wall time is over the 30 minutes aimed at, and the before was not run again alone; both stand in ``signoff/pending``.
+   * - 40
+     - minor
+     - The datasheet's settling named no band, and MODE, TRIM and PD no logic levels.
+     - Settling to within 10 mV for a 100 mV static input; control inputs driven from VSS to VDD.
+     - Documents only; the startup bench's band.

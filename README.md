@@ -53,8 +53,8 @@ The trim code is chosen at 27 C and 3.3 V for each corner and mismatch sample, t
 | Output common mode, WCDMA, V (bench startup) | 1.35 to 1.45 | 1.397; 1.393 to 1.403 | 1.393; 1.389 to 1.400 | 1.400; 1.396 to 1.406 |
 | Output common mode, GSM, V | 1.35 to 1.45 | 1.398; 1.393 to 1.405 | 1.395; 1.391 to 1.403 | 1.400; 1.396 to 1.408 |
 | Settled output for a 100 mV static input, mV | 60 to 140 (own row) | 99.8; 97.4 to 104.0 | 102.0; 99.8 to 106.0 | 96.8; 94.4 to 101.3 |
-| Settling after PD falls, us | at most 10 | 1.035 | 1.251 | 0.847 |
-| Settling after MODE returns to WCDMA, us, code 1111 | at most 10 (own row) | 0.584 | 0.673 | 0.500 |
+| Settling after PD falls, to within 10 mV for a 100 mV static input, us | at most 10 | 1.035 | 1.251 | 0.847 |
+| Settling after MODE returns to WCDMA, to within 10 mV for a 100 mV static input, us, code 1111 | at most 10 (own row) | 0.584 | 0.673 | 0.500 |
 | Input pin current in power-down, both modes, nA | at most 100 (own row) | 2.89; 2.84 to 2.95 | 3.21; 3.19 to 3.40 | 3.29; 3.26 to 3.42 |
 | Signal pin current in power-down, inputs and outputs, both modes, codes 0000 and 1111, nA (bench dc_points) | at most 100 (own row) | 0.006 | 0.002 | 1.421 |
 | Operating points in GSM and power-down that needed ngspice's transient fallback | none (own row) | none | none | none |

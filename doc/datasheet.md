@@ -31,6 +31,8 @@ The first-order section is followed by two multiple-feedback biquads. In GSM mod
 | TRIM3 to TRIM0 | input | capacitor trim, binary, 1111 selects the largest capacitance and the lowest cutoff |
 | PD | input | high powers the whole filter down and opens every path from INP and INN |
 
+MODE, TRIM3 to TRIM0 and PD are CMOS inputs on the filter's own supply: drive them from VSS to VDD. Each drives an inverter on VDD, so a high from lower-voltage logic, such as 1.2 V, is not a valid high, and such logic needs a level shifter.
+
 The passband gain is 0 dB from the DAC's open-circuit voltage with 500 Ohm of DAC source resistance a side, and both modes are non-inverting. The output common mode follows the DAC's common mode, which is sensed at the input pins.
 
 ## Operating conditions
@@ -46,7 +48,7 @@ The passband gain is 0 dB from the DAC's open-circuit voltage with 500 Ohm of DA
 
 ## Operation
 
-With PD low the filter settles within 1.3 us. MODE selects the filter order and cutoff, and the output settles within 0.7 us of a change. With PD high every path from INP and INN is open (both sets of mode switches, the first section's GSM input switches and the input common-mode sense), OUTP and OUTN go high-impedance, so that the PGA input keeps its level, and VCM is held at VSS. Every signal pin then draws only leakage, below 3 nA at 85 C. Inside, the first op-amp's outputs, and the middle op-amp's whenever it is off, are pulled to VSS, so no node floats. The filter holds no state, so you can change MODE and TRIM at any time.
+After PD falls the output settles within 1.3 us: for a static 100 mV differential input it is then within 10 mV of its final value, and its common mode within 50 mV of 1.4 V. MODE selects the filter order and cutoff, and the output settles to the same band within 0.7 us of a change (startup bench at code 1111, CI run of commit bd502bc). Settling to within 1 mV takes longer, most of all after a change to GSM, where the output decays with the GSM filter's own, slower time constants. With PD high every path from INP and INN is open (both sets of mode switches, the first section's GSM input switches and the input common-mode sense), OUTP and OUTN go high-impedance, so that the PGA input keeps its level, and VCM is held at VSS. Every signal pin then draws only leakage, below 3 nA at 85 C. Inside, the first op-amp's outputs, and the middle op-amp's whenever it is off, are pulled to VSS, so no node floats. The filter holds no state, so you can change MODE and TRIM at any time.
 
 You trim the cutoff once for each part, at 27 C and 3.3 V in WCDMA mode. Step TRIM through its 16 codes, measure the -3 dB frequency at each, and keep the code whose cutoff lies nearest 3.5 MHz. Then hold that code over supply, temperature and both modes. Each step of TRIM moves the cutoff by 2.5 to 4.5%, and GSM mode needs no trim of its own, because its resistor segments are sized for 405 kHz at the code that WCDMA picks.
 
@@ -84,8 +86,8 @@ The figures are from the CI run of `signoff run signoff/txfilter.toml` with the 
 | Output common mode, WCDMA, V (bench startup) | 1.35 to 1.45 | 1.397; 1.393 to 1.403 | 1.393; 1.389 to 1.400 | 1.400; 1.396 to 1.406 |
 | Output common mode, GSM, V | 1.35 to 1.45 | 1.398; 1.393 to 1.405 | 1.395; 1.391 to 1.403 | 1.400; 1.396 to 1.408 |
 | Settled output for a 100 mV static input, mV | 60 to 140 (own row) | 99.8; 97.4 to 104.0 | 102.0; 99.8 to 106.0 | 96.8; 94.4 to 101.3 |
-| Settling after PD falls, us | at most 10 | 1.035 | 1.251 | 0.847 |
-| Settling after MODE returns to WCDMA, us, code 1111 | at most 10 (own row) | 0.584 | 0.673 | 0.500 |
+| Settling after PD falls, to within 10 mV for a 100 mV static input, us | at most 10 | 1.035 | 1.251 | 0.847 |
+| Settling after MODE returns to WCDMA, to within 10 mV for a 100 mV static input, us, code 1111 | at most 10 (own row) | 0.584 | 0.673 | 0.500 |
 | Input pin current in power-down, both modes, nA | at most 100 (own row) | 2.89; 2.84 to 2.95 | 3.21; 3.19 to 3.40 | 3.29; 3.26 to 3.42 |
 | Signal pin current in power-down, inputs and outputs, both modes, codes 0000 and 1111, nA (bench dc_points) | at most 100 (own row) | 0.006 | 0.002 | 1.421 |
 | Operating points in GSM and power-down that needed ngspice's transient fallback | none (own row) | none | none | none |
