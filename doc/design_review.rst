@@ -209,6 +209,6 @@ The plan of the filter was reviewed before any circuit was designed, by reviewer
      - ``time bash .ci/run`` on clean clones, empty HOME: 178.1 CPU-minutes and 33 min 39 s with the drawn networks and the 1 MHz rows (commit bd502bc, alone on the machine), against 144.9 CPU-minutes for the commit before (b81c8d2, run beside other simulations): 1.23 times. The wall time is over the 30 minutes aimed at, and the before was not run again alone; both stand in ``signoff/pending``.
    * - 40
      - minor
-     - The datasheet's settling named no band, and MODE, TRIM and PD no logic levels.
-     - Settling to within 10 mV for a 100 mV static input; control inputs driven from VSS to VDD.
-     - Documents only; the startup bench's band.
+     - Settling named no band; MODE, TRIM and PD no levels.
+     - Settling stated to 10 mV for a 100 mV static input; control inputs from VSS to VDD.
+     - startup_post.py's 10 mV band, tested in ``tests/test_startup.py``; CI run of bd502bc.
